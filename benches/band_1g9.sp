@@ -1,0 +1,80 @@
+band_1g9: S-parameters, noise and stability of aster_bank in the 1.9 GHz state
+.include ../circuit/aster_bank.sp
+.param vdd=1.2
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref 0 iref 50u
+rref iref 0 1meg
+
+* logic pins through 1 kohm, normal mode, ring held in reset
+vband1 band1_drive 0 {0}
+vband0 band0_drive 0 {0}
+vtest test_drive 0 0
+vstep step_drive 0 0
+vrst rst_drive 0 0
+rband1 band1_drive band1 1k
+rband0 band0_drive band0 1k
+rtest test_drive test 1k
+rstep step_drive step 1k
+rrst rst_drive rst_n 1k
+
+* 50 ohm ports with pad capacitance
+vin rfin 0 dc 0 ac 1 portnum 1 z0 50
+cpad_in rfin 0 50f
+vout rfout 0 dc 0 ac 0 portnum 2 z0 50
+cpad_out rfout 0 50f
+
+* tester on the test pin
+ctester test_out 0 10p
+rtester test_out 0 1meg
+
+xdut rfin rfout test_out iref band1 band0 test step rst_n vdd 0 aster_bank
+
+.options sparse
+.control
+op
+let en_1g9_v = v(xdut.en_1g9)
+let en_2g4_v = v(xdut.en_2g4)
+let en_3g5_v = v(xdut.en_3g5)
+let en_5g2_v = v(xdut.en_5g2)
+let cap_lo_en_v = v(xdut.cap_lo_en)
+let cap_hi_en_v = v(xdut.cap_hi_en)
+let buf_lo_en_v = v(xdut.buf_lo_en)
+let buf_hi_en_v = v(xdut.buf_hi_en)
+let g_b_v = v(xdut.g_b)
+let g_c_v = v(xdut.g_c)
+let g_d_v = v(xdut.g_d)
+print en_1g9_v en_2g4_v en_3g5_v en_5g2_v cap_lo_en_v cap_hi_en_v buf_lo_en_v buf_hi_en_v g_b_v g_c_v g_d_v
+let m0_drain_ma = 1000*i(l.xdut.xls.l1)
+let casc_v = v(xdut.casc)
+let out_int_v = v(xdut.out_int)
+let vb_gm_v = v(xdut.vb_gm)
+print m0_drain_ma casc_v out_int_v vb_gm_v
+
+* noise figure referred to 290 K, the port resistances are noiseless
+noise v(rfout) vin lin 3 1899meg 1901meg 1
+setplot noise1
+let nf_db = 10*log10(1 + inoise_spectrum[1]^2/(4*1.380649e-23*290*50))
+print nf_db
+setplot noise2
+print all
+
+* stability over the whole range
+sp dec 100 0.1g 10g
+let delta = s_1_1*s_2_2 - s_1_2*s_2_1
+let rollett = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2)/(2*mag(s_1_2*s_2_1))
+let k_min = vecmin(rollett)
+print k_min
+
+* input match over the band
+sp lin 11 1850meg 1950meg
+let s11_db = vecmax(db(s_1_1))
+print s11_db
+
+* gain at the centre
+sp lin 1 1900meg 1900meg
+let s21_db = db(s_2_1)
+print s21_db
+.endc
+.end

@@ -1,0 +1,51 @@
+.include coil.sp
+.include lna_input_switch.sp
+.include lna_gm.sp
+.include lna_cascode_bank.sp
+.include lna_buffer.sp
+.include lna_bias.sp
+.include lna_detector.sp
+.include ../build/lna_sequencer.spice
+
+.subckt aster_bank RFIN RFOUT TEST_OUT IREF BAND1 BAND0 TEST STEP RST_N VDD VSS
+
+* gate coil chain, each coil Q 10 at the lowest and highest band it carries
+xlg_d RFIN N1 coil l=2.34n f_low=1.9g f_high=1.9g
+xlg_c N1 N2 coil l=1.61n f_low=1.9g f_high=2.4g
+xlg_b N2 N3 coil l=2.23n f_low=1.9g f_high=3.5g
+xlg_a N3 LG_OUT coil l=0.8n f_low=1.9g f_high=5.2g
+xswitch RFIN N1 N2 N3 G_B G_C G_D VSS lna_input_switch
+
+* transconductor and degeneration
+xgm LG_OUT CASC DEG VB_GM VSS lna_gm
+xls DEG VSS coil l=0.8n f_low=1.9g f_high=5.2g
+
+* cascode bank and loads
+xcascode CASC LOAD_LO LOAD_HI EN_1G9 EN_2G4 EN_3G5 EN_5G2 CAP_LO_EN CAP_HI_EN VSS lna_cascode_bank
+xl_lo VDD LOAD_LO coil l=3n f_low=1.9g f_high=2.4g
+xl_hi VDD LOAD_HI coil l=2n f_low=3.5g f_high=5.2g
+
+* output followers
+xbuffer LOAD_LO LOAD_HI VB_SF_LO VB_SF_HI VB_SK_LO VB_SK_HI OUT_INT RFOUT VDD VSS lna_buffer
+
+* bias, detector and sequencer
+xbias IREF VB_GM VB_SF_LO VB_SF_HI VB_SK_LO VB_SK_HI IB_DET BUF_LO_EN BUF_HI_EN DET_EN VDD VSS lna_bias
+xdetector OUT_INT IB_DET DET_EN DET_EN_N TEST_OUT VDD VSS lna_detector
+xsequencer BAND1 BAND0 TEST STEP RST_N EN_1G9 EN_2G4 EN_3G5 EN_5G2 CAP_LO_EN CAP_HI_EN BUF_LO_EN BUF_HI_EN G_B G_C G_D DET_EN DET_EN_N VDD VSS lna_sequencer
+
+* supply decoupling, 20 pF
+xdecap_a VDD VSS cap_cmim w=58u l=58u
+xdecap_b VDD VSS cap_cmim w=58u l=58u
+xdecap_c VDD VSS cap_cmim w=58u l=58u
+xdecap_d VDD VSS cap_cmim w=58u l=58u
+
+* wiring between blocks
+xwire_rfin RFIN VSS cparasitic c=20f
+xwire_lgout LG_OUT VSS cparasitic c=10f
+xwire_outint OUT_INT VSS cparasitic c=15f
+xwire_enables_a EN_5G2 VSS cparasitic c=10f
+xwire_enables_b EN_3G5 VSS cparasitic c=10f
+xwire_enables_c EN_2G4 VSS cparasitic c=10f
+xwire_enables_d EN_1G9 VSS cparasitic c=10f
+xwire_test_out TEST_OUT VSS cparasitic c=30f
+.ends aster_bank

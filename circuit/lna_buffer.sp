@@ -1,0 +1,23 @@
+.subckt lna_buffer LOAD_LO LOAD_HI VB_SF_LO VB_SF_HI VB_SK_LO VB_SK_HI OUT_INT RFOUT VDD VSS
+* 1 pF coupling, about three times the follower's gate load
+xcclo LOAD_LO glo cap_cmim w=26u l=26u
+xcchi LOAD_HI ghi cap_cmim w=26u l=26u
+* 20.8 kohm gate feeds, so the bias switch does not load the tank
+xrlo VB_SF_LO glo VSS rppd w=0.5u l=40u
+xrhi VB_SF_HI ghi VSS rppd w=0.5u l=40u
+* four cells of 50 um at 5 mA drive 50 ohm with about 20 ohm of output resistance
+xmfloa VDD glo OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=25 rfmode=1
+xmflob VDD glo OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=25 rfmode=1
+xmfloc VDD glo OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=25 rfmode=1
+xmflod VDD glo OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=25 rfmode=1
+xmfhia VDD ghi OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=25 rfmode=1
+xmfhib VDD ghi OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=25 rfmode=1
+xmfhic VDD ghi OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=25 rfmode=1
+xmfhid VDD ghi OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=25 rfmode=1
+* 5 mA sinks, 40 times the bias block's diode
+xsklo OUT_INT VB_SK_LO VSS VSS sg13_lv_nmos w=200u l=0.26u ng=40
+xskhi OUT_INT VB_SK_HI VSS VSS sg13_lv_nmos w=200u l=0.26u ng=40
+* 10.1 pF output coupling
+xcout OUT_INT RFOUT cap_cmim w=82u l=82u
+xcout_wire OUT_INT VSS cparasitic c=20f
+.ends lna_buffer
