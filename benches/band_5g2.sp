@@ -31,6 +31,15 @@ rtester test_out 0 1meg
 
 xdut rfin rfout test_out iref band1 band0 test step rst_n vdd 0 aster_bank
 
+* a copy of the input switches in this state, probed for their capacitance at RFIN
+xswitch_copy rfin_copy n1_copy n2_copy n3_copy g_on 0 0 0 lna_input_switch
+vg_on g_on 0 {vdd}
+iprobe 0 rfin_copy dc 0 ac 0
+rhold_rfin rfin_copy 0 1g
+rhold_n1 n1_copy 0 1g
+rhold_n2 n2_copy 0 1g
+rhold_n3 n3_copy 0 1g
+
 .options sparse
 .control
 op
@@ -76,5 +85,11 @@ print s11_db
 sp lin 1 5200meg 5200meg
 let s21_db = db(s_2_1)
 print s21_db
+
+* switch capacitance at RFIN, 5.2 GHz state
+alter @iprobe[acmag]=1
+ac lin 1 5200meg 5200meg
+let rfin_switch_ff = 1e15*imag(1/v(rfin_copy))/(2*pi*5.2e9)
+print rfin_switch_ff
 .endc
 .end

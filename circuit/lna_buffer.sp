@@ -2,9 +2,9 @@
 * 1 pF coupling, about three times the follower's gate load
 xcclo LOAD_LO glo cap_cmim w=26u l=26u
 xcchi LOAD_HI ghi cap_cmim w=26u l=26u
-* 20.8 kohm gate feeds, so the bias switch does not load the tank
-xrlo VB_SF_LO glo VSS rppd w=0.5u l=40u
-xrhi VB_SF_HI ghi VSS rppd w=0.5u l=40u
+* 10.4 kohm gate feeds, 4% of the tank's Q, settle the follower bias in about 15 ns
+xrlo VB_SF_LO glo VSS rppd w=0.5u l=20u
+xrhi VB_SF_HI ghi VSS rppd w=0.5u l=20u
 * four cells of 50 um at 5 mA drive 50 ohm with about 20 ohm of output resistance
 xmfloa VDD glo OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=25 rfmode=1
 xmflob VDD glo OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=25 rfmode=1

@@ -92,6 +92,15 @@ def test_settling_time_still_drifting():
     assert settle == pytest.approx(time[-1] - 10e-9)
 
 
+def test_slow_bias_is_not_settled_within_window():
+    # a bias 0.9 V short with a 100 ns time constant is still 0.15 V short at 180 ns
+    time = np.arange(0, 420e-9, 5e-12)
+    wave = 0.9 * (1 - np.exp(-time / 100e-9))
+    settle, drifting = function.settling_time(time, wave, 0.0, time[-1])
+    assert drifting
+    assert settle > 200e-9
+
+
 def test_edges_counts_rising_only():
     time = np.arange(0, 100e-9, 0.5e-9)
     pulse = VDD * (ramp(time, 20e-9) - ramp(time, 60e-9))

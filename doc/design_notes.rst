@@ -1,0 +1,39 @@
+Design notes
+============
+
+Each note records a failure met while the first cut was built, its cause and the fix that was made. Figures come from the schematic at the typical corner unless a note says otherwise.
+
+Gate offset resistance of the RF transistors
+--------------------------------------------
+
+The first transconductor was one sg13_lv_nmos of 64 fingers with rfmode=1, and the noise figure at 1.9 GHz was 4.3 dB with M0 alone adding 0.93 to the noise factor. The kit's RF model adds a fixed gate offset resistance (rgo, 40 ohm) to every instance, whatever its finger count, so the whole transistor had 40 ohm in series with its gate. Narrower fingers did not help. M0 is now eight repeated cells of 32 fingers of 2 um, which puts the eight offsets in parallel, and the cascodes and followers are built from repeated cells in the same way. M0's share of the noise factor at 1.9 GHz fell to 0.28.
+
+Transient stall in the high band
+--------------------------------
+
+The power testbench ran for more than ten minutes where 230 ns of the low band had taken 18 s. In the 3.5 and 5.2 GHz states the time step sat near 3 ps in a quiet circuit, because the nonquasistatic model of the rfmode=1 cascodes made the gear integration stiff at reltol=1e-4. The default trapezoidal integration cured the quiet case, but with a 5.2 GHz tone applied in the 5.2 GHz state a 20 ns slice still took 27,892 time points, steps of 0.7 ps, at reltol=1e-4. At reltol=1e-3, the simulator's default, 5 ns took 420 points, which is the bound that the 12.5 ps maximum step sets. The configuration now sets reltol=1e-3 and no integration method, and the function testbench ran in a first timed attempt for more than 27 minutes before this was found.
+
+Tank capacitance
+----------------
+
+With 1.8 nH the low band tank peaked at 3.26 GHz in the 1.9 GHz state, because the parasitic capacitance on LOAD_LO is only about 0.35 pF. L_LO is 3 nH with a fixed 1.1 pF cap_cmim, and C_LO switches 0.96 pF. The high band tank is limited by its parasitics (cascode drains, the follower's coupling and the open C_HI branch, about 0.5 pF), so it has no fixed capacitor, L_HI is 2 nH and C_HI switches 0.66 pF.
+
+Input match per band
+--------------------
+
+The frequency of best S11 moved with the band state more than the series resonance of the gate chain predicts, because the Miller capacitance of M0 changes with the load of each state. The coil values were found by stepping each one and reading the S11 minimum. At 5.2 GHz the match also needed more LG_A (1.15 nH) to bring the real part towards 50 ohm, and LG_B gave back the same amount so that the 3.5 GHz state kept its resonance.
+
+Detector sensitivity
+--------------------
+
+A Schottky diode fed from a 74 fF tap on OUT_INT rose by 5.9 mV at the typical corner with the 37 mV that OUT_INT carries at 5.2 GHz for a -30 dBm tone, and by 2.3 mV at the slow hot corner with 25 mV, below the specification's 4 mV. OUT_INT carries less than the plan assumed because S21 at 5.2 GHz is near 12.5 dB rather than 15.5 dB. A common-source preamplifier that is biased only in test mode now drives the diode with a gain near 3 at 5.2 GHz, and the block testbench gives 12.5 mV at the slow hot corner with 25 mV in.
+
+Detector anode bias
+-------------------
+
+The first rectifier drew its diode current through a 208 kohm anode resistor, so the filter node sat at 16 mV and the sink was in triode. The anode is now fed from a 10 kohm divider through 21 kohm, which drops about 0.1 V at 5 uA.
+
+Simulator traps
+---------------
+
+In ngspice 45, `meas sp` ends the run with a segmentation fault, so the band testbenches reduce their vectors with vecmin and vecmax. Plot names carry a counter shared by every analysis, so the noise analysis runs first, straight after the operating point, where its plots are noise1 and noise2.
