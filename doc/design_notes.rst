@@ -11,7 +11,7 @@ The first transconductor was one sg13_lv_nmos of 64 fingers with rfmode=1, and t
 Transient stall in the high band
 --------------------------------
 
-The power testbench ran for more than ten minutes where 230 ns of the low band had taken 18 s. In the 3.5 and 5.2 GHz states the time step sat near 3 ps in a quiet circuit, because the nonquasistatic model of the rfmode=1 cascodes made the gear integration stiff at reltol=1e-4. The default trapezoidal integration cured the quiet case, but with a 5.2 GHz tone applied in the 5.2 GHz state a 20 ns slice still took 27,892 time points, steps of 0.7 ps, at reltol=1e-4. At reltol=1e-3, the simulator's default, 5 ns took 420 points, which is the bound that the 12.5 ps maximum step sets. The configuration now sets reltol=1e-3 and no integration method, and the function testbench ran in a first timed attempt for more than 27 minutes before this was found.
+The power testbench ran for more than ten minutes where 230 ns of the low band had taken 18 s. In the 3.5 and 5.2 GHz states the time step sat near 3 ps in a quiet circuit, because the nonquasistatic model of the rfmode=1 cascodes made the gear integration stiff at reltol=1e-4. The default trapezoidal integration cured the quiet case, but with a 5.2 GHz tone applied in the 5.2 GHz state a 20 ns slice still took 27,892 time points, steps of 0.7 ps, at reltol=1e-4. At reltol=1e-3, the simulator's default, 5 ns took 420 points, which is the bound that the 12.5 ps maximum step sets. The configuration now sets reltol=1e-3 and no integration method. Before this was found, the first whole function run did not finish within 30 minutes.
 
 Tank capacitance
 ----------------
@@ -32,6 +32,11 @@ Detector anode bias
 -------------------
 
 The first rectifier drew its diode current through a 208 kohm anode resistor, so the filter node sat at 16 mV and the sink was in triode. The anode is now fed from a 10 kohm divider through 21 kohm, which drops about 0.1 V at 5 uA.
+
+Detector settling after a band change
+-------------------------------------
+
+The first whole function run at the typical corner settled in 231 ns after the STEP from 2.4 to 3.5 GHz, against the specification's 200 ns. Three time constants added up. The high band follower's gate took 27 ns (20.8 kohm into the 1 pF coupling capacitor and the gate), so the new band's signal arrived about 80 ns late. The cascode handover moves CASC by about 30 mV, which Cgd of M0 couples onto its gate, and the gate recovered through 10.4 kohm and the 6.2 pF of Cin and Cgs in 64 ns. The detector filter of 0.8 pF with the rectifier gave a tail near 30 ns. The follower gate feeds are now 10.4 kohm, the M0 bias feed is 5.2 kohm (NF at 1.9 GHz rose from 2.70 to 2.75 dB), and the filter is 0.25 pF. The next run settled every dwell in 82 to 175 ns.
 
 Simulator traps
 ---------------

@@ -16,7 +16,7 @@ The plan was reviewed before design work for faults that could be shown by a wor
      - In the 5.2 GHz state, three closed switches in series load RFIN with 0.65 to 0.8 pF of junction capacitance, and S11 cannot reach -10 dB.
      - high
      - Each switch runs from RFIN to one tap, and at most one is on. Each is 160 um wide, about 4 ohm on.
-     - band_5g2 prints s11_db, the switch gate levels and rfin_switch_ff (the switches' capacitance at RFIN in that state). The row s11_5g2 runs at every corner. The switch-width sweep is not made yet.
+     - band_5g2 prints s11_db, the switch gate levels and rfin_switch_ff (the switches' capacitance at RFIN in that state). In the make check run on the schematic, rfin_switch_ff was 187 fF at tt and at most 211 fF, and s11_db was -14.1 dB at tt and at worst -13.4 dB. The switch-width sweep is not made yet.
    * - R2
      - At ss_hot with the MIM corner, a design with 14 dB at tt falls to 8.7 to 10.2 dB.
      - high
@@ -26,7 +26,7 @@ The plan was reviewed before design work for faults that could be shown by a wor
      - At 5.2 GHz the capacitance on CASC near 1 pF passes only 0.84 of the signal and the cascode's noise pushes NF near 5.3 dB.
      - high
      - Small low-band cascodes keep CASC light. A 1 nH coil between M0 and CASC is the planned remedy.
-     - band_5g2 prints nf_db and every device's noise contribution. The remedy is not in the design yet.
+     - band_5g2 prints nf_db and every device's noise contribution. At tt on the schematic nf_5g2 is 5.07 dB, with M0 and the on cascode M1 adding about 0.9 each to the noise factor, and 5.90 dB at ss_hot, so the row is open. A 1 nH interstage coil was tried on the core alone and gained only 0.25 dB, and it is not in the design.
    * - R4
      - At ss_hot, F-1 grows with temperature and with the loss of gm, so tt figures of 4.0, 3.5 and 3.0 dB miss.
      - medium
@@ -36,12 +36,12 @@ The plan was reviewed before design work for faults that could be shown by a wor
      - With S21 near 10 dB, OUT_INT carries 32 mV and a MOS diode gives 2.9 to 5.7 mV at ss_hot.
      - medium
      - The kit's schottky_nbl1 as the rectifier, driven from OUT_INT through a preamplifier that is biased in test mode only.
-     - The rows det_rise (function.rise_min_mv) and det_rise_mismatch (detector.rise_mv).
+     - The rows det_rise (function.rise_min_mv) and det_rise_mismatch (detector.rise_mv). In the make check run the least rise was 28.6 mV at ss_hot, and 41.7 mV over the four mismatch samples.
    * - R6
      - A STEP from 2.4 to 3.5 GHz at ss_cold takes about 220 ns to settle to 0.5 mV, and equal cascode gate time constants cross at VDD/2 and collapse CASC.
      - medium
      - Filter and test pin time constants near 10 ns, switched biases within 15 ns, cascode gates that rise through a diode and fall through 2.6 kohm, and follower biases that switch make-before-break.
-     - The row det_settle (function.settle_max_ns) at every corner. The function log prints the settling of every dwell, 82 to 175 ns at tt.
+     - The row det_settle (function.settle_max_ns) at every corner. The function log prints the settling of every dwell. In the make check run the worst dwell took 174.5 ns at tt, 201.6 ns at ss_hot and 204.3 ns at ss_cold, both after the STEP to 3.5 GHz, so the row is open.
    * - R7
      - A registered decoder leaves the band testbenches, which have no clock edge, at the reset state.
      - medium
@@ -61,7 +61,7 @@ The plan was reviewed before design work for faults that could be shown by a wor
      - The replica that sets VB_GM sits at VDS = VGS while M0 sits lower, so the mirror ratio moves over corners.
      - medium
      - The replica sees M0's VDS through a replica cascode with its gate at VDD.
-     - Every band testbench prints m0_drain_ma. The power row runs at tt.
+     - Every band testbench prints m0_drain_ma, which stays between 3.15 and 3.41 mA over the four corners in the make check run. The power row runs at tt.
    * - S1
      - With 360 ns dwells shared by tone on and off, the level after a STEP is watched for only 180 ns and judged against its own final value, so a detector that settles in 300 ns passes the 200 ns row.
      - medium

@@ -112,7 +112,7 @@ let vb_sk_lo = v(vb_sk_lo)
 let vb_sf_lo = v(vb_sf_lo)
 let sf_ratio_lo = v(vb_sf_lo)/v(vdd)
 let out_int_lo = v(out_int)
-let ib_det_ua = i(vibdet)*1e6
+let ib_det_ua = -i(vibdet)*1e6
 print m0_1g9_ma vb_gm casc_1g9 replica_drain sink_lo_ma vb_sk_lo vb_sf_lo sf_ratio_lo out_int_lo ib_det_ua
 let vddv = v(vdd)
 let op_iref = v(iref)

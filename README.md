@@ -40,7 +40,26 @@ lna_sequencer: BAND[1:0], TEST, STEP, RST_N -> enables
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole run of `make check` (`signoff run signoff/aster_bank.toml`) on the schematic, with the transistors, the sequencer's kit cells and the lumped coil models, before any layout exists. The typical corner is tt (1.2 V, 27 C). The worst corner is the worst of tt, ss_hot, ss_cold and ff_cold.
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| S21 at 1.9, 2.4, 3.5, 5.2 GHz | at least 10 dB | 17.6, 17.8, 13.4, 12.5 dB | 14.7, 15.8, 12.3, 12.0 dB at ss_hot | met |
+| S11 over each band | at most -10 dB | -16.5, -20.4, -20.6, -14.1 dB | -15.2 dB (1.9 GHz, ff_cold), -13.4 dB (5.2 GHz, ss_hot) | met |
+| NF at 1.9 and 2.4 GHz | at most 4 dB | 2.75, 3.30 dB | 3.28, 3.94 dB at ss_hot | met |
+| NF at 3.5 GHz | at most 4.5 dB | 4.11 dB | 4.85 dB at ss_hot | missed at ss_hot |
+| NF at 5.2 GHz | at most 5 dB | 5.07 dB | 5.90 dB at ss_hot | missed |
+| NF at 1.9 GHz, stretch | 3 dB | 2.75 dB | 3.28 dB at ss_hot | stretch, not met at ss_hot |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | 37.7, 21.6, 21.8, 8.2 | 7.4 (5.2 GHz, ff_cold) | met |
+| Power, worst band | at most 14 mW | 10.9 mW | tt only | met |
+| Bands stepped and read in test mode | 4 | 4 | 4 at every corner | met |
+| Detector rise, -30 dBm tone | at least 4 mV | 42.0 mV | 28.6 mV at ss_hot | met |
+| Detector settling after a band change | at most 200 ns | 174.5 ns | 204.3 ns at ss_cold, 201.6 ns at ss_hot | missed at ss_cold and ss_hot |
+| Detector rise over 4 mismatch samples | at least 4 mV | 41.7 to 43.2 mV | tt only | met |
+| S21 over 6 bias mismatch samples | at least 10 dB | least 17.1, 17.3, 13.0, 12.1 dB | tt only | met |
+| IIP3, model S21, sequencer bench and flow | | not built | | pending |
+
+The noise figure is referred to a 290 K source at every corner. M0 carries 3.2 to 3.4 mA at every corner, and CASC is lowest at ss_cold, 0.33 V in the low band. Every row that is missed or not built yet is listed in signoff/pending with its reason.
 
 ## Use
 
