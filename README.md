@@ -67,7 +67,7 @@ Two commands cover normal work. The first builds the sequencer's gate netlist an
 
     make table
 
-The second is the test that CI runs: the Python tests, then the whole sign-off over every corner and mismatch sample:
+The function testbench takes most of that time, about 20 minutes at the typical corner. The second is the test that CI runs: the Python tests, then the whole sign-off over every corner and mismatch sample, which took 44 minutes on 8 cores:
 
     make check
 
