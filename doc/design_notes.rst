@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a failure met while the first cut was built, its cause and the fix that was made. Every figure is from the schematic at the typical corner unless a note says otherwise. The figures on gate resistance, tank tuning and the input match come from a scratch testbench of the RF core with ideal biases, which is not kept. The detector figures come from its block testbench, benches/blocks/detector.sp, and the others from signoff sim of the testbench named in the note.
+Each note records a failure met while the first cut was built, its cause and the fix that was made. Every figure is from the schematic at the typical corner unless a note says otherwise. The figures on gate resistance, tank tuning and the input match come from a scratch testbench of the RF core with ideal biases, which is not kept. The detector figures come from its block testbench, benches/blocks/detector.sp, with the corner and the tone amplitude changed by hand, and the others from signoff sim of the testbench named in the note.
 
 Gate offset resistance of the RF transistors
 --------------------------------------------
