@@ -65,5 +65,5 @@ The plan was reviewed before design work for faults that could be shown by a wor
    * - S1
      - With 360 ns dwells shared by tone on and off, the level after a STEP is watched for only 180 ns and judged against its own final value, so a detector that settles in 300 ns passes the 200 ns row.
      - medium
-     - Each band's tone is applied at its STEP edge and held 420 ns. The final level is the mean of the last 50 ns of that window, and a level that leaves the 0.5 mV band inside those 50 ns is reported as unsettled for the whole window.
+     - Each band's tone is applied at its STEP edge and held 410 ns. The final level is the mean of the last 50 ns of that window, and a level that leaves the 0.5 mV band inside those 50 ns is reported as unsettled for the whole window.
      - The function testbench, and a pytest case with a 100 ns time constant that must read above 200 ns.
