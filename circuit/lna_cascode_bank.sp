@@ -1,17 +1,17 @@
 .subckt lna_cascode_bank CASC LOAD_LO LOAD_HI EN_1G9 EN_2G4 EN_3G5 EN_5G2 CAP_LO_EN CAP_HI_EN VSS
 * low-band cascodes small to keep CASC light, the 5.2 GHz one wide for its pole
-* cells of 15 fingers of 2 um, repeated to share the gate offset resistance
-xm4a LOAD_LO g4 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=15 rfmode=1
-xm4b LOAD_LO g4 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=15 rfmode=1
-xm3a LOAD_LO g3 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=15 rfmode=1
-xm3b LOAD_LO g3 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=15 rfmode=1
-xm2a LOAD_HI g2 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=15 rfmode=1
-xm2b LOAD_HI g2 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=15 rfmode=1
-xm2c LOAD_HI g2 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=15 rfmode=1
-xm1a LOAD_HI g1 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=15 rfmode=1
-xm1b LOAD_HI g1 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=15 rfmode=1
-xm1c LOAD_HI g1 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=15 rfmode=1
-xm1d LOAD_HI g1 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=15 rfmode=1
+* cells of four 7.5 um fingers, repeated to share the gate offset resistance
+xm4a LOAD_LO g4 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
+xm4b LOAD_LO g4 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
+xm3a LOAD_LO g3 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
+xm3b LOAD_LO g3 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
+xm2a LOAD_HI g2 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
+xm2b LOAD_HI g2 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
+xm2c LOAD_HI g2 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
+xm1a LOAD_HI g1 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
+xm1b LOAD_HI g1 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
+xm1c LOAD_HI g1 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
+xm1d LOAD_HI g1 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
 
 * gate drive
 * 2.6 kohm and 4 pF fall in 10 ns, the diode lifts a gate to VDD less one VT in about 1 ns
