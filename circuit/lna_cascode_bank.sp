@@ -42,8 +42,4 @@ xswhi swhi CAP_HI_EN VSS VSS sg13_lv_nmos w=300u l=0.13u ng=60
 xrlo LOAD_LO swlo VSS rppd w=0.5u l=96u
 xrhi LOAD_HI swhi VSS rppd w=0.5u l=96u
 
-* wiring
-xccasc CASC VSS cparasitic c=20f
-xclolo LOAD_LO VSS cparasitic c=15f
-xclohi LOAD_HI VSS cparasitic c=15f
 .ends lna_cascode_bank

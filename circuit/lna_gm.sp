@@ -16,7 +16,4 @@ xm0g CASC gate DEG VSS sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1
 xm0h CASC gate DEG VSS sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1
 xm0i CASC gate DEG VSS sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1
 xm0j CASC gate DEG VSS sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1
-* gate and drain straps across the 64 fingers
-xcgate gate VSS cparasitic c=15f
-xcdrain CASC VSS cparasitic c=15f
 .ends lna_gm

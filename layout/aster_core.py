@@ -1,0 +1,388 @@
+import os
+import sys
+
+import klayout.db as db
+
+KIT = os.environ["KLAYOUT_PATH"]
+sys.path.append(os.path.join(KIT, "python"))
+sys.path.append(os.path.join(KIT, "python/pycell4klayout-api/source/python"))
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
+
+# device sizes in um, the same as the schematics in circuit/
+SIZES = {
+    "m0": dict(finger=5, length=0.13, fingers=100),
+    "cin": dict(w=60, l=60),
+    "rbias": dict(w=0.5, l=10),
+    "m1": dict(finger=7.5, length=0.13, fingers=16),
+    "m2": dict(finger=7.5, length=0.13, fingers=12),
+    "m3": dict(finger=7.5, length=0.13, fingers=8),
+    "m4": dict(finger=7.5, length=0.13, fingers=8),
+    "rgate": dict(w=0.5, l=5),
+    "diode": dict(finger=4, length=0.13, fingers=1),
+    "cbypass": dict(w=52, l=52),
+    "cflo": dict(w=26, l=28),
+    "clo": dict(w=25, l=26),
+    "chi": dict(w=21, l=21),
+    "swlo": dict(finger=5, length=0.13, fingers=48),
+    "swhi": dict(finger=5, length=0.13, fingers=60),
+    "rtank": dict(w=0.5, l=96),
+    "ccouple": dict(w=26, l=26),
+    "rfollower": dict(w=0.5, l=20),
+    "follower": dict(finger=10, length=0.13, fingers=20),
+    "sink": dict(finger=5, length=0.26, fingers=40),
+    "cout": dict(w=82, l=82),
+}
+
+METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]
+VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0)]
+ACTIV, POLY, CONT = (1, 0), (5, 0), (6, 0)
+M1, M2, M3, M4, M5, TM1 = range(6)
+
+
+class Block:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(name)
+        self.name = name
+
+    def rect(self, layer, x0, y0, x1, y1, cell=None):
+        (cell or self.top).shapes(self.layout.layer(*layer)).insert(db.DBox(x0, y0, x1, y1))
+
+    def metal(self, level, x0, y0, x1, y1, cell=None):
+        self.rect(METALS[level], x0, y0, x1, y1, cell)
+
+    def pcell(self, name, **params):
+        return self.layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+
+    def place(self, child, x, y, mirror=False, rotation=0, cell=None):
+        trans = db.DCplxTrans(1, rotation, mirror, x, y)
+        (cell or self.top).insert(db.DCellInstArray(child.cell_index(), trans))
+        return trans * child.dbbox()
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space, cell=None):
+        """fill a box with square cuts, centred, at least one"""
+        pitch = size + space
+        nx = max(1, int((x1 - x0 + space) / pitch + 1e-6))
+        ny = max(1, int((y1 - y0 + space) / pitch + 1e-6))
+        sx = round((x0 + x1 - nx * pitch + space) / 2, 3)
+        sy = round((y0 + y1 - ny * pitch + space) / 2, 3)
+        for i in range(nx):
+            for j in range(ny):
+                x, y = round(sx + i * pitch, 3), round(sy + j * pitch, 3)
+                self.rect(layer, x, y, x + size, y + size, cell)
+
+    def stack(self, x0, y0, x1, y1, low, high, cell=None):
+        """metal from level low to high over one box, with the vias between"""
+        for level in range(low, high + 1):
+            self.metal(level, x0, y0, x1, y1, cell)
+        for level in range(low, high):
+            if level == M5:
+                self.cuts(VIAS[level], x0 + 0.42, y0 + 0.42, x1 - 0.42, y1 - 0.42, 0.42, 0.42, cell)
+            else:
+                self.cuts(VIAS[level], x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06, 0.19, 0.29, cell)
+
+    def label(self, text, level, x0, y0, x1, y1):
+        number = METALS[level][0]
+        self.metal(level, x0, y0, x1, y1)
+        self.rect((number, 2), x0, y0, x1, y1)
+        self.top.shapes(self.layout.layer(number, 2)).insert(db.DText(text, db.DTrans((x0 + x1) / 2, (y0 + y1) / 2)))
+
+    def ring(self, x0, y0, x1, y1, cell=None):
+        """substrate ties around a box, in four kit ptap1 pieces joined in Metal1"""
+        t = 0.78
+        across = self.pcell("ptap1", w=f"{x1 - x0 + 2 * t:.3f}u", l=f"{t}u")
+        up = self.pcell("ptap1", w=f"{t}u", l=f"{y1 - y0 - 1.0:.3f}u")
+        self.place(across, x0 - t, y0 - t, cell=cell)
+        self.place(across, x0 - t, y1, cell=cell)
+        self.place(up, x0 - t, y0 + 0.5, cell=cell)
+        self.place(up, x1, y0 + 0.5, cell=cell)
+        for x in (x0 - t, x1):
+            self.metal(M1, x + 0.17, y0 - 0.5, x + t - 0.17, y1 + 0.5, cell)
+        return db.DBox(x0 - t, y0 - t, x1 + t, y1 + t)
+
+    def row(self, name, finger, length, groups, dummies=False):
+        """one row of fingers with shared diffusion: groups of (fingers, gate, drain), sources on the even strips
+
+        The source bus runs in Metal2 over the lower half of the fingers, the drain buses over the upper half,
+        and each gate group has its own poly bar above the row."""
+        cell = self.layout.create_cell(name)
+        count = sum(g[0] for g in groups) + 2 * dummies
+        device = self.pcell("nmos", w=f"{finger * count:.3f}u", l=f"{length}u", ng=count)
+        self.place(device, 0, 0, cell=cell)
+        strips = sorted(s.dbbox().center().x for s in device.each_shape(self.layout.layer(*METALS[M1])))
+        gates = sorted((s.dbbox().left, s.dbbox().right) for s in device.each_shape(self.layout.layer(*POLY)))
+        half = finger / 2
+        info = dict(cell=cell, source=None, drains={}, gates={}, width=device.dbbox().width(), height=finger)
+
+        # strips widened for the vias
+        for x in strips:
+            self.metal(M1, x - 0.125, 0, x + 0.125, finger, cell)
+
+        # source bus
+        active = strips[dummies:len(strips) - dummies]
+        sources = active[0::2]
+        for x in sources:
+            self.cuts(VIAS[M1], x - 0.095, 0.15, x + 0.095, half - 0.2, 0.19, 0.22, cell)
+        bus = db.DBox(sources[0] - 0.15, 0.1, sources[-1] + 0.15, half - 0.15)
+        self.metal(M2, bus.left, bus.bottom, bus.right, bus.top, cell)
+        info["source"] = bus
+
+        # drain buses and gate bars, group by group
+        first = dummies
+        for fingers, gate, drain in groups:
+            drains = strips[first + 1:first + fingers + 1:2]
+            for x in drains:
+                self.cuts(VIAS[M1], x - 0.095, half + 0.2, x + 0.095, finger - 0.15, 0.19, 0.22, cell)
+            box = db.DBox(drains[0] - 0.15, half + 0.15, drains[-1] + 0.15, finger - 0.1)
+            self.metal(M2, box.left, box.bottom, box.right, box.top, cell)
+            info["drains"].setdefault(drain, []).append(box)
+            left, right = gates[first][0] - 0.085, gates[first + fingers - 1][1] + 0.085
+            for g0, g1 in gates[first:first + fingers]:
+                self.rect(POLY, g0, finger, g1, finger + 0.25, cell)
+            self.rect(POLY, left, finger + 0.25, right, finger + 0.61, cell)
+            self.metal(M1, left, finger + 0.25, right, finger + 0.61, cell)
+            self.cuts(CONT, left + 0.07, finger + 0.35, right - 0.07, finger + 0.51, 0.16, 0.18, cell)
+            self.cuts(VIAS[M1], left + 0.05, finger + 0.335, right - 0.05, finger + 0.525, 0.19, 0.22, cell)
+            bar = db.DBox(left + 0.03, finger + 0.25, right - 0.03, finger + 1.0)
+            self.metal(M2, bar.left, bar.bottom, bar.right, bar.top, cell)
+            info["gates"].setdefault(gate, []).append(bar)
+            first += fingers
+
+        # dummies, gate and both sides on the source
+        if dummies:
+            for end in (0, len(gates) - 1):
+                g0, g1 = gates[end]
+                centre = (g0 + g1) / 2
+                outer, inner = (strips[0], strips[1]) if end == 0 else (strips[-1], strips[-2])
+                self.rect(POLY, g0, -0.25, g1, 0, cell)
+                self.rect(POLY, centre - 0.15, -0.61, centre + 0.15, -0.25, cell)
+                self.rect(CONT, centre - 0.08, -0.51, centre + 0.08, -0.35, cell)
+                self.metal(M1, min(outer, inner) - 0.125, -0.61, max(outer, inner) + 0.125, 0, cell)
+        return info
+
+
+    def resistor(self, size, x, y, rotation=0):
+        """a kit rppd with its origin at (x, y), and its two contact pads, each with a Via1 up to Metal2"""
+        cell = self.pcell("rppd", w=f"{size['w']}u", l=f"{size['l']}u")
+        self.place(cell, x, y, rotation=rotation)
+        trans = db.DCplxTrans(1, rotation, False, x, y)
+        pads = [trans * db.DBox(0.02, bottom, 0.48, bottom + 0.3) for bottom in (-0.43, size["l"] + 0.13)]
+        for pad in pads:
+            self.cuts(VIAS[M1], pad.left, pad.bottom, pad.right, pad.top, 0.19, 0.22)
+            self.metal(M2, pad.left, pad.bottom, pad.right, pad.top)
+        return pads
+
+    def cap(self, size, x, y):
+        """a kit cap_cmim with its MIM corner at (x, y); gives the top plate's TopMetal1, which the PCell insets"""
+        cell = self.pcell("cmim", w=f"{size['w']}u", l=f"{size['l']}u")
+        self.place(cell, x, y)
+        plate = cell.dbbox_per_layer(self.layout.layer(*METALS[TM1]))
+        return db.DBox(x, y, x + size["w"], y + size["l"]), shifted(plate, x, y)
+
+
+    def box(self, level, box):
+        self.metal(level, box.left, box.bottom, box.right, box.top)
+
+    def tie(self, bus, ring_left):
+        """a source bus in Metal2 run out to the left side of its ring, with Via1 down to the ring's Metal1"""
+        self.metal(M2, ring_left + 0.1, bus.bottom, bus.left, bus.top)
+        self.cuts(VIAS[M1], ring_left + 0.22, bus.bottom + 0.1, ring_left + 0.56, bus.top - 0.1, 0.19, 0.22)
+
+
+def save(block):
+    os.makedirs(OUT, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    block.layout.write(os.path.join(OUT, block.name + ".gds"), options)
+
+
+def shifted(box, x, y):
+    return db.DBox(box.left + x, box.bottom + y, box.right + x, box.top + y)
+
+
+def lna_gm():
+    b = Block("lna_gm")
+    m0 = SIZES["m0"]
+    row = b.row("lna_gm_m0", m0["finger"], m0["length"], [(m0["fingers"], "gate", "CASC")], dummies=True)
+    b.place(row["cell"], 0, 0)
+    width, height = row["width"], row["height"]
+
+    # source to DEG and drain to CASC, doubled in Metal3
+    deg = row["source"]
+    casc = row["drains"]["CASC"][0]
+    for box in (deg, casc):
+        b.stack(box.left, box.bottom, box.right, box.top, M2, M3)
+    b.label("DEG", M3, deg.left, deg.bottom, deg.right, deg.top)
+    b.label("CASC", M3, casc.left, casc.bottom, casc.right, casc.top)
+
+    # gate bar up to Metal5, which runs on into the bottom plate of Cin
+    gate = row["gates"]["gate"][0]
+    b.stack(gate.left, gate.bottom, gate.right, gate.top, M2, M5)
+    guard = b.ring(-0.5, -1.1, width + 0.5, height + 1.5)
+
+    cin = SIZES["cin"]
+    cap_x = width / 2 - cin["w"] / 2
+    cap_y = guard.top + 1.0 + 0.6
+    _, top = b.cap(cin, cap_x, cap_y)
+    b.metal(M5, gate.left, gate.bottom, gate.right, cap_y)
+    b.label("LG_OUT", TM1, top.left, top.bottom, top.right, top.top)
+
+    # bias feed beside the ring, its top contact level with the gate bar
+    rb = SIZES["rbias"]
+    resistor = b.pcell("rppd", w=f"{rb['w']}u", l=f"{rb['l']}u")
+    rx = guard.left - 1.5 - rb["w"]
+    ry = gate.center().y - 0.28 - rb["l"]
+    b.place(resistor, rx, ry)
+    top_pad = db.DBox(rx + 0.02, ry + rb["l"] + 0.13, rx + 0.48, ry + rb["l"] + 0.43)
+    bottom_pad = db.DBox(rx + 0.02, ry - 0.43, rx + 0.48, ry - 0.13)
+    b.cuts(VIAS[M1], top_pad.left + 0.06, top_pad.bottom + 0.055, top_pad.right - 0.06, top_pad.top - 0.055, 0.19, 0.22)
+    b.metal(M2, top_pad.left, gate.bottom, gate.left + 0.5, gate.top)
+    b.cuts(VIAS[M1], bottom_pad.left + 0.06, bottom_pad.bottom + 0.055, bottom_pad.right - 0.06, bottom_pad.top - 0.055, 0.19, 0.22)
+    b.metal(M2, bottom_pad.left, bottom_pad.bottom - 0.5, bottom_pad.right, bottom_pad.top)
+    b.label("VB_GM", M2, bottom_pad.left, bottom_pad.bottom - 0.5, bottom_pad.right, bottom_pad.top)
+
+    b.label("VSS", M1, guard.left + 0.2, guard.bottom + 0.2, guard.right - 0.2, guard.bottom + 0.58)
+    return b
+
+
+def lna_cascode_bank():
+    b = Block("lna_cascode_bank")
+    finger, length = SIZES["m1"]["finger"], SIZES["m1"]["length"]
+    half = {key: SIZES[key]["fingers"] // 2 for key in ("m1", "m2", "m3")}
+    outer = [(half["m1"], "g1", "LOAD_HI"), (half["m2"], "g2", "LOAD_HI"), (half["m3"], "g3", "LOAD_LO")]
+    groups = outer + [(SIZES["m4"]["fingers"], "g4", "LOAD_LO")] + outer[::-1]
+    row = b.row("lna_cascode_bank_cascodes", finger, length, groups)
+    b.place(row["cell"], 0, 0)
+    width, height = row["width"], row["height"]
+    xc = width / 2
+    b.ring(-0.5, -1.1, width + 0.5, height + 1.5)
+
+    # CASC on the sources, the loads on the drains: LOAD_LO in the middle, LOAD_HI joined over it in Metal5
+    casc = row["source"]
+    b.stack(casc.left, casc.bottom, casc.right, casc.top, M2, M3)
+    b.label("CASC", M3, casc.left, casc.bottom, casc.right, casc.top)
+    lo = sum(row["drains"]["LOAD_LO"][1:], row["drains"]["LOAD_LO"][0])
+    hi_left = sum(row["drains"]["LOAD_HI"][1:2], row["drains"]["LOAD_HI"][0])
+    hi_right = sum(row["drains"]["LOAD_HI"][3:], row["drains"]["LOAD_HI"][2])
+    b.stack(lo.left, lo.bottom, lo.right, lo.top, M2, M3)
+    b.label("LOAD_LO", M3, lo.left, lo.bottom, lo.right, lo.top)
+    for box in (hi_left, hi_right):
+        b.stack(box.left, box.bottom, box.right, box.top, M2, M5)
+    b.metal(M5, hi_left.left, hi_left.bottom, hi_right.right, hi_left.top)
+    b.label("LOAD_HI", M5, hi_left.left, hi_left.bottom, hi_right.right, hi_left.top)
+
+    # loads down to the tanks, LOAD_LO in Metal4 and LOAD_HI in Metal5, each onto a TopMetal1 landing
+    b.stack(xc - 3.5, lo.bottom, xc - 2, lo.top, M3, M4)
+    b.metal(M4, xc - 3.5, -60.6, xc - 2, lo.top)
+    b.stack(xc - 6, -11, xc - 2, -8, M4, TM1)
+    b.metal(M5, xc + 2, -11, xc + 3.5, hi_left.top)
+    b.stack(xc + 2, -11, xc + 6, -8, M5, TM1)
+
+    # low tank: fixed and switched capacitors under LOAD_LO, the switch under its capacitor
+    clo, clo_top = b.cap(SIZES["clo"], xc - 7 - SIZES["clo"]["w"], -16 - SIZES["clo"]["l"])
+    cflo, cflo_top = b.cap(SIZES["cflo"], clo.left - 3 - SIZES["cflo"]["w"], -16 - SIZES["cflo"]["l"])
+    b.metal(TM1, clo_top.right - 2, clo_top.top - 2, xc - 2, -8)
+    b.metal(TM1, cflo_top.right - 2, -25, clo_top.left + 2, -20)
+    switch = b.row("lna_cascode_bank_switch_lo", SIZES["swlo"]["finger"], SIZES["swlo"]["length"],
+                   [(SIZES["swlo"]["fingers"], "CAP_LO_EN", "swlo")])
+    x0, y0 = clo.left, -52
+    b.place(switch["cell"], x0, y0)
+    ring = b.ring(x0 - 0.5, y0 - 1.1, x0 + switch["width"] + 0.5, y0 + switch["height"] + 1.5)
+    b.tie(shifted(switch["source"], x0, y0), ring.left)
+    drain = shifted(switch["drains"]["swlo"][0], x0, y0)
+    b.stack(drain.left, drain.bottom, drain.right, drain.top, M2, M5)
+    b.metal(M5, drain.left, drain.bottom, drain.right, clo.bottom - 0.5)
+    gate = shifted(switch["gates"]["CAP_LO_EN"][0], x0, y0)
+    b.label("CAP_LO_EN", M2, gate.left, gate.bottom, gate.right, gate.top)
+    b.metal(M1, xc - 11, ring.top - 0.6, xc - 10.2, -1.5)
+    # fixed capacitor's bottom plate to its own tie, joined to the switch's ring
+    tie = b.pcell("ptap1", w=f"{cflo.width():.3f}u", l="0.78u")
+    b.place(tie, cflo.left, -47.5)
+    b.stack(cflo.left + 0.2, -47.33, cflo.right - 0.2, -46.89, M1, M5)
+    b.metal(M5, cflo.left, -47.5, cflo.right, cflo.bottom - 0.5)
+    b.metal(M1, cflo.right - 1, -47.33, ring.left + 0.6, -46.89)
+    # 50 kohm from LOAD_LO to the switched plate, laid flat under the switch
+    pads = b.resistor(SIZES["rtank"], xc - 2.5, -60, rotation=90)
+    near, far = sorted(pads, key=lambda pad: -pad.left)
+    b.stack(xc - 3.5, -60.6, xc - 2, -59.4, M2, M4)
+    b.stack(far.left - 0.3, -60.6, far.right + 0.5, -59.4, M2, M3)
+    b.metal(M3, far.left - 0.3, -62, far.right + 0.5, -59.4)
+    b.metal(M3, far.left - 0.3, -62, clo.left + 1.8, -61.2)
+    b.metal(M3, clo.left + 1, -62, clo.left + 1.8, drain.top)
+
+    # high tank, the same way
+    chi, chi_top = b.cap(SIZES["chi"], xc + 7, -16 - SIZES["chi"]["l"])
+    b.metal(TM1, xc + 2, chi_top.top - 2, chi_top.left + 2, -8)
+    switch = b.row("lna_cascode_bank_switch_hi", SIZES["swhi"]["finger"], SIZES["swhi"]["length"],
+                   [(SIZES["swhi"]["fingers"], "CAP_HI_EN", "swhi")])
+    x0, y0 = xc + 5, -48
+    b.place(switch["cell"], x0, y0)
+    ring = b.ring(x0 - 0.5, y0 - 1.1, x0 + switch["width"] + 0.5, y0 + switch["height"] + 1.5)
+    b.tie(shifted(switch["source"], x0, y0), ring.left)
+    drain = shifted(switch["drains"]["swhi"][0], x0, y0)
+    b.stack(drain.left, drain.bottom, drain.right, drain.top, M2, M5)
+    b.metal(M5, drain.left, drain.bottom, drain.right, chi.bottom - 0.5)
+    gate = shifted(switch["gates"]["CAP_HI_EN"][0], x0, y0)
+    b.label("CAP_HI_EN", M2, gate.left, gate.bottom, gate.right, gate.top)
+    b.metal(M1, xc + 10.2, ring.top - 0.6, xc + 11, -1.5)
+    pads = b.resistor(SIZES["rtank"], xc + 6 + SIZES["rtank"]["l"], -56, rotation=90)
+    near, far = sorted(pads, key=lambda pad: pad.left)
+    b.stack(x0 + 0.3, -56.6, x0 + 1.1, -55.4, M2, M3)
+    b.metal(M3, x0 + 0.3, -56.6, x0 + 1.1, drain.top)
+    b.stack(far.left - 0.2, -57.5, far.left + 2.4, -55, M2, TM1)
+    b.metal(TM1, chi_top.right - 4, -57.5, far.left + 2.4, -55)
+    b.metal(TM1, chi_top.right - 4, -57.5, chi_top.right, chi_top.bottom + 2)
+
+    # gate drive: stubs from each gate group up to a Metal4 channel, one channel for each band
+    channel = {"g4": 11, "g3": 12.5, "g2": 14, "g1": 15.5}
+    bands = [("g1", "EN_5G2"), ("g2", "EN_3G5"), ("g3", "EN_2G4"), ("g4", "EN_1G9")]
+    diode = b.row("lna_cascode_bank_diode", SIZES["diode"]["finger"], SIZES["diode"]["length"], [(1, "EN", "EN")])
+    left = xc - 113.5
+    b.stack(left - 1, 18, left + 4 * 56 + 1, 19.9, M1, M2)
+    b.label("VSS", M1, left - 1, 18, left + 4 * 56 + 1, 19.9)
+    for x in (-1.11, width + 0.67):
+        b.metal(M1, x, height + 1.5, x + 0.44, 18.5)
+    for n, (gate, enable) in enumerate(bands):
+        y = channel[gate]
+        x = left + 56 * n
+        ends = [x + 2, x + 2.8]
+        for bar in row["gates"][gate]:
+            cx = bar.center().x
+            b.stack(cx - 0.3, bar.bottom, cx + 0.3, bar.top, M2, M3)
+            b.metal(M3, cx - 0.3, bar.bottom, cx + 0.3, y + 0.8)
+            b.stack(cx - 0.3, y, cx + 0.3, y + 0.8, M3, M4)
+            ends += [cx - 0.3, cx + 0.3]
+        b.metal(M4, min(ends), y, max(ends), y + 0.8)
+        b.stack(x + 2, y, x + 2.8, y + 0.8, M3, M4)
+        b.metal(M3, x + 2, y, x + 2.8, 27.5)
+
+        # bypass capacitor, its top plate on the gate and its bottom plate on the VSS bus
+        b.stack(x + 2, 25.5, x + 6, 27.5, M3, TM1)
+        b.metal(TM1, x + 2, 25.5, x + 6, 32.5)
+        b.cap(SIZES["cbypass"], x + 3, 30)
+        b.stack(x + 40, 18, x + 52, 19.9, M2, M5)
+        b.metal(M5, x + 40, 18, x + 52, 30)
+
+        # diode from the enable onto the gate, and the feed resistor beside it
+        dx, dy = x + 6, 21.4
+        b.place(diode["cell"], dx, dy)
+        b.ring(dx - 0.5, dy - 1.1, dx + diode["width"] + 0.5, dy + 5.5)
+        drain = shifted(diode["drains"]["EN"][0], dx, dy)
+        bar = shifted(diode["gates"]["EN"][0], dx, dy)
+        b.metal(M2, bar.left, drain.top - 0.4, drain.right, bar.top)
+        b.label(enable, M2, bar.left, drain.top - 0.4, drain.right, bar.top)
+        b.metal(M2, x + 2, dy + 0.2, x + 11.48, dy + 1.8)
+        b.stack(x + 2, dy + 0.2, x + 2.8, dy + 1.8, M2, M3)
+        bottom, top = b.resistor(SIZES["rgate"], x + 11, 21)
+        b.metal(M2, bottom.left, bottom.bottom, bottom.right, dy + 1.8)
+        b.metal(M2, bar.left, top.bottom - 0.08, top.right, top.top)
+    return b
+
+
+if __name__ == "__main__":
+    for draw in (lna_gm, lna_cascode_bank):
+        save(draw())
