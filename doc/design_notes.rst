@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a failure met while the first cut was built, its cause and the fix that was made. Every figure is from the schematic at the typical corner unless a note says otherwise. The figures on gate resistance, tank tuning and the input match come from a scratch testbench of the RF core with ideal biases, which is not kept. The detector figures come from its block testbench, benches/blocks/detector.sp, with the corner and the tone amplitude changed by hand, and the others from signoff sim of the testbench named in the note.
+Each note records a failure met while the design was built, its cause and the fix that was made. Every figure is from the schematic at the typical corner unless a note says otherwise. The figures on gate resistance, tank tuning and the input match come from a scratch testbench of the RF core with ideal biases, which is not kept. The detector figures come from its block testbench, benches/blocks/detector.sp, with the corner and the tone amplitude changed by hand, and the others from signoff sim of the testbench named in the note.
 
 Gate offset resistance of the RF transistors
 --------------------------------------------
@@ -42,3 +42,10 @@ Simulator traps
 ---------------
 
 In ngspice 45, `meas sp` ends the run with a segmentation fault, so the band testbenches reduce their vectors with vecmin and vecmax. Plot names carry a counter shared by every analysis, so the noise analysis runs first, straight after the operating point, where its plots are noise1 and noise2.
+
+Noise figure at 5.2 GHz
+-----------------------
+
+The first cut missed the noise figure at 5.2 GHz with 5.07 dB at tt and 5.90 dB at ss_hot, and at 3.5 GHz with 4.85 dB at ss_hot. From the device contributions that band_5g2 prints, the on cascode M1 and M0 together gave about 1.8 of the noise factor of 2.2 at tt. Both fall as M0's current rises, because M0's input noise falls with its gm and the cascode's output noise falls with its own gm against the capacitance at CASC. Narrowing the off cascodes instead (one cell each for M3 and M4, two for M2) gained only 0.17 dB at 5.2 GHz and pulled CASC down to 0.37 V in the low band, so it was not kept.
+
+M0 now carries 5 mA in ten cells of ten 5 um fingers, set by a replica of one 5 um finger (1/100) and its copy in lna_bias. The replica must keep M0's finger width, because an intermediate trial with 8 um fingers in M0 and 2 um fingers in the replica ran M0 at 5.8 mA where 4.1 mA was meant. The wider fingers also keep the extracted transistors few. M0's new gate capacitance moved the 5.2 GHz match, so LG_A went from 1.15 to 1.85 nH and LG_B from 1.88 to 1.28 nH, which keeps the series sum of the 3.5 GHz state. With signoff sim of band_3g5 and band_5g2 on the schematic, NF at 5.2 GHz is 3.84 dB at tt and 4.60 dB at ss_hot, NF at 3.5 GHz is 2.99 dB at tt and 3.61 dB at ss_hot, and the worst S11 is -13.8 dB (1.9 GHz, ff_cold). The power testbench at tt gives 13.15 mW against the specification's 14 mW.
