@@ -40,8 +40,11 @@ BENCHES = band_1g9 band_2g4 band_3g5 band_5g2 power function detector
 test: netlist
 	python3 -m pytest -q tests
 
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# Every configuration runs even after one fails, so that one run reports them all.
 check: test
-	signoff run signoff/aster_bank.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Each bench at the typical corner, then one table of every row it reached.
 table: netlist
