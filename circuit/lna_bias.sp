@@ -1,4 +1,9 @@
 .subckt lna_bias IREF VB_GM VB_SF_LO VB_SF_HI VB_SK_LO VB_SK_HI IB_DET BUF_LO_EN BUF_HI_EN DET_EN VDD VSS
+xcore IREF VB_GM VB_GM VB_SF_LO VB_SF_HI VB_SK_LO VB_SK_HI IB_DET BUF_LO_EN BUF_HI_EN DET_EN VDD VSS lna_bias_core
+.ends lna_bias
+
+* VB_DRIVE is the level shift output, joined to VB_GM in lna_bias and kept apart in the bias_loop testbench to break the replica loop
+.subckt lna_bias_core IREF VB_DRIVE VB_GM VB_SF_LO VB_SF_HI VB_SK_LO VB_SK_HI IB_DET BUF_LO_EN BUF_HI_EN DET_EN VDD VSS
 
 * replica of M0
 * one 5 um finger, 1/100 of M0 with the same finger width
@@ -8,8 +13,8 @@ xrrep srep VSS VSS rppd w=2.6u l=0.44u
 * cascode gate at VDD puts x where CASC sits under the on cascode
 xmrcas IREF VDD x VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * level shift keeps IREF above x at ff_cold
-xmshift VDD IREF VB_GM VSS sg13_lv_nmos w=2u l=0.5u ng=1
-xmshsink VB_GM nbias VSS VSS sg13_lv_nmos w=8u l=2u ng=8
+xmshift VDD IREF VB_DRIVE VSS sg13_lv_nmos w=2u l=0.5u ng=1
+xmshsink VB_DRIVE nbias VSS VSS sg13_lv_nmos w=8u l=2u ng=8
 * clamps IREF one junction above VDD while the supply ramps, the reference may come first
 xmclamp IREF VDD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * dominant pole of the replica loop
@@ -68,7 +73,7 @@ xmpdsfhi VB_SF_HI offsfhi VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 xciref IREF VSS cparasitic c=10f
 xcvbgm VB_GM VSS cparasitic c=10f
 xcpgw pg VSS cparasitic c=10f
-.ends lna_bias
+.ends lna_bias_core
 
 .subckt lna_bias_enable EN OFF_SINK OFF_FOLLOWER VDD VSS
 * slow rise on n1 delays the off edge by about 2 ns, the on edge passes at once

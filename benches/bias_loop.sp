@@ -1,0 +1,107 @@
+bias_loop: loop gain of the lna_bias replica loop broken at VB_GM, and M0's current after a supply ramp
+.include ../circuit/aster_bank.sp
+.param vdd=1.2
+
+* the bias block with VB_DRIVE apart from VB_GM, loaded as in aster_bank in the 1.9 GHz state
+.subckt replica_loop VB_DRIVE VB_GM VDD VSS
+iref VSS iref 50u
+rref iref VSS 1meg
+xbias iref VB_DRIVE VB_GM vb_sf_lo vb_sf_hi vb_sk_lo vb_sk_hi ib_det buf_lo_en buf_hi_en det_en VDD VSS lna_bias_core
+
+* enables as the sequencer drives them
+ren_buf_lo VDD buf_lo_en 1k
+ren_buf_hi buf_hi_en VSS 1k
+ren_det det_en VSS 1k
+ren_1g9 VDD en_1g9 1k
+ren_2g4 en_2g4 VSS 1k
+ren_3g5 en_3g5 VSS 1k
+ren_5g2 en_5g2 VSS 1k
+ren_cap_lo VDD cap_lo_en 1k
+ren_cap_hi cap_hi_en VSS 1k
+rg_b g_b VSS 1k
+rg_c g_c VSS 1k
+rg_d g_d VSS 1k
+
+* transconductor with its gate chain, degeneration, cascodes and loads
+xlg_d rfin n1 coil l=2.34n f_low=1.9g f_high=1.9g
+xlg_c n1 n2 coil l=1.61n f_low=1.9g f_high=2.4g
+xlg_b n2 n3 coil l=1.28n f_low=1.9g f_high=3.5g
+xlg_a n3 lg_out coil l=1.85n f_low=1.9g f_high=5.2g
+xswitch rfin n1 n2 n3 g_b g_c g_d VSS lna_input_switch
+xgm lg_out casc deg VB_GM VSS lna_gm
+xls deg VSS coil l=0.8n f_low=1.9g f_high=5.2g
+xcascode casc load_lo load_hi en_1g9 en_2g4 en_3g5 en_5g2 cap_lo_en cap_hi_en VSS lna_cascode_bank
+xl_lo VDD load_lo coil l=3n f_low=1.9g f_high=2.4g
+xl_hi VDD load_hi coil l=2n f_low=3.5g f_high=5.2g
+xwire_rfin rfin VSS cparasitic c=20f
+xwire_lgout lg_out VSS cparasitic c=10f
+rsource rfin VSS 50
+cpad_in rfin VSS 50f
+.ends replica_loop
+
+* supply ramps from zero in 1 us, the operating point and the loop gain take its final level
+vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+
+* voltage injection in series at the break
+xvoltage drive_v gm_v vdd 0 replica_loop
+vinject_v gm_v drive_v dc 0 ac 1
+
+* current injection into the load side of a second copy
+xcurrent drive_i gm_i vdd 0 replica_loop
+vinject_i gm_i drive_i dc 0 ac 0
+iinject_i 0 gm_i dc 0 ac 1
+
+* whole circuit for the supply ramp, pins as in the 1.9 GHz band testbench
+iref 0 iref 50u
+rref iref 0 1meg
+vband1 band1_drive 0 0
+vband0 band0_drive 0 0
+vtest test_drive 0 0
+vstep step_drive 0 0
+vrst rst_drive 0 0
+rband1 band1_drive band1 1k
+rband0 band0_drive band0 1k
+rtest test_drive test 1k
+rstep step_drive step 1k
+rrst rst_drive rst_n 1k
+rsource rfin 0 50
+cpad_in rfin 0 50f
+rload rfout 0 50
+cpad_out rfout 0 50f
+ctester test_out 0 10p
+rtester test_out 0 1meg
+xdut rfin rfout test_out iref band1 band0 test step rst_n vdd 0 aster_bank
+
+.control
+op
+let vb_gm_v = v(gm_v)
+let m0_op_ma = 1000*i(l.xdut.xls.l1)
+print vb_gm_v m0_op_ma
+
+* Middlebrook's double injection, combined as in Tian's method
+ac dec 40 1k 10g
+let tv = -v(drive_v)/v(gm_v)
+let ti = i(vinject_i)/(1 - i(vinject_i))
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+let loop_dc_db = loop_db[0]
+let loop_dc_phase = loop_phase[0]
+meas ac unity_gain when loop_db=0 fall=1
+meas ac phase_at_unity find loop_phase at=unity_gain
+let unity_gain_mhz = unity_gain/1e6
+let phase_margin_deg = 180 + phase_at_unity
+print loop_dc_db loop_dc_phase unity_gain_mhz phase_margin_deg
+
+* supply ramp with the reference present
+save i(l.xdut.xls.l1) v(vdd)
+tran 1n 3u
+let m0 = 1000*i(l.xdut.xls.l1)
+meas tran m0_drain_ma find m0 at=3u
+let band = 0.01*m0_drain_ma
+let deviation = abs(m0 - m0_drain_ma)
+meas tran m0_arrival when deviation=$&band cross=last
+let m0_settle_ns = 1e9*m0_arrival
+print m0_drain_ma m0_settle_ns
+.endc
+.end
