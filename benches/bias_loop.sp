@@ -84,7 +84,11 @@ let tv = -v(drive_v)/v(gm_v)
 let ti = i(vinject_i)/(1 - i(vinject_i))
 let loop = (tv*ti - 1)/(tv + ti + 2)
 let loop_db = db(loop)
+* Shift the phase by whole turns so that it starts below 90 degrees, because a loop
+* that is positive feedback at DC must read as unstable and not as 360 degrees better.
 let loop_phase = 180/pi*cph(loop)
+let turns = floor((loop_phase[0] + 270)/360)
+let loop_phase = loop_phase - 360*turns
 let loop_dc_db = loop_db[0]
 let loop_dc_phase = loop_phase[0]
 meas ac unity_gain when loop_db=0 fall=1
