@@ -30,7 +30,7 @@ detector                  lna_detector
 Results
 -------
 
-Every figure below comes from the schematic, from ``make crossings`` in one pass over all six corners. Times are wall-clock seconds on a shared machine. The limits are the specification's: S21 of at least 10 dB, S11 of -10 dB or better over the centre plus or minus 50 MHz, NF of at most 4 dB at 1.9 and 2.4 GHz, 4.5 dB at 3.5 GHz and 5 dB at 5.2 GHz, Rollett K above 1, a phase margin of at least 45 degrees for the bias loop, and a detector rise of at least 4 mV. Every figure meets its limit at every crossing, and no run failed.
+Every figure below comes from the schematic, from ``make crossings`` at all six corners, with the detector and the bias loop run by setting CROSSING_BENCHES. Times are wall-clock seconds on a shared machine. The limits are the specification's: S21 of at least 10 dB, S11 of -10 dB or better over the centre plus or minus 50 MHz, NF of at most 4 dB at 1.9 and 2.4 GHz, 4.5 dB at 3.5 GHz and 5 dB at 5.2 GHz, Rollett K above 1, a phase margin of at least 45 degrees for the bias loop, and a detector rise of at least 4 mV. Every figure meets its limit at every crossing, and no run failed.
 
 Band testbenches
 ~~~~~~~~~~~~~~~~
