@@ -106,7 +106,7 @@ op
 let m0_1g9_ma = -i(vload_lo)*1e3
 let vb_gm = v(vb_gm)
 let casc_1g9 = v(casc)
-let replica_drain = v(xdut.x)
+let replica_drain = v(xdut.xcore.x)
 let sink_lo_ma = @n.xsklo.nsg13_lv_nmos[ids]*1e3
 let vb_sk_lo = v(vb_sk_lo)
 let vb_sf_lo = v(vb_sf_lo)
@@ -116,8 +116,8 @@ let ib_det_ua = -i(vibdet)*1e6
 print m0_1g9_ma vb_gm casc_1g9 replica_drain sink_lo_ma vb_sk_lo vb_sf_lo sf_ratio_lo out_int_lo ib_det_ua
 let vddv = v(vdd)
 let op_iref = v(iref)
-let op_pg = v(xdut.pg)
-let op_nbias = v(xdut.nbias)
+let op_pg = v(xdut.xcore.pg)
+let op_nbias = v(xdut.xcore.nbias)
 let op_ib_det = i(vibdet)
 set op_vb_gm = "$&vb_gm"
 set op_iref = "$&op_iref"
@@ -177,8 +177,8 @@ tran 0.1n 6.4u 0 0.5n uic
 
 meas tran su_vb_gm find v(vb_gm) at=2.4u
 meas tran su_iref find v(iref) at=2.4u
-meas tran su_pg find v(xdut.pg) at=2.4u
-meas tran su_nbias find v(xdut.nbias) at=2.4u
+meas tran su_pg find v(xdut.xcore.pg) at=2.4u
+meas tran su_nbias find v(xdut.xcore.nbias) at=2.4u
 meas tran su_sk find v(vb_sk_lo) at=2.4u
 meas tran su_sf find v(vb_sf_lo) at=2.4u
 meas tran su_ibdet find i(vibdet) at=2.4u
