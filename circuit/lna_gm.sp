@@ -1,8 +1,8 @@
 .subckt lna_gm LG_OUT CASC DEG VB_GM VSS
 * dc block, 5.4 pF keeps its reactance under 6 ohm at 5.2 GHz
 xcin LG_OUT gate cap_cmim w=60u l=60u
-* 5.2 kohm bias feed, far above the 50 ohm match, recovers the gate in 30 ns after a band change
-xrbias VB_GM gate VSS rppd w=0.5u l=10u
+* 2.6 kohm bias feed, far above the 50 ohm match, recovers the gate in 16 ns after a band change
+xrbias VB_GM gate VSS rppd w=0.5u l=5u
 * ten cells of ten 5 um fingers at 5 mA, the current that brings the 5.2 GHz noise of M0 and the cascode down
 * each cell carries its own 40 ohm gate offset resistance, so ten in parallel cut its noise to 4 ohm
 * 5 um fingers keep the extracted transistor at 100 devices
