@@ -49,3 +49,13 @@ Noise figure at 5.2 GHz
 The first cut missed the noise figure at 5.2 GHz with 5.07 dB at tt and 5.90 dB at ss_hot, and at 3.5 GHz with 4.85 dB at ss_hot. From the device contributions that band_5g2 prints, the on cascode M1 and M0 together gave about 1.8 of the noise factor of 2.2 at tt. Both fall as M0's current rises, because M0's input noise falls with its gm and the cascode's output noise falls with its own gm against the capacitance at CASC. Narrowing the off cascodes instead (one cell each for M3 and M4, two for M2) gained only 0.17 dB at 5.2 GHz and pulled CASC down to 0.37 V in the low band, so it was not kept.
 
 M0 now carries 5 mA in ten cells of ten 5 um fingers, set by a replica of one 5 um finger (1/100) and its copy in lna_bias. The replica must keep M0's finger width, because an intermediate trial with 8 um fingers in M0 and 2 um fingers in the replica ran M0 at 5.8 mA where 4.1 mA was meant. The wider fingers also keep the extracted transistors few. M0's new gate capacitance moved the 5.2 GHz match, so LG_A went from 1.15 to 1.85 nH and LG_B from 1.88 to 1.28 nH, which keeps the series sum of the 3.5 GHz state. With signoff sim of band_3g5 and band_5g2 on the schematic, NF at 5.2 GHz is 3.84 dB at tt and 4.60 dB at ss_hot, NF at 3.5 GHz is 2.99 dB at tt and 3.61 dB at ss_hot, and the worst S11 is -13.8 dB (1.9 GHz, ff_cold). The power testbench at tt gives 13.15 mW against the specification's 14 mW.
+
+Maximum time step of the function testbench
+-------------------------------------------
+
+The function testbench keeps its fixed 16 ps maximum step. While a tone is on, the truncation error already holds the step near 23 ps at tt and 11 ps at ss_cold, so a larger bound only speeds the tone-off parts. A 100 ns slice took 31 s at 16 ps and 20 s at 100 ps at tt, and 48 s and 36 s at ss_cold. The whole run at tt with a 100 ps bound took 765 s against 987 s at 16 ps, but it moved rise_min_mv from 63.05 to 66.62 mV and settle_max_ns from 171.3 to 243.2 ns, far outside the 0.2 mV and 2 ns allowed for the change. The settling band of 0.5 mV is about 6e-4 of the level on TEST_OUT, finer than the relative tolerance of 1e-3 that the configuration sets, so the figure follows the time step. The bound stays until a change of solver or tolerance is shown to hold the figures. These runs were signoff sim of the function testbench at tt and ss_cold on the schematic, with other simulations sharing the machine.
+
+Detector settling after the current increase
+--------------------------------------------
+
+With M0 at 5 mA the function testbench at 16 ps settled in 171.3 ns at tt and 201.3 ns at ss_cold, where the STEP from 3.5 to 5.2 GHz was the worst dwell. On every band change the new cascode gate rises with a time constant near 25 ns, because the sequencer's cells charge its 4 pF bypass slowly, while the old gate falls in about 20 ns, so CASC drops from about 0.47 V to 0.1 V for about 20 ns. Cgd couples that step onto M0's gate, which then recovers through its bias feed. The feed is now 2.6 kohm, which cost 0.10 dB of NF and 0.11 dB of S21 at 1.9 GHz and 0.06 dB of each at 5.2 GHz at tt. The next runs settled in 157.0 ns at tt and 181.6 ns at ss_cold on the schematic.
