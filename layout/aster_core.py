@@ -14,7 +14,7 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
 SIZES = {
     "m0": dict(finger=5, length=0.13, fingers=100),
     "cin": dict(w=60, l=60),
-    "rbias": dict(w=0.5, l=10),
+    "rbias": dict(w=0.5, l=5),
     "m1": dict(finger=7.5, length=0.13, fingers=16),
     "m2": dict(finger=7.5, length=0.13, fingers=12),
     "m3": dict(finger=7.5, length=0.13, fingers=8),
