@@ -43,7 +43,7 @@ test: netlist
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Every configuration runs even after one fails, so that one run reports them all.
-check: test
+check: test layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Each bench at the typical corner, then one table of every row it reached.
