@@ -23,7 +23,7 @@ rg_c g_c VSS 1k
 rg_d g_d VSS 1k
 
 * transconductor with its gate chain, degeneration, cascodes and loads
-xlg_d rfin n1 coil l=2.34n f_low=1.9g f_high=1.9g
+xlg_d rfin n1 coil l=2.9n f_low=1.9g f_high=1.9g
 xlg_c n1 n2 coil l=1.61n f_low=1.9g f_high=2.4g
 xlg_b n2 n3 coil l=1.28n f_low=1.9g f_high=3.5g
 xlg_a n3 lg_out coil l=1.85n f_low=1.9g f_high=5.2g

@@ -10,7 +10,7 @@
 .subckt aster_bank RFIN RFOUT TEST_OUT IREF BAND1 BAND0 TEST STEP RST_N VDD VSS
 
 * gate coil chain, each coil Q 10 at the lowest and highest band it carries
-xlg_d RFIN N1 coil l=2.34n f_low=1.9g f_high=1.9g
+xlg_d RFIN N1 coil l=2.9n f_low=1.9g f_high=1.9g
 xlg_c N1 N2 coil l=1.61n f_low=1.9g f_high=2.4g
 xlg_b N2 N3 coil l=1.28n f_low=1.9g f_high=3.5g
 xlg_a N3 LG_OUT coil l=1.85n f_low=1.9g f_high=5.2g
