@@ -6,14 +6,14 @@ xcchi LOAD_HI ghi cap_cmim w=26u l=26u
 xrlo VB_SF_LO glo VSS rppd w=0.5u l=20u
 xrhi VB_SF_HI ghi VSS rppd w=0.5u l=20u
 * four cells of five 10 um fingers at 5 mA drive 50 ohm with about 20 ohm of output resistance
-xmfloa VDD glo OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=5 rfmode=1
-xmflob VDD glo OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=5 rfmode=1
-xmfloc VDD glo OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=5 rfmode=1
-xmflod VDD glo OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=5 rfmode=1
-xmfhia VDD ghi OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=5 rfmode=1
-xmfhib VDD ghi OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=5 rfmode=1
-xmfhic VDD ghi OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=5 rfmode=1
-xmfhid VDD ghi OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=5 rfmode=1
+xmfloa VDD glo OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=2 rfmode=1
+xmflob VDD glo OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=2 rfmode=1
+xmfloc VDD glo OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=2 rfmode=1
+xmflod VDD glo OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=2 rfmode=1
+xmfhia VDD ghi OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=2 rfmode=1
+xmfhib VDD ghi OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=2 rfmode=1
+xmfhic VDD ghi OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=2 rfmode=1
+xmfhid VDD ghi OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=2 rfmode=1
 * 5 mA sinks, 40 times the bias block's diode
 xsklo OUT_INT VB_SK_LO VSS VSS sg13_lv_nmos w=200u l=0.26u ng=40
 xskhi OUT_INT VB_SK_HI VSS VSS sg13_lv_nmos w=200u l=0.26u ng=40

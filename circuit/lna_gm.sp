@@ -6,14 +6,11 @@ xrbias VB_GM gate VSS rppd w=0.5u l=5u
 * ten cells of ten 5 um fingers at 5 mA, the current that brings the 5.2 GHz noise of M0 and the cascode down
 * each cell carries its own 40 ohm gate offset resistance, so ten in parallel cut its noise to 4 ohm
 * 5 um fingers keep the extracted transistor at 100 devices
-xm0a CASC gate DEG VSS sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1
-xm0b CASC gate DEG VSS sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1
-xm0c CASC gate DEG VSS sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1
-xm0d CASC gate DEG VSS sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1
-xm0e CASC gate DEG VSS sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1
-xm0f CASC gate DEG VSS sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1
-xm0g CASC gate DEG VSS sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1
-xm0h CASC gate DEG VSS sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1
-xm0i CASC gate DEG VSS sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1
-xm0j CASC gate DEG VSS sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1
+xm0a CASC gate DEG VSS sg13_lv_nmos w=60u l=0.13u ng=6 rfmode=1
+xm0b CASC gate DEG VSS sg13_lv_nmos w=60u l=0.13u ng=6 rfmode=1
+xm0c CASC gate DEG VSS sg13_lv_nmos w=60u l=0.13u ng=6 rfmode=1
+xm0d CASC gate DEG VSS sg13_lv_nmos w=60u l=0.13u ng=6 rfmode=1
+xm0e CASC gate DEG VSS sg13_lv_nmos w=60u l=0.13u ng=6 rfmode=1
+xm0f CASC gate DEG VSS sg13_lv_nmos w=60u l=0.13u ng=6 rfmode=1
+xm0g CASC gate DEG VSS sg13_lv_nmos w=60u l=0.13u ng=6 rfmode=1
 .ends lna_gm

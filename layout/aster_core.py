@@ -12,7 +12,7 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
 
 # device sizes in um, the same as the schematics in circuit/
 SIZES = {
-    "m0": dict(finger=5, length=0.13, fingers=100),
+    "m0": dict(finger=10, length=0.13, fingers=42),
     "cin": dict(w=60, l=60),
     "rbias": dict(w=0.5, l=5),
     "m1": dict(finger=7.5, length=0.13, fingers=16),
