@@ -24,6 +24,7 @@ SIZES = {
     "cbypass": dict(w=52, l=52),
     "cflo": dict(w=26, l=28),
     "clo": dict(w=25, l=26),
+    "cfhi": dict(w=7, l=7),
     "chi": dict(w=21, l=21),
     "swlo": dict(finger=5, length=0.13, fingers=48),
     "swhi": dict(finger=5, length=0.13, fingers=60),
@@ -317,6 +318,11 @@ def lna_cascode_bank():
     # high tank, the same way
     chi, chi_top = b.cap(SIZES["chi"], xc + 7, -16 - SIZES["chi"]["l"])
     b.metal(TM1, xc + 2, chi_top.top - 2, chi_top.left + 2, -8)
+    # fixed capacitor beside the landing, its bottom plate on the Metal1 strip that joins the rings
+    cfhi, cfhi_top = b.cap(SIZES["cfhi"], xc + 12.6, -13)
+    b.metal(TM1, xc + 2, -11, cfhi_top.left + 2, -8)
+    b.metal(M5, xc + 10.2, cfhi.bottom + 1, cfhi.left, cfhi.top - 1)
+    b.stack(xc + 10.2, cfhi.bottom + 1, xc + 11, cfhi.top - 1, M1, M5)
     switch = b.row("lna_cascode_bank_switch_hi", SIZES["swhi"]["finger"], SIZES["swhi"]["length"],
                    [(SIZES["swhi"]["fingers"], "CAP_HI_EN", "swhi")])
     x0, y0 = xc + 5, -48
