@@ -17,7 +17,7 @@ xmfhid VDD ghi OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=5 rfmode=1
 * 5 mA sinks, 40 times the bias block's diode
 xsklo OUT_INT VB_SK_LO VSS VSS sg13_lv_nmos w=200u l=0.26u ng=40
 xskhi OUT_INT VB_SK_HI VSS VSS sg13_lv_nmos w=200u l=0.26u ng=40
-* 10.1 pF output coupling
-xcout OUT_INT RFOUT cap_cmim w=82u l=82u
-xcout_wire OUT_INT VSS cparasitic c=20f
+* 10.1 pF output coupling in two halves, because the kit allows no single MIM over 5625 um2
+xcouta OUT_INT RFOUT cap_cmim w=58u l=58u
+xcoutb OUT_INT RFOUT cap_cmim w=58u l=58u
 .ends lna_buffer

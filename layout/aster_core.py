@@ -33,7 +33,7 @@ SIZES = {
     "rfollower": dict(w=0.5, l=20),
     "follower": dict(finger=10, length=0.13, fingers=20),
     "sink": dict(finger=5, length=0.26, fingers=40),
-    "cout": dict(w=82, l=82),
+    "cout": dict(w=58, l=58),
 }
 
 METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]
@@ -389,6 +389,87 @@ def lna_cascode_bank():
     return b
 
 
+def lna_buffer():
+    b = Block("lna_buffer")
+    follower, sink = SIZES["follower"], SIZES["sink"]
+    offset = 0.5
+
+    # followers mirrored about OUT_INT, low branch above and high branch below, sources facing
+    rows = b.row("lna_buffer_follower", follower["finger"], follower["length"], [(follower["fingers"], "gate", "VDD")])
+    width = rows["width"]
+    up = db.DCplxTrans(1, 0, False, 0, offset)
+    down = db.DCplxTrans(1, 0, True, 0, -offset)
+    b.place(rows["cell"], 0, offset)
+    b.place(rows["cell"], 0, -offset, mirror=True)
+    guard = b.ring(-0.5, -follower["finger"] - offset - 1.5, width + 0.5, follower["finger"] + offset + 1.5)
+    source = rows["source"]
+    out = db.DBox(source.left, -offset - source.top, source.right, offset + source.top)
+    b.stack(out.left, out.bottom, out.right, out.top, M2, M4)
+
+    # drains to a VDD bar on the left in Metal4
+    vdd = []
+    for trans in (up, down):
+        drain = trans * rows["drains"]["VDD"][0]
+        b.stack(drain.left, drain.bottom, drain.right, drain.top, M2, M3)
+        b.metal(M3, -4, drain.bottom, drain.left, drain.top)
+        b.stack(-4, drain.bottom, -2, drain.top, M3, M4)
+        vdd.append(drain)
+    b.label("VDD", M4, -4, vdd[1].bottom, -2, vdd[0].top)
+
+    # sinks on the right, sources facing and tied to their own ring
+    sinks = b.row("lna_buffer_sink", sink["finger"], sink["length"], [(sink["fingers"], "gate", "OUT_INT")])
+    sink_x = guard.right + 2.2
+    sink_up = db.DCplxTrans(1, 0, False, sink_x, offset)
+    sink_down = db.DCplxTrans(1, 0, True, sink_x, -offset)
+    b.place(sinks["cell"], sink_x, offset)
+    b.place(sinks["cell"], sink_x, -offset, mirror=True)
+    sink_guard = b.ring(sink_x - 0.5, -sink["finger"] - offset - 1.5, sink_x + sinks["width"] + 0.5, sink["finger"] + offset + 1.5)
+    b.metal(M1, guard.right - 0.6, -1, sink_guard.left + 0.6, 1)
+    for trans, bias in ((sink_up, "VB_SK_LO"), (sink_down, "VB_SK_HI")):
+        b.tie(trans * sinks["source"], sink_guard.left)
+        drain = trans * sinks["drains"]["OUT_INT"][0]
+        b.stack(drain.left, drain.bottom, drain.right, drain.top, M2, M4)
+        bar = trans * sinks["gates"]["gate"][0]
+        b.label(bias, M2, bar.left, bar.bottom, bar.right, bar.top)
+
+    # OUT_INT across both groups in Metal4 to TopMetal1, straight onto the top plates of the two halves of Cout
+    right = sink_x + sinks["width"]
+    top = offset + sink["finger"] - 0.1
+    b.stack(out.left, -top, right, top, M4, TM1)
+    size = SIZES["cout"]
+    first, first_top = b.cap(size, sink_guard.right + 3, -size["l"] / 2)
+    second, second_top = b.cap(size, first.right + 3, -size["l"] / 2)
+    b.metal(TM1, right - 1, -top, first_top.left + 2, top)
+    b.metal(TM1, first_top.right - 2, -top, second_top.left + 2, top)
+    b.metal(M5, first.right, -size["l"] / 2 + 2, second.left, size["l"] / 2 - 2)
+    b.label("OUT_INT", TM1, right - 1, -top, first.left - 1, top)
+    b.label("RFOUT", M5, second.right - 1, -2, second.right + 3, 2)
+
+    # coupling caps over and under the followers, their bottom plates on the gate bars in Metal5
+    for trans, load, bias, sign in ((up, "LOAD_LO", "VB_SF_LO", 1), (down, "LOAD_HI", "VB_SF_HI", -1)):
+        bar = trans * rows["gates"]["gate"][0]
+        b.stack(bar.left, bar.bottom, bar.right, bar.top, M2, M5)
+        size = SIZES["ccouple"]
+        y = 15 if sign > 0 else -15 - size["l"]
+        cap, plate = b.cap(size, -1.5, y)
+        edge = cap.bottom if sign > 0 else cap.top
+        b.metal(M5, bar.left, min(bar.top, edge), bar.right, max(bar.bottom, edge))
+        b.label(load, TM1, plate.left, plate.bottom, plate.right, plate.top)
+
+        # gate feed to the left of the cap, its near pad level with the gate bar
+        feed = SIZES["rfollower"]
+        x = cap.left - 3.5
+        if sign > 0:
+            near, far = b.resistor(feed, x, bar.bottom + 0.43)
+        else:
+            far, near = b.resistor(feed, x, bar.top - 0.43 - feed["l"])
+        b.metal(M2, near.left, bar.bottom, bar.left + 0.5, bar.top)
+        b.label(bias, M2, far.left, far.bottom - 0.5 * (sign < 0), far.right, far.top + 0.5 * (sign > 0))
+
+    b.label("VSS", M1, guard.left + 0.2, guard.bottom + 0.2, guard.right - 0.2, guard.bottom + 0.58)
+    return b
+
+
 if __name__ == "__main__":
-    for draw in (lna_gm, lna_cascode_bank):
+    for draw in (lna_gm, lna_cascode_bank, lna_buffer):
         save(draw())
