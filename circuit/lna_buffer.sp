@@ -5,7 +5,7 @@ xcchi LOAD_HI ghi cap_cmim w=26u l=26u
 * 10.4 kohm gate feeds, 4% of the tank's Q, settle the follower bias in about 15 ns
 xrlo VB_SF_LO glo VSS rppd w=0.5u l=20u
 xrhi VB_SF_HI ghi VSS rppd w=0.5u l=20u
-* four cells of five 10 um fingers at 5 mA drive 50 ohm with about 20 ohm of output resistance
+* four cells of two 25 um fingers at 5 mA drive 50 ohm with about 20 ohm of output resistance
 xmfloa VDD glo OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=2 rfmode=1
 xmflob VDD glo OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=2 rfmode=1
 xmfloc VDD glo OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=2 rfmode=1

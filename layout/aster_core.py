@@ -31,7 +31,7 @@ SIZES = {
     "rtank": dict(w=0.5, l=96),
     "ccouple": dict(w=26, l=26),
     "rfollower": dict(w=0.5, l=20),
-    "follower": dict(finger=10, length=0.13, fingers=20),
+    "follower": dict(finger=25, length=0.13, fingers=8),
     "sink": dict(finger=5, length=0.26, fingers=40),
     "cout": dict(w=58, l=58),
 }
