@@ -23,13 +23,13 @@ rg_c g_c VSS 1k
 rg_d g_d VSS 1k
 
 * transconductor with its gate chain, degeneration, cascodes and loads
-xlg_d rfin n1 coil l=2.9n f_low=1.9g f_high=1.9g
-xlg_c n1 n2 coil l=1.61n f_low=1.9g f_high=2.4g
-xlg_b n2 n3 coil l=1.28n f_low=1.9g f_high=3.5g
-xlg_a n3 lg_out coil l=1.85n f_low=1.9g f_high=5.2g
+xlg_d rfin n1 coil l=3.4n f_low=1.9g f_high=1.9g
+xlg_c n1 n2 coil l=2.8n f_low=1.9g f_high=2.4g
+xlg_b n2 n3 coil l=1.7n f_low=1.9g f_high=3.5g
+xlg_a n3 lg_out coil l=2.0n f_low=1.9g f_high=5.2g
 xswitch rfin n1 n2 n3 g_b g_c g_d VSS lna_input_switch
 xgm lg_out casc deg VB_GM VSS lna_gm
-xls deg VSS coil l=0.8n f_low=1.9g f_high=5.2g
+xls deg VSS coil l=0.5n f_low=1.9g f_high=5.2g
 xcascode casc load_lo load_hi en_1g9 en_2g4 en_3g5 en_5g2 cap_lo_en cap_hi_en VSS lna_cascode_bank
 xl_lo VDD load_lo coil l=3n f_low=1.9g f_high=2.4g
 xl_hi VDD load_hi coil l=2n f_low=3.5g f_high=5.2g

@@ -10,15 +10,15 @@
 .subckt aster_bank RFIN RFOUT TEST_OUT IREF BAND1 BAND0 TEST STEP RST_N VDD VSS
 
 * gate coil chain, each coil Q 10 at the lowest and highest band it carries
-xlg_d RFIN N1 coil l=2.9n f_low=1.9g f_high=1.9g
-xlg_c N1 N2 coil l=1.61n f_low=1.9g f_high=2.4g
-xlg_b N2 N3 coil l=1.28n f_low=1.9g f_high=3.5g
-xlg_a N3 LG_OUT coil l=1.85n f_low=1.9g f_high=5.2g
+xlg_d RFIN N1 coil l=3.4n f_low=1.9g f_high=1.9g
+xlg_c N1 N2 coil l=2.8n f_low=1.9g f_high=2.4g
+xlg_b N2 N3 coil l=1.7n f_low=1.9g f_high=3.5g
+xlg_a N3 LG_OUT coil l=2.0n f_low=1.9g f_high=5.2g
 xswitch RFIN N1 N2 N3 G_B G_C G_D VSS lna_input_switch
 
 * transconductor and degeneration
 xgm LG_OUT CASC DEG VB_GM VSS lna_gm
-xls DEG VSS coil l=0.8n f_low=1.9g f_high=5.2g
+xls DEG VSS coil l=0.5n f_low=1.9g f_high=5.2g
 
 * cascode bank and loads
 xcascode CASC LOAD_LO LOAD_HI EN_1G9 EN_2G4 EN_3G5 EN_5G2 CAP_LO_EN CAP_HI_EN VSS lna_cascode_bank

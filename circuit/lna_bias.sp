@@ -10,8 +10,8 @@ xcore IREF VB_GM VB_GM VB_SF_LO VB_SF_HI VB_SK_LO VB_SK_HI IB_DET BUF_LO_EN BUF_
 * M0's 10 um fingers carry about 20% more current per um than this finger at the same gate voltage,
 * which sets M0 near 5 mA and holds within 2% over the corners
 xmrep x VB_GM srep VSS sg13_lv_nmos w=5u l=0.13u ng=1
-* 100 times the 0.7 ohm of the degeneration coil
-xrrep srep VSS VSS rppd w=2.6u l=0.44u
+* 84 times the 0.44 ohm of the degeneration coil
+xrrep srep VSS VSS rppd w=5u l=0.44u
 * cascode gate at VDD puts x where CASC sits under the on cascode
 xmrcas IREF VDD x VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * level shift keeps IREF above x at ff_cold
@@ -26,7 +26,7 @@ xcbyp VB_GM VSS cap_cmim w=26u l=26u
 
 * copy of the replica into the pmos reference
 xmcopy xc VB_GM scopy VSS sg13_lv_nmos w=5u l=0.13u ng=1
-xrcopy scopy VSS VSS rppd w=2.6u l=0.44u
+xrcopy scopy VSS VSS rppd w=5u l=0.44u
 xmccas pg VDD xc VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * ten 4 um fingers at 5 uA each, low VSG leaves the copy cascode headroom
 xmpref pg pg VDD VDD sg13_lv_pmos w=40u l=0.5u ng=10
