@@ -55,6 +55,19 @@ Maximum time step of the function testbench
 
 The function testbench keeps its fixed 16 ps maximum step. While a tone is on, the truncation error already holds the step near 23 ps at tt and 11 ps at ss_cold, so a larger bound only speeds the tone-off parts. A 100 ns slice took 31 s at 16 ps and 20 s at 100 ps at tt, and 48 s and 36 s at ss_cold. The whole run at tt with a 100 ps bound took 765 s against 987 s at 16 ps, but it moved rise_min_mv from 63.05 to 66.62 mV and settle_max_ns from 171.3 to 243.2 ns, far outside the 0.2 mV and 2 ns allowed for the change. The settling band of 0.5 mV is about 6e-4 of the level on TEST_OUT, finer than the relative tolerance of 1e-3 that the configuration sets, so the figure follows the time step. The bound stays until a change of solver or tolerance is shown to hold the figures. These runs were signoff sim of the function testbench at tt and ss_cold on the schematic, with other simulations sharing the machine.
 
+A second study ran a 300 ns slice of the function testbench in the 5.2 GHz state at tt, reached by three STEPs right after reset with the tone on from 100 ns, at maximum steps of 4, 8, 16, 24, 40 and 100 ps. The table gives the tone's amplitude on RFOUT and the mean of TEST_OUT over the last 50 ns. The error falls with the square of the step, so the 16 ps bound reads the 5.2 GHz output about 0.6 dB low and the detector level about 7 mV low. Both errors lie on the safe side of the gain and rise rows. Every bound above 16 ps moved the level by at least 2.7 mV, far outside the 0.2 mV allowed, and saved only 10 to 17% of the run time, so the bound stays at 16 ps. The runs were signoff sim of a copy of the function testbench with its STEP and tone sources changed, on the schematic.
+
+========  ==========  ============  ========
+Step      RFOUT (mV)  TEST_OUT (V)  Time (s)
+========  ==========  ============  ========
+4 ps      83.97       0.7811        413
+8 ps      82.61       0.7795        180
+16 ps     78.13       0.7739        148
+24 ps     75.90       0.7712        132
+40 ps     75.91       0.7712        134
+100 ps    75.86       0.7710        123
+========  ==========  ============  ========
+
 Detector settling after the current increase
 --------------------------------------------
 
