@@ -26,8 +26,8 @@ SIZES = {
     "clo": dict(w=25, l=26),
     "cfhi": dict(w=7, l=7),
     "chi": dict(w=21, l=21),
-    "swlo": dict(finger=5, length=0.13, fingers=48),
-    "swhi": dict(finger=5, length=0.13, fingers=60),
+    "swlo": dict(finger=30, length=0.13, fingers=8),
+    "swhi": dict(finger=30, length=0.13, fingers=10),
     "rtank": dict(w=0.5, l=96),
     "ccouple": dict(w=26, l=26),
     "rfollower": dict(w=0.5, l=20),
@@ -165,6 +165,12 @@ class Block:
                 self.metal(M1, min(outer, inner) - 0.125, -0.61, max(outer, inner) + 0.125, 0, cell)
         return info
 
+    def lay(self, row, trans):
+        """place a row and give its buses and gate bars where they land"""
+        self.top.insert(db.DCellInstArray(row["cell"].cell_index(), trans))
+        return dict(box=trans * row["cell"].dbbox(), source=trans * row["source"],
+                    drains={net: [trans * box for box in boxes] for net, boxes in row["drains"].items()},
+                    gates={net: [trans * box for box in boxes] for net, boxes in row["gates"].items()})
 
     def resistor(self, size, x, y, rotation=0):
         """a kit rppd with its origin at (x, y), and its two contact pads, each with a Via1 up to Metal2"""
@@ -192,6 +198,24 @@ class Block:
         """a source bus in Metal2 run out to the left side of its ring, with Via1 down to the ring's Metal1"""
         self.metal(M2, ring_left + 0.1, bus.bottom, bus.left, bus.top)
         self.cuts(VIAS[M1], ring_left + 0.22, bus.bottom + 0.1, ring_left + 0.56, bus.top - 0.1, 0.19, 0.22)
+
+    def tank_switch(self, drain, gate, x, y, plate):
+        """a tank switch on its side in its own ring, fingers running right from x and the gate bar at the right end
+
+        The sources are tied to the ring's left side, and the drain bus rises in Metal5 to plate, the bottom edge of
+        the switched capacitor above it."""
+        size = SIZES[drain]
+        row = self.row(f"{self.name}_{drain}", size["finger"], size["length"], [(size["fingers"], gate, drain)])
+        switch = self.lay(row, db.DCplxTrans(1, 270, False, x, y + row["width"]))
+        box = switch["box"]
+        ring = self.ring(box.left - 0.5, box.bottom - 0.5, box.right + 0.5, box.top + 0.5)
+        self.tie(switch["source"], ring.left)
+        bus = switch["drains"][drain][0]
+        self.stack(bus.left, bus.bottom, bus.right, bus.top, M2, M5)
+        self.metal(M5, bus.left, bus.bottom, bus.right, plate - 0.5)
+        bar = switch["gates"][gate][0]
+        self.label(gate, M2, bar.left, bar.bottom, bar.right, bar.top)
+        return ring, bus
 
 
 def save(block):
@@ -288,32 +312,19 @@ def lna_cascode_bank():
     cflo, cflo_top = b.cap(SIZES["cflo"], clo.left - 3 - SIZES["cflo"]["w"], -16 - SIZES["cflo"]["l"])
     b.metal(TM1, clo_top.right - 2, clo_top.top - 2, xc - 2, -8)
     b.metal(TM1, cflo_top.right - 2, -25, clo_top.left + 2, -20)
-    switch = b.row("lna_cascode_bank_switch_lo", SIZES["swlo"]["finger"], SIZES["swlo"]["length"],
-                   [(SIZES["swlo"]["fingers"], "CAP_LO_EN", "swlo")])
-    x0, y0 = clo.left, -52
-    b.place(switch["cell"], x0, y0)
-    ring = b.ring(x0 - 0.5, y0 - 1.1, x0 + switch["width"] + 0.5, y0 + switch["height"] + 1.5)
-    b.tie(shifted(switch["source"], x0, y0), ring.left)
-    drain = shifted(switch["drains"]["swlo"][0], x0, y0)
-    b.stack(drain.left, drain.bottom, drain.right, drain.top, M2, M5)
-    b.metal(M5, drain.left, drain.bottom, drain.right, clo.bottom - 0.5)
-    gate = shifted(switch["gates"]["CAP_LO_EN"][0], x0, y0)
-    b.label("CAP_LO_EN", M2, gate.left, gate.bottom, gate.right, gate.top)
+    ring, drain = b.tank_switch("swlo", "CAP_LO_EN", clo.left - 6, -52, clo.bottom)
     b.metal(M1, xc - 11, ring.top - 0.6, xc - 10.2, -1.5)
-    # fixed capacitor's bottom plate to its own tie, joined to the switch's ring
-    tie = b.pcell("ptap1", w=f"{cflo.width():.3f}u", l="0.78u")
-    b.place(tie, cflo.left, -47.5)
-    b.stack(cflo.left + 0.2, -47.33, cflo.right - 0.2, -46.89, M1, M5)
-    b.metal(M5, cflo.left, -47.5, cflo.right, cflo.bottom - 0.5)
-    b.metal(M1, cflo.right - 1, -47.33, ring.left + 0.6, -46.89)
+    # fixed capacitor's bottom plate down onto the top of the switch's ring
+    b.stack(ring.left + 0.2, ring.top - 0.6, cflo.right - 0.2, ring.top - 0.2, M1, M5)
+    b.metal(M5, ring.left + 0.2, ring.top - 0.6, cflo.right - 0.2, cflo.bottom - 0.5)
     # 50 kohm from LOAD_LO to the switched plate, laid flat under the switch
     pads = b.resistor(SIZES["rtank"], xc - 2.5, -60, rotation=90)
     near, far = sorted(pads, key=lambda pad: -pad.left)
     b.stack(xc - 3.5, -60.6, xc - 2, -59.4, M2, M4)
     b.stack(far.left - 0.3, -60.6, far.right + 0.5, -59.4, M2, M3)
     b.metal(M3, far.left - 0.3, -62, far.right + 0.5, -59.4)
-    b.metal(M3, far.left - 0.3, -62, clo.left + 1.8, -61.2)
-    b.metal(M3, clo.left + 1, -62, clo.left + 1.8, drain.top)
+    b.metal(M3, far.left - 0.3, -62, drain.left + 1, -61.2)
+    b.metal(M3, drain.left + 0.2, -62, drain.left + 1, drain.top)
 
     # high tank, the same way
     chi, chi_top = b.cap(SIZES["chi"], xc + 7, -16 - SIZES["chi"]["l"])
@@ -323,22 +334,13 @@ def lna_cascode_bank():
     b.metal(TM1, xc + 2, -11, cfhi_top.left + 2, -8)
     b.metal(M5, xc + 10.2, cfhi.bottom + 1, cfhi.left, cfhi.top - 1)
     b.stack(xc + 10.2, cfhi.bottom + 1, xc + 11, cfhi.top - 1, M1, M5)
-    switch = b.row("lna_cascode_bank_switch_hi", SIZES["swhi"]["finger"], SIZES["swhi"]["length"],
-                   [(SIZES["swhi"]["fingers"], "CAP_HI_EN", "swhi")])
-    x0, y0 = xc + 5, -48
-    b.place(switch["cell"], x0, y0)
-    ring = b.ring(x0 - 0.5, y0 - 1.1, x0 + switch["width"] + 0.5, y0 + switch["height"] + 1.5)
-    b.tie(shifted(switch["source"], x0, y0), ring.left)
-    drain = shifted(switch["drains"]["swhi"][0], x0, y0)
-    b.stack(drain.left, drain.bottom, drain.right, drain.top, M2, M5)
-    b.metal(M5, drain.left, drain.bottom, drain.right, chi.bottom - 0.5)
-    gate = shifted(switch["gates"]["CAP_HI_EN"][0], x0, y0)
-    b.label("CAP_HI_EN", M2, gate.left, gate.bottom, gate.right, gate.top)
+    ring, drain = b.tank_switch("swhi", "CAP_HI_EN", xc + 5, -48, chi.bottom)
     b.metal(M1, xc + 10.2, ring.top - 0.6, xc + 11, -1.5)
     pads = b.resistor(SIZES["rtank"], xc + 6 + SIZES["rtank"]["l"], -56, rotation=90)
     near, far = sorted(pads, key=lambda pad: pad.left)
-    b.stack(x0 + 0.3, -56.6, x0 + 1.1, -55.4, M2, M3)
-    b.metal(M3, x0 + 0.3, -56.6, x0 + 1.1, drain.top)
+    b.stack(near.left - 0.2, -56.6, near.right + 0.2, -55.4, M2, M3)
+    b.metal(M3, near.left - 0.2, -56.6, drain.left + 1, -55.4)
+    b.metal(M3, drain.left + 0.2, -56.6, drain.left + 1, drain.top)
     b.stack(far.left - 0.2, -57.5, far.left + 2.4, -55, M2, TM1)
     b.metal(TM1, chi_top.right - 4, -57.5, far.left + 2.4, -55)
     b.metal(TM1, chi_top.right - 4, -57.5, chi_top.right, chi_top.bottom + 2)
