@@ -14,7 +14,7 @@ xm1c LOAD_HI g1 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
 xm1d LOAD_HI g1 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
 
 * gate drive
-* 2.6 kohm and 4 pF fall in 10 ns, the diode lifts a gate to VDD less one VT in about 1 ns
+* behind a sg13g2_buf_1 at tt the diode and 2.6 kohm lift a gate to 0.6 V in 6 ns, and 2.6 kohm lets it fall with a 7 ns time constant
 xr4 EN_1G9 g4 VSS rppd w=0.5u l=5u
 xr3 EN_2G4 g3 VSS rppd w=0.5u l=5u
 xr2 EN_3G5 g2 VSS rppd w=0.5u l=5u
@@ -23,11 +23,11 @@ xd4 EN_1G9 EN_1G9 g4 VSS sg13_lv_nmos w=4u l=0.13u
 xd3 EN_2G4 EN_2G4 g3 VSS sg13_lv_nmos w=4u l=0.13u
 xd2 EN_3G5 EN_3G5 g2 VSS sg13_lv_nmos w=4u l=0.13u
 xd1 EN_5G2 EN_5G2 g1 VSS sg13_lv_nmos w=4u l=0.13u
-* 4 pF bypass holds each gate under 10 ohm from 4 GHz up
-xcb4 g4 VSS cap_cmim w=52u l=52u
-xcb3 g3 VSS cap_cmim w=52u l=52u
-xcb2 g2 VSS cap_cmim w=52u l=52u
-xcb1 g1 VSS cap_cmim w=52u l=52u
+* 1.5 pF bypass holds each gate under 26 ohm from 4 GHz up, more slows the handover of CASC
+xcb4 g4 VSS cap_cmim w=32u l=32u
+xcb3 g3 VSS cap_cmim w=32u l=32u
+xcb2 g2 VSS cap_cmim w=32u l=32u
+xcb1 g1 VSS cap_cmim w=32u l=32u
 
 * tank switches
 * 30 um fingers, as a switch gate carries no signal, in an even count so that every drain strip lies between sources

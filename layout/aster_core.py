@@ -21,7 +21,7 @@ SIZES = {
     "m4": dict(finger=7.5, length=0.13, fingers=8),
     "rgate": dict(w=0.5, l=5),
     "diode": dict(finger=4, length=0.13, fingers=1),
-    "cbypass": dict(w=52, l=52),
+    "cbypass": dict(w=32, l=32),
     "cflo": dict(w=26, l=28),
     "clo": dict(w=25, l=26),
     "cfhi": dict(w=7, l=7),
@@ -349,14 +349,15 @@ def lna_cascode_bank():
     channel = {"g4": 11, "g3": 12.5, "g2": 14, "g1": 15.5}
     bands = [("g1", "EN_5G2"), ("g2", "EN_3G5"), ("g3", "EN_2G4"), ("g4", "EN_1G9")]
     diode = b.row("lna_cascode_bank_diode", SIZES["diode"]["finger"], SIZES["diode"]["length"], [(1, "EN", "EN")])
-    left = xc - 113.5
-    b.stack(left - 1, 18, left + 4 * 56 + 1, 19.9, M1, M2)
-    b.label("VSS", M1, left - 1, 18, left + 4 * 56 + 1, 19.9)
+    pitch = SIZES["cbypass"]["w"] + 4
+    left = xc - 2 * pitch - 1.5
+    b.stack(left - 1, 18, left + 4 * pitch + 1, 19.9, M1, M2)
+    b.label("VSS", M1, left - 1, 18, left + 4 * pitch + 1, 19.9)
     for x in (-1.11, width + 0.67):
         b.metal(M1, x, height + 1.5, x + 0.44, 18.5)
     for n, (gate, enable) in enumerate(bands):
         y = channel[gate]
-        x = left + 56 * n
+        x = left + pitch * n
         ends = [x + 2, x + 2.8]
         for bar in row["gates"][gate]:
             cx = bar.center().x
@@ -371,9 +372,9 @@ def lna_cascode_bank():
         # bypass capacitor, its top plate on the gate and its bottom plate on the VSS bus
         b.stack(x + 2, 25.5, x + 6, 27.5, M3, TM1)
         b.metal(TM1, x + 2, 25.5, x + 6, 32.5)
-        b.cap(SIZES["cbypass"], x + 3, 30)
-        b.stack(x + 40, 18, x + 52, 19.9, M2, M5)
-        b.metal(M5, x + 40, 18, x + 52, 30)
+        cap, _ = b.cap(SIZES["cbypass"], x + 3, 30)
+        b.stack(cap.right - 12, 18, cap.right, 19.9, M2, M5)
+        b.metal(M5, cap.right - 12, 18, cap.right, cap.bottom)
 
         # diode from the enable onto the gate, and the feed resistor beside it
         dx, dy = x + 6, 21.4
