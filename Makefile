@@ -3,7 +3,7 @@ STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE = $(STDCELL)/spice/sg13g2_stdcell.spice
 SEQUENCER_PORTS = BAND1 BAND0 TEST STEP RST_N EN_1G9 EN_2G4 EN_3G5 EN_5G2 \
-	CAP_LO_EN CAP_HI_EN BUF_LO_EN BUF_HI_EN G_B G_C G_D DET_EN DET_EN_N
+	BUF_LO_EN BUF_HI_EN DET_EN DET_EN_N
 
 .PHONY: netlist clean
 

@@ -14,14 +14,14 @@ xlg_d RFIN N1 coil l=3.4n f_low=1.9g f_high=1.9g
 xlg_c N1 N2 coil l=2.8n f_low=1.9g f_high=2.4g
 xlg_b N2 N3 coil l=1.7n f_low=1.9g f_high=3.5g
 xlg_a N3 LG_OUT coil l=2.0n f_low=1.9g f_high=5.2g
-xswitch RFIN N1 N2 N3 G_B G_C G_D VSS lna_input_switch
+xswitch RFIN N1 N2 N3 EN_5G2 EN_3G5 EN_2G4 VSS lna_input_switch
 
 * transconductor and degeneration
 xgm LG_OUT CASC DEG VB_GM VSS lna_gm
 xls DEG VSS coil l=0.5n f_low=1.9g f_high=5.2g
 
 * cascode bank and loads
-xcascode CASC LOAD_LO LOAD_HI EN_1G9 EN_2G4 EN_3G5 EN_5G2 CAP_LO_EN CAP_HI_EN VSS lna_cascode_bank
+xcascode CASC LOAD_LO LOAD_HI EN_1G9 EN_2G4 EN_3G5 EN_5G2 EN_1G9 EN_3G5 VSS lna_cascode_bank
 xl_lo VDD LOAD_LO coil l=3n f_low=1.9g f_high=2.4g
 xl_hi VDD LOAD_HI coil l=2n f_low=3.5g f_high=5.2g
 
@@ -31,7 +31,14 @@ xbuffer LOAD_LO LOAD_HI VB_SF_LO VB_SF_HI VB_SK_LO VB_SK_HI OUT_INT RFOUT VDD VS
 * bias, detector and sequencer
 xbias IREF VB_GM VB_SF_LO VB_SF_HI VB_SK_LO VB_SK_HI IB_DET BUF_LO_EN BUF_HI_EN DET_EN VDD VSS lna_bias
 xdetector OUT_INT IB_DET DET_EN DET_EN_N TEST_OUT VDD VSS lna_detector
-xsequencer BAND1 BAND0 TEST STEP RST_N EN_1G9 EN_2G4 EN_3G5 EN_5G2 CAP_LO_EN CAP_HI_EN BUF_LO_EN BUF_HI_EN G_B G_C G_D DET_EN DET_EN_N VDD VSS lna_sequencer
+xsequencer BAND1 BAND0 TEST STEP RST_N EN_1G9 EN_2G4 EN_3G5 EN_5G2 BUF_LO_EN BUF_HI_EN DET_EN DET_EN_N VDD VSS lna_sequencer
+
+* The band testbenches print CAP_LO_EN, CAP_HI_EN and G_B to G_D, so each name stays as a probe on its shared net.
+vprobe_cap_lo_en CAP_LO_EN EN_1G9 0
+vprobe_cap_hi_en CAP_HI_EN EN_3G5 0
+vprobe_g_b G_B EN_5G2 0
+vprobe_g_c G_C EN_3G5 0
+vprobe_g_d G_D EN_2G4 0
 
 * supply decoupling, 20 pF
 xdecap_a VDD VSS cap_cmim w=58u l=58u

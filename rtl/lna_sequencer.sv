@@ -7,46 +7,40 @@ module lna_sequencer (
     output logic       en_2g4,
     output logic       en_3g5,
     output logic       en_5g2,
-    output logic       cap_lo_en,
-    output logic       cap_hi_en,
     output logic       buf_lo_en,
     output logic       buf_hi_en,
-    output logic       g_b,
-    output logic       g_c,
-    output logic       g_d,
     output logic       det_en,
     output logic       det_en_n
 );
 
-    logic [3:0] ring;
+    logic [1:0] count;
     logic [3:0] decoded;
-    logic [3:0] selected;
+    logic [3:0] counted;
 
-    // step ring
+    // STEP clocks the counter in either mode, so test mode is entered with RST_N asserted.
     always_ff @(posedge step or negedge rst_n) begin
-        if (!rst_n) ring <= 4'b0001;
-        else        ring <= {ring[2:0], ring[3]};
+        if (!rst_n) count <= 2'b00;
+        else        count <= {count[0], !count[1]};
     end
 
     // band decoder
-    always_comb begin
-        decoded = 4'b0000;
-        decoded[band] = 1'b1;
-    end
+    assign decoded[0] = !band[1] && !band[0];
+    assign decoded[1] = !band[1] &&  band[0];
+    assign decoded[2] =  band[1] && !band[0];
+    assign decoded[3] =  band[1] &&  band[0];
 
-    assign selected = test ? ring : decoded;
+    // count decoder, Johnson order 00 01 11 10
+    assign counted[0] = !count[1] && !count[0];
+    assign counted[1] = !count[1] &&  count[0];
+    assign counted[2] =  count[1] &&  count[0];
+    assign counted[3] =  count[1] && !count[0];
 
-    assign en_1g9    = selected[0];
-    assign en_2g4    = selected[1];
-    assign en_3g5    = selected[2];
-    assign en_5g2    = selected[3];
-    assign cap_lo_en = selected[0];
-    assign cap_hi_en = selected[2];
-    assign buf_lo_en = selected[0] | selected[1];
-    assign buf_hi_en = selected[2] | selected[3];
-    assign g_d       = selected[1];
-    assign g_c       = selected[2];
-    assign g_b       = selected[3];
+    assign en_1g9    = test ? counted[0] : decoded[0];
+    assign en_2g4    = test ? counted[1] : decoded[1];
+    assign en_3g5    = test ? counted[2] : decoded[2];
+    assign en_5g2    = test ? counted[3] : decoded[3];
+    assign buf_lo_en = test ? !count[1] : !band[1];
+    assign buf_hi_en = test ?  count[1] :  band[1];
     assign det_en    = test;
     assign det_en_n  = !test;
 

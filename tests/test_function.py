@@ -36,7 +36,7 @@ def record(path, gains=GAINS, steps=4, tone=TONE, columns=12):
     tone_wave = np.zeros_like(time)
     rfout = np.full_like(time, 0.01)
     target = np.full_like(time, 0.4)
-    for at, band, gain, rise in zip(starts, function.RING, gains, RISES):
+    for at, band, gain, rise in zip(starts, function.SEQUENCE, gains, RISES):
         on = ramp(time, at) - ramp(time, at + tone)
         phase = 2 * np.pi * SLOW[band] * time
         gate += on
@@ -119,7 +119,7 @@ def test_summary_picks_extremes(order):
 def test_record_end_to_end(tmp_path, capsys):
     code, figures, errors = run([record(tmp_path / "function.dat")], capsys)
     assert code == 0, errors
-    for index, band in enumerate(function.RING):
+    for index, band in enumerate(function.SEQUENCE):
         assert figures[f"gain_{band}_{index}_db"] == pytest.approx(GAINS[index], abs=0.05)
         assert figures[f"rise_{band}_{index}_mv"] == pytest.approx(RISES[index], abs=0.02)
     assert figures["bands_ok"] == 4
