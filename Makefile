@@ -4,15 +4,20 @@ LIBERTY = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE = $(STDCELL)/spice/sg13g2_stdcell.spice
 SEQUENCER_PORTS = BAND1 BAND0 TEST STEP RST_N EN_1G9 EN_2G4 EN_3G5 EN_5G2 \
 	BUF_LO_EN BUF_HI_EN DET_EN DET_EN_N
+ENABLE_DRIVE = sg13g2_buf_16
 
 .PHONY: netlist clean
 
 netlist: build/lna_sequencer.spice
 
-SYNTHESIS = read_slang rtl/lna_sequencer.sv; \
-	synth -flatten -top lna_sequencer; \
+SYNTHESIS = read_slang --keep-hierarchy rtl/lna_sequencer.sv --top lna_sequencer; \
+	synth -top lna_sequencer; \
 	dfflibmap -liberty $(LIBERTY); \
 	abc -liberty $(LIBERTY); \
+	opt_clean -purge; \
+	insbuf -buf $(ENABLE_DRIVE) A X lna_sequencer_drive*; \
+	flatten; \
+	hierarchy -top lna_sequencer; \
 	opt_clean -purge; \
 	hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
 	insbuf -buf sg13g2_buf_1 A X; \

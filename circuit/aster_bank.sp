@@ -21,7 +21,11 @@ xgm LG_OUT CASC DEG VB_GM VSS lna_gm
 xls DEG VSS coil l=0.5n f_low=1.9g f_high=5.2g
 
 * cascode bank and loads
-xcascode CASC LOAD_LO LOAD_HI EN_1G9 EN_2G4 EN_3G5 EN_5G2 EN_1G9 EN_3G5 VSS lna_cascode_bank
+xcascode CASC LOAD_LO LOAD_HI EN_1G9 EN_2G4 EN_3G5 EN_5G2 CAP_LO_EN CAP_HI_EN VSS lna_cascode_bank
+* The enable buffers are stiff, and an off tank switch whose gate sat at RF ground would load its tank
+* through Cgd and detune it. A 10 kohm feed lets the gate follow, as the input switches do.
+xrcap_lo EN_1G9 CAP_LO_EN VSS rppd w=0.5u l=20u
+xrcap_hi EN_3G5 CAP_HI_EN VSS rppd w=0.5u l=20u
 xl_lo VDD LOAD_LO coil l=3n f_low=1.9g f_high=2.4g
 xl_hi VDD LOAD_HI coil l=2n f_low=3.5g f_high=5.2g
 
@@ -33,9 +37,7 @@ xbias IREF VB_GM VB_SF_LO VB_SF_HI VB_SK_LO VB_SK_HI IB_DET BUF_LO_EN BUF_HI_EN 
 xdetector OUT_INT IB_DET DET_EN DET_EN_N TEST_OUT VDD VSS lna_detector
 xsequencer BAND1 BAND0 TEST STEP RST_N EN_1G9 EN_2G4 EN_3G5 EN_5G2 BUF_LO_EN BUF_HI_EN DET_EN DET_EN_N VDD VSS lna_sequencer
 
-* The band testbenches print CAP_LO_EN, CAP_HI_EN and G_B to G_D, so each name stays as a probe on its shared net.
-vprobe_cap_lo_en CAP_LO_EN EN_1G9 0
-vprobe_cap_hi_en CAP_HI_EN EN_3G5 0
+* The band testbenches print G_B to G_D, so each name stays as a probe on its shared net.
 vprobe_g_b G_B EN_5G2 0
 vprobe_g_c G_C EN_3G5 0
 vprobe_g_d G_D EN_2G4 0

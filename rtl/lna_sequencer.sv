@@ -16,6 +16,7 @@ module lna_sequencer (
     logic [1:0] count;
     logic [3:0] decoded;
     logic [3:0] counted;
+    logic [3:0] selected;
 
     // STEP clocks the counter in either mode, so test mode is entered with RST_N asserted.
     always_ff @(posedge step or negedge rst_n) begin
@@ -35,13 +36,25 @@ module lna_sequencer (
     assign counted[2] =  count[1] &&  count[0];
     assign counted[3] =  count[1] && !count[0];
 
-    assign en_1g9    = test ? counted[0] : decoded[0];
-    assign en_2g4    = test ? counted[1] : decoded[1];
-    assign en_3g5    = test ? counted[2] : decoded[2];
-    assign en_5g2    = test ? counted[3] : decoded[3];
+    assign selected = test ? counted : decoded;
+
+    lna_sequencer_drive drive_1g9 (.a(selected[0]), .y(en_1g9));
+    lna_sequencer_drive drive_2g4 (.a(selected[1]), .y(en_2g4));
+    lna_sequencer_drive drive_3g5 (.a(selected[2]), .y(en_3g5));
+    lna_sequencer_drive drive_5g2 (.a(selected[3]), .y(en_5g2));
+
     assign buf_lo_en = test ? !count[1] : !band[1];
     assign buf_hi_en = test ?  count[1] :  band[1];
     assign det_en    = test;
     assign det_en_n  = !test;
 
+endmodule
+
+// Synthesis maps each drive to a strong kit buffer, because one enable net carries several
+// analog gate networks that a small logic gate would switch in tens of ns.
+module lna_sequencer_drive (
+    input  logic a,
+    output logic y
+);
+    assign y = a;
 endmodule
