@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 iref 0 iref 50u
 rref iref 0 1meg
 
-* logic pins through 1 kohm, normal mode, ring held in reset
+* logic pins through 1 kohm, normal mode, sequencer held in reset
 vband1 band1_drive 0 {vdd}
 vband0 band0_drive 0 {0}
 vtest test_drive 0 0
@@ -42,10 +42,7 @@ let cap_lo_en_v = v(xdut.cap_lo_en)
 let cap_hi_en_v = v(xdut.cap_hi_en)
 let buf_lo_en_v = v(xdut.buf_lo_en)
 let buf_hi_en_v = v(xdut.buf_hi_en)
-let g_b_v = v(xdut.g_b)
-let g_c_v = v(xdut.g_c)
-let g_d_v = v(xdut.g_d)
-print en_1g9_v en_2g4_v en_3g5_v en_5g2_v cap_lo_en_v cap_hi_en_v buf_lo_en_v buf_hi_en_v g_b_v g_c_v g_d_v
+print en_1g9_v en_2g4_v en_3g5_v en_5g2_v cap_lo_en_v cap_hi_en_v buf_lo_en_v buf_hi_en_v
 let m0_drain_ma = 1000*i(l.xdut.xls.l1)
 let casc_v = v(xdut.casc)
 let out_int_v = v(xdut.out_int)

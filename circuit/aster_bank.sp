@@ -37,11 +37,6 @@ xbias IREF VB_GM VB_SF_LO VB_SF_HI VB_SK_LO VB_SK_HI IB_DET BUF_LO_EN BUF_HI_EN 
 xdetector OUT_INT IB_DET DET_EN DET_EN_N TEST_OUT VDD VSS lna_detector
 xsequencer BAND1 BAND0 TEST STEP RST_N EN_1G9 EN_2G4 EN_3G5 EN_5G2 BUF_LO_EN BUF_HI_EN DET_EN DET_EN_N VDD VSS lna_sequencer
 
-* The band testbenches print G_B to G_D, so each name stays as a probe on its shared net.
-vprobe_g_b G_B EN_5G2 0
-vprobe_g_c G_C EN_3G5 0
-vprobe_g_d G_D EN_2G4 0
-
 * supply decoupling, 20 pF
 xdecap_a VDD VSS cap_cmim w=58u l=58u
 xdecap_b VDD VSS cap_cmim w=58u l=58u
