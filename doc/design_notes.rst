@@ -72,3 +72,28 @@ Detector settling after the current increase
 --------------------------------------------
 
 With M0 at 5 mA the function testbench at 16 ps settled in 171.3 ns at tt and 201.3 ns at ss_cold, where the STEP from 3.5 to 5.2 GHz was the worst dwell. On every band change the new cascode gate rises with a time constant near 25 ns, because the sequencer's cells charge its 4 pF bypass slowly, while the old gate falls in about 20 ns, so CASC drops from about 0.47 V to 0.1 V for about 20 ns. Cgd couples that step onto M0's gate, which then recovers through its bias feed. The feed is now 2.6 kohm, which cost 0.10 dB of NF and 0.11 dB of S21 at 1.9 GHz and 0.06 dB of each at 5.2 GHz at tt. The next runs settled in 157.0 ns at tt and 181.6 ns at ss_cold on the schematic.
+
+Extracted device count
+----------------------
+
+The function testbench simulates the drawn blocks finger by finger once they are extracted. With the tank switches in 5 um fingers the extracted core had 296 transistors, and a 100 ns slice of the function testbench took 205 s at ss_cold. The tank switches carry no signal on their gates, so they are now drawn in 30 um fingers (8 for C_LO, 10 for C_HI), and the extracted cascode bank fell from 156 to 66 transistors. The same slice then took 61.3 s of analysis at tt and 113.6 s at ss_cold, against 31.9 s and 44.9 s on the schematic. The switch fingers changed S11 by less than 0.1 dB in the band testbenches at tt. These were signoff sim runs of a copy of the function testbench cut to 100 ns, with the three blocks extracted.
+
+Nonquasistatic model at the cold corner
+---------------------------------------
+
+The rfmode=1 transistors use the kit's nonquasistatic PSP model, whose internal charge states hold the time step below the 16 ps bound at ss_cold. On the schematic the 100 ns slice took 8,623 time points at ss_cold against 6,356 at tt, and 6,263 at both corners with every transistor set to rfmode=0 for the trial. On the extracted core, with 104 rfmode=1 fingers, it took 11,520 points with 1,755 rejected, and 8,054 with the followers alone set to rfmode=0. This is why the cold corners take twice as long as tt. The RF model stays on M0, the cascodes and the followers, because their gate resistance sets the noise figure and loads the tanks.
+
+Sink fingers
+------------
+
+Drawing each follower sink in 25 um fingers at its 200 um ran it at 7.1 mA instead of 5 mA, and the power testbench at tt read 15.88 mW against the specification's 14 mW. A 25 um finger carries about 42% more current per um than the bias block's 5 um diode finger at the sink's bias, so the mirror ratio cannot be set by width alone when the finger widths differ.
+
+Cascode gate bypass in layout
+-----------------------------
+
+The first layout of the 1.5 pF cascode gate bypass failed LVS with all four bottom plates off VSS, because the VSS strip stayed at the place drawn for the 52 um capacitors. The strip now follows each capacitor's edge. With the strong enable buffers a gate reaches 0.6 V in about 6 ns and falls with a time constant near 7 ns.
+
+Sequencer size and enable drive
+-------------------------------
+
+The sequencer's kit cells were 226 of the transistors of every whole-chip testbench, and a 100 ns slice of the function testbench at tt took 30.4 s of analysis with them and 11.5 s with the sequencer replaced by resistors. The test-mode one-hot ring of four flip-flops became a two-bit Johnson counter, and each signal that several blocks share became one net, so Yosys inserts no buffer between two ports of the same net. That cut the sequencer to 160 transistors and the slice to 21.0 s. Sharing the nets left one small gate driving the cascode gate network, a tank switch and an input switch, and at ss_cold an enable fell in 42 ns and rose in 46 ns, where the ring had given 25 and 45 ns. Each band enable is now driven by a sg13g2_buf_16, which gives edges under 1 ns at ss_cold for 16 more transistors. The stiff buffer then held the gate of an off tank switch at RF ground, so its gate to drain capacitance loaded LOAD_HI and S21 at 5.2 GHz fell from 18.85 to 17.45 dB at tt. Each tank switch gate is now fed through 10 kohm, as the input switch gates are. The whole function run at tt on the schematic then settled in 144.5 ns, against 157.0 ns before. These were signoff sim runs on the schematic, and the edge times came from a copy of the function testbench cut to 700 ns at ss_cold.

@@ -33,10 +33,21 @@ lna_sequencer: BAND[1:0], TEST, STEP, RST_N -> enables
 | TEST_OUT | output | detector level in test mode, high impedance otherwise |
 | IREF | input | reference current, 50 uA into the pin |
 | BAND1, BAND0 | input | band code in normal mode |
-| TEST | input | high selects test mode, where the band comes from the step ring and the detector is on |
+| TEST | input | high selects test mode, where the band comes from the step counter and the detector is on |
 | STEP | input | each rising edge moves the band on in test mode, 3 wraps to 0, at most 5 MHz |
-| RST_N | input | asynchronous reset of the step ring to band 0, active low |
+| RST_N | input | asynchronous reset of the step counter to band 0, active low |
 | VDD, VSS | supply | 1.14 to 1.26 V |
+
+## Test mode
+
+With TEST high, the band comes from a two-bit Johnson counter that STEP clocks and RST_N resets, and the detector drives TEST_OUT. Each STEP changes one flip-flop, so a band change never passes through a third band, and every state of the counter is a band. The counter also counts STEP edges while TEST is low, so test mode is entered with RST_N asserted. The sequencer drives each band enable through a strong kit buffer, so that a band change reaches the cascode gates and tank switches in under a nanosecond.
+
+| Counter q1 q0 | Band |
+|---|---|
+| 00 | 1.9 GHz, after reset |
+| 01 | 2.4 GHz |
+| 11 | 3.5 GHz |
+| 10 | 5.2 GHz |
 
 ## Results
 
