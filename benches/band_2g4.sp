@@ -38,13 +38,13 @@ let en_1g9_v = v(xdut.en_1g9)
 let en_2g4_v = v(xdut.en_2g4)
 let en_3g5_v = v(xdut.en_3g5)
 let en_5g2_v = v(xdut.en_5g2)
-let cap_lo_en_v = v(xdut.cap_lo_en)
-let cap_hi_en_v = v(xdut.cap_hi_en)
+let cap_lo_en_v = v(xdut.xamplifier.cap_lo_en)
+let cap_hi_en_v = v(xdut.xamplifier.cap_hi_en)
 let buf_lo_en_v = v(xdut.buf_lo_en)
 let buf_hi_en_v = v(xdut.buf_hi_en)
 print en_1g9_v en_2g4_v en_3g5_v en_5g2_v cap_lo_en_v cap_hi_en_v buf_lo_en_v buf_hi_en_v
-let m0_drain_ma = 1000*i(l.xdut.xls.l1)
-let casc_v = v(xdut.casc)
+let m0_drain_ma = 1000*i(l.xdut.xamplifier.xls.l1)
+let casc_v = v(xdut.xamplifier.casc)
 let out_int_v = v(xdut.out_int)
 let vb_gm_v = v(xdut.vb_gm)
 print m0_drain_ma casc_v out_int_v vb_gm_v

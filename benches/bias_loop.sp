@@ -16,25 +16,9 @@ ren_1g9 VDD en_1g9 1k
 ren_2g4 en_2g4 VSS 1k
 ren_3g5 en_3g5 VSS 1k
 ren_5g2 en_5g2 VSS 1k
-ren_cap_lo VDD cap_lo_en 1k
-ren_cap_hi cap_hi_en VSS 1k
-rg_b g_b VSS 1k
-rg_c g_c VSS 1k
-rg_d g_d VSS 1k
 
-* transconductor with its gate chain, degeneration, cascodes and loads
-xlg_d rfin n1 coil l=3.4n f_low=1.9g f_high=1.9g
-xlg_c n1 n2 coil l=2.8n f_low=1.9g f_high=2.4g
-xlg_b n2 n3 coil l=1.7n f_low=1.9g f_high=3.5g
-xlg_a n3 lg_out coil l=2.0n f_low=1.9g f_high=5.2g
-xswitch rfin n1 n2 n3 g_b g_c g_d VSS lna_input_switch
-xgm lg_out casc deg VB_GM VSS lna_gm
-xls deg VSS coil l=0.5n f_low=1.9g f_high=5.2g
-xcascode casc load_lo load_hi en_1g9 en_2g4 en_3g5 en_5g2 cap_lo_en cap_hi_en VSS lna_cascode_bank
-xl_lo VDD load_lo coil l=3n f_low=1.9g f_high=2.4g
-xl_hi VDD load_hi coil l=2n f_low=3.5g f_high=5.2g
-xwire_rfin rfin VSS cparasitic c=20f
-xwire_lgout lg_out VSS cparasitic c=10f
+* the amplifier that VB_GM biases, with its source
+xamplifier rfin load_lo load_hi VB_GM en_1g9 en_2g4 en_3g5 en_5g2 VDD VSS aster_amplifier
 rsource rfin VSS 50
 cpad_in rfin VSS 50f
 .ends replica_loop
@@ -75,7 +59,7 @@ xdut rfin rfout test_out iref band1 band0 test step rst_n vdd 0 aster_bank
 .control
 op
 let vb_gm_v = v(gm_v)
-let m0_op_ma = 1000*i(l.xdut.xls.l1)
+let m0_op_ma = 1000*i(l.xdut.xamplifier.xls.l1)
 print vb_gm_v m0_op_ma
 
 * Middlebrook's double injection, combined as in Tian's method
@@ -98,9 +82,9 @@ let phase_margin_deg = 180 + phase_at_unity
 print loop_dc_db loop_dc_phase unity_gain_mhz phase_margin_deg
 
 * supply ramp with the reference present
-save i(l.xdut.xls.l1) v(vdd)
+save i(l.xdut.xamplifier.xls.l1) v(vdd)
 tran 1n 3u
-let m0 = 1000*i(l.xdut.xls.l1)
+let m0 = 1000*i(l.xdut.xamplifier.xls.l1)
 meas tran m0_drain_ma find m0 at=3u
 let band = 0.01*m0_drain_ma
 let deviation = abs(m0 - m0_drain_ma)

@@ -7,7 +7,7 @@
 .include lna_detector.sp
 .include ../build/lna_sequencer.spice
 
-.subckt aster_bank RFIN RFOUT TEST_OUT IREF BAND1 BAND0 TEST STEP RST_N VDD VSS
+.subckt aster_amplifier RFIN LOAD_LO LOAD_HI VB_GM EN_1G9 EN_2G4 EN_3G5 EN_5G2 VDD VSS
 
 * gate coil chain, each coil Q 10 at the lowest and highest band it carries
 xlg_d RFIN N1 coil l=3.4n f_low=1.9g f_high=1.9g
@@ -29,6 +29,16 @@ xrcap_hi EN_3G5 CAP_HI_EN VSS rppd w=0.5u l=20u
 xl_lo VDD LOAD_LO coil l=3n f_low=1.9g f_high=2.4g
 xl_hi VDD LOAD_HI coil l=2n f_low=3.5g f_high=5.2g
 
+* wiring between blocks
+xwire_rfin RFIN VSS cparasitic c=20f
+xwire_lgout LG_OUT VSS cparasitic c=10f
+.ends aster_amplifier
+
+.subckt aster_bank RFIN RFOUT TEST_OUT IREF BAND1 BAND0 TEST STEP RST_N VDD VSS
+
+* gate chain, transconductor, cascode bank and loads
+xamplifier RFIN LOAD_LO LOAD_HI VB_GM EN_1G9 EN_2G4 EN_3G5 EN_5G2 VDD VSS aster_amplifier
+
 * output followers
 xbuffer LOAD_LO LOAD_HI VB_SF_LO VB_SF_HI VB_SK_LO VB_SK_HI OUT_INT RFOUT VDD VSS lna_buffer
 
@@ -44,8 +54,6 @@ xdecap_c VDD VSS cap_cmim w=58u l=58u
 xdecap_d VDD VSS cap_cmim w=58u l=58u
 
 * wiring between blocks
-xwire_rfin RFIN VSS cparasitic c=20f
-xwire_lgout LG_OUT VSS cparasitic c=10f
 xwire_outint OUT_INT VSS cparasitic c=15f
 xwire_enables_a EN_5G2 VSS cparasitic c=10f
 xwire_enables_b EN_3G5 VSS cparasitic c=10f
