@@ -32,7 +32,7 @@ SIZES = {
     "ccouple": dict(w=26, l=26),
     "rfollower": dict(w=0.5, l=20),
     "follower": dict(finger=25, length=0.13, fingers=8),
-    "sink": dict(finger=5, length=0.26, fingers=40),
+    "sink": dict(finger=24, length=0.26, fingers=6),
     "cout": dict(w=58, l=58),
 }
 
@@ -396,6 +396,7 @@ def lna_buffer():
     b = Block("lna_buffer")
     follower, sink = SIZES["follower"], SIZES["sink"]
     offset = 0.5
+    couple_x, couple_y = -1.5, 15
 
     # followers mirrored about OUT_INT, low branch above and high branch below, sources facing
     rows = b.row("lna_buffer_follower", follower["finger"], follower["length"], [(follower["fingers"], "gate", "VDD")])
@@ -435,17 +436,22 @@ def lna_buffer():
         bar = trans * sinks["gates"]["gate"][0]
         b.label(bias, M2, bar.left, bar.bottom, bar.right, bar.top)
 
-    # OUT_INT across both groups in Metal4 to TopMetal1, straight onto the top plates of the two halves of Cout
+    # OUT_INT joins the sink drains in Metal4, then runs across both groups in Metal4 to TopMetal1 onto the top
+    # plates of the two halves of Cout. Metal5 and TopMetal1 stay in a strap between the coupling caps, because the
+    # sink rows reach under those caps and OUT_INT there would short to both loads.
     right = sink_x + sinks["width"]
     top = offset + sink["finger"] - 0.1
-    b.stack(out.left, -top, right, top, M4, TM1)
+    strap = couple_y - 5
+    b.metal(M4, sink_x, -top, right, top)
+    b.stack(out.left, -strap, right, strap, M4, TM1)
     size = SIZES["cout"]
-    first, first_top = b.cap(size, sink_guard.right + 3, -size["l"] / 2)
+    cout_x = max(sink_guard.right, couple_x + SIZES["ccouple"]["w"]) + 3
+    first, first_top = b.cap(size, cout_x, -size["l"] / 2)
     second, second_top = b.cap(size, first.right + 3, -size["l"] / 2)
-    b.metal(TM1, right - 1, -top, first_top.left + 2, top)
-    b.metal(TM1, first_top.right - 2, -top, second_top.left + 2, top)
+    b.metal(TM1, right - 1, -strap, first_top.left + 2, strap)
+    b.metal(TM1, first_top.right - 2, -strap, second_top.left + 2, strap)
     b.metal(M5, first.right, -size["l"] / 2 + 2, second.left, size["l"] / 2 - 2)
-    b.label("OUT_INT", TM1, right - 1, -top, first.left - 1, top)
+    b.label("OUT_INT", TM1, right - 1, -strap, first.left - 1, strap)
     b.label("RFOUT", M5, second.right - 1, -2, second.right + 3, 2)
 
     # coupling caps over and under the followers, their bottom plates on the gate bars in Metal5
@@ -453,8 +459,8 @@ def lna_buffer():
         bar = trans * rows["gates"]["gate"][0]
         b.stack(bar.left, bar.bottom, bar.right, bar.top, M2, M5)
         size = SIZES["ccouple"]
-        y = 15 if sign > 0 else -15 - size["l"]
-        cap, plate = b.cap(size, -1.5, y)
+        y = couple_y if sign > 0 else -couple_y - size["l"]
+        cap, plate = b.cap(size, couple_x, y)
         edge = cap.bottom if sign > 0 else cap.top
         b.metal(M5, bar.left, min(bar.top, edge), bar.right, max(bar.bottom, edge))
         b.label(load, TM1, plate.left, plate.bottom, plate.right, plate.top)
