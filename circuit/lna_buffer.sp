@@ -16,7 +16,7 @@ xmfhic VDD ghi OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=2 rfmode=1
 xmfhid VDD ghi OUT_INT VSS sg13_lv_nmos w=50u l=0.13u ng=2 rfmode=1
 * 5 mA sinks in six 24 um fingers to keep the extracted netlist short
 * A 24 um finger carries about 38% more current per um than the bias block's 5 um diode finger,
-* so the width is cut from 40 times the diode's to 144 um to hold 5 mA.
+* so the width is cut from 40 times the diode's to 144 um, which keeps the sink near 5.5 mA.
 xsklo OUT_INT VB_SK_LO VSS VSS sg13_lv_nmos w=144u l=0.26u ng=6
 xskhi OUT_INT VB_SK_HI VSS VSS sg13_lv_nmos w=144u l=0.26u ng=6
 * 10.1 pF output coupling in two halves, because the kit allows no single MIM over 5625 um2

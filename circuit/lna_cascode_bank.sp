@@ -14,7 +14,7 @@ xm1c LOAD_HI g1 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
 xm1d LOAD_HI g1 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
 
 * gate drive
-* behind a sg13g2_buf_1 at tt the diode and 2.6 kohm lift a gate to 0.6 V in 6 ns, and 2.6 kohm lets it fall with a 7 ns time constant
+* the diode lifts a gate to 0.6 V in about 6 ns, and 2.6 kohm lets it fall with a 7 ns time constant
 xr4 EN_1G9 g4 VSS rppd w=0.5u l=5u
 xr3 EN_2G4 g3 VSS rppd w=0.5u l=5u
 xr2 EN_3G5 g2 VSS rppd w=0.5u l=5u
