@@ -8,7 +8,7 @@ xcore IREF VB_GM VB_GM VB_SF_LO VB_SF_HI VB_SK_LO VB_SK_HI IB_DET BUF_LO_EN BUF_
 * replica of M0
 * one 5 um finger, 1/84 of M0's width
 * M0's 10 um fingers carry about 20% more current per um than this finger at the same gate voltage,
-* which sets M0 near 5 mA, 5.1 to 5.5 mA over the corners
+* which sets M0 near 5 mA, 5.0 to 5.4 mA over the corners and band states
 xmrep x VB_GM srep VSS sg13_lv_nmos w=5u l=0.13u ng=1
 * 84 times the 0.44 ohm of the degeneration coil
 xrrep srep VSS VSS rppd w=5u l=0.44u
