@@ -52,7 +52,7 @@ check: test layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Each bench at the typical corner, then one table of every row it reached.
-table: netlist
+table: netlist layout
 	for bench in $(BENCHES); do signoff sim signoff/aster_bank.toml $$bench --corner tt || exit 1; done
 	awk 'FNR <= 2 && NR > 2 { next } { print }' $(foreach bench,$(BENCHES),build/signoff/aster_bank.sim.$(bench)/spec/table.md)
 
@@ -83,7 +83,7 @@ CROSSING_BENCHES = band_1g9 band_2g4 band_3g5 band_5g2 bias_loop detector
 
 # Every run empties its bench's folder, so each log is kept in build/crossings before the next corner.
 # A run that fails is listed and the loop goes on, so that every corner is recorded.
-crossings: netlist
+crossings: netlist layout
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 		rm -f build/crossings/$$bench.*; \
@@ -104,13 +104,13 @@ SWITCH_FIGURES = rfin_switch_ff s11_db nf_db s21_db
 
 .PHONY: switch-sweep
 
-switch-sweep: netlist
+switch-sweep: netlist layout
 	for width in $(SWITCH_WIDTHS); do \
 		copy=build/switch_sweep/w$$width; \
 		rm -rf $$copy; \
 		mkdir -p $$copy/build; \
 		tar -cf - --exclude=./build --exclude=./.git . | tar -xf - -C $$copy; \
-		cp build/lna_sequencer.spice $$copy/build/; \
+		cp -r build/lna_sequencer.spice build/layout $$copy/build/; \
 		sed -i -E "/^xsw/s/ w=[0-9.]+u l=0.13u ng=[0-9]+/ w=$${width}u l=0.13u ng=$$((width / 5))/" $$copy/circuit/lna_input_switch.sp; \
 		test $$(grep -c " w=$${width}u l=0.13u ng=$$((width / 5))" $$copy/circuit/lna_input_switch.sp) = 3 || exit 1; \
 		for bench in band_5g2 band_3g5; do \
@@ -119,7 +119,7 @@ switch-sweep: netlist
 		done; \
 	done
 	for bench in band_5g2 band_3g5; do \
-		echo "$$bench at tt, schematic"; \
+		echo "$$bench at tt, drawn blocks extracted"; \
 		{ echo "width_um $(SWITCH_FIGURES)"; for width in $(SWITCH_WIDTHS); do \
 			awk -v width=$$width -v names="$(SWITCH_FIGURES)" \
 				'BEGIN { n = split(names, name) } $$2 == "=" { value[$$1] = $$3 } \

@@ -11,18 +11,18 @@ Running
 Results
 -------
 
-Every figure is from the schematic at the typical corner, from one ``make switch-sweep`` run.
+Every figure is at the typical corner, from one ``make switch-sweep`` run with the three drawn blocks extracted and the input switches on the schematic.
 
 5.2 GHz state (band_5g2)
 
 ==========  ===================  ========  =======  ========
 Width (um)  RFIN switches (fF)   S11 (dB)  NF (dB)  S21 (dB)
 ==========  ===================  ========  =======  ========
-80          97.5                 -26.47    4.01     14.21
-120         142.5                -25.34    3.86     14.44
-160         187.1                -20.09    3.84     14.53
-200         231.4                -16.72    3.88     14.55
-240         275.6                -14.27    3.96     14.53
+80          97.5                 -14.85    2.86     20.27
+120         142.5                -15.00    2.71     20.48
+160         187.1                -14.03    2.68     20.54
+200         231.4                -12.56    2.71     20.53
+240         275.6                -11.02    2.79     20.45
 ==========  ===================  ========  =======  ========
 
 3.5 GHz state (band_3g5)
@@ -30,11 +30,11 @@ Width (um)  RFIN switches (fF)   S11 (dB)  NF (dB)  S21 (dB)
 ==========  ========  =======  ========
 Width (um)  S11 (dB)  NF (dB)  S21 (dB)
 ==========  ========  =======  ========
-80          -20.92    3.23     16.13
-120         -24.29    3.06     16.34
-160         -24.69    2.99     16.45
-200         -21.40    2.96     16.50
-240         -19.02    2.96     16.52
+80          -19.50    2.50     20.76
+120         -22.03    2.33     21.00
+160         -24.01    2.26     21.12
+200         -23.24    2.24     21.19
+240         -22.25    2.23     21.23
 ==========  ========  =======  ========
 
-The noise figure at 5.2 GHz is lowest at 160 um. Below it the on-resistance adds noise (4.01 dB at 80 um), and above it the junctions at RFIN add loss faster than the channel saves, while S11 at 5.2 GHz worsens by 2.5 to 5 dB for each 40 um. At 160 um the junctions stay under the 300 fF budget with 113 fF to spare, S11 at 5.2 GHz keeps 10 dB of margin to the specification's -10 dB at the typical corner (-16.6 dB at the worst crossing), and the 3.5 GHz state is within 0.03 dB of its best noise figure. The width of 160 um therefore stands. A width of 120 um would buy 5 dB of S11 at 5.2 GHz for 0.03 dB of NF there and 0.07 dB at 3.5 GHz, which is the trade to revisit if extraction adds capacitance at RFIN.
+The noise figure at 5.2 GHz is lowest at 160 um. Below it the on-resistance adds noise (2.86 dB at 80 um), and above it the junctions at RFIN add loss faster than the channel saves, while S11 at 5.2 GHz worsens by about 1.5 dB for each 40 um. At 160 um the junctions stay under the 300 fF budget with 113 fF to spare, and the 3.5 GHz state is within 0.03 dB of its best noise figure and at its best S11. A width of 120 um would gain 1 dB of S11 at 5.2 GHz for 0.03 dB of NF there and 0.07 dB at 3.5 GHz. The worst S11 at 5.2 GHz over the sign-off corners is -12.3 dB at ss_hot, so the width of 160 um stands.
