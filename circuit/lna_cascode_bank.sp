@@ -41,8 +41,9 @@ xcfhi LOAD_HI VSS cap_cmim w=7u l=7u
 * 0.66 pF moves LOAD_HI from 5.2 to 3.5 GHz, 300 um keeps the branch Q above 30
 xchi LOAD_HI swhi cap_cmim w=21u l=21u
 xswhi swhi CAP_HI_EN VSS VSS sg13_lv_nmos w=300u l=0.13u ng=10
-* 50 kohm holds an open switch's drain at VDD, so its junction stays reverse biased and small
-xrlo LOAD_LO swlo VSS rppd w=0.5u l=96u
-xrhi LOAD_HI swhi VSS rppd w=0.5u l=96u
+* 20 kohm holds an open switch's drain at VDD, so its junction stays reverse biased and small
+* The tank drifts while that drain recharges after a band change, so its time constant is kept near 20 ns.
+xrlo LOAD_LO swlo VSS rppd w=0.5u l=38u
+xrhi LOAD_HI swhi VSS rppd w=0.5u l=38u
 
 .ends lna_cascode_bank

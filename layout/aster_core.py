@@ -28,7 +28,7 @@ SIZES = {
     "chi": dict(w=21, l=21),
     "swlo": dict(finger=30, length=0.13, fingers=8),
     "swhi": dict(finger=30, length=0.13, fingers=10),
-    "rtank": dict(w=0.5, l=96),
+    "rtank": dict(w=0.5, l=38),
     "ccouple": dict(w=26, l=26),
     "rfollower": dict(w=0.5, l=20),
     "follower": dict(finger=25, length=0.13, fingers=8),
@@ -317,7 +317,7 @@ def lna_cascode_bank():
     # fixed capacitor's bottom plate down onto the top of the switch's ring
     b.stack(ring.left + 0.2, ring.top - 0.6, cflo.right - 0.2, ring.top - 0.2, M1, M5)
     b.metal(M5, ring.left + 0.2, ring.top - 0.6, cflo.right - 0.2, cflo.bottom - 0.5)
-    # 50 kohm from LOAD_LO to the switched plate, laid flat under the switch
+    # 20 kohm from LOAD_LO to the switched plate, laid flat under the switch
     pads = b.resistor(SIZES["rtank"], xc - 2.5, -60, rotation=90)
     near, far = sorted(pads, key=lambda pad: -pad.left)
     b.stack(xc - 3.5, -60.6, xc - 2, -59.4, M2, M4)
