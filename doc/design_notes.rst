@@ -48,7 +48,7 @@ Noise figure at 5.2 GHz
 
 The first cut missed the noise figure at 5.2 GHz with 5.07 dB at tt and 5.90 dB at ss_hot, and at 3.5 GHz with 4.85 dB at ss_hot. From the device contributions that band_5g2 prints, the on cascode M1 and M0 together gave about 1.8 of the noise factor of 2.2 at tt. Both fall as M0's current rises, because M0's input noise falls with its gm and the cascode's output noise falls with its own gm against the capacitance at CASC. Narrowing the off cascodes instead (one cell each for M3 and M4, two for M2) gained only 0.17 dB at 5.2 GHz and pulled CASC down to 0.37 V in the low band, so it was not kept.
 
-M0 now carries 5 mA in ten cells of ten 5 um fingers, set by a replica of one 5 um finger (1/100) and its copy in lna_bias. The replica must keep M0's finger width, because an intermediate trial with 8 um fingers in M0 and 2 um fingers in the replica ran M0 at 5.8 mA where 4.1 mA was meant. The wider fingers also keep the extracted transistors few. M0's new gate capacitance moved the 5.2 GHz match, so LG_A went from 1.15 to 1.85 nH and LG_B from 1.88 to 1.28 nH, which keeps the series sum of the 3.5 GHz state. With signoff sim of band_3g5 and band_5g2 on the schematic, NF at 5.2 GHz is 3.84 dB at tt and 4.60 dB at ss_hot, NF at 3.5 GHz is 2.99 dB at tt and 3.61 dB at ss_hot, and the worst S11 is -13.8 dB (1.9 GHz, ff_cold). The power testbench at tt gives 13.15 mW against the specification's 14 mW.
+M0 now carries 5 mA in seven cells of six 10 um fingers, 42 fingers in all, set by a replica of one 5 um finger and its copy in lna_bias. The replica's width is 1/84 of M0's, because a 10 um finger carries about 20% more current per um than a 5 um finger at the same gate voltage. An intermediate trial with 8 um fingers in M0 and 2 um fingers in the replica ran M0 at 5.8 mA where 4.1 mA was meant, which is how that difference showed. M0's new gate capacitance moved every match, so Ls went from 0.8 to 0.5 nH and the gate coils were retuned on the extracted core to 3.4, 2.8, 1.7 and 2.0 nH for LG_D to LG_A. With signoff sim of the band testbenches on the schematic, NF at 5.2 GHz is 3.54 dB at tt and 4.22 dB at ss_hot, and NF at 3.5 GHz is 2.92 dB at tt and 3.50 dB at ss_hot. The sign-off run on the extracted core gives 2.68 and 3.27 dB at 5.2 GHz and 2.26 and 2.77 dB at 3.5 GHz. The extracted core reads lower because each extracted finger carries its own gate offset resistance, so the fingers put 42 offsets in parallel where the schematic's cells put seven. The power testbench at tt gives 13.38 mW against the specification's 14 mW.
 
 Maximum time step of the function testbench
 -------------------------------------------
@@ -97,3 +97,8 @@ Sequencer size and enable drive
 -------------------------------
 
 The sequencer's kit cells were 226 of the transistors of every whole-chip testbench, and a 100 ns slice of the function testbench at tt took 30.4 s of analysis with them and 11.5 s with the sequencer replaced by resistors. The test-mode one-hot ring of four flip-flops became a two-bit Johnson counter, and each signal that several blocks share became one net, so Yosys inserts no buffer between two ports of the same net. That cut the sequencer to 160 transistors and the slice to 21.0 s. Sharing the nets left one small gate driving the cascode gate network, a tank switch and an input switch, and at ss_cold an enable fell in 42 ns and rose in 46 ns, where the ring had given 25 and 45 ns. Each band enable is now driven by a sg13g2_buf_16, which gives edges under 1 ns at ss_cold for 16 more transistors. The stiff buffer then held the gate of an off tank switch at RF ground, so its gate to drain capacitance loaded LOAD_HI and S21 at 5.2 GHz fell from 18.85 to 17.45 dB at tt. Each tank switch gate is now fed through 10 kohm, as the input switch gates are. The whole function run at tt on the schematic then settled in 144.5 ns, against 157.0 ns before. These were signoff sim runs on the schematic, and the edge times came from a copy of the function testbench cut to 700 ns at ss_cold.
+
+Tank drift after a band change
+------------------------------
+
+The first sign-off run on the extracted core settled in 170.5 ns at tt and 202.6 ns at ss_hot, against the specification's 200 ns, both after the STEP from 3.5 to 5.2 GHz. The tone's amplitude on RFOUT kept rising for about 200 ns after that STEP, from 65 to 72 mV at ss_hot, with a time constant near 50 ns. When C_HI's switch opens, its drain recharges to VDD through the 50 kohm that holds it there, into C_HI and the switch's junction and overlap, about 0.85 pF. The junction's capacitance, which the tank sees in series with C_HI, falls as the drain rises, so the tank drifts towards 5.2 GHz while it does. C_LO's switch does the same after the STEP from 1.9 to 2.4 GHz. Both resistors are now 20 kohm, which cost 0.09 dB of S21 at 3.5 GHz at tt. The function testbench on the extracted core at ss_hot then settled in 135.8 ns, with 113.2 ns after the STEP to 5.2 GHz and 111.2 ns after the STEP to 2.4 GHz. These were signoff sim runs of the function testbench with the three blocks extracted.
