@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work for faults that could be shown by a worked case. This table keeps each finding, the fix that the design carries, and the run that covers it. A run listed as not made yet has not been made.
+The plan was reviewed before design work for faults that could be shown by a worked case, and again after the first cut (R11 to R16). The change of the test sequencer to a two-bit counter was reviewed by one reviewer who read only the specification and the changed plan (S2 to S10). This table keeps each finding, the fix that the design carries, and the run that covers it. A run listed as not made yet has not been made.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,78 @@ The plan was reviewed before design work for faults that could be shown by a wor
      - medium
      - Each band's tone is applied at its STEP edge and held 410 ns. The final level is the mean of the last 50 ns of that window, and a level that leaves the 0.5 mV band inside those 50 ns is reported as unsettled for the whole window.
      - The function testbench, and a pytest case with a 100 ns time constant that must read above 200 ns.
+   * - R11
+     - At 5.2 GHz the on cascode and M0 each added about 0.8 to the noise factor, and NF missed at ss_hot at 5.2 and 3.5 GHz on the schematic.
+     - high
+     - M0 at 5 mA in seven cells of six 10 um fingers, set by a 1/84 replica, with Ls of 0.5 nH and the gate coils retuned. The schematic keeps at least 0.3 dB of margin at ss_hot.
+     - nf_3g5 and nf_5g2 at every corner. On the schematic, with signoff sim of each band testbench at the four corners, nf_5g2 was 3.54 dB at tt and 4.22 dB at ss_hot and nf_3g5 3.50 dB at ss_hot. In the sign-off run on the extracted core they were 3.27 and 2.77 dB at ss_hot.
+   * - R12
+     - The function run at the cold corners set the whole sign-off time, and with extraction it would pass the CI limit on 2 cores.
+     - high
+     - A larger maximum time step was tried and not taken, because every bound above 16 ps moved the detector level by 2.7 mV or more. The run was shortened by KLU, by fewer extracted fingers and by a smaller sequencer.
+     - Run times of the whole sign-off are in the README. With other runs sharing the machine, the function testbench on the extracted core took 22 minutes at ss_hot and more than an hour at the cold corners, so the 10 minute target is not met and stays listed in signoff/pending. The run limited to 2 cores is not made yet.
+   * - R13
+     - Extracted RF transistors are simulated finger by finger, which multiplies every transient.
+     - high
+     - The tank switches are drawn in 30 um fingers and the sinks in 24 um fingers, which cut the extracted core from 296 to 138 transistors. M0, the cascodes and the followers keep their fingers for the noise figure and the tank loading.
+     - A 100 ns slice of the function testbench, recorded in the design notes. It took 205 s at ss_cold with the first layout and 113.6 s after the tank switches were redrawn.
+   * - R14
+     - The replica loop of lna_bias is a feedback amplifier whose stability nothing showed.
+     - medium
+     - The bias_loop testbench breaks the loop at VB_GM and measures its gain with a double injection, and a supply ramp shows M0's current arriving.
+     - bias_loop_pm at every corner. In the sign-off run on the extracted core the phase margin was 83.8 to 87.8 degrees and the unity gain 9.7 to 14.5 MHz, and M0 came within 1% of 5.0 mA about 20 ns after the ramp ended.
+   * - R15
+     - det_settle missed by a few ns at ss_hot and ss_cold on the schematic, and extraction slows every node.
+     - medium
+     - A 1.5 pF cascode gate bypass, band enables driven by strong kit buffers, and a 20 kohm recharge of each open tank switch's drain.
+     - det_settle at every corner. On the schematic, before the 20 kohm change, the function testbench settled in 142.5 ns at tt, 164.4 ns at ss_hot, 163.9 ns at ss_cold and 122.1 ns at ff_cold. On the extracted core the first sign-off run gave 170.5 ns at tt and 202.6 ns at ss_hot, and with 20 kohm the ss_hot run gave 135.8 ns.
+   * - R16
+     - LOAD_HI had no fixed capacitor, so its 5.2 GHz tuning rested on parasitics that extraction changes.
+     - medium
+     - A fixed 7 by 7 um cap_cmim on LOAD_HI, and the gate coils and Ls retuned on the extracted core.
+     - s21_3g5 and s21_5g2 at every corner on the extracted core. In the sign-off run they were at least 19.0 dB.
+   * - S2
+     - The plan for the two-bit counter gave no map of counter states to bands, and a binary decode after the multiplexer would order the bands 1.9, 2.4, 5.2, 3.5 GHz.
+     - high
+     - The map is fixed (00, 01, 11, 10 for 1.9, 2.4, 3.5, 5.2 GHz) and each enable is decoded from the counter bits before the multiplexer.
+     - The function testbench checks each band's gain in order. The sequencer's own bench is not built yet.
+   * - S3
+     - A Gray to binary step in the mapped netlist would show a third band for a gate delay.
+     - medium
+     - The mapped netlist was read for XOR and XNOR cells and found to have none, and each bit reaches each enable by one path.
+     - The reading of the mapped netlist, made when the counter was written. A check of each idle enable's peak in the function testbench is not built yet.
+   * - S4
+     - One small cell drives each shared enable net, so the enables edge slowly at ss_cold.
+     - medium
+     - A sg13g2_buf_16 drives each band enable, and each tank switch gate is fed through 10 kohm so the stiff driver does not load the tank.
+     - A copy of the function testbench cut to 700 ns at ss_cold on the schematic gave edges under 1 ns. The flow's load and transition checks are not built yet.
+   * - S5
+     - STEP clocks the counter while TEST is low, so test mode entered without a reset starts in an undefined band.
+     - low
+     - Test mode is entered with RST_N asserted, which the RTL and the README state.
+     - The sequencer's own bench is not built yet.
+   * - S6
+     - A flip-flop can settle at its midpoint in a DC operating point.
+     - low
+     - Every band and power testbench holds RST_N low through the operating point.
+     - Each band testbench prints the enable levels from the operating point.
+   * - S7
+     - The sequencer bench and reset test had no listed cases.
+     - medium
+     - The sequencer bench is to cover every BAND code, reset and eight STEPs, a reset in a sequence, TEST both ways, and STEP with TEST low.
+     - The sequencer's own bench and the reset test are not built yet.
+   * - S8
+     - The plan's sentence on shared nets could be read as one net of four ports.
+     - low
+     - The top cell shows the nets: EN_2G4 with the LG_D switch, EN_3G5 with C_HI and the LG_C switch, EN_5G2 with the LG_B switch, and EN_1G9 with C_LO.
+     - band_2g4 and band_5g2 print the enable levels, and their S11 rows would catch a wrong tie.
+   * - S9
+     - The run-time reason for the counter was not backed by a figure.
+     - low
+     - The slice times are recorded in the design notes.
+     - A 100 ns slice of the function testbench at tt took 30.4 s of analysis before and 22.2 s after, on the schematic.
+   * - S10
+     - In normal mode a BAND change that moves both pins can show a third code for the skew between them.
+     - low
+     - No logic change. Such a glitch lasts for the skew of the two pins, far shorter than the cascode gates' time constants near 7 ns.
+     - None.
