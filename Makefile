@@ -38,7 +38,7 @@ build/lna_sequencer.spice: build/lna_sequencer.json aster/netlist.py
 clean:
 	rm -rf build
 
-BENCHES = band_1g9 band_2g4 band_3g5 band_5g2 power function detector
+BENCHES = band_1g9 band_2g4 band_3g5 band_5g2 power function detector bias_loop
 
 .PHONY: test check table
 
@@ -55,6 +55,19 @@ check: test layout
 table: netlist layout
 	for bench in $(BENCHES); do signoff sim signoff/aster_bank.toml $$bench --corner tt || exit 1; done
 	awk 'FNR <= 2 && NR > 2 { next } { print }' $(foreach bench,$(BENCHES),build/signoff/aster_bank.sim.$(bench)/spec/table.md)
+
+# The same table on the schematic, from a copy of the configuration without the drawn cells.
+SCHEMATIC_CONFIG = build/schematic/aster_bank.toml
+
+.PHONY: schematic-table
+
+$(SCHEMATIC_CONFIG): signoff/aster_bank.toml
+	mkdir -p $(dir $@)
+	awk '/^\[\[/ { drawn = /^\[\[cell\]\]/ } !drawn { print } /^include/ { print "name = \"aster_bank_schematic\"" }' $< > $@
+
+schematic-table: netlist $(SCHEMATIC_CONFIG)
+	for bench in $(BENCHES); do signoff sim $(SCHEMATIC_CONFIG) $$bench --corner tt || exit 1; done
+	awk 'FNR <= 2 && NR > 2 { next } { print }' $(foreach bench,$(BENCHES),build/signoff/aster_bank_schematic.sim.$(bench)/spec/table.md)
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
