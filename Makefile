@@ -87,7 +87,6 @@ layout-png: layout
 		-rd properties=$(KLAYOUT_PATH)/tech/sg13g2.lyp -rd out=doc/aster_core.png
 
 # Crossings of the supply, temperature and process ranges, one run of each block's shortest bench.
-# Benches of the drawn blocks join CROSSING_BENCHES as they are written.
 CROSSING_CONFIG = benches/crossings.toml
 CROSSING_CORNERS = ss_cold_typical ff_hot_low ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_hot_wcs
 CROSSING_BENCHES = band_1g9 band_2g4 band_3g5 band_5g2 bias_loop detector

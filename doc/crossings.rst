@@ -1,7 +1,7 @@
 Crossings of the operating ranges
 =================================
 
-The sign-off corners hold process, supply, temperature and the passives together at their extremes. The crossings below pair them the other way: slow transistors in the cold with typical passives, fast transistors hot at the low supply, and slow transistors with the best-case passives or fast transistors with the worst-case passives, each at both ends of the temperature range with the supply of its process corner. Each block's shortest testbench runs once at each crossing, on the schematic. The corners are defined in benches/crossings.toml, which includes the sign-off configuration and adds them, so CI never runs them.
+The sign-off corners hold process, supply, temperature and the passives together at their extremes. The crossings below pair them the other way: slow transistors in the cold with typical passives, fast transistors hot at the low supply, and slow transistors with the best-case passives or fast transistors with the worst-case passives, each at both ends of the temperature range with the supply of its process corner. Each block's shortest testbench runs once at each crossing. The corners are defined in benches/crossings.toml, which includes the sign-off configuration and adds them, so CI never runs them.
 
 ===============  =======  ==========  ===========  ======================
 Corner           Process  Supply (V)  Temperature  Resistors, MIM and HBT
@@ -17,7 +17,7 @@ ff_hot_wcs       ff       1.26        85 C         wcs
 Running
 -------
 
-``make crossings`` runs every testbench in ``CROSSING_BENCHES`` at every corner in ``CROSSING_CORNERS`` with ``signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0``, one run at a time. Each run's output and time are kept in build/crossings, and a run that fails leaves a ``.failed`` file there. The testbenches of the drawn blocks are added to ``CROSSING_BENCHES`` as they are written.
+``make crossings`` runs every testbench in ``CROSSING_BENCHES`` at every corner in ``CROSSING_CORNERS`` with ``signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0``, one run at a time. Each run's output and time are kept in build/crossings, and a run that fails leaves a ``.failed`` file there. Because the configuration includes the sign-off configuration, lna_gm, lna_cascode_bank and lna_buffer run extracted from their layout and the other blocks on the schematic.
 
 ========================  ===================================================================
 Testbench                 Blocks it covers
@@ -30,7 +30,7 @@ detector                  lna_detector
 Results
 -------
 
-Every figure below comes from the schematic, from ``make crossings`` at all six corners, with the detector and the bias loop run by setting CROSSING_BENCHES. Times are wall-clock seconds on a shared machine. The limits are the specification's: S21 of at least 10 dB, S11 of -10 dB or better over the centre plus or minus 50 MHz, NF of at most 4 dB at 1.9 and 2.4 GHz, 4.5 dB at 3.5 GHz and 5 dB at 5.2 GHz, Rollett K above 1, a phase margin of at least 45 degrees for the bias loop, and a detector rise of at least 4 mV. Every figure meets its limit at every crossing, and no run failed.
+Every figure below comes from the extracted core, from ``make crossings`` with ``CROSSING_BENCHES`` set to the band testbenches and bias_loop in one run, and to detector alone with one corner in ``CROSSING_CORNERS`` in each of six further runs. The runs were made on commit dd450fd, whose circuits and layout are those of the sign-off run in the README, with M0 near 5 mA. Times are wall-clock seconds, with other simulations sharing the machine. Each figure is judged against the limit of its row in the specification. Every figure meets its limit at every crossing, and no run failed.
 
 Band testbenches
 ~~~~~~~~~~~~~~~~
@@ -42,12 +42,12 @@ band_1g9, 1.9 GHz state
 ===============  ========  ========  =======  =====  =======  ========
 Corner           S21 (dB)  S11 (dB)  NF (dB)  K min  M0 (mA)  Time (s)
 ===============  ========  ========  =======  =====  =======  ========
-ss_cold_typical  21.35     -16.22    1.78     36.82  4.81     4.97    
-ff_hot_low       19.99     -15.60    2.48     31.45  4.87     3.98    
-ss_cold_bcs      19.60     -13.51    1.81     33.89  4.79     5.48    
-ss_hot_bcs       18.31     -12.42    2.52     36.24  4.78     5.88    
-ff_cold_wcs      19.76     -22.47    1.83     31.28  4.90     7.62    
-ff_hot_wcs       18.65     -19.76    2.50     31.71  4.93     4.80    
+ss_cold_typical  24.52     -16.60    1.70     29.71  5.08     19.4
+ff_hot_low       22.94     -17.07    2.35     26.61  4.91     20.5
+ss_cold_bcs      22.70     -15.96    1.75     27.64  5.07     13.6
+ss_hot_bcs       21.28     -15.47    2.39     30.24  4.94     13.8
+ff_cold_wcs      22.95     -18.66    1.73     25.62  5.02     13.8
+ff_hot_wcs       21.65     -23.37    2.35     26.62  4.94     13.1
 ===============  ========  ========  =======  =====  =======  ========
 
 band_2g4, 2.4 GHz state
@@ -55,12 +55,12 @@ band_2g4, 2.4 GHz state
 ===============  ========  ========  =======  =====  =======  ========
 Corner           S21 (dB)  S11 (dB)  NF (dB)  K min  M0 (mA)  Time (s)
 ===============  ========  ========  =======  =====  =======  ========
-ss_cold_typical  21.56     -18.10    2.15     19.71  4.81     5.50    
-ff_hot_low       20.23     -19.24    2.99     17.21  4.87     4.31    
-ss_cold_bcs      19.40     -14.93    2.18     18.70  4.79     5.60    
-ss_hot_bcs       18.15     -14.47    3.07     20.08  4.78     6.70    
-ff_cold_wcs      20.98     -19.92    2.12     17.02  4.90     6.72    
-ff_hot_wcs       19.88     -19.25    2.94     17.30  4.93     5.92    
+ss_cold_typical  25.23     -19.93    1.86     15.68  5.08     17.8
+ff_hot_low       23.56     -20.59    2.60     14.52  4.91     14.2
+ss_cold_bcs      23.72     -19.02    1.89     15.37  5.07     15.3
+ss_hot_bcs       22.31     -17.18    2.66     16.86  4.94     15.4
+ff_cold_wcs      23.73     -20.63    1.82     13.28  5.02     14.3
+ff_hot_wcs       22.40     -22.95    2.55     13.93  4.94     13.2
 ===============  ========  ========  =======  =====  =======  ========
 
 band_3g5, 3.5 GHz state
@@ -68,12 +68,12 @@ band_3g5, 3.5 GHz state
 ===============  ========  ========  =======  =====  =======  ========
 Corner           S21 (dB)  S11 (dB)  NF (dB)  K min  M0 (mA)  Time (s)
 ===============  ========  ========  =======  =====  =======  ========
-ss_cold_typical  16.80     -21.50    2.59     17.69  5.00     6.30    
-ff_hot_low       15.58     -24.36    3.55     16.73  5.08     4.83    
-ss_cold_bcs      14.97     -18.68    2.62     16.47  4.99     5.99    
-ss_hot_bcs       13.73     -18.64    3.65     18.80  5.01     5.30    
-ff_cold_wcs      17.73     -19.54    2.53     15.19  5.07     5.13    
-ff_hot_wcs       16.42     -19.10    3.48     16.57  5.13     4.66    
+ss_cold_typical  21.61     -25.71    1.94     12.23  5.28     19.3
+ff_hot_low       19.82     -23.38    2.74     12.30  5.11     16.3
+ss_cold_bcs      20.30     -19.42    1.96     11.12  5.27     13.9
+ss_hot_bcs       18.88     -18.18    2.80     12.84  5.18     13.8
+ff_cold_wcs      20.73     -21.62    1.90     11.26  5.18     11.5
+ff_hot_wcs       19.30     -23.56    2.70     12.47  5.13     12.6
 ===============  ========  ========  =======  =====  =======  ========
 
 band_5g2, 5.2 GHz state
@@ -81,15 +81,15 @@ band_5g2, 5.2 GHz state
 ===============  ========  ========  =======  =====  =======  ========
 Corner           S21 (dB)  S11 (dB)  NF (dB)  K min  M0 (mA)  Time (s)
 ===============  ========  ========  =======  =====  =======  ========
-ss_cold_typical  14.94     -17.30    3.39     5.46   5.12     5.98    
-ff_hot_low       14.06     -23.49    4.44     5.57   5.21     4.46    
-ss_cold_bcs      14.44     -16.85    3.40     5.57   5.10     5.60    
-ss_hot_bcs       13.29     -16.60    4.63     6.49   5.16     5.65    
-ff_cold_wcs      15.51     -24.76    3.25     4.60   5.17     4.79    
-ff_hot_wcs       14.52     -23.46    4.36     5.19   5.25     4.45    
+ss_cold_typical  21.90     -14.12    2.30     3.27   5.40     16.6
+ff_hot_low       19.81     -14.56    3.20     3.77   5.24     17.8
+ss_cold_bcs      22.26     -15.44    2.32     3.31   5.39     17.7
+ss_hot_bcs       20.64     -14.59    3.30     3.93   5.32     14.7
+ff_cold_wcs      21.24     -14.67    2.23     2.96   5.28     14.2
+ff_hot_wcs       19.75     -14.09    3.14     3.49   5.24     12.5
 ===============  ========  ========  =======  =====  =======  ========
 
-The tightest figures are S11 at 1.9 GHz with the slow transistors and best-case passives (-12.4 dB hot, -13.5 dB cold). At ss and -20 C the passives alone move it from -16.2 dB to -13.5 dB, so the cause is the shift of the series resonance of the long gate chain with the MIM and poly corners. The other tight figure is NF at 5.2 GHz at ss_hot_bcs (4.63 dB), where the cascode and M0 noise grow with temperature as at ss_hot. S21 is lowest at 5.2 GHz at ss_hot_bcs (13.29 dB).
+The tightest figure is S11 at 5.2 GHz, -14.1 dB at ff_hot_wcs and ss_cold_typical, about 1.4 dB better than at the sign-off corner ss_hot. S11 at 1.9 GHz is -15.5 dB with the slow transistors and best-case passives, where the MIM and poly corners shift the series resonance of the long gate chain. NF is highest at 5.2 GHz at ss_hot_bcs (3.30 dB), and S21 is lowest at 3.5 GHz at ss_hot_bcs (18.88 dB).
 
 Bias loop
 ~~~~~~~~~
@@ -99,26 +99,26 @@ The loop gain is measured with the replica loop broken at VB_GM in the 1.9 GHz s
 ===============  ==================  ================  =================  =======  =================  ========
 Corner           Phase margin (deg)  Unity gain (MHz)  DC loop gain (dB)  M0 (mA)  M0 within 1% (ns)  Time (s)
 ===============  ==================  ================  =================  =======  =================  ========
-ss_cold_typical  95.0                17.5              46.6               4.81     1054               25.26   
-ff_hot_low       94.6                13.7              40.7               4.87     1052               24.25   
-ss_cold_bcs      93.7                18.6              46.6               4.79     1041               25.58   
-ss_hot_bcs       92.5                14.4              43.4               4.78     1039               25.38   
-ff_cold_wcs      96.4                16.7              44.3               4.90     1070               26.05   
-ff_hot_wcs       96.2                13.3              39.1               4.93     1068               23.84   
+ss_cold_typical  85.5                13.1              46.7               5.08     1017               105.5
+ff_hot_low       82.6                10.6              40.7               4.91     1017               111.8
+ss_cold_bcs      83.0                14.2              46.7               5.07     1012               103.3
+ss_hot_bcs       79.2                11.3              43.4               4.94     1013               98.5
+ff_cold_wcs      88.5                12.4              44.3               5.02     1022               89.9
+ff_hot_wcs       85.6                10.0              39.1               4.94     1022               104.8
 ===============  ==================  ================  =================  =======  =================  ========
 
 Detector
 ~~~~~~~~
 
-The detector testbench runs in test mode in the 5.2 GHz state with a -30 dBm tone. With ``--samples 0`` its mismatch row is not judged, so the rise is read against the 4 mV of the specification's detector rise. Its 16 ps maximum time step makes it the slowest run, 236 to 456 s.
+The detector testbench runs in test mode in the 5.2 GHz state with a -30 dBm tone. With ``--samples 0`` its mismatch row is not judged, so the rise is read against the limit of the detector rise row. Its 16 ps maximum time step makes it the slowest run, 713 to 1630 s, and the cold crossings took about twice as long as the hot ones.
 
 ===============  =========  ============  ===========  ========
 Corner           Rise (mV)  Tone off (V)  Tone on (V)  Time (s)
 ===============  =========  ============  ===========  ========
-ss_cold_typical  67.8       0.714         0.782        455.84  
-ff_hot_low       44.7       0.597         0.642        235.93  
-ss_cold_bcs      58.0       0.723         0.781        440.22  
-ss_hot_bcs       37.4       0.738         0.776        235.60  
-ff_cold_wcs      82.8       0.619         0.701        391.23  
-ff_hot_wcs       56.4       0.628         0.684        239.04  
+ss_cold_typical  159.0      0.714         0.873        1514
+ff_hot_low       81.3       0.597         0.678        772
+ss_cold_bcs      156.7      0.723         0.879        1630
+ss_hot_bcs       90.2       0.738         0.828        713
+ff_cold_wcs      163.1      0.619         0.782        1398
+ff_hot_wcs       91.1       0.627         0.718        775
 ===============  =========  ============  ===========  ========

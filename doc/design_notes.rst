@@ -102,3 +102,8 @@ Tank drift after a band change
 ------------------------------
 
 The first sign-off run on the extracted core settled in 170.5 ns at tt and 202.6 ns at ss_hot, against the specification's 200 ns, both after the STEP from 3.5 to 5.2 GHz. The tone's amplitude on RFOUT kept rising for about 200 ns after that STEP, from 65 to 72 mV at ss_hot, with a time constant near 50 ns. When C_HI's switch opens, its drain recharges to VDD through the 50 kohm that holds it there, into C_HI and the switch's junction and overlap, about 0.85 pF. The junction's capacitance, which the tank sees in series with C_HI, falls as the drain rises, so the tank drifts towards 5.2 GHz while it does. C_LO's switch does the same after the STEP from 1.9 to 2.4 GHz. Both resistors are now 20 kohm, which cost 0.09 dB of S21 at 3.5 GHz at tt. The function testbench on the extracted core at ss_hot then settled in 135.8 ns, with 113.2 ns after the STEP to 5.2 GHz and 111.2 ns after the STEP to 2.4 GHz. These were signoff sim runs of the function testbench with the three blocks extracted.
+
+Run time of the whole sign-off
+------------------------------
+
+The sign-off run of commit af101b4 took 80 minutes on 8 cores and 139 minutes with .ci/run limited to 2 cores, against the 30 minutes and 200 CPU minutes that CI allows. The four function runs on the extracted core took 209 minutes between them, 32 at tt, 26 at ss_hot, 73 at ss_cold and 79 at ff_cold. At ss_cold the function testbench took 428,187 time points against 192,277 at tt, an average step near 6 ps where the bound is 16 ps. A looser charge tolerance was tried on the first 250 ns of the function testbench at ss_cold, run by ngspice from the deck that signoff wrote for the sign-off run. With chgtol=1e-13 the slice took 16,346 time points and 156 s against 29,668 points and 320 s, which shows that the charge states of the nonquasistatic model set the step at the cold corners. It moved TEST_OUT by up to 1.4 mV and the tone's RMS on RFOUT by 0.9%, far outside the 0.2 mV allowed for a change of solver, so the tolerance was not taken. An abstol of 1e-10 moved TEST_OUT by 0.08 mV but saved only 8% of the time. No fix is in place, and the budget stays listed in signoff/pending.

@@ -16,17 +16,17 @@ The plan was reviewed before design work for faults that could be shown by a wor
      - In the 5.2 GHz state, three closed switches in series load RFIN with 0.65 to 0.8 pF of junction capacitance, and S11 cannot reach -10 dB.
      - high
      - Each switch runs from RFIN to one tap, and at most one is on. Each is 160 um wide, about 4 ohm on.
-     - band_5g2 prints s11_db, the switch gate levels and rfin_switch_ff (the switches' capacitance at RFIN in that state). In the sign-off run on the extracted core, rfin_switch_ff was 187 fF at tt and at most 211 fF, and s11_db was -14.0 dB at tt and at worst -12.3 dB. The switch-width sweep is recorded in the switch sweep note.
+     - band_5g2 prints s11_db, the switch gate levels and rfin_switch_ff (the switches' capacitance at RFIN in that state). In the sign-off run of commit af101b4 on the extracted core, rfin_switch_ff was 187 fF at tt and at most 211 fF, and s11_db was -14.6 dB at tt and at worst -12.7 dB. The switch-width sweep is recorded in the switch sweep note.
    * - R2
      - At ss_hot with the MIM corner, a design with 14 dB at tt falls to 8.7 to 10.2 dB.
      - high
      - S21 of 15.5 dB or more at tt, and 11 dB at ss_hot on the schematic.
-     - The rows s21_1g9 to s21_5g2 at every corner. In the sign-off run on the extracted core S21 was at least 19.0 dB at ss_hot in every band, and on the schematic at least 16.7 dB. The crossings are recorded in the crossings note.
+     - The rows s21_1g9 to s21_5g2 at every corner. In the sign-off run of commit af101b4 on the extracted core S21 was at least 19.1 dB at ss_hot in every band. On the schematic at tt, in make schematic-table of the same commit, it was at least 18.0 dB. The schematic was not run at ss_hot on this design. The crossings are recorded in the crossings note.
    * - R3
      - At 5.2 GHz the capacitance on CASC near 1 pF passes only 0.84 of the signal and the cascode's noise pushes NF near 5.3 dB.
      - high
      - Small low-band cascodes keep CASC light, and M0 carries 5 mA, which lowers the noise of M0 and of the on cascode. A 1 nH coil between M0 and CASC was tried and not kept.
-     - band_5g2 prints nf_db and every device's noise contribution. In the sign-off run on the extracted core nf_5g2 was 2.68 dB at tt and 3.27 dB at ss_hot. On the schematic it was 3.54 and 4.22 dB.
+     - band_5g2 prints nf_db and every device's noise contribution. In the sign-off run of commit af101b4 on the extracted core nf_5g2 was 2.67 dB at tt and 3.26 dB at ss_hot. On the schematic it was 3.54 dB at tt in make schematic-table of the same commit, and 4.22 dB at ss_hot in a signoff sim run made before the 20 kohm recharge of the tank switches.
    * - R4
      - At ss_hot, F-1 grows with temperature and with the loss of gm, so tt figures of 4.0, 3.5 and 3.0 dB miss.
      - medium
@@ -36,12 +36,12 @@ The plan was reviewed before design work for faults that could be shown by a wor
      - With S21 near 10 dB, OUT_INT carries 32 mV and a MOS diode gives 2.9 to 5.7 mV at ss_hot.
      - medium
      - The kit's schottky_nbl1 as the rectifier, driven from OUT_INT through a preamplifier that is biased in test mode only.
-     - The rows det_rise (function.rise_min_mv) and det_rise_mismatch (detector.rise_mv). In the make check run the least rise was 28.6 mV at ss_hot, and 41.7 mV over the four mismatch samples.
+     - The rows det_rise (function.rise_min_mv) and det_rise_mismatch (detector.rise_mv). In the sign-off run of commit af101b4 on the extracted core the least rise was 82.0 mV at ss_hot, and 117.0 mV over the four mismatch samples.
    * - R6
      - A STEP from 2.4 to 3.5 GHz at ss_cold takes about 220 ns to settle to 0.5 mV, and equal cascode gate time constants cross at VDD/2 and collapse CASC.
      - medium
      - Filter and test pin time constants near 10 ns, switched biases within 15 ns, cascode gates that rise through a diode and fall through 2.6 kohm, and follower biases that switch make-before-break.
-     - The row det_settle (function.settle_max_ns) at every corner. The function log prints the settling of every dwell. In the make check run the worst dwell took 174.5 ns at tt, 201.6 ns at ss_hot and 204.3 ns at ss_cold, both after the STEP to 3.5 GHz, so the row is open.
+     - The row det_settle (function.settle_max_ns) at every corner. The function log prints the settling of every dwell. In the sign-off run of commit af101b4 on the extracted core the worst dwell settled in 133.3 ns at tt and 117.1 ns at ff_cold, both after the STEP to 3.5 GHz, and in 135.8 ns at ss_hot and 140.2 ns at ss_cold, both after the wrap to 1.9 GHz, so the row is met.
    * - R7
      - A registered decoder leaves the band testbenches, which have no clock edge, at the reset state.
      - medium
@@ -56,7 +56,7 @@ The plan was reviewed before design work for faults that could be shown by a wor
      - The function run with a registered decoder and a late wrap does not fit the CPU budget.
      - medium
      - A function run that includes the wrap, with its length set from a timed 100 ns slice. The sequencer now has two flip-flops.
-     - A 100 ns slice of the function testbench took 52 s at tt and 121 s at ss_cold in signoff sim, with other runs sharing the machine, and the whole run at tt took 21 minutes, so the bench has minutes = 60. The run of the whole of CI limited to 2 cores is not made yet.
+     - A 100 ns slice of the function testbench took 52 s at tt and 121 s at ss_cold in signoff sim on the schematic, with other runs sharing the machine, and the whole run at tt took 21 minutes, so the bench first had minutes = 60. In the sign-off run of commit af101b4 on the extracted core the function runs took 32 minutes at tt and up to 79 minutes at ff_cold, so the bench now has minutes = 120. The same commit took 139 minutes with .ci/run limited to 2 cores, so the budget is not met.
    * - R10
      - The replica that sets VB_GM sits at VDS = VGS while M0 sits lower, so the mirror ratio moves over corners.
      - medium
@@ -71,12 +71,12 @@ The plan was reviewed before design work for faults that could be shown by a wor
      - At 5.2 GHz the on cascode and M0 each added about 0.8 to the noise factor, and NF missed at ss_hot at 5.2 and 3.5 GHz on the schematic.
      - high
      - M0 at 5 mA in seven cells of six 10 um fingers, set by a 1/84 replica, with Ls of 0.5 nH and the gate coils retuned. The schematic keeps at least 0.3 dB of margin at ss_hot.
-     - nf_3g5 and nf_5g2 at every corner. On the schematic, with signoff sim of each band testbench at the four corners, nf_5g2 was 3.54 dB at tt and 4.22 dB at ss_hot and nf_3g5 3.50 dB at ss_hot. In the sign-off run on the extracted core they were 3.27 and 2.77 dB at ss_hot.
+     - nf_3g5 and nf_5g2 at every corner. On the schematic, with signoff sim of each band testbench at the four corners, nf_5g2 was 3.54 dB at tt and 4.22 dB at ss_hot and nf_3g5 3.50 dB at ss_hot. In the sign-off run of commit af101b4 on the extracted core they were 3.26 and 2.77 dB at ss_hot.
    * - R12
      - The function run at the cold corners set the whole sign-off time, and with extraction it would pass the CI limit on 2 cores.
      - high
      - A larger maximum time step was tried and not taken, because every bound above 16 ps moved the detector level by 2.7 mV or more. The run was shortened by KLU, by fewer extracted fingers and by a smaller sequencer.
-     - Run times of the whole sign-off are in the README. With other runs sharing the machine, the function testbench on the extracted core took 22 minutes at ss_hot and more than an hour at the cold corners, so the 10 minute target is not met and stays listed in signoff/pending. The run limited to 2 cores is not made yet.
+     - Run times of the whole sign-off are in the README. In the sign-off run of commit af101b4 the function testbench on the extracted core took 26 minutes at ss_hot, 32 at tt, 73 at ss_cold and 79 at ff_cold, and the whole of CI took 80 minutes on 8 cores and 139 minutes limited to 2 cores. The 10 minute target and the CI budget are not met and stay listed in signoff/pending. A looser charge tolerance, tried after that run, is recorded in the design notes and was not taken.
    * - R13
      - Extracted RF transistors are simulated finger by finger, which multiplies every transient.
      - high
@@ -86,17 +86,17 @@ The plan was reviewed before design work for faults that could be shown by a wor
      - The replica loop of lna_bias is a feedback amplifier whose stability nothing showed.
      - medium
      - The bias_loop testbench breaks the loop at VB_GM and measures its gain with a double injection, and a supply ramp shows M0's current arriving.
-     - bias_loop_pm at every corner. In the sign-off run on the extracted core the phase margin was 83.8 to 87.8 degrees and the unity gain 9.7 to 14.5 MHz, and M0 came within 1% of 5.0 mA about 20 ns after the ramp ended.
+     - bias_loop_pm at every corner. In the sign-off run of commit af101b4 on the extracted core the phase margin was 83.8 to 87.8 degrees and the unity gain 9.7 to 14.5 MHz, and M0 came within 1% of 5.0 mA 12 to 24 ns after the ramp ended. At the six crossings the phase margin was 79.2 to 88.5 degrees.
    * - R15
      - det_settle missed by a few ns at ss_hot and ss_cold on the schematic, and extraction slows every node.
      - medium
      - A 1.5 pF cascode gate bypass, band enables driven by strong kit buffers, and a 20 kohm recharge of each open tank switch's drain.
-     - det_settle at every corner. On the schematic, before the 20 kohm change, the function testbench settled in 142.5 ns at tt, 164.4 ns at ss_hot, 163.9 ns at ss_cold and 122.1 ns at ff_cold. On the extracted core the first sign-off run gave 170.5 ns at tt and 202.6 ns at ss_hot, and with 20 kohm the ss_hot run gave 135.8 ns.
+     - det_settle at every corner. On the schematic, before the 20 kohm change, the function testbench settled in 142.5 ns at tt, 164.4 ns at ss_hot, 163.9 ns at ss_cold and 122.1 ns at ff_cold. On the extracted core the first sign-off run gave 170.5 ns at tt and 202.6 ns at ss_hot. With 20 kohm the sign-off run of commit af101b4 gave 133.3 ns at tt, 135.8 ns at ss_hot, 140.2 ns at ss_cold and 117.1 ns at ff_cold.
    * - R16
      - LOAD_HI had no fixed capacitor, so its 5.2 GHz tuning rested on parasitics that extraction changes.
      - medium
      - A fixed 7 by 7 um cap_cmim on LOAD_HI, and the gate coils and Ls retuned on the extracted core.
-     - s21_3g5 and s21_5g2 at every corner on the extracted core. In the sign-off run they were at least 19.0 dB.
+     - s21_3g5 and s21_5g2 at every corner on the extracted core. In the sign-off run of commit af101b4 they were at least 19.1 dB.
    * - S2
      - The plan for the two-bit counter gave no map of counter states to bands, and a binary decode after the multiplexer would order the bands 1.9, 2.4, 5.2, 3.5 GHz.
      - high

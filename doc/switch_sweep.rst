@@ -18,11 +18,11 @@ Every figure is at the typical corner, from one ``make switch-sweep`` run with t
 ==========  ===================  ========  =======  ========
 Width (um)  RFIN switches (fF)   S11 (dB)  NF (dB)  S21 (dB)
 ==========  ===================  ========  =======  ========
-80          97.5                 -14.85    2.86     20.27
-120         142.5                -15.00    2.71     20.48
-160         187.1                -14.03    2.68     20.54
-200         231.4                -12.56    2.71     20.53
-240         275.6                -11.02    2.79     20.45
+80          97.5                 -14.89    2.85     20.85
+120         142.5                -15.35    2.70     21.07
+160         187.1                -14.64    2.67     21.16
+200         231.4                -13.23    2.70     21.16
+240         275.6                -11.65    2.78     21.11
 ==========  ===================  ========  =======  ========
 
 3.5 GHz state (band_3g5)
@@ -30,11 +30,11 @@ Width (um)  RFIN switches (fF)   S11 (dB)  NF (dB)  S21 (dB)
 ==========  ========  =======  ========
 Width (um)  S11 (dB)  NF (dB)  S21 (dB)
 ==========  ========  =======  ========
-80          -19.50    2.50     20.76
-120         -22.03    2.33     21.00
-160         -24.01    2.26     21.12
-200         -23.24    2.24     21.19
-240         -22.25    2.23     21.23
+80          -19.79    2.50     20.67
+120         -22.29    2.33     20.91
+160         -23.18    2.26     21.03
+200         -22.26    2.24     21.11
+240         -21.29    2.24     21.15
 ==========  ========  =======  ========
 
-The noise figure at 5.2 GHz is lowest at 160 um. Below it the on-resistance adds noise (2.86 dB at 80 um), and above it the junctions at RFIN add loss faster than the channel saves, while S11 at 5.2 GHz worsens by about 1.5 dB for each 40 um. At 160 um the junctions stay under the 300 fF budget with 113 fF to spare, and the 3.5 GHz state is within 0.03 dB of its best noise figure and at its best S11. A width of 120 um would gain 1 dB of S11 at 5.2 GHz for 0.03 dB of NF there and 0.07 dB at 3.5 GHz. The worst S11 at 5.2 GHz over the sign-off corners is -12.3 dB at ss_hot, so the width of 160 um stands.
+The noise figure at 5.2 GHz is lowest at 160 um. Below it the on-resistance adds noise (2.85 dB at 80 um), and above it the junctions at RFIN add loss faster than the channel saves, while S11 at 5.2 GHz worsens by about 1.5 dB for each 40 um. At 160 um the junctions stay under the 300 fF budget with 113 fF to spare, and the 3.5 GHz state is within 0.03 dB of its best noise figure and at its best S11. A width of 120 um would gain 0.7 dB of S11 at 5.2 GHz for 0.03 dB of NF there and 0.07 dB at 3.5 GHz. The worst S11 at 5.2 GHz over the sign-off corners is -12.7 dB at ss_hot, so the width of 160 um stands.

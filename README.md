@@ -1,6 +1,6 @@
 # aster-bank
 
-aster-bank is a reconfigurable low-noise amplifier IP for IHP SG13G2 that covers four bands, 1.9, 2.4, 3.5 and 5.2 GHz, from one 50 ohm input to one 50 ohm output. One inductively degenerated common-source transconductor is shared by four switched common-gate cascodes (cascode bank selection). Each band turns on one cascode, shorts part of a series gate coil chain to set the input match, and selects one of two LC loads and its source-follower buffer. In test mode a tester steps the bands from one pin, and a Schottky envelope detector reports a DC level for each band on a test pin. The circuits are hand-written SPICE on the kit's devices, the sequencer is SystemVerilog mapped to the kit's standard cells, and the coils are lumped models with a Q of 10.
+aster-bank is a reconfigurable low-noise amplifier IP for IHP SG13G2 that covers four bands, 1.9, 2.4, 3.5 and 5.2 GHz, from one 50 ohm input to one 50 ohm output. One inductively degenerated common-source transconductor is shared by four switched common-gate cascodes (cascode bank selection). Each band turns on one cascode, shorts part of a series gate coil chain to set the input match, and selects one of two LC loads and its source-follower buffer. In test mode a tester steps the bands from one pin, and a Schottky envelope detector reports a DC level for each band on a test pin. The circuits are hand-written SPICE on the kit's devices, the sequencer is SystemVerilog mapped to the kit's standard cells, and the coils are lumped models with a Q of 10. The transconductor, the cascode bank and the buffers are drawn from the kit's PCells, and every RF row is signed off with them extracted.
 
 ## Block diagram
 
@@ -49,49 +49,98 @@ With TEST high, the band comes from a two-bit Johnson counter that STEP clocks a
 | 11 | 3.5 GHz |
 | 10 | 5.2 GHz |
 
+## Layout
+
+![Drawn core](doc/aster_core.png)
+
+The transconductor (lna_gm), the cascode bank with both tanks (lna_cascode_bank) and the followers with their sinks and coupling capacitors (lna_buffer) are drawn by layout/aster_core.py, one klayout.db script that places the kit's sg13_lv_nmos, cap_cmim and rppd PCells. M0's cells sit in one row with shared source and drain and dummies at the ends, the four cascodes sit symmetrically about CASC, and the two follower groups are mirrored about OUT_INT, each block inside its own guard ring. The coils, the input switches, the bias block, the detector and the sequencer are not drawn. Each drawn block passes the kit's KLayout DRC deck, LVS and C-only extraction in its own sign-off configuration (signoff/lna_gm.toml, signoff/lna_cascode_bank.toml, signoff/lna_buffer.toml), and the main configuration simulates all three extracted.
+
+| Block | Area (um2) | Wiring capacitance (fF) |
+|---|---|---|
+| lna_gm | 4675 | 153 |
+| lna_cascode_bank | 18192 | 341 |
+| lna_buffer | 14576 | 299 |
+
 ## Results
 
-Every figure below comes from one whole run of `make check` (`signoff run signoff/aster_bank.toml`) on the schematic, with the transistors, the sequencer's kit cells and the lumped coil models, before any layout exists. The typical corner is tt (1.2 V, 27 C). The worst corner is the worst of tt, ss_hot, ss_cold and ff_cold.
+Two runs give the figures below. The extracted columns come from one whole run of `make check` on a clean clone of commit af101b4, in which lna_gm, lna_cascode_bank and lna_buffer were extracted from their layout and the other blocks ran on the schematic. The schematic column comes from `make schematic-table` on the same commit, which runs every testbench at tt with all blocks on the schematic. The coils and the fixed tank capacitors were tuned on the extracted core, so the schematic, which lacks the wiring capacitance, sits a little off tune and reads lower. The typical corner is tt (1.2 V, 27 C). The worst corner is the worst of tt, ss_hot, ss_cold and ff_cold.
 
-| Row | Limit | tt | Worst corner | Status |
+| Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst corner | Status |
+|---|---|---|---|---|---|
+| S21 at 1.9, 2.4, 3.5, 5.2 GHz | at least 10 dB | 22.3, 22.7, 18.6, 18.0 dB | 24.0, 24.7, 21.0, 21.2 dB | 21.5, 22.3, 19.1, 19.7 dB at ss_hot | met |
+| S11 over each band | at most -10 dB | -12.9, -14.3, -16.3, -14.0 dB | -17.7, -20.8, -23.2, -14.6 dB | -14.7 dB (1.9 GHz, ff_cold), -12.7 dB (5.2 GHz, ss_hot) | met |
+| NF at 1.9 and 2.4 GHz | at most 4 dB | 2.45, 2.67 dB | 2.00, 2.16 dB | 2.32, 2.60 dB at ss_hot | met |
+| NF at 3.5 GHz | at most 4.5 dB | 2.93 dB | 2.26 dB | 2.77 dB at ss_hot | met |
+| NF at 5.2 GHz | at most 5 dB | 3.54 dB | 2.67 dB | 3.26 dB at ss_hot | met |
+| NF at 1.9 GHz, stretch | 3 dB | 2.45 dB | 2.00 dB | 2.32 dB at ss_hot | stretch met |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | 21.5, 11.7, 11.8, 4.79 | 27.0, 14.5, 11.7, 3.39 | 3.11 (5.2 GHz, ff_cold) | met |
+| Power, worst band | at most 14 mW | 13.38 mW | 13.38 mW | tt only | met |
+| Bands stepped and read in test mode | 4 | 4 | 4 | 4 at every corner | met |
+| Detector rise, -30 dBm tone | at least 4 mV | 87.0 mV | 123.0 mV | 82.0 mV at ss_hot | met |
+| Detector settling after a band change | at most 200 ns | 142.5 ns | 133.3 ns | 140.2 ns at ss_cold | met |
+| Detector rise over 4 mismatch samples | at least 4 mV | 82.9 to 88.8 mV | 117.0 to 125.8 mV | tt only | met |
+| S21 over 6 bias mismatch samples | at least 10 dB | least 22.0, 22.4, 18.2, 17.6 dB | least 23.7, 24.4, 20.7, 20.8 dB | tt only | met |
+| Bias loop phase margin | at least 45 degrees | 84.3 degrees | 84.2 degrees | 83.8 degrees at ff_cold | met |
+| IIP3, model S21, sequencer bench and flow | | not built | not built | | pending |
+
+The noise figure is referred to a 290 K source at every corner. M0 carries 4.96 to 5.41 mA at every corner and band state of the extracted run, and CASC is lowest at ss_cold, 0.30 V in the low band. Every row that is missed or not built yet is listed in signoff/pending with its reason.
+
+Each drawn block also has one row of its own, from a short block testbench at the four corners of the same run. These rows are the project's, not the specification's.
+
+| Block | Row | Limit | tt | Worst corner |
 |---|---|---|---|---|
-| S21 at 1.9, 2.4, 3.5, 5.2 GHz | at least 10 dB | 17.6, 17.8, 13.4, 12.5 dB | 14.7, 15.8, 12.3, 12.0 dB at ss_hot | met |
-| S11 over each band | at most -10 dB | -16.5, -20.4, -20.6, -14.1 dB | -15.2 dB (1.9 GHz, ff_cold), -13.4 dB (5.2 GHz, ss_hot) | met |
-| NF at 1.9 and 2.4 GHz | at most 4 dB | 2.75, 3.30 dB | 3.28, 3.94 dB at ss_hot | met |
-| NF at 3.5 GHz | at most 4.5 dB | 4.11 dB | 4.85 dB at ss_hot | missed at ss_hot |
-| NF at 5.2 GHz | at most 5 dB | 5.07 dB | 5.90 dB at ss_hot | missed |
-| NF at 1.9 GHz, stretch | 3 dB | 2.75 dB | 3.28 dB at ss_hot | stretch, not met at ss_hot |
-| Rollett K, least over 0.1 to 10 GHz | above 1 | 37.7, 21.6, 21.8, 8.2 | 7.4 (5.2 GHz, ff_cold) | met |
-| Power, worst band | at most 14 mW | 10.9 mW | tt only | met |
-| Bands stepped and read in test mode | 4 | 4 | 4 at every corner | met |
-| Detector rise, -30 dBm tone | at least 4 mV | 42.0 mV | 28.6 mV at ss_hot | met |
-| Detector settling after a band change | at most 200 ns | 174.5 ns | 204.3 ns at ss_cold, 201.6 ns at ss_hot | missed at ss_cold and ss_hot |
-| Detector rise over 4 mismatch samples | at least 4 mV | 41.7 to 43.2 mV | tt only | met |
-| S21 over 6 bias mismatch samples | at least 10 dB | least 17.1, 17.3, 13.0, 12.1 dB | tt only | met |
-| IIP3, model S21, sequencer bench and flow | | not built | | pending |
+| lna_gm | gm of M0 at a fixed gate bias of 0.52 V | at least 25 mS | 63.1 mS | 30.7 mS at ss_cold |
+| lna_cascode_bank | capacitance at CASC, 5.2 GHz cascode on | at most 250 fF | 236.3 fF | 242.8 fF at ss_hot |
+| lna_buffer | output resistance at OUT_INT, high branch on | at most 32 ohm | 18.6 ohm | 25.2 ohm at ss_cold |
 
-The noise figure is referred to a 290 K source at every corner. M0 carries 3.2 to 3.4 mA at every corner, and CASC is lowest at ss_cold, 0.33 V in the low band. Every row that is missed or not built yet is listed in signoff/pending with its reason.
+## Run time
+
+The sign-off run of commit af101b4 above took 80 minutes on 8 cores from the start of .ci/run, and the same commit took 139 minutes with .ci/run limited to 2 cores by taskset. Both are over the budget of 30 minutes on 8 cores and 200 CPU minutes, and the 2-core run is also over CI's limit of 120 minutes. The budget is listed in signoff/pending. The table gives each check's time from build/signoff/NAME/report.json and, for the spec check of aster_bank, the summed time of each testbench's runs. Every simulation is one ngspice thread, and the runs of all testbenches add up to 272 minutes. Other simulations shared the machine during the 8-core run, so its figures are upper bounds.
+
+| Configuration | Check or testbench | Runs | Time (minutes) |
+|---|---|---|---|
+| aster_bank | spec, wall clock | | 79.1 |
+| aster_bank | function | 4 corners | 209.2 (tt 31.8, ss_hot 25.9, ss_cold 72.9, ff_cold 78.7) |
+| aster_bank | detector | 4 mismatch samples | 47.8 |
+| aster_bank | bias_loop | 4 corners | 6.5 |
+| aster_bank | band_1g9 to band_5g2 | 4 corners and 6 mismatch samples each | 6.7 |
+| aster_bank | power | tt | 1.4 |
+| aster_bank | faults | 1 fault at 4 corners | 0.4 |
+| lna_gm, lna_cascode_bank, lna_buffer | drc, lvs, pex, spec and faults | | 0.6 |
+
+The function testbench sets the time. Its fixed 16 ps step bound holds the detector level within the settling band, and at the cold corners the nonquasistatic model of the RF transistors halves the time step again. The design notes record what was tried.
 
 ## Use
 
-Two commands cover normal work. The first builds the sequencer's gate netlist and prints the table of every row at the typical corner, one `signoff sim` for each testbench:
+Two commands cover normal work. The first builds the sequencer's gate netlist and the layout, and prints the table of every row at the typical corner, one `signoff sim` for each testbench, with the drawn blocks extracted:
 
     make table
 
-The function testbench takes most of that time, about 20 minutes at the typical corner. The second is the test that CI runs: the Python tests, then the whole sign-off over every corner and mismatch sample, which took 44 minutes on 8 cores:
+The function testbench takes most of that time, about half an hour. The second is the test that CI runs: the Python tests, then `signoff run` of every configuration in signoff/ over every corner and mismatch sample:
 
     make check
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 with the kit's OSDI models, Yosys with read_slang, GNU Make and Python 3 with numpy and pytest. Only a run that ends SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item listed in signoff/pending, with its reason.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 with the kit's OSDI models, KLayout with its Python module, Yosys with read_slang, GNU Make and Python 3 with numpy and pytest. Only a run that ends SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item listed in signoff/pending, with its reason.
+
+Other targets serve the design work and are not part of CI.
+
+| Target | Use |
+|---|---|
+| `make layout` | writes the three drawn blocks to build/layout |
+| `make layout-png` | redraws doc/aster_core.png from that layout |
+| `make schematic-table` | the table of `make table` with every block on the schematic |
+| `make crossings` | the crossings of the operating ranges, recorded in doc/crossings.rst |
+| `make switch-sweep` | the input switch width sweep, recorded in doc/switch_sweep.rst |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuit | one subcircuit a file: lna_gm, lna_cascode_bank, lna_buffer, lna_input_switch, lna_bias, lna_detector, coil and the top cell aster_bank |
+| layout | the drawing script of the three drawn blocks and the script that draws the layout picture |
 | rtl | the test sequencer |
-| benches | the ngspice testbenches that sign-off runs, and block testbenches in benches/blocks |
+| benches | the ngspice testbenches that sign-off runs, the block testbenches in benches/blocks and the crossing corners |
 | aster | the function testbench's measurement and the netlist writer for the sequencer |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | the design review table and the design notes |
-| tests | pytest tests, with their inputs in tests/cases |
+| signoff | the sign-off configurations, the locked limits and the pending list |
+| doc | the design review table, the design notes, the crossings, the switch sweep and the layout picture |
+| tests | pytest tests, with their inputs in tests/cases and the planted faults in tests/faults |
