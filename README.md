@@ -63,7 +63,7 @@ The transconductor (lna_gm), the cascode bank with both tanks (lna_cascode_bank)
 
 ## Results
 
-Two runs give the figures below. The extracted columns come from one whole run of `make check` on a clean clone of commit af101b4, in which lna_gm, lna_cascode_bank and lna_buffer were extracted from their layout and the other blocks ran on the schematic. The schematic column comes from `make schematic-table` on the same commit, which runs every testbench at tt with all blocks on the schematic. The coils and the fixed tank capacitors were tuned on the extracted core, so the schematic, which lacks the wiring capacitance, sits a little off tune and reads lower. The typical corner is tt (1.2 V, 27 C). The worst corner is the worst of tt, ss_hot, ss_cold and ff_cold.
+Two runs give the figures below. The extracted columns come from one whole run of `make check` on a clean clone of commit af101b4, in which lna_gm, lna_cascode_bank and lna_buffer were extracted from their layout and the other blocks ran on the schematic. The schematic column comes from `make schematic-table` on the same commit, which runs every testbench at tt with all blocks on the schematic. The coils and the fixed tank capacitors were tuned on the extracted core, and the schematic lacks the wiring capacitance of the drawn blocks, so the two columns differ. The typical corner is tt (1.2 V, 27 C). The worst corner is the worst of tt, ss_hot, ss_cold and ff_cold.
 
 | Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst corner | Status |
 |---|---|---|---|---|---|
