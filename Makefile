@@ -52,9 +52,14 @@ check: test layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Each bench at the typical corner, then one table of every row it reached.
+# $(1) is the configuration, $(2) the name that signoff gives its runs.
+define bench-table
+	for bench in $(BENCHES); do signoff sim $(1) $$bench --corner tt || exit 1; done
+	awk 'FNR <= 2 && NR > 2 { next } { print }' $(foreach bench,$(BENCHES),build/signoff/$(2).sim.$(bench)/spec/table.md)
+endef
+
 table: netlist layout
-	for bench in $(BENCHES); do signoff sim signoff/aster_bank.toml $$bench --corner tt || exit 1; done
-	awk 'FNR <= 2 && NR > 2 { next } { print }' $(foreach bench,$(BENCHES),build/signoff/aster_bank.sim.$(bench)/spec/table.md)
+	$(call bench-table,signoff/aster_bank.toml,aster_bank)
 
 # The same table on the schematic, from a copy of the configuration without the drawn cells.
 SCHEMATIC_CONFIG = build/schematic/aster_bank.toml
@@ -66,8 +71,7 @@ $(SCHEMATIC_CONFIG): signoff/aster_bank.toml
 	awk '/^\[\[/ { drawn = /^\[\[cell\]\]/ } !drawn { print } /^include/ { print "name = \"aster_bank_schematic\"" }' $< > $@
 
 schematic-table: netlist $(SCHEMATIC_CONFIG)
-	for bench in $(BENCHES); do signoff sim $(SCHEMATIC_CONFIG) $$bench --corner tt || exit 1; done
-	awk 'FNR <= 2 && NR > 2 { next } { print }' $(foreach bench,$(BENCHES),build/signoff/aster_bank_schematic.sim.$(bench)/spec/table.md)
+	$(call bench-table,$(SCHEMATIC_CONFIG),aster_bank_schematic)
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
