@@ -11,7 +11,7 @@ Running
 Results
 -------
 
-Every figure is at the typical corner, from one ``make switch-sweep`` run with the three drawn blocks extracted and the input switches on the schematic.
+Every figure is at the typical corner, from one ``make switch-sweep`` run on commit af101b4 with the three drawn blocks extracted and the input switches on the schematic.
 
 5.2 GHz state (band_5g2)
 

@@ -53,7 +53,7 @@ With TEST high, the band comes from a two-bit Johnson counter that STEP clocks a
 
 ![Drawn core](doc/aster_core.png)
 
-The transconductor (lna_gm), the cascode bank with both tanks (lna_cascode_bank) and the followers with their sinks and coupling capacitors (lna_buffer) are drawn by layout/aster_core.py, one klayout.db script that places the kit's sg13_lv_nmos, cap_cmim and rppd PCells. M0's cells sit in one row with shared source and drain and dummies at the ends, the four cascodes sit symmetrically about CASC, and the two follower groups are mirrored about OUT_INT, each block inside its own guard ring. The coils, the input switches, the bias block, the detector and the sequencer are not drawn. Each drawn block passes the kit's KLayout DRC deck, LVS and C-only extraction in its own sign-off configuration (signoff/lna_gm.toml, signoff/lna_cascode_bank.toml, signoff/lna_buffer.toml), and the main configuration simulates all three extracted.
+The transconductor (lna_gm), the cascode bank with both tanks (lna_cascode_bank) and the followers with their sinks and coupling capacitors (lna_buffer) are drawn by layout/aster_core.py, one klayout.db script that places the kit's sg13_lv_nmos, cap_cmim and rppd PCells. M0's cells sit in one row with shared source and drain and dummies at the ends, the four cascodes sit symmetrically about CASC, and the two follower groups are mirrored about OUT_INT, each block inside its own guard ring. The coils, the input switches, the bias block, the detector and the sequencer are not drawn. Each drawn block passes the kit's KLayout DRC deck, LVS and C-only extraction in its own sign-off configuration (signoff/lna_gm.toml, signoff/lna_cascode_bank.toml, signoff/lna_buffer.toml), and the main configuration simulates all three extracted. The areas and the extracted wiring capacitance below are the figures that the sign-off run of commit af101b4 reported for each block's layout.
 
 | Block | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|
