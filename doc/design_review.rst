@@ -111,7 +111,7 @@ The plan was reviewed before design work for faults that could be shown by a wor
      - One small cell drives each shared enable net, so the enables edge slowly at ss_cold.
      - medium
      - A sg13g2_buf_16 drives each band enable, and each tank switch gate is fed through 10 kohm so the stiff driver does not load the tank.
-     - A copy of the function testbench cut to 700 ns at ss_cold on the schematic gave edges under 1 ns. The flow's load and transition checks are not built yet.
+     - A copy of the function testbench cut to 700 ns at ss_cold on the schematic gave edges under 1 ns. The flow testbench loads each band enable with 2 pF and each other enable with 0.2 pF and limits every transition to 1 ns. In its run on commit ccddff4 the flow drove each band enable with a sg13g2_buf_16, its final report counted no slew, capacitance or fanout violation at the slow and fast Liberty corners, and the slowest edge was 0.94 ns, on EN_3G5 at the slow corner.
    * - S5
      - STEP clocks the counter while TEST is low, so test mode entered without a reset starts in an undefined band.
      - low

@@ -81,7 +81,7 @@ Two runs give the figures below. The extracted columns come from one whole run o
 | Detector rise over 4 mismatch samples | at least 4 mV | 82.9 to 88.8 mV | 117.0 to 125.8 mV | tt only | met |
 | S21 over 6 bias mismatch samples | at least 10 dB | least 22.0, 22.4, 18.2, 17.6 dB | least 23.7, 24.4, 20.7, 20.8 dB | tt only | met |
 | Bias loop phase margin | at least 45 degrees | 84.3 degrees | 84.2 degrees | 83.8 degrees at ff_cold | met |
-| IIP3, model S21, sequencer bench and flow | | not built | not built | | pending |
+| IIP3, model S21 and sequencer bench | | not built | not built | | pending |
 
 The noise figure is referred to a 290 K source at every corner. M0 carries 4.96 to 5.41 mA at every corner and band state of the extracted run, and CASC is lowest at ss_cold, 0.30 V in the low band. Every row that is missed or not built yet is listed in signoff/pending with its reason.
 
@@ -92,6 +92,14 @@ Each drawn block also has one row of its own, from a short block testbench at th
 | lna_gm | gm of M0 at a fixed gate bias of 0.52 V | at least 25 mS | 63.1 mS | 30.7 mS at ss_cold |
 | lna_cascode_bank | capacitance at CASC, 5.2 GHz cascode on | at most 250 fF | 236.3 fF | 242.8 fF at ss_hot |
 | lna_buffer | output resistance at OUT_INT, high branch on | at most 32 ohm | 18.6 ohm | 25.2 ohm at ss_cold |
+
+The sequencer's rows below come from the flow testbench, run as `signoff sim signoff/aster_bank.toml flow --corner tt` on commit ccddff4. The slacks are read after detailed routing and extraction, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, and each figure is the worse of the two corners.
+
+| Row | Limit | Figure | Path |
+|---|---|---|---|
+| Worst setup slack | at least 0 ns | 13.161 ns at slow | TEST to EN_3G5 |
+| Worst hold slack | at least 0 ns | 0.150 ns at fast | between the two counter flip-flops |
+| Violations after detailed routing | 0 | 0 | |
 
 ## Run time
 
@@ -120,7 +128,27 @@ The function testbench takes most of that time, about half an hour. The second i
 
     make check
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 with the kit's OSDI models, KLayout with its Python module, Yosys with read_slang, GNU Make and Python 3 with numpy and pytest. Only a run that ends SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item listed in signoff/pending, with its reason.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 with the kit's OSDI models, KLayout with its Python module, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts in FLOW_HOME, GNU Make and Python 3 with numpy and pytest. Only a run that ends SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item listed in signoff/pending, with its reason.
+
+### Sequencer flow
+
+The sequencer goes through the kit's stock OpenROAD flow, from synthesis to detailed routing and the final report, by one script:
+
+    flow/run.sh
+
+The script writes everything under build/flow and nothing under FLOW_HOME. In a fresh clone of commit ccddff4 it took 44 s on one core. The flow testbench runs it and prints the worst setup and hold slack, the violations after detailed routing, and the slew, capacitance and fanout violations that the final report counts. The constraints stand for a tester that drives every input pin and for the analog networks on the enables.
+
+| Port | Constraint |
+|---|---|
+| STEP | clock with a 200 ns period (5 MHz) |
+| BAND1, BAND0, TEST | change 0 to 5 ns after a rising STEP edge |
+| RST_N | changes 0 to 5 ns after a falling STEP edge, so that recovery and removal are timed half a period from the counter's edge |
+| EN_1G9, EN_2G4, EN_3G5, EN_5G2 | 2 pF load, settled within 20 ns of a rising STEP edge |
+| BUF_LO_EN, BUF_HI_EN, DET_EN, DET_EN_N | 0.2 pF load, settled within 20 ns of a rising STEP edge |
+
+Every transition is limited to 1 ns, and in the run above the flow drove each band enable with a sg13g2_buf_16. The flow places its fill cells before detailed routing and uses no decap cells.
+
+### Other targets
 
 Other targets serve the design work and are not part of CI.
 
@@ -139,8 +167,9 @@ Other targets serve the design work and are not part of CI.
 | circuit | one subcircuit a file: lna_gm, lna_cascode_bank, lna_buffer, lna_input_switch, lna_bias, lna_detector, coil and the top cell aster_bank |
 | layout | the drawing script of the three drawn blocks and the script that draws the layout picture |
 | rtl | the test sequencer |
+| flow | the OpenROAD flow script of the sequencer, its configuration and its constraints |
 | benches | the ngspice testbenches that sign-off runs, the block testbenches in benches/blocks and the crossing corners |
-| aster | the function testbench's measurement and the netlist writer for the sequencer |
+| aster | the function testbench's measurement, the reader of the flow's reports and the netlist writer for the sequencer |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | doc | the design review table, the design notes, the crossings, the switch sweep and the layout picture |
 | tests | pytest tests, with their inputs in tests/cases and the planted faults in tests/faults |
