@@ -23,11 +23,12 @@ SYNTHESIS = read_slang --keep-hierarchy rtl/lna_sequencer.sv --top lna_sequencer
 	insbuf -buf sg13g2_buf_1 A X; \
 	opt_clean -purge; \
 	stat -liberty $(LIBERTY); \
-	write_json build/lna_sequencer.json
+	write_json build/lna_sequencer.json; \
+	write_verilog -noattr build/lna_sequencer.v
 
 # Run yosys with TMPDIR=/tmp because its abc can hang under a long TMPDIR.
 # insbuf puts a buffer where two ports would share a net, which a SPICE subcircuit cannot express.
-build/lna_sequencer.json: rtl/lna_sequencer.sv
+build/lna_sequencer.json build/lna_sequencer.v &: rtl/lna_sequencer.sv
 	mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/lna_sequencer.yosys.log -p '$(SYNTHESIS)'
 
