@@ -46,7 +46,7 @@ The plan was reviewed before design work for faults that could be shown by a wor
      - A registered decoder leaves the band testbenches, which have no clock edge, at the reset state.
      - medium
      - BAND is decoded combinationally in normal mode. Test mode first used a one-hot ring of four flip-flops reset to 1.9 GHz, and now uses a two-bit Johnson counter reset to 1.9 GHz, which changes one flip-flop a STEP.
-     - Every band testbench prints its enable levels from the operating point. The sequencer's own bench is not built yet.
+     - Every band testbench prints its enable levels from the operating point. The sequencer testbench compares every output with a reference model for each BAND code in normal mode, and after reset and each STEP in test mode, on the RTL and on the gate netlist in Icarus. In signoff sim signoff/aster_bank.toml sequencer --corner tt on commit be8c0f6 it found no failure at 105 points on either.
    * - R8
      - At 100 MHz spacing the IM3 products sit 150 MHz off centre on the tank skirt, so the two-tone bench reads 1.6 to 1.8 dB high.
      - medium
@@ -101,7 +101,7 @@ The plan was reviewed before design work for faults that could be shown by a wor
      - The plan for the two-bit counter gave no map of counter states to bands, and a binary decode after the multiplexer would order the bands 1.9, 2.4, 5.2, 3.5 GHz.
      - high
      - The map is fixed (00, 01, 11, 10 for 1.9, 2.4, 3.5, 5.2 GHz) and each enable is decoded from the counter bits before the multiplexer.
-     - The function testbench checks each band's gain in order. The sequencer's own bench is not built yet.
+     - The function testbench checks each band's gain in order. The sequencer testbench steps ten times from reset, through 1.9, 2.4, 3.5 and 5.2 GHz and twice through the wrap, on the RTL and the gate netlist, and found no failure in signoff sim signoff/aster_bank.toml sequencer --corner tt on commit be8c0f6. On a copy with the planted fault of a counter that steps the bands in reverse, the same command gave 232 failures.
    * - S3
      - A Gray to binary step in the mapped netlist would show a third band for a gate delay.
      - medium
@@ -116,7 +116,7 @@ The plan was reviewed before design work for faults that could be shown by a wor
      - STEP clocks the counter while TEST is low, so test mode entered without a reset starts in an undefined band.
      - low
      - Test mode is entered with RST_N asserted, which the RTL and the README state.
-     - The sequencer's own bench is not built yet.
+     - The sequencer testbench steps the counter with TEST low and checks that test mode entered without a reset shows the band it has counted to, and that test mode entered with RST_N asserted starts at 1.9 GHz. It found no failure in signoff sim signoff/aster_bank.toml sequencer --corner tt on commit be8c0f6.
    * - S6
      - A flip-flop can settle at its midpoint in a DC operating point.
      - low
@@ -125,8 +125,8 @@ The plan was reviewed before design work for faults that could be shown by a wor
    * - S7
      - The sequencer bench and reset test had no listed cases.
      - medium
-     - The sequencer bench is to cover every BAND code, reset and eight STEPs, a reset in a sequence, TEST both ways, and STEP with TEST low.
-     - The sequencer's own bench and the reset test are not built yet.
+     - The sequencer testbench covers every BAND code, reset and at least eight STEPs, a reset in a sequence, TEST both ways, and STEP with TEST low, and the reset test fails on any unknown output.
+     - The sequencer testbench covers every BAND code in normal mode, test mode entry and exit, reset, ten STEPs with two wraps, BAND changes in test mode, STEPs with RST_N low, a reset in the middle of a sequence, TEST toggled between STEPs and STEPs with TEST low. The reset test holds RST_N low with the other inputs unknown, then checks every output after reset and after three STEPs. Both run on the RTL and on the gate netlist, and signoff sim signoff/aster_bank.toml sequencer --corner tt on commit be8c0f6 gave 0 failures and 0 unknown outputs.
    * - S8
      - The plan's sentence on shared nets could be read as one net of four ports.
      - low

@@ -49,6 +49,10 @@ With TEST high, the band comes from a two-bit Johnson counter that STEP clocks a
 | 11 | 3.5 GHz |
 | 10 | 5.2 GHz |
 
+### Sequencer testbench
+
+The sequencer has a self-checking testbench and a reset test in benches/sequencer, which the command bench `sequencer` runs in Icarus Verilog on the RTL and on the gate netlist that Yosys maps to the kit's cells. The testbench covers every BAND code in normal mode, test mode entry and exit, reset, ten STEPs, BAND changes in test mode, STEPs with RST_N low or TEST low, a reset in the middle of a sequence and TEST toggled between STEPs. It compares every output with a reference model 10 ns after each change, prints a line for each mismatch, and reports the sum over both netlists as `failures`. The reset test holds RST_N low with every other input unknown, drives them, releases reset, and counts the outputs that are unknown after reset and after three STEPs as `unknown_outputs`. The kit's cell models carry no delays, so the gate-level run checks the mapped logic and not its timing. In `signoff sim signoff/aster_bank.toml sequencer --corner tt` on commit be8c0f6 both figures were 0, and the command took 1.4 s of CPU in a clean clone.
+
 ## Layout
 
 ![Drawn core](doc/aster_core.png)
@@ -81,9 +85,9 @@ Two runs give the figures below. The extracted columns come from one whole run o
 | Detector rise over 4 mismatch samples | at least 4 mV | 82.9 to 88.8 mV | 117.0 to 125.8 mV | tt only | met |
 | S21 over 6 bias mismatch samples | at least 10 dB | least 22.0, 22.4, 18.2, 17.6 dB | least 23.7, 24.4, 20.7, 20.8 dB | tt only | met |
 | Bias loop phase margin | at least 45 degrees | 84.3 degrees | 84.2 degrees | 83.8 degrees at ff_cold | met |
-| IIP3, model S21, sequencer bench and flow | | not built | not built | | pending |
+| IIP3, model S21 and flow | | not built | not built | | pending |
 
-The noise figure is referred to a 290 K source at every corner. M0 carries 4.96 to 5.41 mA at every corner and band state of the extracted run, and CASC is lowest at ss_cold, 0.30 V in the low band. Every row that is missed or not built yet is listed in signoff/pending with its reason.
+The noise figure is referred to a 290 K source at every corner. M0 carries 4.96 to 5.41 mA at every corner and band state of the extracted run, and CASC is lowest at ss_cold, 0.30 V in the low band. Every row that is missed or not built yet is listed in signoff/pending with its reason. The sequencer's rows were not part of these runs, and their run is given under Test mode.
 
 Each drawn block also has one row of its own, from a short block testbench at the four corners of the same run. These rows are the project's, not the specification's.
 
@@ -120,7 +124,7 @@ The function testbench takes most of that time, about half an hour. The second i
 
     make check
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 with the kit's OSDI models, KLayout with its Python module, Yosys with read_slang, GNU Make and Python 3 with numpy and pytest. Only a run that ends SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item listed in signoff/pending, with its reason.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 with the kit's OSDI models, KLayout with its Python module, Yosys with read_slang, Icarus Verilog, GNU Make and Python 3 with numpy and pytest. Only a run that ends SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item listed in signoff/pending, with its reason.
 
 Other targets serve the design work and are not part of CI.
 
@@ -139,7 +143,7 @@ Other targets serve the design work and are not part of CI.
 | circuit | one subcircuit a file: lna_gm, lna_cascode_bank, lna_buffer, lna_input_switch, lna_bias, lna_detector, coil and the top cell aster_bank |
 | layout | the drawing script of the three drawn blocks and the script that draws the layout picture |
 | rtl | the test sequencer |
-| benches | the ngspice testbenches that sign-off runs, the block testbenches in benches/blocks and the crossing corners |
+| benches | the ngspice testbenches that sign-off runs, the block testbenches in benches/blocks, the sequencer testbench and reset test in benches/sequencer and the crossing corners |
 | aster | the function testbench's measurement and the netlist writer for the sequencer |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | doc | the design review table, the design notes, the crossings, the switch sweep and the layout picture |
