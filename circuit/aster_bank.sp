@@ -28,6 +28,10 @@ xrcap_lo EN_1G9 CAP_LO_EN VSS rppd w=0.5u l=20u
 xrcap_hi EN_3G5 CAP_HI_EN VSS rppd w=0.5u l=20u
 xl_lo VDD LOAD_LO coil l=3n f_low=1.9g f_high=2.4g
 xl_hi VDD LOAD_HI coil l=2n f_low=3.5g f_high=5.2g
+* Each tank is damped to bring S21 down to about 19 dB, because the followers' 5 mA into 50 ohm
+* limits the output swing and a gain near 24 dB put IIP3 below -15 dBm. They carry no DC.
+xrq_lo VDD LOAD_LO VSS rppd w=2u l=2.7u
+xrq_hi VDD LOAD_HI VSS rppd w=1u l=3.85u
 
 * wiring between blocks
 xwire_rfin RFIN VSS cparasitic c=20f

@@ -107,3 +107,8 @@ Run time of the whole sign-off
 ------------------------------
 
 The sign-off run of commit af101b4 took 80 minutes on 8 cores and 139 minutes with .ci/run limited to 2 cores, against the 30 minutes and 200 CPU minutes that CI allows. The four function runs on the extracted core took 209 minutes between them, 32 at tt, 26 at ss_hot, 73 at ss_cold and 79 at ff_cold. At ss_cold the function testbench took 428,187 time points against 192,277 at tt, an average step near 6 ps where the bound is 16 ps. A looser charge tolerance was tried on the first 250 ns of the function testbench at ss_cold, run by ngspice from the deck that signoff wrote for the sign-off run. With chgtol=1e-13 the slice took 16,346 time points and 156 s against 29,668 points and 320 s, which shows that the charge states of the nonquasistatic model set the step at the cold corners. It moved TEST_OUT by up to 1.4 mV and the tone's RMS on RFOUT by 0.9%, far outside the 0.2 mV allowed for a change of solver, so the tolerance was not taken. An abstol of 1e-10 moved TEST_OUT by 0.08 mV but saved only 8% of the time. No fix is in place, and the budget stays listed in signoff/pending.
+
+IIP3 and the followers' swing
+-----------------------------
+
+The first runs of the model bench, on commit a3ec744 at the four corners, gave IIP3 of -18.07, -18.79, -15.17 and -16.08 dBm at 1.9, 2.4, 3.5 and 5.2 GHz at tt, against the specification's -15 dBm. IIP3 was best at ss_hot, where S21 is lowest, and the 1.9 and 2.4 GHz bands, with S21 near 24 dB, were worst. Each follower carries 5 mA into 50 ohm, so the output swing, and not M0, sets the third-order products, and every dB of gain above what the output can carry costs a dB of IIP3. Each tank now has an rppd in parallel with its coil, 2 by 2.7 um on LOAD_LO and 1 by 3.85 um on LOAD_HI, which carries no DC. With signoff sim of the model bench on a copy of the project with the two resistors, IIP3 at tt became -12.46, -12.09, -12.56 and -13.11 dBm, the least over tt, ss_cold and ff_cold was -13.92 dBm (5.2 GHz, ss_cold), and S21 at tt fell to 19.4, 18.9, 18.8 and 18.3 dB. The band testbenches on that copy gave NF at most 3.36 dB (5.2 GHz, ss_hot), S11 at most -14.2 dB, and S21 at least 17.5 dB over tt, ss_hot, ss_cold and ff_cold. A smaller damping (2 by 3.6 um and 1 by 5.8 um) gave -13.96 dBm at 5.2 GHz and tt, which left too little margin at ff_cold. The IIP3 stretch row of -10 dBm is not met.
