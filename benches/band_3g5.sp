@@ -73,5 +73,14 @@ print s11_db
 sp lin 1 3500meg 3500meg
 let s21_db = db(s_2_1)
 print s21_db
+* curves for the datasheet, after every figure so that no plot name moves
+sp lin 261 0.5g 7g
+let s21_curve = db(s_2_1)
+let s11_curve = db(s_1_1)
+wrdata band_3g5_sp.dat s21_curve s11_curve
+noise v(rfout) vin lin 41 2500meg 4500meg 1
+setplot previous
+let nf_curve = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+wrdata band_3g5_nf.dat nf_curve
 .endc
 .end

@@ -88,5 +88,14 @@ alter @iprobe[acmag]=1
 ac lin 1 5200meg 5200meg
 let rfin_switch_ff = 1e15*imag(1/v(rfin_copy))/(2*pi*5.2e9)
 print rfin_switch_ff
+* curves for the datasheet, after every figure so that no plot name moves
+sp lin 261 0.5g 7g
+let s21_curve = db(s_2_1)
+let s11_curve = db(s_1_1)
+wrdata band_5g2_sp.dat s21_curve s11_curve
+noise v(rfout) vin lin 41 4200meg 6200meg 1
+setplot previous
+let nf_curve = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+wrdata band_5g2_nf.dat nf_curve
 .endc
 .end

@@ -107,3 +107,7 @@ Run time of the whole sign-off
 ------------------------------
 
 The sign-off run of commit af101b4 took 80 minutes on 8 cores and 139 minutes with .ci/run limited to 2 cores, against the 30 minutes and 200 CPU minutes that CI allows. The four function runs on the extracted core took 209 minutes between them, 32 at tt, 26 at ss_hot, 73 at ss_cold and 79 at ff_cold. At ss_cold the function testbench took 428,187 time points against 192,277 at tt, an average step near 6 ps where the bound is 16 ps. A looser charge tolerance was tried on the first 250 ns of the function testbench at ss_cold, run by ngspice from the deck that signoff wrote for the sign-off run. With chgtol=1e-13 the slice took 16,346 time points and 156 s against 29,668 points and 320 s, which shows that the charge states of the nonquasistatic model set the step at the cold corners. It moved TEST_OUT by up to 1.4 mV and the tone's RMS on RFOUT by 0.9%, far outside the 0.2 mV allowed for a change of solver, so the tolerance was not taken. An abstol of 1e-10 moved TEST_OUT by 0.08 mV but saved only 8% of the time. No fix is in place, and the budget stays listed in signoff/pending.
+
+Where the time goes was then measured on a 100 ns slice of the same decks, run by ngspice with one thread. At tt the slice took 50.4 s. With the logic cells of the sequencer replaced by fixed ties for the trial, and its four enable buffers kept, it took 35.3 s, so the sequencer's 160 logic transistors cost about 30% of every whole-chip transient although they switch only at a STEP. At ss_cold the slice took 11,367 time points and 85.1 s. With every RF transistor set to rfmode=0 it took 6,263 points and 28.9 s, and with only the followers, only the cascodes or only M0 set to rfmode=0 it took 7,825, 8,509 and 10,298 points, so every group of nonquasistatic devices adds to the small steps and none stands out. Gear integration at ss_cold did not finish the slice in four minutes, and trtol=1 doubled the time points at tt. None of these was taken, because each changes either the models or the figures.
+
+The detector testbench was shortened instead. Its three STEPs now come 40 ns apart, and the tone starts 200 ns after the last STEP, as it did before, so the deck ends at 581 ns instead of 900 ns with the same 16 ps bound. Run by ngspice on the first mismatch sample of the sign-off run of commit af101b4, the rise moved from 125.798 to 125.737 mV and the time points fell from 63,897 to 50,150. The same deck with a 100 ps bound read 123.367 mV in 34,123 points, so that bound was not taken.
