@@ -75,8 +75,8 @@ The plan was reviewed before design work for faults that could be shown by a wor
    * - R12
      - The function run at the cold corners set the whole sign-off time, and with extraction it would pass the CI limit on 2 cores.
      - high
-     - A larger maximum time step was tried and not taken, because every bound above 16 ps moved the detector level by 2.7 mV or more. The run was shortened by KLU, by fewer extracted fingers and by a smaller sequencer.
-     - Run times of the whole sign-off are in the README. In the sign-off run of commit af101b4 the function testbench on the extracted core took 26 minutes at ss_hot, 32 at tt, 73 at ss_cold and 79 at ff_cold, and the whole of CI took 80 minutes on 8 cores and 139 minutes limited to 2 cores. The 10 minute target and the CI budget are not met and stay listed in signoff/pending. A looser charge tolerance, tried after that run, is recorded in the design notes and was not taken.
+     - A larger maximum time step was tried and not taken, because every bound above 16 ps moved the detector level by 2.7 mV or more. The run was shortened by KLU, by fewer extracted fingers and by a smaller sequencer. The detector testbench steps to 5.2 GHz with STEPs 40 ns apart and ends at 581 ns instead of 900 ns.
+     - Run times of the whole sign-off are in the README. In the sign-off run of commit af101b4 the function testbench on the extracted core took 26 minutes at ss_hot, 32 at tt, 73 at ss_cold and 79 at ff_cold, and the whole of CI took 80 minutes on 8 cores and 139 minutes limited to 2 cores. The 10 minute target and the CI budget are not met and stay listed in signoff/pending. A looser charge tolerance, gear integration, a tighter truncation tolerance and a profile of a 100 ns slice, made after that run, are recorded in the design notes. None was taken. The shortened detector testbench read the first mismatch sample within 0.06 mV of the 900 ns deck with 22% fewer time points.
    * - R13
      - Extracted RF transistors are simulated finger by finger, which multiplies every transient.
      - high
