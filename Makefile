@@ -38,7 +38,7 @@ build/lna_sequencer.spice: build/lna_sequencer.json aster/netlist.py
 clean:
 	rm -rf build
 
-BENCHES = band_1g9 band_2g4 band_3g5 band_5g2 power function detector bias_loop
+BENCHES = band_1g9 band_2g4 band_3g5 band_5g2 power function detector bias_loop model
 
 .PHONY: test check table
 
@@ -143,3 +143,40 @@ switch-sweep: netlist layout
 				build/switch_sweep/w$$width/build/signoff/aster_bank.sim.$$bench/spec/$$bench/tt/run.log; \
 		done; } | column -t; \
 	done
+
+# The model's IIP3 at 1.9 and 2.4 GHz against a transistor two-tone 1 MHz apart, at tt and ss_hot.
+# Each corner's run folder is kept in build/model_two_tone, and a corner that fails is listed.
+MODEL_TWO_TONE_CONFIG = benches/model_two_tone.toml
+MODEL_TWO_TONE_CORNERS = tt ss_hot
+MODEL_TWO_TONE_RUNS = build/signoff/model_two_tone.sim.model_two_tone/spec/model_two_tone
+
+.PHONY: model-two-tone model-two-tone-table
+
+model-two-tone: netlist layout
+	mkdir -p build/model_two_tone
+	for corner in $(MODEL_TWO_TONE_CORNERS); do \
+		rm -rf build/model_two_tone/$$corner build/model_two_tone/$$corner.*; \
+		/usr/bin/time -f '%e s' -o build/model_two_tone/$$corner.time \
+			signoff sim $(MODEL_TWO_TONE_CONFIG) model_two_tone --corner $$corner --samples 0 \
+			> build/model_two_tone/$$corner.log 2>&1 \
+			|| touch build/model_two_tone/$$corner.failed; \
+		cp -r $(MODEL_TWO_TONE_RUNS)/$$corner build/model_two_tone/$$corner || true; \
+	done
+	$(MAKE) --no-print-directory model-two-tone-table
+
+model-two-tone-table:
+	@for corner in $(MODEL_TWO_TONE_CORNERS); do \
+		echo "$$corner: $$(cat build/model_two_tone/$$corner.time 2>/dev/null || echo 'no time')"; \
+		test ! -e build/model_two_tone/$$corner.failed || echo "$$corner: failed, see build/model_two_tone/$$corner.log"; \
+	done
+	@{ echo "corner band model_dbm transistor_dbm difference_db transistor_tones_dbm"; for corner in $(MODEL_TWO_TONE_CORNERS); do \
+		awk -v corner=$$corner '$$2 == "=" { value[$$1] = $$3 } \
+			END { n = split("1g9 2g4", band); for (i = 1; i <= n; i++) { \
+				model = "iip3_" band[i] "_dbm"; transistor = "iip3_" band[i] "_transistor_dbm"; \
+				tones = "iip3_" band[i] "_transistor_tones_dbm"; \
+				if (model in value && transistor in value && tones in value) \
+					printf "%s %s %.2f %.2f %.2f %.2f\n", corner, band[i], value[model], value[transistor], \
+						value[model] - value[transistor], value[tones]; \
+				else printf "%s %s - - - -\n", corner, band[i] } }' \
+			build/model_two_tone/$$corner/command.log 2>/dev/null || echo "$$corner - - - - -"; \
+	done; } | column -t
