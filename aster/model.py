@@ -19,6 +19,7 @@ BENCH_SPACING = 100e6
 # come on. The tones and their products repeat every 20 ns, so the window holds exactly one period.
 SETTLE = 8e-9
 WINDOW = 20e-9
+
 OFFSETS = tuple(step * 50e6 for step in range(-3, 4))
 CENTRE = OFFSETS.index(0.0)
 
@@ -104,12 +105,12 @@ class Blocks(NamedTuple):
     operating_point: dict
 
 
-def admittance(columns, names, runs):
+def admittance(runs, band, ports):
     """Y of a block from as many excitations as it has ports: I = Y V, one column for each run."""
-    voltages = np.stack([np.stack([columns[run][f"v({node})"] for run in runs], axis=-1) for node in names[0]], axis=-2)
-    currents = np.stack([np.stack([-columns[run][f"i(vport_{port})"] for run in runs], axis=-1) for port in names[1]], axis=-2)
+    voltages = np.stack([np.stack([run[f"v({port_node(band, port)})"] for run in runs], axis=-1) for port in ports], axis=-2)
+    currents = np.stack([np.stack([-run[f"i(vport_{port})"] for run in runs], axis=-1) for port in ports], axis=-2)
     if np.any(np.abs(np.linalg.det(voltages)) < 1e-12):
-        raise ModelError(f"the excitations of {' '.join(names[1])} are not independent")
+        raise ModelError(f"the excitations of {' '.join(ports)} are not independent")
     return currents @ np.linalg.inv(voltages)
 
 
@@ -122,10 +123,9 @@ def read_blocks(folder, band):
     for run in runs.values():
         if not np.allclose(run["scale"], expected, rtol=1e-9):
             raise ModelError(f"{folder}: the block runs are not at {band.centre / 1e9:g} GHz plus or minus 150 MHz")
-    nodes = {name: port_node(band, name) for name in PORTS}
-    transconductor = admittance(runs, ([nodes[name] for name in TRANSCONDUCTOR], TRANSCONDUCTOR), (1, 2, 3))
-    cascode = admittance(runs, ([nodes[name] for name in CASCODE], CASCODE), (1, 2))
-    follower = admittance(runs, ([nodes[name] for name in FOLLOWER], FOLLOWER), (1, 2))
+    transconductor = admittance([runs[1], runs[2], runs[3]], band, TRANSCONDUCTOR)
+    cascode = admittance([runs[1], runs[2]], band, CASCODE)
+    follower = admittance([runs[1], runs[2]], band, FOLLOWER)
     noise = {}
     for source in NOISE_SOURCES:
         spectrum = read_table(folder / f"noise_{source}.dat", ["onoise_spectrum"], "frequency", rows=1)

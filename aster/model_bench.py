@@ -18,7 +18,8 @@ COUPLING = "1"
 TONE_VOLTS = 0.02
 
 # A step that the truncation error sets follows the beat of the tones and mixes products of its own,
-# so the step is held at a fortieth of the period, where IIP3 stays within 0.1 dB of a step of a hundredth.
+# so the step is held at a fortieth of the period. Against a hundredth that moved IIP3 by 0.01 dB at 1.9 GHz
+# and read it 0.2 dB high at 5.2 GHz.
 STEPS_PER_PERIOD = 40
 
 # Tones 1 MHz apart need 1 us for whole periods, and the gate and follower bias feeds settle in 20 ns.

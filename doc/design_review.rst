@@ -50,8 +50,8 @@ The plan was reviewed before design work for faults that could be shown by a wor
    * - R8
      - At 100 MHz spacing the IM3 products sit 150 MHz off centre on the tank skirt, so the two-tone bench reads 1.6 to 1.8 dB high.
      - medium
-     - The model corrects each product by the tank's response at its own frequency.
-     - The model bench is not built yet.
+     - The model bench runs the 100 MHz transistor two-tone at every corner and moves each product back to the top of the tank by the loaded tank's impedance at its own frequency. At -30 dBm the products come from LOAD's swing and from the follower, more than from M0's gate, so the model refers them to LOAD's swing and separates the follower's own cubic.
+     - The rows iip3_1g9 to iip3_5g2 and model_s21 at every corner, and ``make model-two-tone``. In signoff sim of the model bench on commit a3ec744 with the three drawn blocks extracted, the model's S21 lay within 0.077 dB of the transistors' at all four corners. At 1.9 and 2.4 GHz the 100 MHz bench read 0.6 to 1.1 dB above a 1 MHz transistor two-tone at tt and ss_hot, and the model lay within 0.15 dB of it, as recorded in the note on the 1 MHz two-tone. IIP3 itself misses the specification's -15 dBm, at -18.79 dBm at 2.4 GHz at tt, because at S21 near 24 dB the follower nears its sink current, and the rows stay listed in signoff/pending.
    * - R9
      - The function run with a registered decoder and a late wrap does not fit the CPU budget.
      - medium

@@ -174,7 +174,7 @@ def test_noise_figure_of_known_sources():
 
 
 @pytest.mark.parametrize("name", ["ac2.dat", "noise_drain.dat", "op.dat", "s21.dat", "two_tone.dat"])
-def test_missing_block_result_fails(tmp_path, name, capsys):
+def test_missing_block_result_fails(tmp_path, name):
     folder = recorded(tmp_path)
     (folder / BAND.name / name).unlink()
     with pytest.raises(model.ModelError, match="missing"):

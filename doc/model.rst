@@ -1,0 +1,210 @@
+Python model
+============
+
+The model in aster/model.py gives the gain, noise figure and IIP3 of each band from small-signal and two-tone runs of the blocks at the corner being signed off. The command bench ``model`` (aster/model_bench.py) makes those runs through the sign-off header and netlist, so lna_gm, lna_cascode_bank and lna_buffer are simulated extracted and the other blocks on the schematic. In the same run it simulates the S21 of the whole aster_bank at each band centre, against which the model's S21 is held. Benches share no results and nothing is cached, so every figure comes from simulations made inside one run of the command.
+
+Block runs
+----------
+
+Each band has three ngspice decks. The first measures every block at once. Each block port is reached through 1 F and a noiseless 0.1 ohm sense resistor from its own source, and its DC comes through 1 mH chokes from the neighbouring block, so every block sits at its own operating point while the ports keep the blocks apart at RF. Three AC runs, each driving one port of every block, give every column of every block's admittance matrix from the port voltages and currents. The AC runs cover the band centre plus and minus 150 MHz in 50 MHz steps, and the noise runs read the short-circuit noise current at each port at the centre.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 46 36
+
+   * - Run
+     - Circuit
+     - Result
+   * - Gate chain
+     - The top cell's gate coils, input switches and wiring between RFIN and LG_OUT, from 50 ohm with the 50 fF pad
+     - Open-circuit gain and impedance at LG_OUT, and the chain's own noise there
+   * - Degeneration
+     - Ls alone
+     - Impedance
+   * - Transconductor
+     - lna_gm biased by lna_bias, with Ls and the cascode bank on its chokes
+     - M0's current and CASC's level, admittances of LG_OUT, CASC and DEG, noise at each
+   * - Cascode bank
+     - lna_cascode_bank with the top cell's tank coils and tank switch feeds, the band's cascode on
+     - Admittances of CASC and LOAD, noise at each
+   * - Follower
+     - lna_buffer with lna_detector, the tester load and the wiring on OUT_INT, its input held at VDD
+     - Admittances of the follower's input and RFOUT, noise at RFOUT
+   * - Two-tone
+     - aster_amplifier, lna_buffer, lna_bias and lna_detector, two tones of -30 dBm from 50 ohm at the centre plus and minus 50 MHz, RFOUT into 50 ohm
+     - Tones and products at the source, LOAD and RFOUT
+   * - Transistor S21
+     - The whole aster_bank with its sequencer, set to the band through BAND1 and BAND0 as in the band testbenches
+     - S21 at the centre
+
+The bench takes the top cell's wiring apart by the block port that each piece hangs on (gate chain, degeneration, tank and output), so a change to a coil or a wire in circuit/aster_bank.sp reaches the model. Wiring on CASC, or wiring that joins two of these groups, stops the bench with an error, because the model has no place for it. A failed simulation, a missing result file and a file with a wrong column, a missing row or a value that does not parse also stop it with a non-zero exit.
+
+The two-tone runs 28 ns. Its window of 20 ns holds exactly one period of every tone and product, and starts at 8 ns, once the follower's gate bias has recovered from the tones' arrival. The time step is held at a fortieth of the period, because a step that the truncation error sets follows the beat of the tones and mixes products of its own. Both were chosen from copies of the two-tone deck run by hand at tt, read by the model's present code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Band
+     - Step (period)
+     - Window start (ns)
+     - IIP3 (dBm)
+   * - 1.9 GHz
+     - 1/50
+     - 3, 4, 8, 12, 20, 40
+     - -18.55, -17.91, -18.07, -18.06, -18.05, -18.06
+   * - 1.9 GHz
+     - 1/30, 1/40, 1/100
+     - 5
+     - -17.99, -17.92, -17.93
+   * - 5.2 GHz
+     - 1/30, 1/40, 1/100
+     - 5
+     - -15.86, -16.08, -16.29
+
+A fortieth reads IIP3 0.2 dB high at 5.2 GHz against a hundredth, which would cost 2.5 times the run time.
+
+Gain
+----
+
+S21 is the product of four stages, each an exact function of the measured admittances:
+
+.. code-block:: text
+
+   S21 = 2 Gm share Zt Asf
+
+   Gm    = -y21 H / (1 + Zs y11)          current that M0 drives into CASC per volt of source
+   share = Yc / (Yo + Yc)                 part of it that enters the on cascode
+   Zt    = -c21 / (Yc (c22 + Yf))         tank as the current into the cascode's source sees it
+   Asf   = -f21 / (f22 + YL)              follower into 50 ohm and the 50 fF pad
+
+Here y is the transconductor once Ls closes DEG, c the cascode bank and f the follower. H and Zs are the gate chain's open-circuit gain and impedance at LG_OUT. Yf is the follower's input admittance with its load YL, Yc the cascode's input admittance with the tank and follower, and Yo M0's own admittance at CASC with the source in place. Yo holds CASC's capacitance and the part of the gate network that Cgd brings to the drain.
+
+The parts that the separation leaves out are the sequencer's drive on the enables (ideal sources in the block runs), the follower on the idle tank and the cross-coupling between the blocks' wiring. They leave the model within 0.08 dB of the transistors in every band at every corner.
+
+Noise figure
+------------
+
+The noise figure comes from a nodal solution of LG_OUT, CASC, DEG, LOAD and RFOUT at the band centre, with each block's measured admittances and six noise sources:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Source
+     - Density
+     - Where it enters
+   * - Gate chain
+     - Open-circuit noise at LG_OUT
+     - LG_OUT, through the chain's impedance
+   * - Gate side of lna_gm
+     - Short-circuit current at LG_OUT
+     - LG_OUT
+   * - M0
+     - Short-circuit current at CASC
+     - Between CASC and DEG
+   * - Cascode
+     - Short-circuit current at the bank's CASC port
+     - Between LOAD and CASC
+   * - Tank
+     - The bank's LOAD current less the cascode's
+     - LOAD
+   * - Follower
+     - Short-circuit current at RFOUT
+     - RFOUT
+
+Each source's output noise is divided by the output noise of a 50 ohm source at 290 K, as in the band testbenches, and F is one plus their sum. The correlation between the noise at a block's two ports is not modelled. The log of the bench prints each source's share of F - 1.
+
+IIP3
+----
+
+For a cubic y = a1 x + a3 x^3 driven by two tones of amplitude A, each product is 3/4 a3 A^3, so the intercept lies at an amplitude of sqrt(4/3 |a1/a3|) and a power of A^2 / (8 Rs) from a 50 ohm source. The specification asks for IIP3 at 1 MHz spacing, while the transistor two-tone runs at 100 MHz, where the products sit 150 MHz off the centre on the tank's skirt.
+
+At -30 dBm a tone swings LOAD by about 0.3 V at 1.9 GHz at tt, and the follower's output current approaches its sink current. The products at LOAD are therefore made by LOAD's own swing, in the cascode near the edge of saturation and at the follower's input, and the follower adds more of its own. The model refers both to LOAD's swing and corrects them as follows.
+
+1. a1 is the model's S21 over two at the centre.
+2. LOAD's swing at the centre is each tone at LOAD taken to the centre by the front end's small-signal response, the mean over the two tones.
+3. Each product at LOAD is divided by its drive, 3/4 V1^2 V2*, and moved to the top of the tank by the loaded tank's impedance at the centre over that at the product.
+4. The follower's own cubic is what RFOUT carries at the product beyond the follower's small-signal gain times the product at LOAD, over the same drive.
+5. a3 is the follower's gain times the first cubic plus the second, times the swing cubed.
+
+Each product gives its own IIP3, and the lower is printed. The two agreed within 0.6 dB in every band at tt, ss_hot and ff_cold in the runs below. The log also prints the reading of the 100 MHz bench itself, from its output tones and products with no correction.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - gain_1g9_db to gain_5g2_db
+     - The model's S21 at the band centre
+   * - nf_1g9_db to nf_5g2_db
+     - The model's noise figure at the band centre, referred to 290 K
+   * - iip3_1g9_dbm to iip3_5g2_dbm
+     - The model's IIP3 at 1 MHz spacing, the lower of the two products
+   * - iip3_min_dbm
+     - The lowest of the four bands' IIP3
+   * - s21_error_db
+     - The largest difference over the four bands between the model's S21 and the transistors' S21 at the centre
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/aster_bank.toml model`` on commit a3ec744, with lna_gm, lna_cascode_bank and lna_buffer extracted and the other blocks on the schematic. The tt and ss_hot runs were made in the project, and the ss_cold and ff_cold runs in an unchanged copy of it. The specification's rows ask for at least -15 dBm of IIP3 and at most 1 dB of S21 error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - Band
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Row
+   * - Gain (dB)
+     - 1.9, 2.4, 3.5, 5.2 GHz
+     - 24.01, 24.68, 21.02, 21.08
+     - 21.46, 22.26, 19.13, 19.65
+     - 22.99, 23.76, 20.76, 21.27
+     - 22.93, 23.84, 20.43, 21.92
+     -
+   * - NF (dB)
+     - 1.9, 2.4, 3.5, 5.2 GHz
+     - 1.96, 2.12, 2.22, 2.63
+     - 2.27, 2.56, 2.73, 3.21
+     - 1.66, 1.81, 1.91, 2.27
+     - 1.74, 1.82, 1.89, 2.24
+     -
+   * - IIP3 (dBm)
+     - 1.9, 2.4, 3.5, 5.2 GHz
+     - -18.07, -18.79, -15.17, -16.08
+     - -15.20, -16.20, -13.23, -14.72
+     - -17.01, -17.62, -15.22, -16.30
+     - -16.74, -17.98, -14.14, -17.03
+     - missed
+   * - S21 error (dB)
+     - worst band
+     - 0.077
+     - 0.073
+     - 0.071
+     - 0.062
+     - met
+
+The transistors' S21 at tt in the same run was 24.02, 24.66, 21.03 and 21.16 dB. The band testbenches on the extracted core in the sign-off run of commit af101b4, whose circuit is the same, gave noise figures of 2.00, 2.16, 2.26 and 2.67 dB at tt and 2.32, 2.60, 2.77 and 3.26 dB at ss_hot, so the model reads 0.04 to 0.05 dB low.
+
+IIP3 misses the specification's -15 dBm in 13 of the 16 band and corner pairs, by up to 3.8 dB at 2.4 GHz at tt, and the stretch row of -10 dBm everywhere. With S21 near 24 dB in the low band, a -30 dBm tone already drives the follower close to its sink current, so IIP3 is set by the output swing. It improves where the gain is lower (ss_hot) and is worst where the gain is highest (2.4 GHz). The rows stay listed in signoff/pending.
+
+Run time
+--------
+
+The bench took 144 s at tt, 143 s at ss_hot, 204 s at ss_cold and 214 s at ff_cold, all CPU time of one ngspice thread, with other simulations sharing the machine. At tt the four block decks took 35 s, the four S21 decks 12 s and the four two-tones 94 s, of which 5.2 GHz took 31 s. The cold corners take longer because the nonquasistatic model of the RF transistors shortens the two-tone's time step. The bench is over its aim of 2 CPU minutes a corner.
+
+Comparison with a 1 MHz two-tone
+--------------------------------
+
+``make model-two-tone`` compares the model with a transistor two-tone 1 MHz apart at 1.9 and 2.4 GHz, at tt and ss_hot. On commit a3ec744 the model lay within 0.15 dB of the transistors in all four cases. The record is in the note on the 1 MHz two-tone.

@@ -81,7 +81,15 @@ Two runs give the figures below. The extracted columns come from one whole run o
 | Detector rise over 4 mismatch samples | at least 4 mV | 82.9 to 88.8 mV | 117.0 to 125.8 mV | tt only | met |
 | S21 over 6 bias mismatch samples | at least 10 dB | least 22.0, 22.4, 18.2, 17.6 dB | least 23.7, 24.4, 20.7, 20.8 dB | tt only | met |
 | Bias loop phase margin | at least 45 degrees | 84.3 degrees | 84.2 degrees | 83.8 degrees at ff_cold | met |
-| IIP3, model S21, sequencer bench and flow | | not built | not built | | pending |
+| Sequencer bench and flow | | not built | not built | | pending |
+
+The Python model's rows come from its own bench, run with `signoff sim` on commit a3ec744 at each corner with the same three blocks extracted, and not from the sign-off run above. The model's S21 stays within 0.08 dB of the transistors' S21 in every band at every corner, which meets the specification's 1 dB. Its IIP3 misses the specification's -15 dBm in 13 of the 16 bands and corners, because at S21 near 24 dB a -30 dBm tone already drives the follower near its sink current. The model and its figures are described in doc/model.rst.
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| IIP3 at 1.9, 2.4, 3.5, 5.2 GHz, 1 MHz spacing, model | at least -15 dBm | -18.07, -18.79, -15.17, -16.08 dBm | -18.79 dBm (2.4 GHz, tt) | missed |
+| IIP3 stretch, worst band | -10 dBm | -18.79 dBm | -18.79 dBm at tt | stretch missed |
+| Model S21 against the transistors, worst band | at most 1 dB | 0.077 dB | 0.077 dB at tt | met |
 
 The noise figure is referred to a 290 K source at every corner. M0 carries 4.96 to 5.41 mA at every corner and band state of the extracted run, and CASC is lowest at ss_cold, 0.30 V in the low band. Every row that is missed or not built yet is listed in signoff/pending with its reason.
 
@@ -131,6 +139,7 @@ Other targets serve the design work and are not part of CI.
 | `make schematic-table` | the table of `make table` with every block on the schematic |
 | `make crossings` | the crossings of the operating ranges, recorded in doc/crossings.rst |
 | `make switch-sweep` | the input switch width sweep, recorded in doc/switch_sweep.rst |
+| `make model-two-tone` | the model's IIP3 against a 1 MHz transistor two-tone at 1.9 and 2.4 GHz, recorded in doc/model_two_tone.rst |
 
 ## Layout of the repository
 
@@ -139,8 +148,8 @@ Other targets serve the design work and are not part of CI.
 | circuit | one subcircuit a file: lna_gm, lna_cascode_bank, lna_buffer, lna_input_switch, lna_bias, lna_detector, coil and the top cell aster_bank |
 | layout | the drawing script of the three drawn blocks and the script that draws the layout picture |
 | rtl | the test sequencer |
-| benches | the ngspice testbenches that sign-off runs, the block testbenches in benches/blocks and the crossing corners |
-| aster | the function testbench's measurement and the netlist writer for the sequencer |
+| benches | the ngspice testbenches that sign-off runs, the block testbenches in benches/blocks, the crossing corners and the configuration of the 1 MHz two-tone |
+| aster | the function testbench's measurement, the netlist writer for the sequencer, and the Python model with its command bench |
 | signoff | the sign-off configurations, the locked limits and the pending list |
-| doc | the design review table, the design notes, the crossings, the switch sweep and the layout picture |
+| doc | the design review table, the design notes, the crossings, the switch sweep, the Python model, the 1 MHz two-tone and the layout picture |
 | tests | pytest tests, with their inputs in tests/cases and the planted faults in tests/faults |
