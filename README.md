@@ -85,7 +85,7 @@ Two runs give the figures below. The extracted columns come from one whole run o
 | Detector rise over 4 mismatch samples | at least 4 mV | 82.9 to 88.8 mV | 117.0 to 125.8 mV | tt only | met |
 | S21 over 6 bias mismatch samples | at least 10 dB | least 22.0, 22.4, 18.2, 17.6 dB | least 23.7, 24.4, 20.7, 20.8 dB | tt only | met |
 | Bias loop phase margin | at least 45 degrees | 84.3 degrees | 84.2 degrees | 83.8 degrees at ff_cold | met |
-| IIP3 and model S21 | | not built | not built | | pending |
+| IIP3 and model S21 | | model bench | model bench | | see below |
 
 The noise figure is referred to a 290 K source at every corner. M0 carries 4.96 to 5.41 mA at every corner and band state of the extracted run, and CASC is lowest at ss_cold, 0.30 V in the low band. Every row that is missed or not built yet is listed in signoff/pending with its reason. The sequencer's rows were not part of these runs, and their run is given under Test mode.
 
@@ -163,6 +163,7 @@ Other targets serve the design work and are not part of CI.
 | `make schematic-table` | the table of `make table` with every block on the schematic |
 | `make crossings` | the crossings of the operating ranges, recorded in doc/crossings.rst |
 | `make switch-sweep` | the input switch width sweep, recorded in doc/switch_sweep.rst |
+| `make model-two-tone` | the model's IIP3 against a 1 MHz transistor two-tone at 1.9 and 2.4 GHz, recorded in doc/model_two_tone.rst |
 
 ## Layout of the repository
 
@@ -172,8 +173,8 @@ Other targets serve the design work and are not part of CI.
 | layout | the drawing script of the three drawn blocks and the script that draws the layout picture |
 | rtl | the test sequencer |
 | flow | the OpenROAD flow script of the sequencer, its configuration and its constraints |
-| benches | the ngspice testbenches that sign-off runs, the block testbenches in benches/blocks, the sequencer testbench and reset test in benches/sequencer and the crossing corners |
-| aster | the function testbench's measurement, the reader of the flow's reports and the netlist writer for the sequencer |
+| benches | the ngspice testbenches that sign-off runs, the block testbenches in benches/blocks, the sequencer testbench and reset test in benches/sequencer, the crossing corners and the configuration of the 1 MHz two-tone |
+| aster | the function testbench's measurement, the reader of the flow's reports, the netlist writer for the sequencer, the Python model with its command bench and the datasheet plots |
 | signoff | the sign-off configurations, the locked limits and the pending list |
-| doc | the design review table, the design notes, the crossings, the switch sweep and the layout picture |
+| doc | the design review table, the design notes, the crossings, the switch sweep, the Python model, the 1 MHz two-tone and the layout picture |
 | tests | pytest tests, with their inputs in tests/cases and the planted faults in tests/faults |
