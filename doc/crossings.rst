@@ -30,7 +30,7 @@ detector                  lna_detector
 Results
 -------
 
-Every figure below comes from the extracted core, from ``make crossings`` with ``CROSSING_BENCHES`` set to the band testbenches and bias_loop in one run, and to detector alone with one corner in ``CROSSING_CORNERS`` in each of six further runs. The runs were made on commit dd450fd, whose circuits and layout are those of the sign-off run in the README, with M0 near 5 mA. Times are wall-clock seconds, with other simulations sharing the machine. Each figure is judged against the limit of its row in the specification. Every figure meets its limit at every crossing, and no run failed.
+Every figure below comes from the extracted core, from ``make crossings`` with ``CROSSING_BENCHES`` set to the band testbenches and bias_loop in one run, and to detector alone with one corner in ``CROSSING_CORNERS`` in each of six further runs. The band and bias loop runs were made on commit 9f8f44d, with both tanks damped, and the detector runs on commit dd450fd, before the damping, with the 900 ns detector testbench. Times are wall-clock seconds, with other simulations sharing the machine. Each figure is judged against the limit of its row in the specification. Every figure meets its limit at every crossing, and no run failed.
 
 Band testbenches
 ~~~~~~~~~~~~~~~~
@@ -42,12 +42,12 @@ band_1g9, 1.9 GHz state
 ===============  ========  ========  =======  =====  =======  ========
 Corner           S21 (dB)  S11 (dB)  NF (dB)  K min  M0 (mA)  Time (s)
 ===============  ========  ========  =======  =====  =======  ========
-ss_cold_typical  24.52     -16.60    1.70     29.71  5.08     19.4
-ff_hot_low       22.94     -17.07    2.35     26.61  4.91     20.5
-ss_cold_bcs      22.70     -15.96    1.75     27.64  5.07     13.6
-ss_hot_bcs       21.28     -15.47    2.39     30.24  4.94     13.8
-ff_cold_wcs      22.95     -18.66    1.73     25.62  5.02     13.8
-ff_hot_wcs       21.65     -23.37    2.35     26.62  4.94     13.1
+ss_cold_typical  19.82     -19.49    1.80     87.41  5.08     19.9
+ff_hot_low       18.47     -19.04    2.49     73.81  4.91     13.8
+ss_cold_bcs      18.71     -19.70    1.86     91.89  5.07     20.9
+ss_hot_bcs       17.34     -17.05    2.54     96.88  4.94     23.8
+ff_cold_wcs      19.62     -19.68    1.83     67.71  5.02     16.0
+ff_hot_wcs       18.43     -22.49    2.47     67.78  4.94     15.3
 ===============  ========  ========  =======  =====  =======  ========
 
 band_2g4, 2.4 GHz state
@@ -55,12 +55,12 @@ band_2g4, 2.4 GHz state
 ===============  ========  ========  =======  =====  =======  ========
 Corner           S21 (dB)  S11 (dB)  NF (dB)  K min  M0 (mA)  Time (s)
 ===============  ========  ========  =======  =====  =======  ========
-ss_cold_typical  25.23     -19.93    1.86     15.68  5.08     17.8
-ff_hot_low       23.56     -20.59    2.60     14.52  4.91     14.2
-ss_cold_bcs      23.72     -19.02    1.89     15.37  5.07     15.3
-ss_hot_bcs       22.31     -17.18    2.66     16.86  4.94     15.4
-ff_cold_wcs      23.73     -20.63    1.82     13.28  5.02     14.3
-ff_hot_wcs       22.40     -22.95    2.55     13.93  4.94     13.2
+ss_cold_typical  19.30     -25.27    1.97     60.37  5.08     16.6
+ff_hot_low       17.93     -22.00    2.76     51.83  4.91     14.8
+ss_cold_bcs      18.34     -21.70    2.02     66.19  5.07     17.2
+ss_hot_bcs       16.96     -18.71    2.84     70.25  4.94     17.0
+ff_cold_wcs      19.39     -26.64    1.93     45.54  5.02     15.3
+ff_hot_wcs       18.19     -24.29    2.69     45.87  4.94     14.8
 ===============  ========  ========  =======  =====  =======  ========
 
 band_3g5, 3.5 GHz state
@@ -68,12 +68,12 @@ band_3g5, 3.5 GHz state
 ===============  ========  ========  =======  =====  =======  ========
 Corner           S21 (dB)  S11 (dB)  NF (dB)  K min  M0 (mA)  Time (s)
 ===============  ========  ========  =======  =====  =======  ========
-ss_cold_typical  21.61     -25.71    1.94     12.23  5.28     19.3
-ff_hot_low       19.82     -23.38    2.74     12.30  5.11     16.3
-ss_cold_bcs      20.30     -19.42    1.96     11.12  5.27     13.9
-ss_hot_bcs       18.88     -18.18    2.80     12.84  5.18     13.8
-ff_cold_wcs      20.73     -21.62    1.90     11.26  5.18     11.5
-ff_hot_wcs       19.30     -23.56    2.70     12.47  5.13     12.6
+ss_cold_typical  19.32     -26.50    1.99     20.41  5.28     17.7
+ff_hot_low       17.71     -25.43    2.82     19.70  5.11     16.7
+ss_cold_bcs      18.28     -20.80    2.02     19.85  5.27     17.6
+ss_hot_bcs       16.91     -19.01    2.89     22.16  5.18     16.3
+ff_cold_wcs      18.98     -24.99    1.96     17.69  5.18     15.3
+ff_hot_wcs       17.65     -27.10    2.76     19.02  5.13     13.9
 ===============  ========  ========  =======  =====  =======  ========
 
 band_5g2, 5.2 GHz state
@@ -81,15 +81,15 @@ band_5g2, 5.2 GHz state
 ===============  ========  ========  =======  =====  =======  ========
 Corner           S21 (dB)  S11 (dB)  NF (dB)  K min  M0 (mA)  Time (s)
 ===============  ========  ========  =======  =====  =======  ========
-ss_cold_typical  21.90     -14.12    2.30     3.27   5.40     16.6
-ff_hot_low       19.81     -14.56    3.20     3.77   5.24     17.8
-ss_cold_bcs      22.26     -15.44    2.32     3.31   5.39     17.7
-ss_hot_bcs       20.64     -14.59    3.30     3.93   5.32     14.7
-ff_cold_wcs      21.24     -14.67    2.23     2.96   5.28     14.2
-ff_hot_wcs       19.75     -14.09    3.14     3.49   5.24     12.5
+ss_cold_typical  18.93     -16.29    2.38     7.20   5.40     20.8
+ff_hot_low       17.19     -17.35    3.31     7.49   5.24     20.0
+ss_cold_bcs      18.71     -17.70    2.41     7.78   5.39     23.0
+ss_hot_bcs       17.30     -16.22    3.42     8.69   5.32     22.0
+ff_cold_wcs      18.86     -17.60    2.31     6.14   5.28     18.5
+ff_hot_wcs       17.53     -16.40    3.23     6.77   5.24     17.9
 ===============  ========  ========  =======  =====  =======  ========
 
-The tightest figure is S11 at 5.2 GHz, -14.1 dB at ff_hot_wcs and ss_cold_typical, about 1.4 dB better than at the sign-off corner ss_hot. S11 at 1.9 GHz is -15.5 dB with the slow transistors and best-case passives, where the MIM and poly corners shift the series resonance of the long gate chain. NF is highest at 5.2 GHz at ss_hot_bcs (3.30 dB), and S21 is lowest at 3.5 GHz at ss_hot_bcs (18.88 dB).
+The tightest figure is S11 at 5.2 GHz, -16.2 dB at ss_hot_bcs, about 2 dB better than at the sign-off corners, and S11 at 1.9 GHz is -17.1 dB at the same crossing. NF is highest at 5.2 GHz at ss_hot_bcs (3.42 dB), S21 is lowest at 3.5 GHz at ss_hot_bcs (16.91 dB), and K is least at 5.2 GHz at ff_cold_wcs (6.14).
 
 Bias loop
 ~~~~~~~~~
@@ -99,12 +99,12 @@ The loop gain is measured with the replica loop broken at VB_GM in the 1.9 GHz s
 ===============  ==================  ================  =================  =======  =================  ========
 Corner           Phase margin (deg)  Unity gain (MHz)  DC loop gain (dB)  M0 (mA)  M0 within 1% (ns)  Time (s)
 ===============  ==================  ================  =================  =======  =================  ========
-ss_cold_typical  85.5                13.1              46.7               5.08     1017               105.5
-ff_hot_low       82.6                10.6              40.7               4.91     1017               111.8
-ss_cold_bcs      83.0                14.2              46.7               5.07     1012               103.3
-ss_hot_bcs       79.2                11.3              43.4               4.94     1013               98.5
-ff_cold_wcs      88.5                12.4              44.3               5.02     1022               89.9
-ff_hot_wcs       85.6                10.0              39.1               4.94     1022               104.8
+ss_cold_typical  85.5                13.1              46.7               5.08     1017               87.4
+ff_hot_low       82.6                10.6              40.7               4.91     1017               78.7
+ss_cold_bcs      83.0                14.2              46.7               5.07     1012               107.5
+ss_hot_bcs       79.2                11.3              43.4               4.94     1013               111.6
+ff_cold_wcs      88.5                12.4              44.3               5.02     1022               98.5
+ff_hot_wcs       85.6                10.0              39.1               4.94     1022               103.7
 ===============  ==================  ================  =================  =======  =================  ========
 
 Detector

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work for faults that could be shown by a worked case, and again after the first cut (R11 to R16). The change of the test sequencer to a two-bit counter was reviewed by one reviewer who read only the specification and the changed plan (S2 to S10). This table keeps each finding, the fix that the design carries, and the run that covers it. A run listed as not made yet has not been made.
+The plan was reviewed before design work for faults that could be shown by a worked case, and again after the first cut (R11 to R16). Row M1 was found by the model bench and not by a review. The change of the test sequencer to a two-bit counter was reviewed by one reviewer who read only the specification and the changed plan (S2 to S10). This table keeps each finding, the fix that the design carries, and the run that covers it. A run listed as not made yet has not been made.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The plan was reviewed before design work for faults that could be shown by a wor
      - At 100 MHz spacing the IM3 products sit 150 MHz off centre on the tank skirt, so the two-tone bench reads 1.6 to 1.8 dB high.
      - medium
      - The model bench runs the 100 MHz transistor two-tone at every corner and moves each product back to the top of the tank by the loaded tank's impedance at its own frequency. At -30 dBm the products come from LOAD's swing and from the follower, more than from M0's gate, so the model refers them to LOAD's swing and separates the follower's own cubic.
-     - The rows iip3_1g9 to iip3_5g2 and model_s21 at every corner, and ``make model-two-tone``. In signoff sim of the model bench on commit a3ec744 with the three drawn blocks extracted, the model's S21 lay within 0.077 dB of the transistors' at all four corners. At 1.9 and 2.4 GHz the 100 MHz bench read 0.6 to 1.1 dB above a 1 MHz transistor two-tone at tt and ss_hot, and the model lay within 0.15 dB of it, as recorded in the note on the 1 MHz two-tone. IIP3 itself misses the specification's -15 dBm, at -18.79 dBm at 2.4 GHz at tt, because at S21 near 24 dB the follower nears its sink current, and the rows stay listed in signoff/pending.
+     - The rows iip3_1g9 to iip3_5g2 and model_s21 at every corner, and ``make model-two-tone``. In the sign-off run of commit 9f8f44d the model's S21 lay within 0.049 dB of the transistors' at all four corners, and IIP3 was at least -13.92 dBm (5.2 GHz, ss_cold), so the rows are met. At 1.9 and 2.4 GHz the 100 MHz bench read 0.26 to 0.45 dB above a 1 MHz transistor two-tone at tt and ss_hot on the same commit, and the model lay within 0.16 dB of the 1 MHz two-tone, as recorded in the note on the 1 MHz two-tone.
    * - R9
      - The function run with a registered decoder and a late wrap does not fit the CPU budget.
      - medium
@@ -76,7 +76,7 @@ The plan was reviewed before design work for faults that could be shown by a wor
      - The function run at the cold corners set the whole sign-off time, and with extraction it would pass the CI limit on 2 cores.
      - high
      - A larger maximum time step was tried and not taken, because every bound above 16 ps moved the detector level by 2.7 mV or more. The run was shortened by KLU, by fewer extracted fingers and by a smaller sequencer. The detector testbench steps to 5.2 GHz with STEPs 40 ns apart and ends at 581 ns instead of 900 ns.
-     - Run times of the whole sign-off are in the README. In the sign-off run of commit af101b4 the function testbench on the extracted core took 26 minutes at ss_hot, 32 at tt, 73 at ss_cold and 79 at ff_cold, and the whole of CI took 80 minutes on 8 cores and 139 minutes limited to 2 cores. The 10 minute target and the CI budget are not met and stay listed in signoff/pending. A looser charge tolerance, gear integration, a tighter truncation tolerance and a profile of a 100 ns slice, made after that run, are recorded in the design notes. None was taken. The shortened detector testbench read the first mismatch sample within 0.06 mV of the 900 ns deck with 22% fewer time points.
+     - Run times of the whole sign-off are in the README. In the sign-off run of commit af101b4 the function testbench on the extracted core took 26 minutes at ss_hot, 32 at tt, 73 at ss_cold and 79 at ff_cold, and the whole of CI took 80 minutes on 8 cores and 139 minutes limited to 2 cores. The 10 minute target and the CI budget are not met and stay listed in signoff/pending. A looser charge tolerance, gear integration, a tighter truncation tolerance and a profile of a 100 ns slice, made after that run, are recorded in the design notes. None was taken. The shortened detector testbench read the first mismatch sample within 0.06 mV of the 900 ns deck with 22% fewer time points. The sign-off run of commit 9f8f44d, with the model, sequencer and flow testbenches added, took 73 minutes on 8 cores, and its function runs took 30 minutes at tt and 71 minutes at ss_cold.
    * - R13
      - Extracted RF transistors are simulated finger by finger, which multiplies every transient.
      - high
@@ -142,3 +142,8 @@ The plan was reviewed before design work for faults that could be shown by a wor
      - low
      - No logic change. Such a glitch lasts for the skew of the two pins, far shorter than the cascode gates' time constants near 7 ns.
      - None.
+   * - M1
+     - With S21 near 24 dB in the low band, a -30 dBm tone drives each follower near its 5 mA sink current, and the model bench on commit a3ec744 gave IIP3 of -18.79 dBm at 2.4 GHz and tt, against -15 dBm.
+     - high
+     - Each tank has an rppd in parallel with its coil, which lowers S21 to about 19 dB at tt and carries no DC.
+     - iip3_1g9 to iip3_5g2 at every corner. In the sign-off run of commit 9f8f44d IIP3 was at least -13.92 dBm and S21 at least 17.45 dB. The band testbenches and bias_loop were run again at the six crossings on the same commit, and the detector's crossings were not.

@@ -118,7 +118,7 @@ Each source's output noise is divided by the output noise of a 50 ohm source at 
 IIP3
 ----
 
-For a cubic y = a1 x + a3 x^3 driven by two tones of amplitude A, each product is 3/4 a3 A^3, so the intercept lies at an amplitude of sqrt(4/3 |a1/a3|) and a power of A^2 / (8 Rs) from a 50 ohm source. The specification asks for IIP3 at 1 MHz spacing, while the transistor two-tone runs at 100 MHz, where the products sit 150 MHz off the centre on the tank's skirt.
+For a cubic y = a1 x + a3 x^3 driven by two tones of amplitude A, each product is 3/4 a3 A^3, so the intercept lies at an amplitude of sqrt(4/3 abs(a1/a3)) and a power of A^2 / (8 Rs) from a 50 ohm source. The specification asks for IIP3 at 1 MHz spacing, while the transistor two-tone runs at 100 MHz, where the products sit 150 MHz off the centre on the tank's skirt.
 
 At -30 dBm a tone swings LOAD by about 0.3 V at 1.9 GHz at tt, and the follower's output current approaches its sink current. The products at LOAD are therefore made by LOAD's own swing, in the cascode near the edge of saturation and at the follower's input, and the follower adds more of its own. The model refers both to LOAD's swing and corrects them as follows.
 
@@ -128,7 +128,7 @@ At -30 dBm a tone swings LOAD by about 0.3 V at 1.9 GHz at tt, and the follower'
 4. The follower's own cubic is what RFOUT carries at the product beyond the follower's small-signal gain times the product at LOAD, over the same drive.
 5. a3 is the follower's gain times the first cubic plus the second, times the swing cubed.
 
-Each product gives its own IIP3, and the lower is printed. The two agreed within 0.6 dB in every band at tt, ss_hot and ff_cold in the runs below. The log also prints the reading of the 100 MHz bench itself, from its output tones and products with no correction.
+Each product gives its own IIP3, and the lower is printed. The two agreed within 0.6 dB in every band at tt, ss_hot and ff_cold in the first runs on commit a3ec744. The log also prints the reading of the 100 MHz bench itself, from its output tones and products with no correction.
 
 Figures
 -------
@@ -153,7 +153,7 @@ Figures
 Results
 -------
 
-The figures below come from ``signoff sim signoff/aster_bank.toml model`` on commit a3ec744, with lna_gm, lna_cascode_bank and lna_buffer extracted and the other blocks on the schematic. The tt and ss_hot runs were made in the project, and the ss_cold and ff_cold runs in an unchanged copy of it. The specification's rows ask for at least -15 dBm of IIP3 and at most 1 dB of S21 error.
+The figures below come from the model bench in the sign-off run of commit 9f8f44d on a clean clone, with lna_gm, lna_cascode_bank and lna_buffer extracted and the other blocks on the schematic. The specification's rows ask for at least -15 dBm of IIP3 and at most 1 dB of S21 error.
 
 .. list-table::
    :header-rows: 1
@@ -168,43 +168,43 @@ The figures below come from ``signoff sim signoff/aster_bank.toml model`` on com
      - Row
    * - Gain (dB)
      - 1.9, 2.4, 3.5, 5.2 GHz
-     - 24.01, 24.68, 21.02, 21.08
-     - 21.46, 22.26, 19.13, 19.65
-     - 22.99, 23.76, 20.76, 21.27
-     - 22.93, 23.84, 20.43, 21.92
+     - 19.37, 18.86, 18.79, 18.26
+     - 18.14, 17.91, 17.44, 17.42
+     - 19.57, 19.32, 18.97, 18.89
+     - 18.87, 18.47, 18.39, 18.53
      -
    * - NF (dB)
      - 1.9, 2.4, 3.5, 5.2 GHz
-     - 1.96, 2.12, 2.22, 2.63
-     - 2.27, 2.56, 2.73, 3.21
-     - 1.66, 1.81, 1.91, 2.27
-     - 1.74, 1.82, 1.89, 2.24
+     - 2.07, 2.25, 2.28, 2.72
+     - 2.38, 2.69, 2.79, 3.30
+     - 1.74, 1.91, 1.96, 2.34
+     - 1.86, 1.95, 1.95, 2.33
      -
    * - IIP3 (dBm)
      - 1.9, 2.4, 3.5, 5.2 GHz
-     - -18.07, -18.79, -15.17, -16.08
-     - -15.20, -16.20, -13.23, -14.72
-     - -17.01, -17.62, -15.22, -16.30
-     - -16.74, -17.98, -14.14, -17.03
-     - missed
+     - -12.46, -12.09, -12.56, -13.11
+     - -11.80, -11.60, -11.48, -12.49
+     - -13.33, -13.13, -13.32, -13.92
+     - -11.54, -11.36, -11.73, -13.21
+     - met
    * - S21 error (dB)
      - worst band
-     - 0.077
-     - 0.073
-     - 0.071
-     - 0.062
+     - 0.043
+     - 0.049
+     - 0.045
+     - 0.030
      - met
 
-The transistors' S21 at tt in the same run was 24.02, 24.66, 21.03 and 21.16 dB. The band testbenches on the extracted core in the sign-off run of commit af101b4, whose circuit is the same, gave noise figures of 2.00, 2.16, 2.26 and 2.67 dB at tt and 2.32, 2.60, 2.77 and 3.26 dB at ss_hot, so the model reads 0.04 to 0.05 dB low.
+The stretch row of -10 dBm is not met, with -13.92 dBm at 5.2 GHz and ss_cold the worst band and corner. IIP3 follows the gain, because at -30 dBm a tone drives the follower's output current near its sink current, so the output swing sets the third-order products.
 
-IIP3 misses the specification's -15 dBm in 13 of the 16 band and corner pairs, by up to 3.8 dB at 2.4 GHz at tt, and the stretch row of -10 dBm everywhere. With S21 near 24 dB in the low band, a -30 dBm tone already drives the follower close to its sink current, so IIP3 is set by the output swing. It improves where the gain is lower (ss_hot) and is worst where the gain is highest (2.4 GHz). The rows stay listed in signoff/pending.
+The first runs of the bench, on commit a3ec744 before both tanks were damped, gave S21 near 24 dB in the low band and IIP3 of -18.07, -18.79, -15.17 and -16.08 dBm at tt, and the rows missed in 13 of the 16 band and corner pairs. The design notes give the change. In those runs the model's S21 lay within 0.077 dB of the transistors' at every corner, and its noise figure 0.04 to 0.05 dB below the band testbenches of the sign-off run of commit af101b4, whose circuit was the same.
 
 Run time
 --------
 
-The bench took 144 s at tt, 143 s at ss_hot, 204 s at ss_cold and 214 s at ff_cold, all CPU time of one ngspice thread, with other simulations sharing the machine. At tt the four block decks took 35 s, the four S21 decks 12 s and the four two-tones 94 s, of which 5.2 GHz took 31 s. The cold corners take longer because the nonquasistatic model of the RF transistors shortens the two-tone's time step. The bench is over its aim of 2 CPU minutes a corner.
+On commit a3ec744 the bench took 144 s at tt, 143 s at ss_hot, 204 s at ss_cold and 214 s at ff_cold, all CPU time of one ngspice thread, with other simulations sharing the machine. At tt the four block decks took 35 s, the four S21 decks 12 s and the four two-tones 94 s, of which 5.2 GHz took 31 s. The cold corners take longer because the nonquasistatic model of the RF transistors shortens the two-tone's time step. The bench is over its aim of 2 CPU minutes a corner.
 
 Comparison with a 1 MHz two-tone
 --------------------------------
 
-``make model-two-tone`` compares the model with a transistor two-tone 1 MHz apart at 1.9 and 2.4 GHz, at tt and ss_hot. On commit a3ec744 the model lay within 0.15 dB of the transistors in all four cases. The record is in the note on the 1 MHz two-tone.
+``make model-two-tone`` compares the model with a transistor two-tone 1 MHz apart at 1.9 and 2.4 GHz, at tt and ss_hot. On commit 9f8f44d the model lay within 0.16 dB of the transistors in all four cases. The record is in the note on the 1 MHz two-tone.

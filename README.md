@@ -57,7 +57,7 @@ The sequencer has a self-checking testbench and a reset test in benches/sequence
 
 ![Drawn core](doc/aster_core.png)
 
-The transconductor (lna_gm), the cascode bank with both tanks (lna_cascode_bank) and the followers with their sinks and coupling capacitors (lna_buffer) are drawn by layout/aster_core.py, one klayout.db script that places the kit's sg13_lv_nmos, cap_cmim and rppd PCells. M0's cells sit in one row with shared source and drain and dummies at the ends, the four cascodes sit symmetrically about CASC, and the two follower groups are mirrored about OUT_INT, each block inside its own guard ring. The coils, the input switches, the bias block, the detector and the sequencer are not drawn. Each drawn block passes the kit's KLayout DRC deck, LVS and C-only extraction in its own sign-off configuration (signoff/lna_gm.toml, signoff/lna_cascode_bank.toml, signoff/lna_buffer.toml), and the main configuration simulates all three extracted. The areas and the extracted wiring capacitance below are the figures that the sign-off run of commit af101b4 reported for each block's layout.
+The transconductor (lna_gm), the cascode bank with both tanks (lna_cascode_bank) and the followers with their sinks and coupling capacitors (lna_buffer) are drawn by layout/aster_core.py, one klayout.db script that places the kit's sg13_lv_nmos, cap_cmim and rppd PCells. M0's cells sit in one row with shared source and drain and dummies at the ends, the four cascodes sit symmetrically about CASC, and the two follower groups are mirrored about OUT_INT, each block inside its own guard ring. The coils, the input switches, the bias block, the detector and the sequencer are not drawn. Each drawn block passes the kit's KLayout DRC deck, LVS and C-only extraction in its own sign-off configuration (signoff/lna_gm.toml, signoff/lna_cascode_bank.toml, signoff/lna_buffer.toml), and the main configuration simulates all three extracted. The areas and the extracted wiring capacitance below are the figures that the sign-off run of commit 9f8f44d reported for each block's layout.
 
 | Block | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|
@@ -67,27 +67,29 @@ The transconductor (lna_gm), the cascode bank with both tanks (lna_cascode_bank)
 
 ## Results
 
-Two runs give the figures below. The extracted columns come from one whole run of `make check` on a clean clone of commit af101b4, in which lna_gm, lna_cascode_bank and lna_buffer were extracted from their layout and the other blocks ran on the schematic. The schematic column comes from `make schematic-table` on the same commit, which runs every testbench at tt with all blocks on the schematic. The coils and the fixed tank capacitors were tuned on the extracted core, and the schematic lacks the wiring capacitance of the drawn blocks, so the two columns differ. The typical corner is tt (1.2 V, 27 C). The worst corner is the worst of tt, ss_hot, ss_cold and ff_cold.
+Three runs give the figures below. The extracted columns come from one whole run of `make check` on a clean clone of commit 9f8f44d, in which lna_gm, lna_cascode_bank and lna_buffer were extracted from their layout and the other blocks ran on the schematic. The model column gives the Python model's own figures at tt from the model testbench of the same run. The schematic column comes from `make schematic-table` on the same commit, which runs every testbench at tt with all blocks on the schematic. The coils and the fixed tank capacitors were tuned on the extracted core, and the schematic lacks the wiring capacitance of the drawn blocks, so the two columns differ. The typical corner is tt (1.2 V, 27 C). The worst corner is the worst of tt, ss_hot, ss_cold and ff_cold.
 
-| Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst corner | Status |
-|---|---|---|---|---|---|
-| S21 at 1.9, 2.4, 3.5, 5.2 GHz | at least 10 dB | 22.3, 22.7, 18.6, 18.0 dB | 24.0, 24.7, 21.0, 21.2 dB | 21.5, 22.3, 19.1, 19.7 dB at ss_hot | met |
-| S11 over each band | at most -10 dB | -12.9, -14.3, -16.3, -14.0 dB | -17.7, -20.8, -23.2, -14.6 dB | -14.7 dB (1.9 GHz, ff_cold), -12.7 dB (5.2 GHz, ss_hot) | met |
-| NF at 1.9 and 2.4 GHz | at most 4 dB | 2.45, 2.67 dB | 2.00, 2.16 dB | 2.32, 2.60 dB at ss_hot | met |
-| NF at 3.5 GHz | at most 4.5 dB | 2.93 dB | 2.26 dB | 2.77 dB at ss_hot | met |
-| NF at 5.2 GHz | at most 5 dB | 3.54 dB | 2.67 dB | 3.26 dB at ss_hot | met |
-| NF at 1.9 GHz, stretch | 3 dB | 2.45 dB | 2.00 dB | 2.32 dB at ss_hot | stretch met |
-| Rollett K, least over 0.1 to 10 GHz | above 1 | 21.5, 11.7, 11.8, 4.79 | 27.0, 14.5, 11.7, 3.39 | 3.11 (5.2 GHz, ff_cold) | met |
-| Power, worst band | at most 14 mW | 13.38 mW | 13.38 mW | tt only | met |
-| Bands stepped and read in test mode | 4 | 4 | 4 | 4 at every corner | met |
-| Detector rise, -30 dBm tone | at least 4 mV | 87.0 mV | 123.0 mV | 82.0 mV at ss_hot | met |
-| Detector settling after a band change | at most 200 ns | 142.5 ns | 133.3 ns | 140.2 ns at ss_cold | met |
-| Detector rise over 4 mismatch samples | at least 4 mV | 82.9 to 88.8 mV | 117.0 to 125.8 mV | tt only | met |
-| S21 over 6 bias mismatch samples | at least 10 dB | least 22.0, 22.4, 18.2, 17.6 dB | least 23.7, 24.4, 20.7, 20.8 dB | tt only | met |
-| Bias loop phase margin | at least 45 degrees | 84.3 degrees | 84.2 degrees | 83.8 degrees at ff_cold | met |
-| IIP3 and model S21 | | model bench | model bench | | see below |
+| Row | Limit | Model, tt | Schematic, tt | Extracted, tt | Extracted, worst corner | Status |
+|---|---|---|---|---|---|---|
+| S21 at 1.9, 2.4, 3.5, 5.2 GHz | at least 10 dB | 19.4, 18.9, 18.8, 18.3 dB | 17.9, 17.3, 16.7, 15.5 dB | 19.4, 18.9, 18.8, 18.3 dB | 18.1, 17.9, 17.5, 17.5 dB at ss_hot | met |
+| S11 over each band | at most -10 dB | | -15.0, -18.9, -18.1, -15.4 dB | -20.3, -22.2, -24.7, -17.3 dB | -18.7 dB (1.9 GHz, ff_cold), -14.2 dB (5.2 GHz, ss_hot) | met |
+| NF at 1.9 and 2.4 GHz | at most 4 dB | 2.07, 2.25 dB | 2.60, 2.84 dB | 2.12, 2.30 dB | 2.43, 2.74 dB at ss_hot | met |
+| NF at 3.5 GHz | at most 4.5 dB | 2.28 dB | 3.00 dB | 2.33 dB | 2.83 dB at ss_hot | met |
+| NF at 5.2 GHz | at most 5 dB | 2.72 dB | 3.65 dB | 2.77 dB | 3.36 dB at ss_hot | met |
+| NF at 1.9 GHz, stretch | 3 dB | 2.07 dB | 2.60 dB | 2.12 dB | 2.43 dB at ss_hot | stretch met |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | | 58.6, 41.1, 18.4, 8.49 | 78.0, 54.3, 19.2, 7.14 | 6.75 (5.2 GHz, ss_cold) | met |
+| Power, worst band | at most 14 mW | | 13.38 mW | 13.38 mW | tt only | met |
+| Bands stepped and read in test mode | 4 | | 4 | 4 | 4 at every corner | met |
+| Detector rise, -30 dBm tone | at least 4 mV | | 60.4 mV | 87.5 mV | 61.5 mV at ss_hot | met |
+| Detector settling after a band change | at most 200 ns | | 145.1 ns | 139.3 ns | 153.4 ns at ss_hot | met |
+| Detector rise over 4 mismatch samples | at least 4 mV | | 57.4 to 62.0 mV | 80.9 to 89.6 mV | tt only | met |
+| S21 over 6 bias mismatch samples | at least 10 dB | | least 17.6, 17.0, 16.3, 15.2 dB | least 19.0, 18.5, 18.5, 18.0 dB | tt only | met |
+| Bias loop phase margin | at least 45 degrees | | 84.3 degrees | 84.2 degrees | 83.8 degrees at ff_cold | met |
+| IIP3 at 1.9, 2.4, 3.5, 5.2 GHz, 1 MHz spacing | at least -15 dBm | -12.5, -12.1, -12.6, -13.1 dBm | -10.6, -10.1, -9.8, -9.4 dBm | | -13.9 dBm (5.2 GHz, ss_cold) | met |
+| IIP3, worst band, stretch | -10 dBm | -13.1 dBm | -10.6 dBm | | -13.9 dBm at ss_cold | stretch missed |
+| Model S21 against the transistors, worst band | at most 1 dB | 0.043 dB | 0.006 dB | | 0.049 dB at ss_hot | met |
 
-The noise figure is referred to a 290 K source at every corner. M0 carries 4.96 to 5.41 mA at every corner and band state of the extracted run, and CASC is lowest at ss_cold, 0.30 V in the low band. Every row that is missed or not built yet is listed in signoff/pending with its reason. The sequencer's rows were not part of these runs, and their run is given under Test mode.
+The IIP3 rows are the model's, with its parameters taken from block runs on the extracted core in the extracted columns and on the schematic in the schematic column. The noise figure is referred to a 290 K source at every corner. M0 carries 4.96 to 5.41 mA at every corner and band state of the extracted run, and CASC is lowest at ss_cold, 0.30 V in the low band. Every row that is missed or not built yet is listed in signoff/pending with its reason. The datasheet, doc/datasheet.rst, gives the same figures with minimum, typical and maximum, and the curves.
 
 Each drawn block also has one row of its own, from a short block testbench at the four corners of the same run. These rows are the project's, not the specification's.
 
@@ -97,7 +99,7 @@ Each drawn block also has one row of its own, from a short block testbench at th
 | lna_cascode_bank | capacitance at CASC, 5.2 GHz cascode on | at most 250 fF | 236.3 fF | 242.8 fF at ss_hot |
 | lna_buffer | output resistance at OUT_INT, high branch on | at most 32 ohm | 18.6 ohm | 25.2 ohm at ss_cold |
 
-The sequencer's rows below come from the flow testbench, run as `signoff sim signoff/aster_bank.toml flow --corner tt` on commit ccddff4. The slacks are read after detailed routing and extraction, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, and each figure is the worse of the two corners.
+The flow rows below come from the flow testbench in the sign-off run of commit 9f8f44d, which gave the same figures as its first run on commit ccddff4. The sequencer testbench and the reset test in the same run gave 0 failures and 0 unknown outputs. The slacks are read after detailed routing and extraction, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, and each figure is the worse of the two corners.
 
 | Row | Limit | Figure | Path |
 |---|---|---|---|
@@ -107,20 +109,22 @@ The sequencer's rows below come from the flow testbench, run as `signoff sim sig
 
 ## Run time
 
-The sign-off run of commit af101b4 above took 80 minutes on 8 cores from the start of .ci/run, and the same commit took 139 minutes with .ci/run limited to 2 cores by taskset. Both are over the budget of 30 minutes on 8 cores and 200 CPU minutes, and the 2-core run is also over CI's limit of 120 minutes. The budget is listed in signoff/pending. The table gives each check's time from build/signoff/NAME/report.json and, for the spec check of aster_bank, the summed time of each testbench's runs. Every simulation is one ngspice thread, and the runs of all testbenches add up to 272 minutes. Other simulations shared the machine during the 8-core run, so its figures are upper bounds.
+The sign-off run of commit 9f8f44d took 73 minutes on 8 cores from the start of .ci/run. It is over the budget of 30 minutes on 8 cores and 200 CPU minutes, and the budget is listed in signoff/pending. The table gives each check's time from build/signoff/NAME/report.json and, for the spec check of aster_bank, the summed time of each testbench's runs from its run folders. Every simulation is one ngspice thread, and the runs of all testbenches add up to 282 minutes. During the first hour of that run other simulations (the plots, the 1 MHz two-tone, the schematic table and the crossings) shared the machine, at times with more jobs than cores, so the figures are upper bounds. No run limited to 2 cores was made on this commit. The last one, on commit af101b4, took 139 minutes, over CI's limit of 120 minutes.
 
 | Configuration | Check or testbench | Runs | Time (minutes) |
 |---|---|---|---|
-| aster_bank | spec, wall clock | | 79.1 |
-| aster_bank | function | 4 corners | 209.2 (tt 31.8, ss_hot 25.9, ss_cold 72.9, ff_cold 78.7) |
-| aster_bank | detector | 4 mismatch samples | 47.8 |
-| aster_bank | bias_loop | 4 corners | 6.5 |
-| aster_bank | band_1g9 to band_5g2 | 4 corners and 6 mismatch samples each | 6.7 |
-| aster_bank | power | tt | 1.4 |
-| aster_bank | faults | 1 fault at 4 corners | 0.4 |
-| lna_gm, lna_cascode_bank, lna_buffer | drc, lvs, pex, spec and faults | | 0.6 |
+| aster_bank | spec, wall clock | | 72.1 |
+| aster_bank | function | 4 corners | 192.6 (tt 30.0, ss_hot 28.1, ss_cold 71.3, ff_cold 63.2) |
+| aster_bank | detector | 4 mismatch samples | 45.8 |
+| aster_bank | model | 4 corners | 16.2 |
+| aster_bank | bias_loop | 4 corners | 9.6 |
+| aster_bank | band_1g9 to band_5g2 | 4 corners and 6 mismatch samples each | 14.1 |
+| aster_bank | power | tt | 2.6 |
+| aster_bank | flow and sequencer | once | 1.1 |
+| aster_bank | faults | 3 faults | 0.9 |
+| lna_gm, lna_cascode_bank, lna_buffer | drc, lvs, pex, spec and faults | | 0.5 |
 
-The function testbench sets the time. Its fixed 16 ps step bound holds the detector level within the settling band, and at the cold corners the nonquasistatic model of the RF transistors halves the time step again. The design notes record what was tried.
+The function testbench sets the time. Its fixed 16 ps step bound holds the detector level within the settling band, and at the cold corners the nonquasistatic model of the RF transistors shortens the time step further. The design notes record what was tried.
 
 ## Use
 
@@ -163,6 +167,7 @@ Other targets serve the design work and are not part of CI.
 | `make schematic-table` | the table of `make table` with every block on the schematic |
 | `make crossings` | the crossings of the operating ranges, recorded in doc/crossings.rst |
 | `make switch-sweep` | the input switch width sweep, recorded in doc/switch_sweep.rst |
+| `make plots` | redraws the datasheet's curves in doc/ from the band and function testbenches at tt, and prints the detector levels (needs matplotlib) |
 | `make model-two-tone` | the model's IIP3 against a 1 MHz transistor two-tone at 1.9 and 2.4 GHz, recorded in doc/model_two_tone.rst |
 
 ## Layout of the repository
