@@ -20,8 +20,10 @@ def columns(path, count):
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasurementError(f"cannot read {path}: {error}") from None
-    if data.shape[1] != 2 * count or data.shape[0] < 2:
+    if data.shape[1] != 2 * count:
         raise MeasurementError(f"{path}: {data.shape[1]} columns, expected {2 * count}")
+    if data.shape[0] < 2:
+        raise MeasurementError(f"{path}: fewer than two rows")
     return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]
 
 
@@ -62,8 +64,8 @@ def noise_figure(pyplot, root, caption, out):
     plot.savefig(out / "noise_figure.png")
 
 
-def test_out(pyplot, root, caption, out):
-    time, nodes = parse(run_folder(root, "function") / "function.dat")
+def test_out(pyplot, record, caption, out):
+    time, nodes = record
     # every 20th point is enough for a 2.6 us record at 6.4 inches
     keep = slice(None, None, 20)
     plot, axes = figure(pyplot, caption)
@@ -79,8 +81,8 @@ def test_out(pyplot, root, caption, out):
     plot.savefig(out / "test_out.png")
 
 
-def detector_levels(root):
-    time, nodes = parse(run_folder(root, "function") / "function.dat")
+def detector_levels(record):
+    time, nodes = record
     grid, values = resample(time, nodes["test_out"])
     for window in windows(time, nodes["step"], nodes["rst_n"], nodes["gate"]):
         off = level(grid, values, window.off_end) * 1e3
@@ -107,8 +109,10 @@ def main(argv=None):
     try:
         s_parameters(pyplot, args.root, caption, out)
         noise_figure(pyplot, args.root, caption, out)
-        test_out(pyplot, args.root, caption, out)
-        detector_levels(args.root)
+        # the function record is some 200,000 rows, so it is read once for both uses
+        record = parse(run_folder(args.root, "function") / "function.dat")
+        test_out(pyplot, record, caption, out)
+        detector_levels(record)
     except MeasurementError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
