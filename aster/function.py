@@ -8,7 +8,7 @@ import numpy as np
 
 NODES = ("test_out", "rfout", "tone", "step", "rst_n", "gate")
 FREQUENCIES = {"1g9": 1.9e9, "2g4": 2.4e9, "3g5": 3.5e9, "5g2": 5.2e9}
-SEQUENCE = ("1g9", "2g4", "3g5", "5g2", "1g9")
+SEQUENCE = ("2g4", "3g5", "5g2", "1g9")
 
 GAIN_MIN_DB = 10.0
 RISE_MIN_MV = 4.0
@@ -142,18 +142,17 @@ def windows(time, step, rst_n, gate, vdd=None):
     threshold = swing / 2
     reset = edges(time, rst_n, threshold)
     steps = edges(time, step, threshold)
-    count = reset.size + steps.size
-    if count != len(SEQUENCE) or reset.size != 1:
+    if reset.size != 1 or steps.size != len(SEQUENCE):
         raise MeasurementError(
             f"rst_n rises {reset.size} times and step {steps.size} times through {threshold:.3f} V, "
-            f"expected once and {len(SEQUENCE) - 1} times")
+            f"expected once and {len(SEQUENCE)} times")
     if steps[0] <= reset[0]:
         raise MeasurementError("a rising edge of step comes before rst_n rises")
-    starts = np.concatenate((reset, steps))
+    starts = steps
     ends = np.append(starts[1:], time[-1])
     tones = pulses(time, gate, GATE_THRESHOLD)
     result = []
-    for index, (start, end) in enumerate(zip(starts, ends)):
+    for index, (start, end) in enumerate(zip(starts, ends), 1):
         tone = [(rise, fall) for rise, fall in tones if rise <= start + GATE_LATE and fall > start]
         if not tone:
             raise MeasurementError(f"dwell {index}: the gate is not high at its edge, no tone window")
@@ -169,7 +168,7 @@ def windows(time, step, rst_n, gate, vdd=None):
             raise MeasurementError(
                 f"dwell {index}: tone-off part of {(off_end - tone_end) * 1e9:.1f} ns, "
                 f"shorter than the {LEVEL_WINDOW * 1e9:.0f} ns level window")
-        result.append(Window(index, SEQUENCE[index], float(start), float(tone_end), float(off_end)))
+        result.append(Window(index, SEQUENCE[index - 1], float(start), float(tone_end), float(off_end)))
     return result
 
 

@@ -14,12 +14,13 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 SLOW = {"1g9": 19e6, "2g4": 24e6, "3g5": 35e6, "5g2": 52e6}
 VDD = 1.2
 START = 20e-9
+FIRST = 120e-9
 DWELL = 650e-9
 TONE = 450e-9
 TAU = 20e-9
 DRIVE = 0.02
-GAINS = (15.0, 14.0, 13.0, 12.0, 11.0)
-RISES = (8.0, 10.0, 12.0, 9.0, 7.0)
+GAINS = (14.0, 13.0, 12.0, 11.0)
+RISES = (10.0, 12.0, 9.0, 7.0)
 
 
 def ramp(time, at):
@@ -27,11 +28,11 @@ def ramp(time, at):
 
 
 def record(path, gains=GAINS, steps=4, tone=TONE, columns=12):
-    rows = int((START + 5 * DWELL) / 0.9e-9)
+    rows = int((FIRST + 4 * DWELL) / 0.9e-9)
     time = np.cumsum(np.where(np.arange(rows) % 2, 1.1e-9, 0.7e-9)) - 0.7e-9
-    starts = START + DWELL * np.arange(5)
+    starts = FIRST + DWELL * np.arange(4)
     rst_n = VDD * ramp(time, START)
-    step = sum(VDD * (ramp(time, at) - ramp(time, at + 100e-9)) for at in starts[1:1 + steps])
+    step = sum(VDD * (ramp(time, at) - ramp(time, at + 100e-9)) for at in starts[:steps])
     gate = np.zeros_like(time)
     tone_wave = np.zeros_like(time)
     rfout = np.full_like(time, 0.01)
@@ -119,16 +120,16 @@ def test_summary_picks_extremes(order):
 def test_record_end_to_end(tmp_path, capsys):
     code, figures, errors = run([record(tmp_path / "function.dat")], capsys)
     assert code == 0, errors
-    for index, band in enumerate(function.SEQUENCE):
-        assert figures[f"gain_{band}_{index}_db"] == pytest.approx(GAINS[index], abs=0.05)
-        assert figures[f"rise_{band}_{index}_mv"] == pytest.approx(RISES[index], abs=0.02)
+    for index, band in enumerate(function.SEQUENCE, 1):
+        assert figures[f"gain_{band}_{index}_db"] == pytest.approx(GAINS[index - 1], abs=0.05)
+        assert figures[f"rise_{band}_{index}_mv"] == pytest.approx(RISES[index - 1], abs=0.02)
     assert figures["bands_ok"] == 4
     assert figures["rise_min_mv"] == pytest.approx(min(RISES), abs=0.02)
     assert figures["settle_max_ns"] == pytest.approx(TAU * 1e9 * math.log(max(RISES) / 0.5), abs=2)
 
 
 def test_band_must_work_in_every_dwell(tmp_path, capsys):
-    code, figures, _ = run([record(tmp_path / "function.dat", gains=GAINS[:4] + (9.0,))], capsys)
+    code, figures, _ = run([record(tmp_path / "function.dat", gains=GAINS[:3] + (9.0,))], capsys)
     assert code == 0
     assert figures["bands_ok"] == 3
 
