@@ -279,7 +279,7 @@ lchoke_deg deg deg_coil {CHOKE}
 {port("deg", "deg", coupled=True)}
 
 * cascode bank with its tanks
-xcascode casc_bank load_lo load_hi en_1g9 en_2g4 en_3g5 en_5g2 cap_lo_en cap_hi_en 0 lna_cascode_bank
+xcascode casc_bank load_lo load_hi en_1g9 en_2g4 en_3g5 en_5g2 cap_lo_en cap_hi_en vdd 0 lna_cascode_bank
 {circuit.instance("tank", "xtank", tank_nets)}
 {port("casc_bank", "casc_bank", coupled=True)}
 {port("load", load, coupled=True)}

@@ -21,7 +21,7 @@ xgm LG_OUT CASC DEG VB_GM VSS lna_gm
 xls DEG VSS coil l=0.5n f_low=1.9g f_high=5.2g
 
 * cascode bank and loads
-xcascode CASC LOAD_LO LOAD_HI EN_1G9 EN_2G4 EN_3G5 EN_5G2 CAP_LO_EN CAP_HI_EN VSS lna_cascode_bank
+xcascode CASC LOAD_LO LOAD_HI EN_1G9 EN_2G4 EN_3G5 EN_5G2 CAP_LO_EN CAP_HI_EN VDD VSS lna_cascode_bank
 * The enable buffers are stiff, and an off tank switch whose gate sat at RF ground would load its tank
 * through Cgd and detune it. A 10 kohm feed lets the gate follow, as the input switches do.
 xrcap_lo EN_1G9 CAP_LO_EN VSS rppd w=0.5u l=20u

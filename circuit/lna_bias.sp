@@ -49,12 +49,15 @@ xmdsklo dsklo VB_SK_LO VSS VSS sg13_lv_nmos w=5u l=0.26u ng=1
 xmrsflo VB_SK_LO sfrlo dsklo VSS sg13_lv_nmos w=5u l=0.13u ng=2
 xmpdsklo VB_SK_LO offsklo VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 xmswsflo sflo offsflo VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2
-xrtoplo sflo VB_SF_LO VSS rppd w=0.5u l=8u
+xrtoplo sflo VB_SF_LO VSS rppd w=0.5u l=8.4u
 xrbotlo VB_SF_LO VSS VSS rppd w=0.5u l=42.5u
+* 84 kohm from VDD rests an off follower gate near 0.25 V instead of ground, out of accumulation,
+* where the kit's nonquasistatic RF model needs short time steps at the cold corners.
+* The top resistor is 5% longer to keep the on level with it in parallel.
+xruplo VDD VB_SF_LO VSS rppd w=0.5u l=160u
 * unloaded copy of the divider for the follower replica, so VB_SK does not wait for the follower gate
 xrrtoplo sflo sfrlo VSS rppd w=0.5u l=65u
 xrrbotlo sfrlo VSS VSS rppd w=0.5u l=320u
-xmpdsflo VB_SF_LO offsflo VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 
 * high band sink and follower bias
 xenhi BUF_HI_EN offskhi offsfhi VDD VSS lna_bias_enable
@@ -64,12 +67,12 @@ xmdskhi dskhi VB_SK_HI VSS VSS sg13_lv_nmos w=5u l=0.26u ng=1
 xmrsfhi VB_SK_HI sfrhi dskhi VSS sg13_lv_nmos w=5u l=0.13u ng=2
 xmpdskhi VB_SK_HI offskhi VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 xmswsfhi sfhi offsfhi VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2
-xrtophi sfhi VB_SF_HI VSS rppd w=0.5u l=8u
+xrtophi sfhi VB_SF_HI VSS rppd w=0.5u l=8.4u
 xrbothi VB_SF_HI VSS VSS rppd w=0.5u l=42.5u
+xruphi VDD VB_SF_HI VSS rppd w=0.5u l=160u
 * unloaded copy of the divider for the follower replica, so VB_SK does not wait for the follower gate
 xrrtophi sfhi sfrhi VSS rppd w=0.5u l=65u
 xrrbothi sfrhi VSS VSS rppd w=0.5u l=320u
-xmpdsfhi VB_SF_HI offsfhi VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 
 * wiring
 xciref IREF VSS cparasitic c=10f

@@ -1,4 +1,4 @@
-.subckt lna_cascode_bank CASC LOAD_LO LOAD_HI EN_1G9 EN_2G4 EN_3G5 EN_5G2 CAP_LO_EN CAP_HI_EN VSS
+.subckt lna_cascode_bank CASC LOAD_LO LOAD_HI EN_1G9 EN_2G4 EN_3G5 EN_5G2 CAP_LO_EN CAP_HI_EN VDD VSS
 * low-band cascodes small to keep CASC light, the 5.2 GHz one wide for its pole
 * cells of four 7.5 um fingers, repeated to share the gate offset resistance
 xm4a LOAD_LO g4 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
@@ -23,6 +23,12 @@ xd4 EN_1G9 EN_1G9 g4 VSS sg13_lv_nmos w=4u l=0.13u
 xd3 EN_2G4 EN_2G4 g3 VSS sg13_lv_nmos w=4u l=0.13u
 xd2 EN_3G5 EN_3G5 g2 VSS sg13_lv_nmos w=4u l=0.13u
 xd1 EN_5G2 EN_5G2 g1 VSS sg13_lv_nmos w=4u l=0.13u
+* 13 kohm to VDD holds an off gate near 0.2 V, in depletion rather than accumulation under CASC
+* The kit's nonquasistatic model of an accumulated RF device halves the time step at the cold corners.
+xru4 VDD g4 VSS rppd w=0.5u l=25u
+xru3 VDD g3 VSS rppd w=0.5u l=25u
+xru2 VDD g2 VSS rppd w=0.5u l=25u
+xru1 VDD g1 VSS rppd w=0.5u l=25u
 * 1.5 pF bypass holds each gate under 26 ohm from 4 GHz up, more slows the handover of CASC
 xcb4 g4 VSS cap_cmim w=32u l=32u
 xcb3 g3 VSS cap_cmim w=32u l=32u

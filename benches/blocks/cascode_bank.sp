@@ -9,7 +9,7 @@ rlo vdd load_lo 2
 rhi vdd load_hi 2.6
 * M0 as a 5 mA sink with a 1 A AC probe at CASC
 isink casc 0 dc 5m ac 1
-xdut casc load_lo load_hi low low low en52 low vdd 0 lna_cascode_bank
+xdut casc load_lo load_hi low low low en52 low vdd vdd 0 lna_cascode_bank
 
 .control
 set num_threads=1
