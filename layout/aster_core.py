@@ -20,6 +20,7 @@ SIZES = {
     "m3": dict(finger=7.5, length=0.13, fingers=8),
     "m4": dict(finger=7.5, length=0.13, fingers=8),
     "rgate": dict(w=0.5, l=5),
+    "rpullup": dict(w=0.5, l=25),
     "diode": dict(finger=4, length=0.13, fingers=1),
     "cbypass": dict(w=32, l=32),
     "cflo": dict(w=26, l=28),
@@ -353,6 +354,8 @@ def lna_cascode_bank():
     left = xc - 2 * pitch - 1.5
     b.stack(left - 1, 18, left + 4 * pitch + 1, 19.9, M1, M2)
     b.label("VSS", M1, left - 1, 18, left + 4 * pitch + 1, 19.9)
+    vdd = 30 + SIZES["cbypass"]["l"] + 1.5
+    b.label("VDD", M2, left - 1, vdd, left + 4 * pitch + 1, vdd + 1)
     for x in (-1.11, width + 0.67):
         b.metal(M1, x, height + 1.5, x + 0.44, 18.5)
     for n, (gate, enable) in enumerate(bands):
@@ -389,6 +392,13 @@ def lna_cascode_bank():
         bottom, top = b.resistor(SIZES["rgate"], x + 11, 21)
         b.metal(M2, bottom.left, bottom.bottom, bottom.right, dy + 1.8)
         b.metal(M2, bar.left, top.bottom - 0.08, top.right, top.top)
+
+        # pull-up to VDD in the gap left of the bypass capacitor
+        bottom, top = b.resistor(SIZES["rpullup"], x + 1, 29)
+        b.metal(M3, x + 2, 27.5, x + 2.8, bottom.top)
+        b.stack(x + 2, bottom.top - 0.8, x + 2.8, bottom.top, M2, M3)
+        b.metal(M2, bottom.left, bottom.bottom, x + 2.8, bottom.top)
+        b.metal(M2, top.left, top.bottom, top.right, vdd + 0.5)
     return b
 
 
