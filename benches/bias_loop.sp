@@ -56,6 +56,9 @@ ctester test_out 0 10p
 rtester test_out 0 1meg
 xdut rfin rfout test_out iref band1 band0 test step rst_n vdd 0 aster_bank
 
+* KLU breaks .noise, add no .noise to this deck
+.options klu
+
 .control
 op
 let vb_gm_v = v(gm_v)

@@ -33,6 +33,9 @@ rtester test_out 0 1meg
 
 xdut rfin rfout test_out iref band1 band0 test step rst_n vdd 0 aster_bank
 
+* KLU breaks .noise, add no .noise to this deck
+.options klu
+
 * 16 ps steps give 12 points a period at 5.2 GHz
 .tran 16p 581n 0 16p
 .control

@@ -31,6 +31,9 @@ rtester test_out 0 1meg
 
 xdut rfin rfout test_out iref band1 band0 test step rst_n vdd 0 aster_bank
 
+* KLU breaks .noise, add no .noise to this deck
+.options klu
+
 .tran 0.1n 800n
 .control
 save i(vdd) v(vdd)
