@@ -68,10 +68,12 @@ def parse(path):
     time = data[:, 0]
     if not (data[:, 0::2] == time[:, None]).all():
         raise MeasurementError(f"{path}: the time columns disagree")
-    late = np.flatnonzero(np.diff(time) <= 0)
-    if late.size:
-        raise MeasurementError(f"{path}: time does not increase at row {late[0] + 2}")
-    return time, {node: data[:, 2 * column + 1] for column, node in enumerate(NODES)}
+    back = np.flatnonzero(np.diff(time) < 0)
+    if back.size:
+        raise MeasurementError(f"{path}: time goes back at row {back[0] + 2}")
+    # a step taken just after a breakpoint can print the same time as the one before it, keep the later row
+    kept = np.append(np.diff(time) > 0, True)
+    return time[kept], {node: data[kept, 2 * column + 1] for column, node in enumerate(NODES)}
 
 
 def fault(path):
