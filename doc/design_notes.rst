@@ -112,6 +112,18 @@ Where the time goes was then measured on a 100 ns slice of the same decks, run b
 
 The detector testbench was shortened instead. Its three STEPs now come 40 ns apart, and the tone starts 200 ns after the last STEP, as it did before, so the deck ends at 581 ns instead of 900 ns with the same 16 ps bound. Run by ngspice on the first mismatch sample of the sign-off run of commit af101b4, the rise moved from 125.798 to 125.737 mV and the time points fell from 63,897 to 50,150. The same deck with a 100 ps bound read 123.367 mV in 34,123 points, so that bound was not taken.
 
+Off transistors out of accumulation
+-----------------------------------
+
+The cold corners were slow because of the transistors that are off, not the ones that carry the signal. A 100 ns slice of the function testbench at ss_cold, run by ngspice with one thread from the extracted deck that signoff wrote for the sign-off run of commit c0bcd55, took 9,795 time points with 1,203 rejected and 73.3 s. With rfmode=0 set for the trial on the 44 cascode fingers and 8 follower fingers that are off in its 1.9 GHz state, it took 6,281 points and 36.5 s, which is the 16 ps bound, and with rfmode=0 on the fingers that are on instead it took 8,771 points. An off cascode's gate sat at VSS about 0.45 V below CASC, and an off follower's gate at VSS about 0.4 V below OUT_INT. In that accumulation the kit's nonquasistatic model rejects steps at the cold corners. Resistors added by hand to the same deck, which held the off gates a few hundred mV above VSS, gave 6,868 points with the cascode gates near 0.2 V, 7,465 points near 0.1 V, 7,895 points with the follower gate near 0.2 V, and 6,289 points and 41.9 s with both. At ff_cold the last of these took the slice from 9,592 points and 81.7 s to 6,281 points and 48.5 s, and at tt it stayed at 6,283 points.
+
+Each cascode gate now has a 13 kohm rppd to VDD, so an off gate rests near 0.2 V against the 2.6 kohm feed from its enable, and lna_cascode_bank gains a VDD port. Each follower bias has an 84 kohm rppd from VDD, which rests an off follower's gate near 0.25 V on the divider's lower leg, and the switch that pulled it to VSS is gone. The upper leg of the divider is 5% longer to keep the on level. In band_5g2's operating point at tt CASC sits at 0.50 V and OUT_INT at 0.40 V, so an off cascode's gate stays 0.3 V and an off follower's gate 0.15 V below its source. The pull-ups draw about 0.3 mW. With the drawn pull-ups, signoff sim of the band testbenches at tt on the extracted core moved S21 by at most 0.04 dB (5.2 GHz, 18.30 to 18.26 dB) and NF by at most 0.003 dB, the power testbench read 13.67 mW against 13.38 mW, and bias_loop's phase margin did not change. The casc row of lna_cascode_bank rose from 242.75 to 244.41 fF at ss_hot, against its 250 fF.
+
+KLU in the transient testbenches
+--------------------------------
+
+The detector, power and bias_loop testbenches used ngspice's default sparse solver, while the function testbench used KLU. A 150 ns slice of the detector testbench on its first mismatch sample, from the deck of the sign-off run of commit c0bcd55, took 86.8 s with the sparse solver and 58.4 s with KLU, at the same 9,479 time points. The whole deck with KLU read a rise of 87.999 mV against 87.994 mV. signoff sim at tt gave the same power (13.378 mW) and phase margin (84.173 degrees) with KLU. The band testbenches keep the sparse solver because they run .noise.
+
 IIP3 and the followers' swing
 -----------------------------
 
