@@ -30,7 +30,7 @@ detector                  lna_detector
 Results
 -------
 
-Every figure below comes from the extracted core, from ``make crossings`` with ``CROSSING_BENCHES`` set to the band testbenches and bias_loop in one run, and to detector alone with one corner in ``CROSSING_CORNERS`` in each of six further runs. The band and bias loop runs were made on commit 9f8f44d, with both tanks damped, and the detector runs on commit dd450fd, before the damping, with the 900 ns detector testbench. Times are wall-clock seconds, with other simulations sharing the machine. Each figure is judged against the limit of its row in the specification. Every figure meets its limit at every crossing, and no run failed.
+Every figure below comes from the extracted core, from ``make crossings`` with ``CROSSING_BENCHES`` set to the band testbenches and bias_loop in one run, and to detector alone with one corner in ``CROSSING_CORNERS`` in each of six further runs. Every run was made on commit a44f2bf, with both tanks damped and the off cascode and follower gates held out of accumulation, and the detector runs used the 581 ns detector testbench. Times are wall-clock seconds, with other simulations sharing the machine. Each figure is judged against the limit of its row in the specification. Every figure meets its limit at every crossing, and no run failed.
 
 Band testbenches
 ~~~~~~~~~~~~~~~~
@@ -42,12 +42,12 @@ band_1g9, 1.9 GHz state
 ===============  ========  ========  =======  =====  =======  ========
 Corner           S21 (dB)  S11 (dB)  NF (dB)  K min  M0 (mA)  Time (s)
 ===============  ========  ========  =======  =====  =======  ========
-ss_cold_typical  19.82     -19.49    1.80     87.41  5.08     19.9
-ff_hot_low       18.47     -19.04    2.49     73.81  4.91     13.8
-ss_cold_bcs      18.71     -19.70    1.86     91.89  5.07     20.9
-ss_hot_bcs       17.34     -17.05    2.54     96.88  4.94     23.8
-ff_cold_wcs      19.62     -19.68    1.83     67.71  5.02     16.0
-ff_hot_wcs       18.43     -22.49    2.47     67.78  4.94     15.3
+ss_cold_typical  19.82     -19.50    1.80     87.55  5.08     19.2
+ff_hot_low       18.46     -19.08    2.50     74.00  4.91     13.9
+ss_cold_bcs      18.71     -19.71    1.86     92.03  5.07     20.2
+ss_hot_bcs       17.35     -17.07    2.54     97.05  4.94     18.8
+ff_cold_wcs      19.61     -19.69    1.83     67.89  5.02     15.3
+ff_hot_wcs       18.42     -22.55    2.47     67.96  4.94     14.5
 ===============  ========  ========  =======  =====  =======  ========
 
 band_2g4, 2.4 GHz state
@@ -55,12 +55,12 @@ band_2g4, 2.4 GHz state
 ===============  ========  ========  =======  =====  =======  ========
 Corner           S21 (dB)  S11 (dB)  NF (dB)  K min  M0 (mA)  Time (s)
 ===============  ========  ========  =======  =====  =======  ========
-ss_cold_typical  19.30     -25.27    1.97     60.37  5.08     16.6
-ff_hot_low       17.93     -22.00    2.76     51.83  4.91     14.8
-ss_cold_bcs      18.34     -21.70    2.02     66.19  5.07     17.2
-ss_hot_bcs       16.96     -18.71    2.84     70.25  4.94     17.0
-ff_cold_wcs      19.39     -26.64    1.93     45.54  5.02     15.3
-ff_hot_wcs       18.19     -24.29    2.69     45.87  4.94     14.8
+ss_cold_typical  19.29     -25.31    1.97     60.53  5.08     17.4
+ff_hot_low       17.92     -22.05    2.77     52.04  4.91     14.6
+ss_cold_bcs      18.34     -21.73    2.02     66.39  5.07     19.9
+ss_hot_bcs       16.97     -18.73    2.84     70.46  4.94     18.1
+ff_cold_wcs      19.37     -26.64    1.93     45.70  5.02     19.6
+ff_hot_wcs       18.18     -24.31    2.69     46.05  4.94     16.4
 ===============  ========  ========  =======  =====  =======  ========
 
 band_3g5, 3.5 GHz state
@@ -68,12 +68,12 @@ band_3g5, 3.5 GHz state
 ===============  ========  ========  =======  =====  =======  ========
 Corner           S21 (dB)  S11 (dB)  NF (dB)  K min  M0 (mA)  Time (s)
 ===============  ========  ========  =======  =====  =======  ========
-ss_cold_typical  19.32     -26.50    1.99     20.41  5.28     17.7
-ff_hot_low       17.71     -25.43    2.82     19.70  5.11     16.7
-ss_cold_bcs      18.28     -20.80    2.02     19.85  5.27     17.6
-ss_hot_bcs       16.91     -19.01    2.89     22.16  5.18     16.3
-ff_cold_wcs      18.98     -24.99    1.96     17.69  5.18     15.3
-ff_hot_wcs       17.65     -27.10    2.76     19.02  5.13     13.9
+ss_cold_typical  19.31     -26.64    1.99     20.41  5.28     19.3
+ff_hot_low       17.70     -25.63    2.82     19.72  5.11     19.8
+ss_cold_bcs      18.30     -20.86    2.03     19.87  5.27     20.2
+ss_hot_bcs       16.92     -19.06    2.89     22.18  5.18     19.1
+ff_cold_wcs      18.94     -24.93    1.96     17.74  5.18     17.1
+ff_hot_wcs       17.62     -26.93    2.77     19.08  5.13     16.3
 ===============  ========  ========  =======  =====  =======  ========
 
 band_5g2, 5.2 GHz state
@@ -81,15 +81,15 @@ band_5g2, 5.2 GHz state
 ===============  ========  ========  =======  =====  =======  ========
 Corner           S21 (dB)  S11 (dB)  NF (dB)  K min  M0 (mA)  Time (s)
 ===============  ========  ========  =======  =====  =======  ========
-ss_cold_typical  18.93     -16.29    2.38     7.20   5.40     20.8
-ff_hot_low       17.19     -17.35    3.31     7.49   5.24     20.0
-ss_cold_bcs      18.71     -17.70    2.41     7.78   5.39     23.0
-ss_hot_bcs       17.30     -16.22    3.42     8.69   5.32     22.0
-ff_cold_wcs      18.86     -17.60    2.31     6.14   5.28     18.5
-ff_hot_wcs       17.53     -16.40    3.23     6.77   5.24     17.9
+ss_cold_typical  18.89     -16.19    2.39     7.23   5.40     19.0
+ff_hot_low       17.14     -17.24    3.31     7.53   5.24     18.8
+ss_cold_bcs      18.68     -17.57    2.41     7.79   5.39     18.7
+ss_hot_bcs       17.27     -16.12    3.42     8.71   5.32     18.7
+ff_cold_wcs      18.80     -17.48    2.31     6.17   5.28     15.2
+ff_hot_wcs       17.47     -16.30    3.24     6.80   5.24     17.6
 ===============  ========  ========  =======  =====  =======  ========
 
-The tightest figure is S11 at 5.2 GHz, -16.2 dB at ss_hot_bcs, about 2 dB better than at the sign-off corners, and S11 at 1.9 GHz is -17.1 dB at the same crossing. NF is highest at 5.2 GHz at ss_hot_bcs (3.42 dB), S21 is lowest at 3.5 GHz at ss_hot_bcs (16.91 dB), and K is least at 5.2 GHz at ff_cold_wcs (6.14).
+The tightest figure is S11 at 5.2 GHz, -16.1 dB at ss_hot_bcs, about 2 dB better than at the sign-off corners, and S11 at 1.9 GHz is -17.1 dB at the same crossing. NF is highest at 5.2 GHz at ss_hot_bcs (3.42 dB), S21 is lowest at 3.5 GHz at ss_hot_bcs (16.92 dB), and K is least at 5.2 GHz at ff_cold_wcs (6.17).
 
 Bias loop
 ~~~~~~~~~
@@ -99,26 +99,26 @@ The loop gain is measured with the replica loop broken at VB_GM in the 1.9 GHz s
 ===============  ==================  ================  =================  =======  =================  ========
 Corner           Phase margin (deg)  Unity gain (MHz)  DC loop gain (dB)  M0 (mA)  M0 within 1% (ns)  Time (s)
 ===============  ==================  ================  =================  =======  =================  ========
-ss_cold_typical  85.5                13.1              46.7               5.08     1017               87.4
-ff_hot_low       82.6                10.6              40.7               4.91     1017               78.7
-ss_cold_bcs      83.0                14.2              46.7               5.07     1012               107.5
-ss_hot_bcs       79.2                11.3              43.4               4.94     1013               111.6
-ff_cold_wcs      88.5                12.4              44.3               5.02     1022               98.5
-ff_hot_wcs       85.6                10.0              39.1               4.94     1022               103.7
+ss_cold_typical  85.5                13.1              46.7               5.08     1017               58.5
+ff_hot_low       82.6                10.6              40.7               4.91     1017               56.4
+ss_cold_bcs      83.0                14.2              46.7               5.07     1012               59.5
+ss_hot_bcs       79.2                11.3              43.4               4.94     1013               52.6
+ff_cold_wcs      88.5                12.4              44.3               5.02     1022               64.7
+ff_hot_wcs       85.6                10.0              39.1               4.94     1022               51.6
 ===============  ==================  ================  =================  =======  =================  ========
 
 Detector
 ~~~~~~~~
 
-The detector testbench runs in test mode in the 5.2 GHz state with a -30 dBm tone. With ``--samples 0`` its mismatch row is not judged, so the rise is read against the limit of the detector rise row. Its 16 ps maximum time step makes it the slowest run, 713 to 1630 s, and the cold crossings took about twice as long as the hot ones.
+The detector testbench runs in test mode in the 5.2 GHz state with a -30 dBm tone. With ``--samples 0`` its mismatch row is not judged, so the rise is read against the limit of the detector rise row. Its 16 ps maximum time step makes it the slowest run, 266 to 378 s, and the cold crossings took about 1.3 times as long as the hot ones. The least rise, 56.7 mV at ff_hot_low, is far above the 4 mV of the row.
 
 ===============  =========  ============  ===========  ========
 Corner           Rise (mV)  Tone off (V)  Tone on (V)  Time (s)
 ===============  =========  ============  ===========  ========
-ss_cold_typical  159.0      0.714         0.873        1514
-ff_hot_low       81.3       0.597         0.678        772
-ss_cold_bcs      156.7      0.723         0.879        1630
-ss_hot_bcs       90.2       0.738         0.828        713
-ff_cold_wcs      163.1      0.619         0.782        1398
-ff_hot_wcs       91.1       0.627         0.718        775
+ss_cold_typical  106.1      0.714         0.820        374
+ff_hot_low       56.7       0.597         0.653        283
+ss_cold_bcs      98.7       0.723         0.821        378
+ss_hot_bcs       56.8       0.738         0.795        270
+ff_cold_wcs      112.4      0.619         0.731        348
+ff_hot_wcs       67.6       0.627         0.695        266
 ===============  =========  ============  ===========  ========

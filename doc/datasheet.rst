@@ -80,31 +80,31 @@ ff_cold   ff      1.26 V -20 C   bcs
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from the sign-off run of commit 9f8f44d on a clean clone (`make check`), with lna_gm, lna_cascode_bank and lna_buffer extracted from their layout and the other blocks on the schematic, except the IIP3 rows, which come from the Python model in the same run. Typical is the tt corner. Minimum and maximum are taken over the four corners. S11 is the worst value over the band centre plus or minus 50 MHz, and the noise figure is referred to a 290 K source at every corner.
+Every figure in this table comes from the sign-off run of commit a44f2bf on a clean clone (`make check`), with lna_gm, lna_cascode_bank and lna_buffer extracted from their layout and the other blocks on the schematic, except the IIP3 rows, which come from the Python model in the same run. Typical is the tt corner. Minimum and maximum are taken over the four corners. S11 is the worst value over the band centre plus or minus 50 MHz, and the noise figure is referred to a 290 K source at every corner.
 
 ============================================ ======== ======== ======== ====== ============================
 Parameter                                    Min      Typ      Max      Unit   Source
 ============================================ ======== ======== ======== ====== ============================
-S21 at 1.9 GHz                               18.14    19.38    19.56    dB     extracted
-S21 at 2.4 GHz                               17.91    18.85    19.31    dB     extracted
-S21 at 3.5 GHz                               17.45    18.80    18.98    dB     extracted
-S21 at 5.2 GHz                               17.47    18.30    18.93    dB     extracted
-S11 over the 1.9 GHz band                    -21.72   -20.25   -18.69   dB     extracted
-S11 over the 2.4 GHz band                    -27.51   -22.16   -21.49   dB     extracted
-S11 over the 3.5 GHz band                    -24.71   -24.71   -20.93   dB     extracted
-S11 over the 5.2 GHz band                    -21.08   -17.28   -14.20   dB     extracted
-Noise figure at 1.9 GHz                      1.78     2.12     2.43     dB     extracted
-Noise figure at 2.4 GHz                      1.94     2.30     2.74     dB     extracted
-Noise figure at 3.5 GHz                      1.98     2.33     2.83     dB     extracted
+S21 at 1.9 GHz                               18.14    19.37    19.56    dB     extracted
+S21 at 2.4 GHz                               17.90    18.84    19.30    dB     extracted
+S21 at 3.5 GHz                               17.43    18.79    18.96    dB     extracted
+S21 at 5.2 GHz                               17.42    18.26    18.89    dB     extracted
+S11 over the 1.9 GHz band                    -21.76   -20.30   -18.71   dB     extracted
+S11 over the 2.4 GHz band                    -27.47   -22.20   -21.55   dB     extracted
+S11 over the 3.5 GHz band                    -24.87   -24.87   -21.03   dB     extracted
+S11 over the 5.2 GHz band                    -20.84   -17.15   -14.14   dB     extracted
+Noise figure at 1.9 GHz                      1.78     2.12     2.44     dB     extracted
+Noise figure at 2.4 GHz                      1.95     2.30     2.74     dB     extracted
+Noise figure at 3.5 GHz                      1.98     2.33     2.84     dB     extracted
 Noise figure at 5.2 GHz                      2.36     2.77     3.36     dB     extracted
-IIP3 at 1.9 GHz, 1 MHz spacing               -13.33   -12.46   -11.54   dBm    model
-IIP3 at 2.4 GHz, 1 MHz spacing               -13.13   -12.09   -11.36   dBm    model
-IIP3 at 3.5 GHz, 1 MHz spacing               -13.32   -12.56   -11.48   dBm    model
-IIP3 at 5.2 GHz, 1 MHz spacing               -13.92   -13.11   -12.49   dBm    model
-Rollett K, least over 0.1 to 10 GHz          6.75     7.14              ratio  extracted, 5.2 GHz state
-Supply power, worst band                              13.38             mW     extracted, tt only
-Detector rise, -30 dBm tone, least band      61.5     87.5     116.6    mV     extracted
-Detector settling after a band change                 139.3    153.4    ns     extracted, worst dwell
+IIP3 at 1.9 GHz, 1 MHz spacing               -13.25   -12.45   -11.57   dBm    model
+IIP3 at 2.4 GHz, 1 MHz spacing               -13.03   -12.08   -11.39   dBm    model
+IIP3 at 3.5 GHz, 1 MHz spacing               -13.17   -12.54   -11.49   dBm    model
+IIP3 at 5.2 GHz, 1 MHz spacing               -13.95   -13.06   -12.49   dBm    model
+Rollett K, least over 0.1 to 10 GHz          6.77     7.18              ratio  extracted, 5.2 GHz state
+Supply power, worst band                              13.67             mW     extracted, tt only
+Detector rise, -30 dBm tone, least band      61.0     86.8     106.1    mV     extracted
+Detector settling after a band change                 111.4    142.1    ns     extracted, worst dwell
 Bias loop phase margin                       83.8     84.2     87.8     deg    extracted
 ============================================ ======== ======== ======== ====== ============================
 
@@ -113,7 +113,7 @@ The supply power is simulated at tt only. The stretch figures of the specificati
 Typical curves
 --------------
 
-The curves below come from `make plots` on commit 9f8f44d, which runs the band and function testbenches at tt with the drawn blocks extracted. Each picture names the commit of its run.
+The curves below come from `make plots` on commit a44f2bf, which runs the band and function testbenches at tt with the drawn blocks extracted. Each picture names the commit of its run.
 
 .. image:: s_parameters.png
 
@@ -128,9 +128,9 @@ Test mode
 
 With TEST high, the band comes from a two-bit Johnson counter that STEP clocks and RST_N resets to 1.9 GHz. The counter moves through 00, 01, 11 and 10 (1.9, 2.4, 3.5 and 5.2 GHz) and wraps from 5.2 to 1.9 GHz. Each STEP changes one flip-flop, so a band change never passes through a third band. BAND1 and BAND0 are ignored in test mode. The detector and its output stage are powered only in test mode, and TEST_OUT is high impedance otherwise. The counter also counts STEP edges while TEST is low, so test mode must be entered with RST_N asserted.
 
-A test starts with RST_N low and TEST high, releases RST_N, reads the 1.9 GHz level, and then gives one STEP for each further band. TEST_OUT must be read at least 200 ns after each STEP, the settling time that the function testbench holds at every corner. The testbench applies each band's tone at the STEP edge for 410 ns and reads the tone-off level 100 ns later.
+A test starts with RST_N low and TEST high, releases RST_N, reads the 1.9 GHz level, and then gives one STEP for each further band. TEST_OUT must be read at least 200 ns after each STEP, the settling time that the function testbench holds at every corner. The function testbench gives four STEPs after reset, through 2.4, 3.5 and 5.2 GHz and back to 1.9 GHz, applies each band's tone at the STEP edge for 410 ns and reads the tone-off level 100 ns later.
 
-The sequencer's gate netlist was taken through the kit's stock OpenROAD flow at 5 MHz on STEP, with a 2 pF load on each band enable. In the sign-off run of commit 9f8f44d its worst setup slack was 13.161 ns at the slow corner and its worst hold slack 0.150 ns at the fast corner, with a 5% derate and no violation after detailed routing.
+The sequencer's gate netlist was taken through the kit's stock OpenROAD flow at 5 MHz on STEP, with a 2 pF load on each band enable. In the sign-off run of commit a44f2bf its worst setup slack was 13.161 ns at the slow corner and its worst hold slack 0.150 ns at the fast corner, with a 5% derate and no violation after detailed routing.
 
 .. image:: test_out.png
 
@@ -139,32 +139,32 @@ TEST_OUT through reset and four STEPs, each band's -30 dBm tone on in the shaded
 Detector levels
 ---------------
 
-The levels below were read by `python3 -m aster.plots` from the function testbench's record at tt in the run of `make plots` on commit 9f8f44d, on the extracted core, each as the mean of the last 50 ns of the tone-on and tone-off parts of a dwell, into the tester's 10 pF and 1 Mohm.
+The levels below were read by `python3 -m aster.plots` from the function testbench's record at tt in the run of `make plots` on commit a44f2bf, on the extracted core, each as the mean of the last 50 ns of the tone-on and tone-off parts of a dwell, into the tester's 10 pF and 1 Mohm.
 
 ========= ============= ============ =========
 Band      Tone off (mV) Tone on (mV) Rise (mV)
 ========= ============= ============ =========
-1.9 GHz   679.3         797.0        117.7
-2.4 GHz   679.2         787.7        108.5
-3.5 GHz   679.1         784.9        105.8
-5.2 GHz   678.8         766.4        87.5
+1.9 GHz   679.4         797.0        117.6
+2.4 GHz   679.2         787.6        108.4
+3.5 GHz   679.1         784.7        105.6
+5.2 GHz   678.8         765.6        86.8
 ========= ============= ============ =========
 
-Over the four corners of the sign-off run the least rise was 61.5 mV, at 5.2 GHz and ss_hot.
+Over the four corners of the sign-off run the least rise was 61.0 mV, at 5.2 GHz and ss_hot.
 
 Model
 -----
 
-aster/model.py gives the gain, noise figure and IIP3 of each band from block simulations that the command bench `model` makes at the corner being signed off: the gate chain, the transconductor, the cascode bank with its tank, the follower and a transistor two-tone 100 MHz apart at each band centre, whose third-order products it takes back to the top of the tank. The same run simulates the S21 of the whole amplifier at each band centre. The figures below come from the sign-off run of commit 9f8f44d. The note on the Python model gives the equations, and the note on the 1 MHz two-tone compares the model with a transistor two-tone 1 MHz apart, within 0.16 dB at 1.9 and 2.4 GHz at tt and ss_hot.
+aster/model.py gives the gain, noise figure and IIP3 of each band from block simulations that the command bench `model` makes at the corner being signed off: the gate chain, the transconductor, the cascode bank with its tank, the follower and a transistor two-tone 100 MHz apart at each band centre, whose third-order products it takes back to the top of the tank. The same run simulates the S21 of the whole amplifier at each band centre. The figures below come from the sign-off run of commit a44f2bf. The note on the Python model gives the equations, and the note on the 1 MHz two-tone compares the model with a transistor two-tone 1 MHz apart, within 0.16 dB at 1.9 and 2.4 GHz at tt and ss_hot.
 
 =================================== ============================== ==============================
 Figure                              tt                             Worst corner
 =================================== ============================== ==============================
-Gain at 1.9, 2.4, 3.5, 5.2 GHz      19.37, 18.86, 18.79, 18.26 dB  17.42 dB (5.2 GHz, ss_hot)
-NF at 1.9, 2.4, 3.5, 5.2 GHz        2.07, 2.25, 2.28, 2.72 dB      3.30 dB (5.2 GHz, ss_hot)
-IIP3 at 1.9, 2.4, 3.5, 5.2 GHz      -12.46, -12.09, -12.56,        -13.92 dBm (5.2 GHz, ss_cold)
-                                    -13.11 dBm
-S21 against the transistors         0.043 dB                       0.049 dB (ss_hot)
+Gain at 1.9, 2.4, 3.5, 5.2 GHz      19.36, 18.85, 18.78, 18.21 dB  17.41 dB (5.2 GHz, ss_hot)
+NF at 1.9, 2.4, 3.5, 5.2 GHz        2.07, 2.25, 2.29, 2.72 dB      3.30 dB (5.2 GHz, ss_hot)
+IIP3 at 1.9, 2.4, 3.5, 5.2 GHz      -12.45, -12.08, -12.54,        -13.95 dBm (5.2 GHz, ss_cold)
+                                    -13.06 dBm
+S21 against the transistors         0.053 dB                       0.053 dB (tt)
 =================================== ============================== ==============================
 
 Layout
@@ -172,21 +172,21 @@ Layout
 
 .. image:: aster_core.png
 
-The transconductor, the cascode bank with both tanks and the followers are drawn by layout/aster_core.py from the kit's PCells. The coils, the input switches, the bias block, the detector and the sequencer are not drawn. The areas are those that the sign-off run of commit 9f8f44d reported from each block's LVS.
+The transconductor, the cascode bank with both tanks and the followers are drawn by layout/aster_core.py from the kit's PCells. The coils, the input switches, the bias block, the detector and the sequencer are not drawn. The areas are those that the sign-off run of commit a44f2bf reported from each block's LVS.
 
 ================== ============ ==========================
 Block              Area (um2)   Extracted wiring (fF)
 ================== ============ ==========================
 lna_gm             4675         153
-lna_cascode_bank   18192        341
+lna_cascode_bank   18469        376
 lna_buffer         14576        299
 ================== ============ ==========================
 
 What is not met
 ---------------
 
-Every row of the specification is met at every corner in the sign-off run of commit 9f8f44d, which ended SIGNOFF PASS for the amplifier and for each drawn block. The stretch row for IIP3 of -10 dBm is not met, with -13.92 dBm at 5.2 GHz and ss_cold, and it gates nothing.
+Every row of the specification is met at every corner in the sign-off run of commit a44f2bf, which ended SIGNOFF PASS for the amplifier and for each drawn block. The stretch row for IIP3 of -10 dBm is not met, with -13.95 dBm at 5.2 GHz and ss_cold, and it gates nothing.
 
-The sign-off itself does not fit its time budget. It took 73 minutes on 8 cores against 30 minutes, and a run limited to 2 cores would exceed CI's limit of 120 minutes, because the function testbench on the extracted core takes 30 minutes at tt and over an hour at the cold corners. This stays listed in signoff/pending.
+The sign-off took 23.9 minutes on 8 cores and 130 CPU minutes, within its budget of 30 minutes and 200 CPU minutes. The function testbench on the extracted core takes 18 to 22 minutes at each corner against the 10 minutes planned for it, which stays listed in signoff/pending.
 
-The supply power is simulated at tt only, and the detector's crossings of the operating ranges were last run before both tanks were damped.
+The supply power is simulated at tt only.

@@ -43,6 +43,8 @@ Simulator traps
 
 In ngspice 45, `meas sp` ends the run with a segmentation fault, so the band testbenches reduce their vectors with vecmin and vecmax. Plot names carry a counter shared by every analysis, so the noise analysis runs first, straight after the operating point, where its plots are noise1 and noise2.
 
+The kit's PCell library writes and then deletes /tmp/bondpad_code_pre.py each time KLayout loads it, so two `make layout` runs started together in different copies of the project can fail with FileNotFoundError in one of them. Copies that run in parallel are started a few seconds apart.
+
 Noise figure at 5.2 GHz
 -----------------------
 
@@ -81,7 +83,7 @@ The function testbench simulates the drawn blocks finger by finger once they are
 Nonquasistatic model at the cold corner
 ---------------------------------------
 
-The rfmode=1 transistors use the kit's nonquasistatic PSP model, whose internal charge states hold the time step below the 16 ps bound at ss_cold. On the schematic the 100 ns slice took 8,623 time points at ss_cold against 6,356 at tt, and 6,263 at both corners with every transistor set to rfmode=0 for the trial. On the extracted core, with 104 rfmode=1 fingers, it took 11,520 points with 1,755 rejected, and 8,054 with the followers alone set to rfmode=0. This is why the cold corners take twice as long as tt. The RF model stays on M0, the cascodes and the followers, because their gate resistance sets the noise figure and loads the tanks.
+The rfmode=1 transistors use the kit's nonquasistatic PSP model, whose internal charge states hold the time step below the 16 ps bound at ss_cold. On the schematic the 100 ns slice took 8,623 time points at ss_cold against 6,356 at tt, and 6,263 at both corners with every transistor set to rfmode=0 for the trial. On the extracted core, with 104 rfmode=1 fingers, it took 11,520 points with 1,755 rejected, and 8,054 with the followers alone set to rfmode=0. This is why the cold corners take twice as long as tt. The RF model stays on M0, the cascodes and the followers, because their gate resistance sets the noise figure and loads the tanks. The note on off transistors below finds that the devices which are off set the short steps.
 
 Sink fingers
 ------------
@@ -112,12 +114,19 @@ Where the time goes was then measured on a 100 ns slice of the same decks, run b
 
 The detector testbench was shortened instead. Its three STEPs now come 40 ns apart, and the tone starts 200 ns after the last STEP, as it did before, so the deck ends at 581 ns instead of 900 ns with the same 16 ps bound. Run by ngspice on the first mismatch sample of the sign-off run of commit af101b4, the rise moved from 125.798 to 125.737 mV and the time points fell from 63,897 to 50,150. The same deck with a 100 ps bound read 123.367 mV in 34,123 points, so that bound was not taken.
 
+The sign-off run of commit a44f2bf, with the off gates out of accumulation, the shorter function testbench and KLU in the detector, power and bias_loop testbenches, took 23.9 minutes on 8 cores with no other simulation on the machine, and its testbench runs added up to 130 minutes. The function testbench took 19.9 minutes at tt, 18.4 at ss_hot, 22.1 at ss_cold and 21.2 at ff_cold, and the detector testbench 5.3 to 5.5 minutes for each mismatch sample. With .ci/run limited to 2 cores by taskset, the same commit took 62.3 minutes and gave the same figures. The function testbench is still over its 10 minutes at every corner. Every corner now runs near the 16 ps bound, which no study so far could raise without moving the detector level by more than 0.2 mV, and about 30% of the time of every point goes to the sequencer's logic cells.
+
+Function testbench after reset
+------------------------------
+
+The function testbench held each band's tone for 410 ns in five dwells, the first of them at 1.9 GHz straight after reset, where no band changes. That dwell is gone, and the four dwells now start at the STEPs at 100, 610, 1,120 and 1,630 ns, so the deck ends at 2,140 ns instead of 2,600 ns. The 1.9 GHz band is still read after the wrap from 5.2 GHz, and a counter that left reset in another state would put a wrong band under every tone. A signoff sim run at tt on commit ae69201, which changed only the deck, gave the same figures as the sign-off run of commit c0bcd55 to within 0.001 mV and 0.011 ns in every dwell (rise_min_mv 87.545 against 87.544, settle_max_ns 139.303 against 139.304), and took 23.0 minutes with other simulations sharing the machine. The first run with the new deck stopped in its measurement: the STEP's falling edge at 200 ns left two time points closer than the record's 12 digits, and the reader took the repeated time for a broken record. It now keeps the later of two rows with the same time and fails only on time that goes back.
+
 Off transistors out of accumulation
 -----------------------------------
 
 The cold corners were slow because of the transistors that are off, not the ones that carry the signal. A 100 ns slice of the function testbench at ss_cold, run by ngspice with one thread from the extracted deck that signoff wrote for the sign-off run of commit c0bcd55, took 9,795 time points with 1,203 rejected and 73.3 s. With rfmode=0 set for the trial on the 44 cascode fingers and 8 follower fingers that are off in its 1.9 GHz state, it took 6,281 points and 36.5 s, which is the 16 ps bound, and with rfmode=0 on the fingers that are on instead it took 8,771 points. An off cascode's gate sat at VSS about 0.45 V below CASC, and an off follower's gate at VSS about 0.4 V below OUT_INT. In that accumulation the kit's nonquasistatic model rejects steps at the cold corners. Resistors added by hand to the same deck, which held the off gates a few hundred mV above VSS, gave 6,868 points with the cascode gates near 0.2 V, 7,465 points near 0.1 V, 7,895 points with the follower gate near 0.2 V, and 6,289 points and 41.9 s with both. At ff_cold the last of these took the slice from 9,592 points and 81.7 s to 6,281 points and 48.5 s, and at tt it stayed at 6,283 points.
 
-Each cascode gate now has a 13 kohm rppd to VDD, so an off gate rests near 0.2 V against the 2.6 kohm feed from its enable, and lna_cascode_bank gains a VDD port. Each follower bias has an 84 kohm rppd from VDD, which rests an off follower's gate near 0.25 V on the divider's lower leg, and the switch that pulled it to VSS is gone. The upper leg of the divider is 5% longer to keep the on level. In band_5g2's operating point at tt CASC sits at 0.50 V and OUT_INT at 0.40 V, so an off cascode's gate stays 0.3 V and an off follower's gate 0.15 V below its source. The pull-ups draw about 0.3 mW. With the drawn pull-ups, signoff sim of the band testbenches at tt on the extracted core moved S21 by at most 0.04 dB (5.2 GHz, 18.30 to 18.26 dB) and NF by at most 0.003 dB, the power testbench read 13.67 mW against 13.38 mW, and bias_loop's phase margin did not change. The casc row of lna_cascode_bank rose from 242.75 to 244.41 fF at ss_hot, against its 250 fF.
+Each cascode gate now has a 13 kohm rppd to VDD, so an off gate rests near 0.2 V against the 2.6 kohm feed from its enable, and lna_cascode_bank gains a VDD port. Each follower bias has an 84 kohm rppd from VDD, which rests an off follower's gate near 0.25 V on the divider's lower leg, and the switch that pulled it to VSS is gone. The upper leg of the divider is 5% longer to keep the on level. In band_5g2's operating point at tt CASC sits at 0.50 V and OUT_INT at 0.40 V, so an off cascode's gate stays 0.3 V and an off follower's gate 0.15 V below its source. The pull-ups draw about 0.3 mW. Against the sign-off run of commit c0bcd55, the sign-off run of commit a44f2bf with the drawn pull-ups moved S21 at tt by at most 0.04 dB (5.2 GHz, 18.30 to 18.26 dB) and NF by at most 0.003 dB, the power testbench read 13.67 mW against 13.38 mW, and bias_loop's phase margin did not change. The casc row of lna_cascode_bank rose from 242.75 to 244.41 fF at ss_hot, against its 250 fF. The worst settling over the corners fell from 153.4 ns (ss_hot) to 142.1 ns (ss_cold). It fell from 139.3 to 111.4 ns at tt, from 153.4 to 139.9 ns at ss_hot and from 120.3 to 109.3 ns at ff_cold, and rose from 132.5 to 142.1 ns at ss_cold.
 
 KLU in the transient testbenches
 --------------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work for faults that could be shown by a worked case, and again after the first cut (R11 to R16). Row M1 was found by the model bench and not by a review. The change of the test sequencer to a two-bit counter was reviewed by one reviewer who read only the specification and the changed plan (S2 to S10). This table keeps each finding, the fix that the design carries, and the run that covers it. A run listed as not made yet has not been made.
+The plan was reviewed before design work for faults that could be shown by a worked case, and again after the first cut (R11 to R16). Row M1 was found by the model bench and not by a review. The change of the test sequencer to a two-bit counter was reviewed by one reviewer who read only the specification and the changed plan (S2 to S10). The change that rests the off cascode and follower gates out of accumulation was reviewed in the same way (A1 to A3). This table keeps each finding, the fix that the design carries, and the run that covers it. A run listed as not made yet has not been made.
 
 .. list-table::
    :header-rows: 1
@@ -75,8 +75,8 @@ The plan was reviewed before design work for faults that could be shown by a wor
    * - R12
      - The function run at the cold corners set the whole sign-off time, and with extraction it would pass the CI limit on 2 cores.
      - high
-     - A larger maximum time step was tried and not taken, because every bound above 16 ps moved the detector level by 2.7 mV or more. The run was shortened by KLU, by fewer extracted fingers and by a smaller sequencer. The detector testbench steps to 5.2 GHz with STEPs 40 ns apart and ends at 581 ns instead of 900 ns.
-     - Run times of the whole sign-off are in the README. In the sign-off run of commit af101b4 the function testbench on the extracted core took 26 minutes at ss_hot, 32 at tt, 73 at ss_cold and 79 at ff_cold, and the whole of CI took 80 minutes on 8 cores and 139 minutes limited to 2 cores. The 10 minute target and the CI budget are not met and stay listed in signoff/pending. A looser charge tolerance, gear integration, a tighter truncation tolerance and a profile of a 100 ns slice, made after that run, are recorded in the design notes. None was taken. The shortened detector testbench read the first mismatch sample within 0.06 mV of the 900 ns deck with 22% fewer time points. The sign-off run of commit 9f8f44d, with the model, sequencer and flow testbenches added, took 73 minutes on 8 cores, and its function runs took 30 minutes at tt and 71 minutes at ss_cold.
+     - A larger maximum time step was tried and not taken, because every bound above 16 ps moved the detector level by 2.7 mV or more. The run was shortened by KLU, by fewer extracted fingers and by a smaller sequencer. The detector testbench steps to 5.2 GHz with STEPs 40 ns apart and ends at 581 ns instead of 900 ns. The off cascode and follower gates rest out of accumulation, where the nonquasistatic model had halved the time step at the cold corners, the function testbench has no tone window after reset, and the detector, power and bias_loop testbenches use KLU.
+     - Run times of the whole sign-off are in the README. In the sign-off run of commit af101b4 the function testbench on the extracted core took 26 minutes at ss_hot, 32 at tt, 73 at ss_cold and 79 at ff_cold, and the whole of CI took 80 minutes on 8 cores and 139 minutes limited to 2 cores. The 10 minute target and the CI budget are not met and stay listed in signoff/pending. A looser charge tolerance, gear integration, a tighter truncation tolerance and a profile of a 100 ns slice, made after that run, are recorded in the design notes. None was taken. The shortened detector testbench read the first mismatch sample within 0.06 mV of the 900 ns deck with 22% fewer time points. The sign-off run of commit 9f8f44d, with the model, sequencer and flow testbenches added, took 73 minutes on 8 cores, and its function runs took 30 minutes at tt and 71 minutes at ss_cold. The sign-off run of commit a44f2bf took 23.9 minutes on 8 cores with testbench runs of 130 minutes in all, within the CI budget, and its function runs took 19.9 minutes at tt and 22.1 minutes at ss_cold, so the 10 minute target is still not met. Limited to 2 cores, the same commit took 62.3 minutes against CI's limit of 120 minutes.
    * - R13
      - Extracted RF transistors are simulated finger by finger, which multiplies every transient.
      - high
@@ -146,4 +146,19 @@ The plan was reviewed before design work for faults that could be shown by a wor
      - With S21 near 24 dB in the low band, a -30 dBm tone drives each follower near its 5 mA sink current, and the model bench on commit a3ec744 gave IIP3 of -18.79 dBm at 2.4 GHz and tt, against -15 dBm.
      - high
      - Each tank has an rppd in parallel with its coil, which lowers S21 to about 19 dB at tt and carries no DC.
-     - iip3_1g9 to iip3_5g2 at every corner. In the sign-off run of commit 9f8f44d IIP3 was at least -13.92 dBm and S21 at least 17.45 dB. The band testbenches and bias_loop were run again at the six crossings on the same commit, and the detector's crossings were not.
+     - iip3_1g9 to iip3_5g2 at every corner. In the sign-off run of commit 9f8f44d IIP3 was at least -13.92 dBm and S21 at least 17.45 dB. The band testbenches and bias_loop were run again at the six crossings on the same commit, and every testbench of the crossings, the detector's too, on commit a44f2bf.
+   * - A1
+     - The off gates rest at a fixed fraction of VDD while CASC and OUT_INT rise by about 0.2 V from ss_cold at 1.14 V to ff_cold at 1.26 V, in the review's own simulation of assumed device sizes, so at ff_cold an off transistor would again sit about 0.45 V below its source. The time step had been measured at ss_cold only.
+     - medium
+     - No change. A 100 ns slice of the function testbench at ff_cold took 9,592 time points and 81.7 s before and 6,281 points and 48.5 s with the off gates held up, so the slow steps are gone at ff_cold as well, and a replica of CASC for the rest level is not needed.
+     - The slice at ff_cold in the design notes, and the function run at ff_cold, which took 21.2 minutes in the sign-off run of commit a44f2bf against 63.1 minutes in that of commit c0bcd55. In the band testbenches of the same run CASC sits at 0.30 to 0.38 V at ss_cold and 0.51 to 0.59 V at ff_cold, and OUT_INT at 0.29 and 0.47 V, so an off cascode's gate is at most 0.38 V below its source.
+   * - A2
+     - The plan gave the added supply power as about 0.25 mW, where three 13 kohm pull-ups and the follower's 84 kohm string draw about 0.29 mW.
+     - low
+     - The design notes give about 0.3 mW.
+     - The power row. In the sign-off run of commit a44f2bf the power testbench read 13.67 mW at tt against 13.38 mW in that of commit c0bcd55.
+   * - A3
+     - A 13 kohm pull-up to VDD would lift a cascode gate fed from a 0.9 V switched bias, the plan's fallback for cascode headroom.
+     - low
+     - No change. The cascode gates are fed from the band enables at VDD, and the fallback is not used.
+     - None.

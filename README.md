@@ -57,37 +57,37 @@ The sequencer has a self-checking testbench and a reset test in benches/sequence
 
 ![Drawn core](doc/aster_core.png)
 
-The transconductor (lna_gm), the cascode bank with both tanks (lna_cascode_bank) and the followers with their sinks and coupling capacitors (lna_buffer) are drawn by layout/aster_core.py, one klayout.db script that places the kit's sg13_lv_nmos, cap_cmim and rppd PCells. M0's cells sit in one row with shared source and drain and dummies at the ends, the four cascodes sit symmetrically about CASC, and the two follower groups are mirrored about OUT_INT, each block inside its own guard ring. The coils, the input switches, the bias block, the detector and the sequencer are not drawn. Each drawn block passes the kit's KLayout DRC deck, LVS and C-only extraction in its own sign-off configuration (signoff/lna_gm.toml, signoff/lna_cascode_bank.toml, signoff/lna_buffer.toml), and the main configuration simulates all three extracted. The areas and the extracted wiring capacitance below are the figures that the sign-off run of commit 9f8f44d reported for each block's layout.
+The transconductor (lna_gm), the cascode bank with both tanks (lna_cascode_bank) and the followers with their sinks and coupling capacitors (lna_buffer) are drawn by layout/aster_core.py, one klayout.db script that places the kit's sg13_lv_nmos, cap_cmim and rppd PCells. M0's cells sit in one row with shared source and drain and dummies at the ends, the four cascodes sit symmetrically about CASC, and the two follower groups are mirrored about OUT_INT, each block inside its own guard ring. The coils, the input switches, the bias block, the detector and the sequencer are not drawn. Each drawn block passes the kit's KLayout DRC deck, LVS and C-only extraction in its own sign-off configuration (signoff/lna_gm.toml, signoff/lna_cascode_bank.toml, signoff/lna_buffer.toml), and the main configuration simulates all three extracted. The areas and the extracted wiring capacitance below are the figures that the sign-off run of commit a44f2bf reported for each block's layout.
 
 | Block | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|
 | lna_gm | 4675 | 153 |
-| lna_cascode_bank | 18192 | 341 |
+| lna_cascode_bank | 18469 | 376 |
 | lna_buffer | 14576 | 299 |
 
 ## Results
 
-Three runs give the figures below. The extracted columns come from one whole run of `make check` on a clean clone of commit 9f8f44d, in which lna_gm, lna_cascode_bank and lna_buffer were extracted from their layout and the other blocks ran on the schematic. The model column gives the Python model's own figures at tt from the model testbench of the same run. The schematic column comes from `make schematic-table` on the same commit, which runs every testbench at tt with all blocks on the schematic. The coils and the fixed tank capacitors were tuned on the extracted core, and the schematic lacks the wiring capacitance of the drawn blocks, so the two columns differ. The typical corner is tt (1.2 V, 27 C). The worst corner is the worst of tt, ss_hot, ss_cold and ff_cold.
+Three runs give the figures below. The extracted columns come from one whole run of `make check` on a clean clone of commit a44f2bf, in which lna_gm, lna_cascode_bank and lna_buffer were extracted from their layout and the other blocks ran on the schematic. The model column gives the Python model's own figures at tt from the model testbench of the same run. The schematic column comes from `make schematic-table` on the same commit, which runs every testbench at tt with all blocks on the schematic. The coils and the fixed tank capacitors were tuned on the extracted core, and the schematic lacks the wiring capacitance of the drawn blocks, so the two columns differ. The typical corner is tt (1.2 V, 27 C). The worst corner is the worst of tt, ss_hot, ss_cold and ff_cold.
 
 | Row | Limit | Model, tt | Schematic, tt | Extracted, tt | Extracted, worst corner | Status |
 |---|---|---|---|---|---|---|
-| S21 at 1.9, 2.4, 3.5, 5.2 GHz | at least 10 dB | 19.4, 18.9, 18.8, 18.3 dB | 17.9, 17.3, 16.7, 15.5 dB | 19.4, 18.9, 18.8, 18.3 dB | 18.1, 17.9, 17.5, 17.5 dB at ss_hot | met |
-| S11 over each band | at most -10 dB | | -15.0, -18.9, -18.1, -15.4 dB | -20.3, -22.2, -24.7, -17.3 dB | -18.7 dB (1.9 GHz, ff_cold), -14.2 dB (5.2 GHz, ss_hot) | met |
-| NF at 1.9 and 2.4 GHz | at most 4 dB | 2.07, 2.25 dB | 2.60, 2.84 dB | 2.12, 2.30 dB | 2.43, 2.74 dB at ss_hot | met |
-| NF at 3.5 GHz | at most 4.5 dB | 2.28 dB | 3.00 dB | 2.33 dB | 2.83 dB at ss_hot | met |
+| S21 at 1.9, 2.4, 3.5, 5.2 GHz | at least 10 dB | 19.4, 18.8, 18.8, 18.2 dB | 17.9, 17.3, 16.6, 15.5 dB | 19.4, 18.8, 18.8, 18.3 dB | 18.1, 17.9, 17.4, 17.4 dB at ss_hot | met |
+| S11 over each band | at most -10 dB | | -15.0, -18.9, -18.0, -15.3 dB | -20.3, -22.2, -24.9, -17.2 dB | -18.7 dB (1.9 GHz, ff_cold), -14.1 dB (5.2 GHz, ss_hot) | met |
+| NF at 1.9 and 2.4 GHz | at most 4 dB | 2.07, 2.25 dB | 2.60, 2.84 dB | 2.12, 2.30 dB | 2.44, 2.74 dB at ss_hot | met |
+| NF at 3.5 GHz | at most 4.5 dB | 2.29 dB | 3.01 dB | 2.33 dB | 2.84 dB at ss_hot | met |
 | NF at 5.2 GHz | at most 5 dB | 2.72 dB | 3.65 dB | 2.77 dB | 3.36 dB at ss_hot | met |
-| NF at 1.9 GHz, stretch | 3 dB | 2.07 dB | 2.60 dB | 2.12 dB | 2.43 dB at ss_hot | stretch met |
-| Rollett K, least over 0.1 to 10 GHz | above 1 | | 58.6, 41.1, 18.4, 8.49 | 78.0, 54.3, 19.2, 7.14 | 6.75 (5.2 GHz, ss_cold) | met |
-| Power, worst band | at most 14 mW | | 13.38 mW | 13.38 mW | tt only | met |
+| NF at 1.9 GHz, stretch | 3 dB | 2.07 dB | 2.60 dB | 2.12 dB | 2.44 dB at ss_hot | stretch met |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | | 58.7, 41.2, 18.5, 8.54 | 78.2, 54.5, 19.2, 7.18 | 6.77 (5.2 GHz, ss_cold) | met |
+| Power, worst band | at most 14 mW | | 13.67 mW | 13.67 mW | tt only | met |
 | Bands stepped and read in test mode | 4 | | 4 | 4 | 4 at every corner | met |
-| Detector rise, -30 dBm tone | at least 4 mV | | 60.4 mV | 87.5 mV | 61.5 mV at ss_hot | met |
-| Detector settling after a band change | at most 200 ns | | 145.1 ns | 139.3 ns | 153.4 ns at ss_hot | met |
-| Detector rise over 4 mismatch samples | at least 4 mV | | 57.4 to 62.0 mV | 80.9 to 89.6 mV | tt only | met |
-| S21 over 6 bias mismatch samples | at least 10 dB | | least 17.6, 17.0, 16.3, 15.2 dB | least 19.0, 18.5, 18.5, 18.0 dB | tt only | met |
+| Detector rise, -30 dBm tone | at least 4 mV | | 60.0 mV | 86.8 mV | 61.0 mV at ss_hot | met |
+| Detector settling after a band change | at most 200 ns | | 108.7 ns | 111.4 ns | 142.1 ns at ss_cold | met |
+| Detector rise over 4 mismatch samples | at least 4 mV | | 62.2 to 64.6 mV | 76.5 to 92.0 mV | tt only | met |
+| S21 over 6 bias mismatch samples | at least 10 dB | | least 17.6, 17.0, 16.3, 15.1 dB | least 18.8, 18.2, 18.2, 17.6 dB | tt only | met |
 | Bias loop phase margin | at least 45 degrees | | 84.3 degrees | 84.2 degrees | 83.8 degrees at ff_cold | met |
-| IIP3 at 1.9, 2.4, 3.5, 5.2 GHz, 1 MHz spacing | at least -15 dBm | -12.5, -12.1, -12.6, -13.1 dBm | -10.6, -10.1, -9.8, -9.4 dBm | | -13.9 dBm (5.2 GHz, ss_cold) | met |
-| IIP3, worst band, stretch | -10 dBm | -13.1 dBm | -10.6 dBm | | -13.9 dBm at ss_cold | stretch missed |
-| Model S21 against the transistors, worst band | at most 1 dB | 0.043 dB | 0.006 dB | | 0.049 dB at ss_hot | met |
+| IIP3 at 1.9, 2.4, 3.5, 5.2 GHz, 1 MHz spacing | at least -15 dBm | -12.5, -12.1, -12.5, -13.1 dBm | -10.6, -10.0, -9.8, -9.4 dBm | | -13.95 dBm (5.2 GHz, ss_cold) | met |
+| IIP3, worst band, stretch | -10 dBm | -13.1 dBm | -10.6 dBm | | -13.95 dBm at ss_cold | stretch missed |
+| Model S21 against the transistors, worst band | at most 1 dB | 0.053 dB | 0.007 dB | | 0.053 dB at tt | met |
 
 The IIP3 rows are the model's, with its parameters taken from block runs on the extracted core in the extracted columns and on the schematic in the schematic column. The noise figure is referred to a 290 K source at every corner. M0 carries 4.96 to 5.41 mA at every corner and band state of the extracted run, and CASC is lowest at ss_cold, 0.30 V in the low band. Every row that is missed or not built yet is listed in signoff/pending with its reason. The datasheet, doc/datasheet.rst, gives the same figures with minimum, typical and maximum, and the curves.
 
@@ -96,10 +96,10 @@ Each drawn block also has one row of its own, from a short block testbench at th
 | Block | Row | Limit | tt | Worst corner |
 |---|---|---|---|---|
 | lna_gm | gm of M0 at a fixed gate bias of 0.52 V | at least 25 mS | 63.1 mS | 30.7 mS at ss_cold |
-| lna_cascode_bank | capacitance at CASC, 5.2 GHz cascode on | at most 250 fF | 236.3 fF | 242.8 fF at ss_hot |
+| lna_cascode_bank | capacitance at CASC, 5.2 GHz cascode on | at most 250 fF | 238.4 fF | 244.4 fF at ss_hot |
 | lna_buffer | output resistance at OUT_INT, high branch on | at most 32 ohm | 18.6 ohm | 25.2 ohm at ss_cold |
 
-The flow rows below come from the flow testbench in the sign-off run of commit 9f8f44d, which gave the same figures as its first run on commit ccddff4. The sequencer testbench and the reset test in the same run gave 0 failures and 0 unknown outputs. The slacks are read after detailed routing and extraction, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, and each figure is the worse of the two corners.
+The flow rows below come from the flow testbench in the sign-off run of commit a44f2bf, which gave the same figures as its first run on commit ccddff4. The sequencer testbench and the reset test in the same run gave 0 failures and 0 unknown outputs. The slacks are read after detailed routing and extraction, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, and each figure is the worse of the two corners.
 
 | Row | Limit | Figure | Path |
 |---|---|---|---|
@@ -109,22 +109,22 @@ The flow rows below come from the flow testbench in the sign-off run of commit 9
 
 ## Run time
 
-The sign-off run of commit 9f8f44d took 73 minutes on 8 cores from the start of .ci/run. It is over the budget of 30 minutes on 8 cores and 200 CPU minutes, and the budget is listed in signoff/pending. The table gives each check's time from build/signoff/NAME/report.json and, for the spec check of aster_bank, the summed time of each testbench's runs from its run folders. Every simulation is one ngspice thread, and the runs of all testbenches add up to 282 minutes. During the first hour of that run other simulations (the plots, the 1 MHz two-tone, the schematic table and the crossings) shared the machine, at times with more jobs than cores, so the figures are upper bounds. No run limited to 2 cores was made on this commit. The last one, on commit af101b4, took 139 minutes, over CI's limit of 120 minutes.
+The sign-off run of commit a44f2bf took 23.9 minutes on 8 cores from the start of .ci/run, on a clean clone with an empty HOME and no other simulation on the machine, and its testbench runs added up to 130 CPU minutes. Both are within the budget of 30 minutes on 8 cores and 200 CPU minutes. The same commit took 62.3 minutes on a clean clone with .ci/run limited to 2 cores by taskset, within CI's limit of 120 minutes, with every figure the same as on 8 cores. The table gives each check's time from build/signoff/NAME/report.json and, for the spec check of aster_bank, the summed time of each testbench's runs from its run folders. Every simulation is one ngspice thread.
 
 | Configuration | Check or testbench | Runs | Time (minutes) |
 |---|---|---|---|
-| aster_bank | spec, wall clock | | 72.1 |
-| aster_bank | function | 4 corners | 192.6 (tt 30.0, ss_hot 28.1, ss_cold 71.3, ff_cold 63.2) |
-| aster_bank | detector | 4 mismatch samples | 45.8 |
-| aster_bank | model | 4 corners | 16.2 |
-| aster_bank | bias_loop | 4 corners | 9.6 |
-| aster_bank | band_1g9 to band_5g2 | 4 corners and 6 mismatch samples each | 14.1 |
-| aster_bank | power | tt | 2.6 |
-| aster_bank | flow and sequencer | once | 1.1 |
-| aster_bank | faults | 3 faults | 0.9 |
+| aster_bank | spec, wall clock | | 22.7 |
+| aster_bank | function | 4 corners | 81.6 (tt 19.9, ss_hot 18.4, ss_cold 22.1, ff_cold 21.2) |
+| aster_bank | detector | 4 mismatch samples | 21.6 |
+| aster_bank | band_1g9 to band_5g2 | 4 corners and 6 mismatch samples each | 9.8 |
+| aster_bank | model | 4 corners | 9.0 |
+| aster_bank | bias_loop | 4 corners | 3.2 |
+| aster_bank | power | tt | 1.0 |
+| aster_bank | flow and sequencer | once | 0.8 |
+| aster_bank | faults | 3 faults, 9 runs | 2.5 |
 | lna_gm, lna_cascode_bank, lna_buffer | drc, lvs, pex, spec and faults | | 0.5 |
 
-The function testbench sets the time. Its fixed 16 ps step bound holds the detector level within the settling band, and at the cold corners the nonquasistatic model of the RF transistors shortens the time step further. The design notes record what was tried.
+The function testbench sets the time. Its slowest corner, ss_cold, took 22.1 minutes against the 10 minutes set for it in the section "CPU budget" of the aster-bank architecture, and this stays listed in signoff/pending. Every corner now runs close to its fixed 16 ps step bound, which holds the detector level within the settling band. The design notes record what was tried.
 
 ## Use
 
@@ -132,7 +132,7 @@ Two commands cover normal work. The first builds the sequencer's gate netlist an
 
     make table
 
-The function testbench takes most of that time, about half an hour. The second is the test that CI runs: the Python tests, then `signoff run` of every configuration in signoff/ over every corner and mismatch sample:
+The function testbench takes most of that time, about 20 minutes. The second is the test that CI runs: the Python tests, then `signoff run` of every configuration in signoff/ over every corner and mismatch sample:
 
     make check
 
