@@ -109,7 +109,7 @@ The flow rows below come from the flow testbench in the sign-off run of commit a
 
 ## Run time
 
-The sign-off run of commit a44f2bf took 23.9 minutes on 8 cores from the start of .ci/run, on a clean clone with an empty HOME and no other simulation on the machine, and its testbench runs added up to 130 CPU minutes. Both are within the budget of 30 minutes on 8 cores and 200 CPU minutes. The same commit took 62.3 minutes on a clean clone with .ci/run limited to 2 cores by taskset, within CI's limit of 120 minutes, with every figure the same as on 8 cores. The table gives each check's time from build/signoff/NAME/report.json and, for the spec check of aster_bank, the summed time of each testbench's runs from its run folders. Every simulation is one ngspice thread.
+The sign-off run of commit a44f2bf took 23.9 minutes on 8 cores from the start of .ci/run, on a clean clone with an empty HOME and no other simulation on the machine, and its testbench runs added up to 130 CPU minutes. Both are within the budget of 30 minutes on 8 cores and 200 CPU minutes. The same commit took 62.3 minutes on a clean clone with .ci/run limited to 2 cores by taskset, within CI's limit of 120 minutes, with every figure the same as on 8 cores. A second run on 8 cores, on a clean clone of commit 746c1a2, which changed only documents, took 28.7 minutes with the same figures, because every testbench ran 10 to 20% slower (the function testbench 26.6 minutes at ss_cold), so the margin to 30 minutes is small. The table gives each check's time from build/signoff/NAME/report.json and, for the spec check of aster_bank, the summed time of each testbench's runs from its run folders. Every simulation is one ngspice thread.
 
 | Configuration | Check or testbench | Runs | Time (minutes) |
 |---|---|---|---|
