@@ -68,11 +68,12 @@ def parse(path):
     time = data[:, 0]
     if not (data[:, 0::2] == time[:, None]).all():
         raise MeasurementError(f"{path}: the time columns disagree")
-    back = np.flatnonzero(np.diff(time) < 0)
+    step = np.diff(time)
+    back = np.flatnonzero(step < 0)
     if back.size:
         raise MeasurementError(f"{path}: time goes back at row {back[0] + 2}")
     # a step taken just after a breakpoint can print the same time as the one before it, keep the later row
-    kept = np.append(np.diff(time) > 0, True)
+    kept = np.append(step > 0, True)
     return time[kept], {node: data[kept, 2 * column + 1] for column, node in enumerate(NODES)}
 
 
@@ -150,11 +151,10 @@ def windows(time, step, rst_n, gate, vdd=None):
             f"expected once and {len(SEQUENCE)} times")
     if steps[0] <= reset[0]:
         raise MeasurementError("a rising edge of step comes before rst_n rises")
-    starts = steps
-    ends = np.append(starts[1:], time[-1])
+    ends = np.append(steps[1:], time[-1])
     tones = pulses(time, gate, GATE_THRESHOLD)
     result = []
-    for index, (start, end) in enumerate(zip(starts, ends), 1):
+    for index, (start, end) in enumerate(zip(steps, ends), 1):
         tone = [(rise, fall) for rise, fall in tones if rise <= start + GATE_LATE and fall > start]
         if not tone:
             raise MeasurementError(f"dwell {index}: the gate is not high at its edge, no tone window")

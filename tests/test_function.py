@@ -128,24 +128,6 @@ def test_record_end_to_end(tmp_path, capsys):
     assert figures["settle_max_ns"] == pytest.approx(TAU * 1e9 * math.log(max(RISES) / 0.5), abs=2)
 
 
-def repeat_row(path, back=False):
-    lines = path.read_text().splitlines()
-    middle = len(lines) // 2
-    if back:
-        lines[middle], lines[middle + 1] = lines[middle + 1], lines[middle]
-    else:
-        lines.insert(middle + 1, lines[middle])
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def test_repeated_time_is_read_once(tmp_path, capsys):
-    _, plain, _ = run([record(tmp_path / "plain.dat")], capsys)
-    code, repeated, errors = run([repeat_row(record(tmp_path / "repeated.dat"))], capsys)
-    assert code == 0, errors
-    assert repeated == plain
-
-
 def test_band_must_work_in_every_dwell(tmp_path, capsys):
     code, figures, _ = run([record(tmp_path / "function.dat", gains=GAINS[:3] + (9.0,))], capsys)
     assert code == 0
@@ -159,6 +141,14 @@ def rewrite(path, change):
     return path
 
 
+def test_repeated_time_is_read_once(tmp_path, capsys):
+    _, plain, _ = run([record(tmp_path / "plain.dat")], capsys)
+    code, repeated, errors = run(
+        [rewrite(record(tmp_path / "repeated.dat"), lambda line: f"{line}\n{line}")], capsys)
+    assert code == 0, errors
+    assert repeated == plain
+
+
 @pytest.mark.parametrize("make, message", [
     (lambda path: path, "No such file"),
     (lambda path: rewrite(record(path), lambda line: line.replace("e", "x", 1)), "does not parse"),
@@ -167,7 +157,8 @@ def rewrite(path, change):
     (lambda path: record(path, columns=11), "odd number of columns"),
     (lambda path: record(path, steps=3), "step 3 times"),
     (lambda path: record(path, tone=300e-9), "shorter than 400 ns"),
-    (lambda path: repeat_row(record(path), back=True), "time goes back"),
+    (lambda path: rewrite(record(path), lambda line: " ".join(
+        "0" if column % 2 == 0 else field for column, field in enumerate(line.split()))), "time goes back"),
 ], ids=["missing", "garbled", "ragged", "nan", "odd_columns", "four_edges", "short_tone", "time_back"])
 def test_bad_record_fails(tmp_path, capsys, make, message):
     code, figures, errors = run([make(tmp_path / "function.dat")], capsys)
