@@ -36,13 +36,14 @@ def figure(pyplot, caption):
 def s_parameters(pyplot, root, caption, out):
     plot, axes = figure(pyplot, caption)
     for band, label in BANDS.items():
-        frequency, (s21, s11) = columns(run_folder(root, f"band_{band}") / f"band_{band}_sp.dat", 2)
+        frequency, (s21, s11, s22) = columns(run_folder(root, f"band_{band}") / f"band_{band}_sp.dat", 3)
         line, = axes.plot(frequency / 1e9, s21, label=f"S21, {label} state")
         axes.plot(frequency / 1e9, s11, color=line.get_color(), linestyle="--")
+        axes.plot(frequency / 1e9, s22, color=line.get_color(), linestyle=":")
     axes.axhline(10, color="0.5", linewidth=0.8)
     axes.axhline(-10, color="0.5", linewidth=0.8)
     axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("S21 solid, S11 dashed (dB)")
+    axes.set_ylabel("S21 solid, S11 dashed, S22 dotted (dB)")
     axes.set_ylim(-40, 30)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, loc="lower right")

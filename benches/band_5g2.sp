@@ -1,35 +1,8 @@
 band_5g2: S-parameters, noise and stability of aster_bank in the 5.2 GHz state
 .include ../circuit/aster_bank.sp
-.param vdd=1.2
+.param vdd=1.2 band1_level={vdd} band0_level={vdd}
 
-* supply and reference
-vdd vdd 0 {vdd}
-iref 0 iref 50u
-rref iref 0 1meg
-
-* logic pins through 1 kohm, normal mode, sequencer held in reset
-vband1 band1_drive 0 {vdd}
-vband0 band0_drive 0 {vdd}
-vtest test_drive 0 0
-vstep step_drive 0 0
-vrst rst_drive 0 0
-rband1 band1_drive band1 1k
-rband0 band0_drive band0 1k
-rtest test_drive test 1k
-rstep step_drive step 1k
-rrst rst_drive rst_n 1k
-
-* 50 ohm ports with pad capacitance
-vin rfin 0 dc 0 ac 1 portnum 1 z0 50
-cpad_in rfin 0 50f
-vout rfout 0 dc 0 ac 0 portnum 2 z0 50
-cpad_out rfout 0 50f
-
-* tester on the test pin
-ctester test_out 0 10p
-rtester test_out 0 1meg
-
-xdut rfin rfout test_out iref band1 band0 test step rst_n vdd 0 aster_bank
+.include band_fixture.sp
 
 * a copy of the input switches in this state, probed for their capacitance at RFIN
 xswitch_copy rfin_copy n1_copy n2_copy n3_copy g_on 0 0 0 lna_input_switch
@@ -73,15 +46,19 @@ let rollett = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2)/(2*mag(s_1_2*s_2_
 let k_min = vecmin(rollett)
 print k_min
 
-* input match over the band
+* input and output match over the band
 sp lin 11 5150meg 5250meg
 let s11_db = vecmax(db(s_1_1))
-print s11_db
+let s22_db = vecmax(db(s_2_2))
+print s11_db s22_db
 
-* gain at the centre
-sp lin 1 5200meg 5200meg
-let s21_db = db(s_2_1)
-print s21_db
+* gain at the centre, and at the other band centre of the same load
+* ngspice gives one point for lin 2, so a third point above both is swept and not read
+sp lin 3 3500meg 6900meg
+let s21_centres = db(s_2_1)
+let s21_db = s21_centres[1]
+let selectivity_db = s21_centres[1] - s21_centres[0]
+print s21_db selectivity_db
 
 * switch capacitance at RFIN, 5.2 GHz state
 alter @iprobe[acmag]=1
@@ -92,7 +69,8 @@ print rfin_switch_ff
 sp lin 261 0.5g 7g
 let s21_curve = db(s_2_1)
 let s11_curve = db(s_1_1)
-wrdata band_5g2_sp.dat s21_curve s11_curve
+let s22_curve = db(s_2_2)
+wrdata band_5g2_sp.dat s21_curve s11_curve s22_curve
 noise v(rfout) vin lin 41 4200meg 6200meg 1
 setplot previous
 let nf_curve = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))

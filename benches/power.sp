@@ -36,7 +36,7 @@ xdut rfin rfout test_out iref band1 band0 test step rst_n vdd 0 aster_bank
 
 .tran 0.1n 800n
 .control
-save i(vdd) v(vdd)
+save i(vdd) v(vdd) v(iref)
 run
 meas tran supply_1g9 avg i(vdd) from=150n to=195n
 meas tran supply_2g4 avg i(vdd) from=350n to=395n
@@ -49,6 +49,8 @@ let currents[2] = -supply_3g5
 let currents[3] = -supply_5g2
 * the IREF source is counted at its full value, the 1 Mohm leak included
 let worst_mw = 1000*(vecmax(currents) + @iref[dc])*v(vdd)[0]
-print worst_mw
+meas tran iref_low_v min v(iref) from=150n to=795n
+meas tran iref_high_v max v(iref) from=150n to=795n
+print worst_mw iref_low_v iref_high_v
 .endc
 .end
