@@ -5,32 +5,36 @@ xcore IREF VB_GM VB_GM VB_SF_LO VB_SF_HI VB_SK_LO VB_SK_HI IB_DET BUF_LO_EN BUF_
 * VB_DRIVE is the level shift output, joined to VB_GM in lna_bias and kept apart in the bias_loop testbench to break the replica loop
 .subckt lna_bias_core IREF VB_DRIVE VB_GM VB_SF_LO VB_SF_HI VB_SK_LO VB_SK_HI IB_DET BUF_LO_EN BUF_HI_EN DET_EN VDD VSS
 
-* replica of M0
-* one 5 um finger, 1/84 of M0's width
-* M0's 10 um fingers carry about 20% more current per um than this finger at the same gate voltage,
-* which sets M0 near 5 mA, 5.0 to 5.4 mA over the corners and band states
-xmrep x VB_GM srep VSS sg13_lv_nmos w=5u l=0.13u ng=1
-* 84 times the 0.44 ohm of the degeneration coil
-xrrep srep VSS VSS rppd w=5u l=0.44u
-* cascode gate at VDD puts x where CASC sits under the on cascode
-xmrcas IREF VDD x VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* level shift keeps IREF above x at ff_cold
-xmshift VDD IREF VB_DRIVE VSS sg13_lv_nmos w=2u l=0.5u ng=1
-xmshsink VB_DRIVE nbias VSS VSS sg13_lv_nmos w=8u l=2u ng=8
-* clamps IREF one junction above VDD while the supply ramps, the reference may come first
-xmclamp IREF VDD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-* dominant pole of the replica loop
-xccomp IREF VSS cap_cmim w=50u l=50u
-* bypass, second pole well above crossover
-xcbyp VB_GM VSS cap_cmim w=26u l=26u
-
-* copy of the replica into the pmos reference
-xmcopy xc VB_GM scopy VSS sg13_lv_nmos w=5u l=0.13u ng=1
-xrcopy scopy VSS VSS rppd w=5u l=0.44u
-xmccas pg VDD xc VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* ten 4 um fingers at 5 uA each, low VSG leaves the copy cascode headroom
+* reference input
+* IREF sinks into a long-channel diode, whose mirrors feed the replica and the pmos reference,
+* so that no current in the block depends on the matching of a single short-channel finger
+xmin IREF IREF VSS VSS sg13_lv_nmos w=20u l=2u ng=4
+xmpgsink pg IREF VSS VSS sg13_lv_nmos w=20u l=2u ng=4
+* ten 4 um fingers at 5 uA each
 xmpref pg pg VDD VDD sg13_lv_pmos w=40u l=0.5u ng=10
 xcpg pg VDD cap_cmim w=20u l=20u
+
+* replica of M0
+* four repeated 5 um fingers share 180 uA from the pmos reference, so that four draws of
+* mismatch average out, where one finger spread M0's current by 7.7% a sigma
+* M0's 10 um fingers carry about 20% more current per um than these fingers at the same gate voltage,
+* which sets M0 near 4.4 mA in the low band and 4.7 mA in the high band at tt
+xmfeed feed pg VDD VDD sg13_lv_pmos w=144u l=0.5u ng=36
+xmrepa x VB_GM srep VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xmrepb x VB_GM srep VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xmrepc x VB_GM srep VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xmrepd x VB_GM srep VSS sg13_lv_nmos w=5u l=0.13u ng=1
+* 21 times the 0.44 ohm of the degeneration coil
+xrrep srep VSS VSS rppd w=20u l=0.44u
+* cascode gate at VDD puts x where CASC sits under the on cascode
+xmrcas feed VDD x VSS sg13_lv_nmos w=4u l=0.13u ng=1
+* 0.2 V level shift keeps the cascode above its saturation voltage and the feed pmos out of triode at ss_cold
+xrshift feed VB_DRIVE VSS rppd w=0.5u l=19u
+xmshsink VB_DRIVE nbias VSS VSS sg13_lv_nmos w=8u l=2u ng=8
+* dominant pole of the replica loop
+xccomp feed VSS cap_cmim w=50u l=50u
+* bypass, second pole well above crossover
+xcbyp VB_GM VSS cap_cmim w=26u l=26u
 
 * nmos reference for the level shift sink and IB_DET
 xmpnb nbias pg VDD VDD sg13_lv_pmos w=12u l=0.5u ng=3
@@ -41,8 +45,8 @@ xmibsw IB_DET DET_EN ibd VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * low band sink and follower bias
 xenlo BUF_LO_EN offsklo offsflo VDD VSS lna_bias_enable
-* 27 fingers against the reference's 10, 130 uA
-xmpsklo sklo pg VDD VDD sg13_lv_pmos w=108u l=0.5u ng=27
+* 25 fingers against the reference's 10, 125 uA
+xmpsklo sklo pg VDD VDD sg13_lv_pmos w=100u l=0.5u ng=25
 xmswsklo VB_SK_LO offsklo sklo VDD sg13_lv_pmos w=12u l=0.13u ng=2
 * follower replica at 1/40 holds the diode's VDS at OUT_INT
 xmdsklo dsklo VB_SK_LO VSS VSS sg13_lv_nmos w=5u l=0.26u ng=1
@@ -61,7 +65,7 @@ xrrbotlo sfrlo VSS VSS rppd w=0.5u l=320u
 
 * high band sink and follower bias
 xenhi BUF_HI_EN offskhi offsfhi VDD VSS lna_bias_enable
-xmpskhi skhi pg VDD VDD sg13_lv_pmos w=108u l=0.5u ng=27
+xmpskhi skhi pg VDD VDD sg13_lv_pmos w=100u l=0.5u ng=25
 xmswskhi VB_SK_HI offskhi skhi VDD sg13_lv_pmos w=12u l=0.13u ng=2
 xmdskhi dskhi VB_SK_HI VSS VSS sg13_lv_nmos w=5u l=0.26u ng=1
 xmrsfhi VB_SK_HI sfrhi dskhi VSS sg13_lv_nmos w=5u l=0.13u ng=2
@@ -76,6 +80,7 @@ xrrbothi sfrhi VSS VSS rppd w=0.5u l=320u
 
 * wiring
 xciref IREF VSS cparasitic c=10f
+xcfeed feed VSS cparasitic c=10f
 xcvbgm VB_GM VSS cparasitic c=10f
 xcpgw pg VSS cparasitic c=10f
 .ends lna_bias_core
