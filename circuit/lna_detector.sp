@@ -30,7 +30,7 @@ xrdivtop divider_top anode_bias VSS rppd w=0.5u l=40u
 xrdivbottom anode_bias VSS VSS rppd w=0.5u l=40u
 xranode anode_bias anode VSS rppd w=0.5u l=40u
 xdrect anode filter VSS schottky_nbl1 l=1u w=0.3u
-* 0.25 pF with the diode's 5 kohm at 5 uA settles in about 80 ns
+* 0.25 pF holds the RF ripple down, and with the diode's 5 kohm at 5 uA its time constant is only 1.3 ns
 xcfilter filter VSS cap_cmim w=13u l=13u
 
 * follower onto the test pin

@@ -128,6 +128,8 @@ Test mode
 
 With TEST high, the band comes from a two-bit Johnson counter that STEP clocks and RST_N resets to 1.9 GHz. The counter moves through 00, 01, 11 and 10 (1.9, 2.4, 3.5 and 5.2 GHz) and wraps from 5.2 to 1.9 GHz. Each STEP changes one flip-flop, so a band change never passes through a third band. BAND1 and BAND0 are ignored in test mode. The detector and its output stage are powered only in test mode, and TEST_OUT is high impedance otherwise. The counter also counts STEP edges while TEST is low, so test mode must be entered with RST_N asserted.
 
+RST_N clears both flip-flops at once. From 11 (3.5 GHz) the two flip-flops need not clear at the same instant, so the counter can pass through 01 or 10 on its way to 00, and the 2.4 or 5.2 GHz enable can pulse for the difference between their reset delays. Such a pulse is far shorter than the 6 to 7 ns in which a cascode gate follows its enable, so a reset from 3.5 GHz in test mode should be followed by the same settling time as a STEP before TEST_OUT is read.
+
 A test starts with RST_N low and TEST high, releases RST_N, reads the 1.9 GHz level, and then gives one STEP for each further band. TEST_OUT must be read at least 200 ns after each STEP, the settling time that the function testbench holds at every corner. The function testbench gives four STEPs after reset, through 2.4, 3.5 and 5.2 GHz and back to 1.9 GHz, applies each band's tone at the STEP edge for 410 ns and reads the tone-off level 100 ns later.
 
 The sequencer's gate netlist was taken through the kit's stock OpenROAD flow at 5 MHz on STEP, with a 2 pF load on each band enable. In the sign-off run of commit a44f2bf its worst setup slack was 13.161 ns at the slow corner and its worst hold slack 0.150 ns at the fast corner, with a 5% derate and no violation after detailed routing.

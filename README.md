@@ -40,7 +40,7 @@ lna_sequencer: BAND[1:0], TEST, STEP, RST_N -> enables
 
 ## Test mode
 
-With TEST high, the band comes from a two-bit Johnson counter that STEP clocks and RST_N resets, and the detector drives TEST_OUT. Each STEP changes one flip-flop, so a band change never passes through a third band, and every state of the counter is a band. The counter also counts STEP edges while TEST is low, so test mode is entered with RST_N asserted. The sequencer drives each band enable through a strong kit buffer, so that a band change reaches the cascode gates and tank switches in under a nanosecond.
+With TEST high, the band comes from a two-bit Johnson counter that STEP clocks and RST_N resets, and the detector drives TEST_OUT. Each STEP changes one flip-flop, so a band change never passes through a third band, and every state of the counter is a band. The counter also counts STEP edges while TEST is low, so test mode is entered with RST_N asserted. The sequencer drives each band enable through a strong kit buffer, so that every enable switches in under a nanosecond. The cascode gates follow through their 2.6 kohm feeds and 1.5 pF bypasses in 6 to 7 ns, and the tank switch gates through their 10 kohm feeds.
 
 | Counter q1 q0 | Band |
 |---|---|
