@@ -24,47 +24,6 @@ lna_sequencer: BAND[1:0], TEST, STEP, RST_N -> enables
 | 3.5 GHz | 2 | M2 | SW_C | LG_B, LG_A | LOAD_HI | C_HI on | HI |
 | 5.2 GHz | 3 | M1 | SW_B | LG_A | LOAD_HI | C_HI off | HI |
 
-## Ports
-
-| Port | Direction | Use |
-|---|---|---|
-| RFIN | input | 50 ohm RF input at DC 0 V, AC-coupled to the gate on chip |
-| RFOUT | output | 50 ohm RF output, AC-coupled on chip |
-| TEST_OUT | output | detector level in test mode, high impedance otherwise |
-| IREF | input | reference current, 50 uA into the pin |
-| BAND1, BAND0 | input | band code in normal mode |
-| TEST | input | high selects test mode, where the band comes from the step counter and the detector is on |
-| STEP | input | each rising edge moves the band on in test mode, 3 wraps to 0, at most 5 MHz |
-| RST_N | input | asynchronous reset of the step counter to band 0, active low |
-| VDD, VSS | supply | 1.14 to 1.26 V |
-
-## Test mode
-
-With TEST high, the band comes from a two-bit Johnson counter that STEP clocks and RST_N resets, and the detector drives TEST_OUT. Each STEP changes one flip-flop, so a band change never passes through a third band, and every state of the counter is a band. The counter also counts STEP edges while TEST is low, so test mode is entered with RST_N asserted. The sequencer drives each band enable through a strong kit buffer, so that every enable switches in under a nanosecond. The cascode gates follow through their 2.6 kohm feeds and 1.5 pF bypasses in 6 to 7 ns, and the tank switch gates through their 10 kohm feeds.
-
-| Counter q1 q0 | Band |
-|---|---|
-| 00 | 1.9 GHz, after reset |
-| 01 | 2.4 GHz |
-| 11 | 3.5 GHz |
-| 10 | 5.2 GHz |
-
-### Sequencer testbench
-
-The sequencer has a self-checking testbench and a reset test in benches/sequencer, which the command bench `sequencer` runs in Icarus Verilog on the RTL and on the gate netlist that Yosys maps to the kit's cells. The testbench covers every BAND code in normal mode, test mode entry and exit, reset, ten STEPs, BAND changes in test mode, STEPs with RST_N low or TEST low, a reset in the middle of a sequence and TEST toggled between STEPs. It compares every output with a reference model 10 ns after each change, prints a line for each mismatch, and reports the sum over both netlists as `failures`. The reset test holds RST_N low with every other input unknown, drives them, releases reset, and counts the outputs that are unknown after reset and after three STEPs as `unknown_outputs`. The kit's cell models carry no delays, so the gate-level run checks the mapped logic and not its timing. In `signoff sim signoff/aster_bank.toml sequencer --corner tt` on commit be8c0f6 both figures were 0, and the command took 1.4 s of CPU in a clean clone.
-
-## Layout
-
-![Drawn core](doc/aster_core.png)
-
-The transconductor (lna_gm), the cascode bank with both tanks (lna_cascode_bank) and the followers with their sinks and coupling capacitors (lna_buffer) are drawn by layout/aster_core.py, one klayout.db script that places the kit's sg13_lv_nmos, cap_cmim and rppd PCells. M0's cells sit in one row with shared source and drain and dummies at the ends, the four cascodes sit symmetrically about CASC, and the two follower groups are mirrored about OUT_INT, each block inside its own guard ring. The coils, the input switches, the bias block, the detector and the sequencer are not drawn. Each drawn block passes the kit's KLayout DRC deck, LVS and C-only extraction in its own sign-off configuration (signoff/lna_gm.toml, signoff/lna_cascode_bank.toml, signoff/lna_buffer.toml), and the main configuration simulates all three extracted. The areas and the extracted wiring capacitance below are the figures that the sign-off run of commit a44f2bf reported for each block's layout.
-
-| Block | Area (um2) | Wiring capacitance (fF) |
-|---|---|---|
-| lna_gm | 4675 | 153 |
-| lna_cascode_bank | 18469 | 376 |
-| lna_buffer | 14576 | 299 |
-
 ## Results
 
 Three runs give the figures below. The extracted columns come from one whole run of `make check` on a clean clone of commit a44f2bf, in which lna_gm, lna_cascode_bank and lna_buffer were extracted from their layout and the other blocks ran on the schematic. The model column gives the Python model's own figures at tt from the model testbench of the same run. The schematic column comes from `make schematic-table` on the same commit, which runs every testbench at tt with all blocks on the schematic. The coils and the fixed tank capacitors were tuned on the extracted core, and the schematic lacks the wiring capacitance of the drawn blocks, so the two columns differ. The typical corner is tt (1.2 V, 27 C). The worst corner is the worst of tt, ss_hot, ss_cold and ff_cold.
@@ -106,6 +65,47 @@ The flow rows below come from the flow testbench in the sign-off run of commit a
 | Worst setup slack | at least 0 ns | 13.161 ns at slow | TEST to EN_3G5 |
 | Worst hold slack | at least 0 ns | 0.150 ns at fast | between the two counter flip-flops |
 | Violations after detailed routing | 0 | 0 | |
+
+## Ports
+
+| Port | Direction | Use |
+|---|---|---|
+| RFIN | input | 50 ohm RF input at DC 0 V, AC-coupled to the gate on chip |
+| RFOUT | output | 50 ohm RF output, AC-coupled on chip |
+| TEST_OUT | output | detector level in test mode, high impedance otherwise |
+| IREF | input | reference current, 50 uA into the pin |
+| BAND1, BAND0 | input | band code in normal mode |
+| TEST | input | high selects test mode, where the band comes from the step counter and the detector is on |
+| STEP | input | each rising edge moves the band on in test mode, 3 wraps to 0, at most 5 MHz |
+| RST_N | input | asynchronous reset of the step counter to band 0, active low |
+| VDD, VSS | supply | 1.14 to 1.26 V |
+
+## Test mode
+
+With TEST high, the band comes from a two-bit Johnson counter that STEP clocks and RST_N resets, and the detector drives TEST_OUT. Each STEP changes one flip-flop, so a band change never passes through a third band, and every state of the counter is a band. The counter also counts STEP edges while TEST is low, so test mode is entered with RST_N asserted. The sequencer drives each band enable through a strong kit buffer, so that every enable switches in under a nanosecond. The cascode gates follow through their 2.6 kohm feeds and 1.5 pF bypasses in 6 to 7 ns, and the tank switch gates through their 10 kohm feeds.
+
+| Counter q1 q0 | Band |
+|---|---|
+| 00 | 1.9 GHz, after reset |
+| 01 | 2.4 GHz |
+| 11 | 3.5 GHz |
+| 10 | 5.2 GHz |
+
+### Sequencer testbench
+
+The sequencer has a self-checking testbench and a reset test in benches/sequencer, which the command bench `sequencer` runs in Icarus Verilog on the RTL and on the gate netlist that Yosys maps to the kit's cells. The testbench covers every BAND code in normal mode, test mode entry and exit, reset, ten STEPs, BAND changes in test mode, STEPs with RST_N low or TEST low, a reset in the middle of a sequence and TEST toggled between STEPs. It compares every output with a reference model 10 ns after each change, prints a line for each mismatch, and reports the sum over both netlists as `failures`. The reset test holds RST_N low with every other input unknown, drives them, releases reset, and counts the outputs that are unknown after reset and after three STEPs as `unknown_outputs`. The kit's cell models carry no delays, so the gate-level run checks the mapped logic and not its timing. In `signoff sim signoff/aster_bank.toml sequencer --corner tt` on commit be8c0f6 both figures were 0, and the command took 1.4 s of CPU in a clean clone.
+
+## Layout
+
+![Drawn core](doc/aster_core.png)
+
+The transconductor (lna_gm), the cascode bank with both tanks (lna_cascode_bank) and the followers with their sinks and coupling capacitors (lna_buffer) are drawn by layout/aster_core.py, one klayout.db script that places the kit's sg13_lv_nmos, cap_cmim and rppd PCells. M0's cells sit in one row with shared source and drain and dummies at the ends, the four cascodes sit symmetrically about CASC, and the two follower groups are mirrored about OUT_INT, each block inside its own guard ring. The coils, the input switches, the bias block, the detector and the sequencer are not drawn. Each drawn block passes the kit's KLayout DRC deck, LVS and C-only extraction in its own sign-off configuration (signoff/lna_gm.toml, signoff/lna_cascode_bank.toml, signoff/lna_buffer.toml), and the main configuration simulates all three extracted. The areas and the extracted wiring capacitance below are the figures that the sign-off run of commit a44f2bf reported for each block's layout.
+
+| Block | Area (um2) | Wiring capacitance (fF) |
+|---|---|---|
+| lna_gm | 4675 | 153 |
+| lna_cascode_bank | 18469 | 376 |
+| lna_buffer | 14576 | 299 |
 
 ## Run time
 
