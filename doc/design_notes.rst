@@ -137,3 +137,10 @@ IIP3 and the followers' swing
 -----------------------------
 
 The first runs of the model bench, on commit a3ec744 at the four corners, gave IIP3 of -18.07, -18.79, -15.17 and -16.08 dBm at 1.9, 2.4, 3.5 and 5.2 GHz at tt, against the specification's -15 dBm. IIP3 was best at ss_hot, where S21 is lowest, and the 1.9 and 2.4 GHz bands, with S21 near 24 dB, were worst. Each follower carries 5 mA into 50 ohm, so the output swing, and not M0, sets the third-order products, and every dB of gain above what the output can carry costs a dB of IIP3. Each tank now has an rppd in parallel with its coil, 2 by 2.7 um on LOAD_LO and 1 by 3.85 um on LOAD_HI, which carries no DC. With signoff sim of the model bench on a copy of the project with the two resistors, IIP3 at tt became -12.46, -12.09, -12.56 and -13.11 dBm, the least over tt, ss_cold and ff_cold was -13.92 dBm (5.2 GHz, ss_cold), and S21 at tt fell to 19.4, 18.9, 18.8 and 18.3 dB. The band testbenches on that copy gave NF at most 3.36 dB (5.2 GHz, ss_hot), S11 at most -14.2 dB, and S21 at least 17.5 dB over tt, ss_hot, ss_cold and ff_cold. A smaller damping (2 by 3.6 um and 1 by 5.8 um) gave -13.96 dBm at 5.2 GHz and tt, which left too little margin at ff_cold. The IIP3 stretch row of -10 dBm is not met.
+
+Bias matching and the power row over mismatch
+---------------------------------------------
+
+The replica of M0 in lna_bias was one 5 um finger, and its copy, which sets the pmos reference for the sinks, was another. Over the six bias mismatch samples of signoff sim of the power testbench at tt on commit 10fed87, with the drawn blocks extracted, the supply power read 12.09 to 14.65 mW, and two samples missed the 14 mW row. The sinks moved with the copy and M0 with the replica, so both errors added. Setting the replica's length 2 nm long, the kit's one-sigma length mismatch, moved M0 from 4.99 to 4.87 mA, and a 4.8 mV gate offset, the one-sigma threshold mismatch of a 5 by 0.13 um finger, moved it to 4.74 mA. The threshold term sets the spread, and it falls only with the replica's area, while the replica must run at M0's current density to track it over the corners.
+
+IREF now sinks into a long-channel diode. Its mirrors draw the pmos reference's 50 uA and, through a pmos mirror, feed 180 uA to a replica of four repeated 5 um fingers, so the sinks no longer depend on a short-channel copy and the replica's mismatch is averaged over four draws. Three attempts led there. With the old nmos follower as the level shift between the replica's drain and VB_GM, the pmos feed ran into triode at the slow corners and M0 fell to 1.74 mA at ss_cold and 3.29 mA at ss_hot. A 10 um follower gave 2.26 mA at ss_cold. A 10 kohm rppd carrying the shift sink's 20 uA gives a fixed 0.2 V shift, and M0 now runs at 4.35 mA at ss_cold, 4.44 mA at ss_hot, 4.65 mA at tt and 4.94 mA at ff_cold in the 5.2 GHz state. The loop's phase margin is 73 degrees at tt and 74 degrees at ss_cold in signoff sim of bias_loop. The same six samples of the power testbench now read 12.96 to 13.72 mW at tt, and M0 in the 1.9 GHz state reads 4.26 to 4.62 mA over the six samples of band_1g9, 2.9% a sigma, against the 2% a sigma aimed for. Reaching 2% would take about eight times the replica's area at M0's density, near 1.4 mA more supply current, so it stays listed in signoff/pending. M0's current was set about 0.4 mA lower than before, which gives the power row margin for the spread. In signoff sim of the band testbenches with the drawn blocks extracted, the noise figure at 5.2 GHz and ss_hot rose from 3.36 to 3.54 dB and S21 at 1.9 GHz and tt fell from 19.37 to 18.93 dB.
