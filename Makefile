@@ -154,39 +154,27 @@ plots: netlist layout
 	for bench in $(PLOT_BENCHES); do signoff sim signoff/aster_bank.toml $$bench --corner tt --samples 0 || exit 1; done
 	python3 -m aster.plots build/signoff --run "commit $$(git describe --always --dirty)" --out doc
 
-# The model's IIP3 at 1.9 and 2.4 GHz against a transistor two-tone 1 MHz apart, at tt and ss_hot.
-# Each corner's run folder is kept in build/model_two_tone, and a corner that fails is listed.
+# The model's IIP3 at 1.9 and 2.4 GHz against a transistor two-tone 1 MHz apart, at -40, -35 and -30 dBm a
+# tone at tt and at -30 dBm at ss_hot. Each run is CORNER:BAND:LEVEL, with the level in dBm below zero.
+# Each run folder is kept in build/model_two_tone, and a run that fails is listed. A bench's run folder is
+# shared by its corners, so the corners run one after the other.
 MODEL_TWO_TONE_CONFIG = benches/model_two_tone.toml
-MODEL_TWO_TONE_CORNERS = tt ss_hot
-MODEL_TWO_TONE_RUNS = build/signoff/model_two_tone.sim.model_two_tone/spec/model_two_tone
+MODEL_TWO_TONE_RUNS = tt:1g9:40 tt:1g9:35 tt:1g9:30 tt:2g4:40 tt:2g4:35 tt:2g4:30 ss_hot:1g9:30 ss_hot:2g4:30
+MODEL_TWO_TONE_JOBS = 6
 
 .PHONY: model-two-tone model-two-tone-table
 
 model-two-tone: netlist layout
 	mkdir -p build/model_two_tone
-	for corner in $(MODEL_TWO_TONE_CORNERS); do \
-		rm -rf build/model_two_tone/$$corner build/model_two_tone/$$corner.*; \
-		/usr/bin/time -f '%e s' -o build/model_two_tone/$$corner.time \
-			signoff sim $(MODEL_TWO_TONE_CONFIG) model_two_tone --corner $$corner --samples 0 \
-			> build/model_two_tone/$$corner.log 2>&1 \
-			|| touch build/model_two_tone/$$corner.failed; \
-		cp -r $(MODEL_TWO_TONE_RUNS)/$$corner build/model_two_tone/$$corner || true; \
+	for corner in $(sort $(foreach run,$(MODEL_TWO_TONE_RUNS),$(firstword $(subst :, ,$(run))))); do \
+		echo $(MODEL_TWO_TONE_RUNS) | tr ' ' '\n' | grep "^$$corner:" | xargs -P $(MODEL_TWO_TONE_JOBS) -I RUN sh -c '\
+			set -- $$(echo RUN | tr : " "); bench=two_tone_$$2_minus_$$3; run=build/model_two_tone/$$1_$$2_$$3; \
+			rm -rf $$run $$run.*; \
+			/usr/bin/time -f "%e s" -o $$run.time signoff sim $(MODEL_TWO_TONE_CONFIG) $$bench --corner $$1 --samples 0 \
+				> $$run.log 2>&1 || touch $$run.failed; \
+			cp -r build/signoff/model_two_tone.sim.$$bench/spec/$$bench/$$1 $$run || true'; \
 	done
 	$(MAKE) --no-print-directory model-two-tone-table
 
 model-two-tone-table:
-	@for corner in $(MODEL_TWO_TONE_CORNERS); do \
-		echo "$$corner: $$(cat build/model_two_tone/$$corner.time 2>/dev/null || echo 'no time')"; \
-		test ! -e build/model_two_tone/$$corner.failed || echo "$$corner: failed, see build/model_two_tone/$$corner.log"; \
-	done
-	@{ echo "corner band model_dbm transistor_dbm difference_db transistor_tones_dbm"; for corner in $(MODEL_TWO_TONE_CORNERS); do \
-		awk -v corner=$$corner '$$2 == "=" { value[$$1] = $$3 } \
-			END { n = split("1g9 2g4", band); for (i = 1; i <= n; i++) { \
-				model = "iip3_" band[i] "_dbm"; transistor = "iip3_" band[i] "_transistor_dbm"; \
-				tones = "iip3_" band[i] "_transistor_tones_dbm"; \
-				if (model in value && transistor in value && tones in value) \
-					printf "%s %s %.2f %.2f %.2f %.2f\n", corner, band[i], value[model], value[transistor], \
-						value[model] - value[transistor], value[tones]; \
-				else printf "%s %s - - - -\n", corner, band[i] } }' \
-			build/model_two_tone/$$corner/command.log 2>/dev/null || echo "$$corner - - - - -"; \
-	done; } | column -t
+	python3 -m aster.two_tone build/model_two_tone $(MODEL_TWO_TONE_RUNS)

@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -15,7 +16,7 @@ LIBRARY = ("lna_gm", "lna_cascode_bank", "lna_buffer", "lna_input_switch", "lna_
 
 CHOKE = "1m"
 COUPLING = "1"
-TONE_VOLTS = 0.02
+TONE_DBM = -30
 
 # A step that the truncation error sets follows the beat of the tones and mixes products of its own,
 # so the step is held at a fortieth of the period. Against a hundredth that moved IIP3 by 0.01 dB at 1.9 GHz
@@ -302,8 +303,14 @@ wrdata op.dat i(lchoke_deg) v(casc_bank) v(vb_gm) v({load})
 """
 
 
-def two_tone_deck(circuit, band, vdd, tones, settle, window):
+def tone_volts(dbm):
+    """Open-circuit amplitude of a 50 ohm source that offers this power."""
+    return math.sqrt(8 * 50 * 10 ** (dbm / 10) / 1000)
+
+
+def two_tone_deck(circuit, band, vdd, tones, settle, window, dbm=TONE_DBM):
     load = "load_" + band.follower
+    volts = tone_volts(dbm)
     step = 1 / (STEPS_PER_PERIOD * band.centre)
     return f"""model two-tone, {band.name} state, {(tones[1] - tones[0]) / 1e6:g} MHz spacing
 .include "{os.environ['SIGNOFF_HEADER']}"
@@ -314,8 +321,8 @@ def two_tone_deck(circuit, band, vdd, tones, settle, window):
 {supplies(band, vdd)}
 
 * two tones from 50 ohm
-vtone_low tone_emf tone_mid dc 0 sin(0 {TONE_VOLTS} {tones[0]:.9g})
-vtone_high tone_mid 0 dc 0 sin(0 {TONE_VOLTS} {tones[1]:.9g})
+vtone_low tone_emf tone_mid dc 0 sin(0 {volts:.6g} {tones[0]:.9g})
+vtone_high tone_mid 0 dc 0 sin(0 {volts:.6g} {tones[1]:.9g})
 rtone tone_emf rfin 50
 cpad_in rfin 0 50f
 
@@ -390,7 +397,7 @@ def simulate(folder, name, deck):
     return time.monotonic() - start
 
 
-def run(folder, bands, compare=False):
+def run(folder, bands, compare=False, compare_dbm=TONE_DBM):
     vdd = float(os.environ["SIGNOFF_VDD"])
     circuit = Circuit()
     folder.mkdir(parents=True, exist_ok=True)
@@ -405,7 +412,8 @@ def run(folder, bands, compare=False):
         if compare:
             # tones at the centre and 1 MHz above it, so that every line is a whole number of MHz
             tones = (band.centre, band.centre + COMPARE_SPACING)
-            deck = two_tone_deck(circuit, band, vdd, tones, COMPARE_SETTLE, COMPARE_WINDOW).replace("../top.spice", "../../top.spice")
+            deck = two_tone_deck(circuit, band, vdd, tones, COMPARE_SETTLE, COMPARE_WINDOW, compare_dbm)
+            deck = deck.replace("../top.spice", "../../top.spice")
             seconds[band.name, "compare"] = simulate(place / "compare", "two_tone", deck)
     return seconds
 
@@ -421,7 +429,14 @@ def compared(folder, bands):
         output = model.phasors(time, output, lines, COMPARE_SETTLE, COMPARE_WINDOW)
         figures[f"iip3_{band.name}_transistor_dbm"] = min(model.intercepts(low, high, source, output, compressed=False))
         figures[f"iip3_{band.name}_transistor_tones_dbm"] = min(model.intercepts(low, high, source, output))
+        figures[f"tone_{band.name}_transistor_out_dbm"] = power_dbm(output[low])
+        figures[f"im3_{band.name}_transistor_out_dbm"] = power_dbm(max(output[lines[0]], output[lines[3]], key=abs))
     return figures
+
+
+def power_dbm(amplitude):
+    """Power of a line into the 50 ohm load."""
+    return 10 * math.log10(abs(amplitude) ** 2 / (2 * 50) * 1000)
 
 
 def main(argv=None):
@@ -431,6 +446,8 @@ def main(argv=None):
                         default=[band.name for band in model.BANDS], help="bands to run")
     parser.add_argument("--compare", action="store_true",
                         help="also run a 1 MHz transistor two-tone in each band and print its IIP3")
+    parser.add_argument("--compare-dbm", type=float, default=TONE_DBM,
+                        help="available power of each tone of the 1 MHz two-tone, dBm")
     arguments = parser.parse_args(argv)
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT") if not os.environ.get(name)]
     if missing or not arguments.folder:
@@ -439,7 +456,7 @@ def main(argv=None):
     folder = Path(arguments.folder) / "model"
     bands = [band for band in model.BANDS if band.name in arguments.bands]
     try:
-        seconds = run(folder, bands, arguments.compare)
+        seconds = run(folder, bands, arguments.compare, arguments.compare_dbm)
         transistor = compared(folder, bands) if arguments.compare else {}
     except (BenchError, model.ModelError) as error:
         print(f"model bench: {error}", file=sys.stderr)
