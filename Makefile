@@ -5,10 +5,14 @@ CELL_SPICE = $(STDCELL)/spice/sg13g2_stdcell.spice
 SEQUENCER_PORTS = BAND1 BAND0 TEST STEP RST_N EN_1G9 EN_2G4 EN_3G5 EN_5G2 \
 	BUF_LO_EN BUF_HI_EN DET_EN DET_EN_N
 ENABLE_DRIVE = sg13g2_buf_16
+# XSPICE gates and bridges take 1 ns unless told, which is ten kit gates. 100 ps keeps each STEP's enable
+# edges within 0.1 ns of the transistor cells at tt and 0.3 ns at ss_cold.
+EVENT_DELAY = 100p
+EVENT_EDGE = 200p
 
 .PHONY: netlist clean
 
-netlist: build/lna_sequencer.spice
+netlist: build/lna_sequencer.spice build/lna_sequencer_event.spice
 
 SYNTHESIS = read_slang --keep-hierarchy rtl/lna_sequencer.sv --top lna_sequencer; \
 	synth -top lna_sequencer; \
@@ -35,6 +39,11 @@ build/lna_sequencer.json build/lna_sequencer.v &: rtl/lna_sequencer.sv
 build/lna_sequencer.spice: build/lna_sequencer.json aster/netlist.py
 	python3 -m aster.netlist $< --kit $(CELL_SPICE) --source rtl/lna_sequencer.sv \
 		--ports '$(SEQUENCER_PORTS)' -o $@
+
+# The same subcircuit with its logic event-driven, for the long transient of the function testbench.
+build/lna_sequencer_event.spice: build/lna_sequencer.json aster/event.py aster/netlist.py
+	python3 -m aster.event $< --kit $(CELL_SPICE) --liberty $(LIBERTY) --source rtl/lna_sequencer.sv \
+		--ports '$(SEQUENCER_PORTS)' --name lna_sequencer --delay $(EVENT_DELAY) --edge $(EVENT_EDGE) -o $@
 
 clean:
 	rm -rf build

@@ -10,6 +10,7 @@ from aster import model
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "circuit" / "aster_bank.sp"
+SEQUENCER = ROOT / "build" / "lna_sequencer.spice"
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LIBRARY = ("lna_gm", "lna_cascode_bank", "lna_buffer", "lna_input_switch", "lna_bias", "lna_detector")
 
@@ -134,8 +135,9 @@ class Circuit:
                        "tank": ("LOAD_LO", "LOAD_HI", "CAP_LO_EN", "CAP_HI_EN"), "cascode_source": ("CASC",)}
     BANK_SIDES = {"output": ("OUT_INT", "RFOUT", "TEST_OUT"), "amplifier": ("RFIN", "LOAD_LO", "LOAD_HI")}
 
-    def __init__(self, path=TOP):
+    def __init__(self, path=TOP, sequencer=SEQUENCER):
         self.netlist = Netlist(path)
+        self.sequencer = Path(sequencer)
         amplifier_ports, _ = self.netlist.subcircuit("aster_amplifier")
         rails = {port.upper() for port in amplifier_ports} - {"RFIN", "LOAD_LO", "LOAD_HI"}
         groups = partition(self.netlist, "aster_amplifier", {"lna_gm", "lna_cascode_bank"},
@@ -177,6 +179,11 @@ class Circuit:
                 parts.append(f"* {path.name}\n" + path.read_text())
             except OSError as error:
                 raise BenchError(f"cannot read {path}, which {self.netlist.path.name} includes: {error.strerror}") from None
+        # the top cell file leaves the sequencer's view to its testbench, and this one simulates its transistors
+        try:
+            parts.append(f"* {self.sequencer.name}\n" + self.sequencer.read_text())
+        except OSError as error:
+            raise BenchError(f"cannot read the sequencer's netlist {self.sequencer}: {error.strerror}") from None
         parts += [self.netlist.text("aster_amplifier"), self.netlist.text("aster_bank")]
         parts += [text for _, text in self.groups.values()]
         return "\n\n".join(parts) + "\n"

@@ -124,7 +124,8 @@ def wire_names(module):
     return names
 
 
-def build(design, kit, top=None, order=None):
+def connect(design, kit, top=None, order=None):
+    """The top module's ports, then each cell as its instance name, type and nets in kit pin order."""
     name, module = find_top(design, top)
     problems = []
     nets = {}
@@ -153,7 +154,7 @@ def build(design, kit, top=None, order=None):
 
     # cell instances
     internal = wire_names(module)
-    instances = []
+    cells = []
     hidden = 0
     for cell_name, cell in module.get("cells", {}).items():
         kind = cell.get("type", "")
@@ -173,10 +174,10 @@ def build(design, kit, top=None, order=None):
             problems.append(f"cell {cell_name}: pin {pin} is not on kit subcircuit {kind}")
         for pin in sorted(signal_pins - set(connections)):
             problems.append(f"cell {cell_name}: pin {pin} of {kind} is not connected")
-        nodes = []
+        pins = {}
         for pin in kit_pins:
             if pin.upper() in SUPPLIES:
-                nodes.append(pin.upper())
+                pins[pin.upper()] = pin.upper()
                 continue
             bits = connections.get(pin.upper())
             if bits is None:
@@ -194,11 +195,17 @@ def build(design, kit, top=None, order=None):
                 continue
             if bit not in nets:
                 nets[bit] = net_names.unique(internal.get(bit, f"n{bit}"))
-            nodes.append(nets[bit])
-        instances.append(f"X{instance} {' '.join(nodes)} {kind}")
+            pins[pin.upper()] = nets[bit]
+        cells.append((instance, kind, pins))
 
     if problems:
         raise NetlistError("\n".join(problems))
+    return name, ports, cells
+
+
+def build(design, kit, top=None, order=None):
+    name, ports, cells = connect(design, kit, top, order)
+    instances = [f"X{instance} {' '.join(pins.values())} {kind}" for instance, kind, pins in cells]
     return name, ports + list(SUPPLIES), instances
 
 

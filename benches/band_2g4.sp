@@ -1,5 +1,6 @@
 band_2g4: S-parameters, noise and stability of aster_bank in the 2.4 GHz state
 .include ../circuit/aster_bank.sp
+.include ../build/lna_sequencer.spice
 .param vdd=1.2
 
 * supply and reference

@@ -1,5 +1,6 @@
 bias_loop: loop gain of the lna_bias replica loop broken at VB_GM, and M0's current after a supply ramp
 .include ../circuit/aster_bank.sp
+.include ../build/lna_sequencer.spice
 .param vdd=1.2
 
 * the bias block with VB_DRIVE apart from VB_GM, loaded as in aster_bank in the 1.9 GHz state

@@ -1,5 +1,6 @@
 detector: test pin rise of aster_bank at 5.2 GHz, tone off then on
 .include ../circuit/aster_bank.sp
+.include ../build/lna_sequencer.spice
 .param vdd=1.2 tone_amplitude=20m
 
 * supply and reference

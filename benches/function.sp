@@ -1,5 +1,8 @@
 function: aster_bank in test mode, stepped through every band with each band's tone on and off
 .include ../circuit/aster_bank.sp
+* The sequencer's logic runs event-driven, because its transistors cost a third of every time point
+* of this long transient. The cells that drive the enables stay transistors.
+.include ../build/lna_sequencer_event.spice
 .param vdd=1.2 tone_amplitude=20m
 
 * supply and reference

@@ -1,5 +1,6 @@
 power: supply current of aster_bank through the four band states
 .include ../circuit/aster_bank.sp
+.include ../build/lna_sequencer.spice
 .param vdd=1.2 iref_a=50u
 
 * supply and reference

@@ -5,7 +5,7 @@
 .include lna_buffer.sp
 .include lna_bias.sp
 .include lna_detector.sp
-.include ../build/lna_sequencer.spice
+* each testbench includes a view of lna_sequencer from build/
 
 .subckt aster_amplifier RFIN LOAD_LO LOAD_HI VB_GM EN_1G9 EN_2G4 EN_3G5 EN_5G2 VDD VSS
 

@@ -63,3 +63,16 @@ def test_failed_simulation_raises(tmp_path):
     deck = "broken deck\nv1 a 0 1\nx1 a 0 nokit\n.control\nop\nprint v(a)\n.endc\n.end\n"
     with pytest.raises(model_bench.BenchError, match="ngspice failed"):
         model_bench.simulate(tmp_path, "broken", deck)
+
+
+def test_library_holds_the_transistor_sequencer(tmp_path):
+    sequencer = tmp_path / "lna_sequencer.spice"
+    sequencer.write_text(".subckt lna_sequencer A Y VDD VSS\nXU1 Y A VDD VSS sg13g2_inv_1\n.ends lna_sequencer\n")
+    library = model_bench.Circuit(sequencer=sequencer).library()
+    assert "XU1 Y A VDD VSS sg13g2_inv_1" in library
+    assert library.index("lna_sequencer.spice") < library.index(".subckt aster_bank ")
+
+
+def test_missing_sequencer_fails(tmp_path):
+    with pytest.raises(model_bench.BenchError, match="sequencer's netlist"):
+        model_bench.Circuit(sequencer=tmp_path / "absent.spice").library()
