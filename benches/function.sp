@@ -47,6 +47,9 @@ xdut rfin rfout test_out iref band1 band0 test step rst_n vdd 0 aster_bank
 .tran 16p 2140n 0 16p
 .control
 set numdgt=12
+* ngspice lowers trtol from 7 to 1 for the whole circuit once it holds an XSPICE device, which would
+* shorten the steps under the tones. Keep the default that the transistor sequencer ran with.
+set xtrtol=7
 save v(test_out) v(rfout) v(tone) v(step_drive) v(rst_drive) v(gate)
 run
 wrdata function.dat v(test_out) v(rfout) v(tone) v(step_drive) v(rst_drive) v(gate)
