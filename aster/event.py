@@ -16,15 +16,18 @@ class Cell:
         self.flip_flop = None
 
 
+# a closing brace, or a name followed by a group, a complex attribute or a simple attribute
+LIBERTY_TOKEN = re.compile(r'\s*(?:/\*.*?\*/\s*)*(\}|([A-Za-z_][\w.]*)\s*(?:\(([^)]*)\)\s*(\{|;)?|'
+                           r':\s*("(?:[^"\\]|\\.)*"|[^;\n]*)\s*;?))', re.S)
+
+
 def liberty_groups(text, start):
     """The attributes and child groups of the group whose body opens at text[start]."""
     attributes = {}
     groups = []
     position = start + 1
-    token = re.compile(r'\s*(?:/\*.*?\*/\s*)*(\}|([A-Za-z_][\w.]*)\s*(?:\(([^)]*)\)\s*(\{|;)?|:\s*("(?:[^"\\]|\\.)*"|[^;\n]*)\s*;?))',
-                       re.S)
     while True:
-        match = token.match(text, position)
+        match = LIBERTY_TOKEN.match(text, position)
         if not match:
             raise NetlistError(f"cannot read the Liberty text near character {position}")
         position = match.end()
