@@ -43,7 +43,8 @@ xdut rfin rfout test_out iref band1 band0 test step rst_n vdd 0 aster_bank
 * KLU breaks .noise, add no .noise to this deck
 .options klu
 
-* 16 ps steps give 12 points a period at 5.2 GHz
+* 16 ps steps give 12 points a period at 5.2 GHz. Keep the bound at 16 ps: 18 ps already lowers the
+* detector rise at 5.2 GHz by 2%, and 24 or 32 ps save at most a tenth of the time, as each step costs more.
 .tran 16p 2140n 0 16p
 .control
 set numdgt=12
