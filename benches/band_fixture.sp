@@ -1,3 +1,5 @@
+.include ../build/lna_sequencer.spice
+
 * supply and reference
 vdd vdd 0 {vdd}
 iref 0 iref 50u

@@ -1,5 +1,8 @@
 function: aster_bank in test mode, stepped through every band with each band's tone on and off
 .include ../circuit/aster_bank.sp
+* The sequencer's logic runs event-driven, because its transistors cost a third of every time point
+* of this long transient. The cells that drive the enables stay transistors.
+.include ../build/lna_sequencer_event.spice
 .param vdd=1.2 tone_amplitude=20m
 
 * supply and reference
@@ -40,10 +43,14 @@ xdut rfin rfout test_out iref band1 band0 test step rst_n vdd 0 aster_bank
 * KLU breaks .noise, add no .noise to this deck
 .options klu
 
-* 16 ps steps give 12 points a period at 5.2 GHz
+* 16 ps steps give 12 points a period at 5.2 GHz. Keep the bound at 16 ps: 18 ps already lowers the
+* detector rise at 5.2 GHz by 2%, and 24 or 32 ps save at most a tenth of the time, as each step costs more.
 .tran 16p 2140n 0 16p
 .control
 set numdgt=12
+* ngspice lowers trtol from 7 to 1 for the whole circuit once it holds an XSPICE device, which would
+* shorten the steps under the tones. Keep the default that the transistor sequencer ran with.
+set xtrtol=7
 save v(test_out) v(rfout) v(tone) v(step_drive) v(rst_drive) v(gate)
 run
 wrdata function.dat v(test_out) v(rfout) v(tone) v(step_drive) v(rst_drive) v(gate)
