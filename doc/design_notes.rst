@@ -144,3 +144,27 @@ Bias matching and the power row over mismatch
 The replica of M0 in lna_bias was one 5 um finger, and its copy, which sets the pmos reference for the sinks, was another. Over the six bias mismatch samples of signoff sim of the power testbench at tt on commit 10fed87, with the drawn blocks extracted, the supply power read 12.09 to 14.65 mW, and two samples missed the 14 mW row. The sinks moved with the copy and M0 with the replica, so both errors added. Setting the replica's length 2 nm long, the kit's one-sigma length mismatch, moved M0 from 4.99 to 4.87 mA, and a 4.8 mV gate offset, the one-sigma threshold mismatch of a 5 by 0.13 um finger, moved it to 4.74 mA. The threshold term sets the spread, and it falls only with the replica's area, while the replica must run at M0's current density to track it over the corners.
 
 IREF now sinks into a long-channel diode. Its mirrors draw the pmos reference's 50 uA and, through a pmos mirror, feed 180 uA to a replica of four repeated 5 um fingers, so the sinks no longer depend on a short-channel copy and the replica's mismatch is averaged over four draws. Three attempts led there. With the old nmos follower as the level shift between the replica's drain and VB_GM, the pmos feed ran into triode at the slow corners and M0 fell to 1.74 mA at ss_cold and 3.29 mA at ss_hot. A 10 um follower gave 2.26 mA at ss_cold. A 10 kohm rppd carrying the shift sink's 20 uA gives a fixed 0.2 V shift, and M0 now runs at 4.35 mA at ss_cold, 4.44 mA at ss_hot, 4.65 mA at tt and 4.94 mA at ff_cold in the 5.2 GHz state. The loop's phase margin is 73 degrees at tt and 74 degrees at ss_cold in signoff sim of bias_loop. The same six samples of the power testbench now read 12.96 to 13.72 mW at tt, and M0 in the 1.9 GHz state reads 4.26 to 4.62 mA over the six samples of band_1g9, 2.9% a sigma, against the 2% a sigma aimed for. Reaching 2% would take about eight times the replica's area at M0's density, near 1.4 mA more supply current, so it stays listed in signoff/pending. M0's current was set about 0.4 mA lower than before, which gives the power row margin for the spread. In signoff sim of the band testbenches with the drawn blocks extracted, the noise figure at 5.2 GHz and ss_hot rose from 3.36 to 3.54 dB and S21 at 1.9 GHz and tt fell from 19.37 to 18.93 dB.
+
+Event-driven sequencer logic in the function testbench
+------------------------------------------------------
+
+About a third of every time point of the function testbench went to the 160 transistors of the sequencer's logic, which switch only at a STEP. The function testbench now includes a second view of the sequencer that aster.event writes from the same Yosys netlist. Each kit cell becomes one XSPICE d_lut or d_dff with its function read from the kit's Liberty file, and the cells that drive the subcircuit's ports stay the kit's transistors behind dac_bridges, so the enables reach the analog networks through the same buffers as before. Every other testbench includes the transistor view. ngspice lowers trtol from 7 to 1 once a circuit holds an XSPICE device, which would shorten the steps under the tones, so the deck sets xtrtol to 7.
+
+The runs below were signoff sim of the function testbench on commit 559aced with the drawn blocks extracted, one ngspice thread each, on a machine that other simulations shared at a load of 4 to 7 on 8 cores. Times are wall minutes from /usr/bin/time. The transistor view was run from a copy of the deck.
+
+=============  ==========  =======  ========  ===========  =============
+View           Corner      Time     bands_ok  rise_min_mv  settle_max_ns
+=============  ==========  =======  ========  ===========  =============
+transistors    tt          18.6     4         79.70        111.30
+event          tt          11.7     4         79.70        111.33
+transistors    ss_cold     20.4     4         91.88        140.79
+event          ss_cold     12.9     4         91.88        140.67
+event          ss_hot      13.0     4         52.19        138.60
+event          ff_cold     15.2     4         98.05        104.36
+=============  ==========  =======  ========  ===========  =============
+
+The two views took the same number of time points within 0.05%, every gain was the same, the rises differed by at most 0.01 mV and the settling times by at most 0.3 ns. The event view saves 35% of the CPU time at tt and 36% at ss_cold.
+
+A larger step bound was then judged against the 16 ps run with the event view. At tt, 18 ps lowered rise_min_mv by 2.3%, 20 ps by 5.3%, 24 ps by 6.0% and 32 ps by 6.1%, while settle_max_ns stayed within 0.05 ns and bands_ok at 4. At ss_cold, 20 ps kept rise_min_mv within 0.01% but lowered the 3.5 GHz rise by 2.2% and took longer than 16 ps. No bound above 16 ps meets the 2% allowed, and none saved more than a tenth of the CPU time, because each point costs more as the step grows. At 32 ps and tt the run took 32% fewer points at 7.0 ms of CPU each against 5.0 ms. The bound stays at 16 ps. The same runs show that the 5.2 GHz rise follows the step. It read 83.46 mV at 12 ps against 79.70 mV at 16 ps at tt, so rise_min_mv reads about 4.5% low, on the safe side of its row.
+
+A 400 ns slice of the event deck at tt, run by ngspice with rusage, spent 72% of its time loading the device equations into the matrix, at 2.8 iterations a point. The flattened circuit holds 245 MOS devices, most of them the extracted fingers of the drawn core. Fewer drawn fingers or shorter tone windows are what remains, and neither was tried, so the function testbench stays over its 10 minutes and is listed in signoff/pending.
