@@ -19,8 +19,8 @@ SIZES = {
     "m2": dict(finger=7.5, length=0.13, fingers=12),
     "m3": dict(finger=7.5, length=0.13, fingers=8),
     "m4": dict(finger=7.5, length=0.13, fingers=8),
-    "rgate": dict(w=0.5, l=5),
-    "rpullup": dict(w=0.5, l=25),
+    "rgate": dict(w=0.5, l=14),
+    "rpullup": dict(w=0.5, l=16),
     "diode": dict(finger=4, length=0.13, fingers=1),
     "cbypass": dict(w=32, l=32),
     "cflo": dict(w=26, l=28),
@@ -218,6 +218,13 @@ class Block:
         self.label(gate, M2, bar.left, bar.bottom, bar.right, bar.top)
         return ring, bus
 
+    def ground(self, pad, ring):
+        """a resistor pad below a ring joined in Metal2 to the ring's right side, with Via1 down to its Metal1"""
+        x0, x1 = ring.right - 0.6, ring.right - 0.2
+        self.metal(M2, min(x0, pad.left), pad.bottom, max(x1, pad.right), pad.top)
+        self.metal(M2, x0, pad.bottom, x1, ring.bottom + 1.5)
+        self.cuts(VIAS[M1], x0 + 0.04, ring.bottom + 0.3, x1 - 0.02, ring.bottom + 1.4, 0.19, 0.22)
+
 
 def save(block):
     os.makedirs(OUT, exist_ok=True)
@@ -303,7 +310,7 @@ def lna_cascode_bank():
 
     # loads down to the tanks, LOAD_LO in Metal4 and LOAD_HI in Metal5, each onto a TopMetal1 landing
     b.stack(xc - 3.5, lo.bottom, xc - 2, lo.top, M3, M4)
-    b.metal(M4, xc - 3.5, -60.6, xc - 2, lo.top)
+    b.metal(M4, xc - 3.5, -11, xc - 2, lo.top)
     b.stack(xc - 6, -11, xc - 2, -8, M4, TM1)
     b.metal(M5, xc + 2, -11, xc + 3.5, hi_left.top)
     b.stack(xc + 2, -11, xc + 6, -8, M5, TM1)
@@ -318,10 +325,10 @@ def lna_cascode_bank():
     # fixed capacitor's bottom plate down onto the top of the switch's ring
     b.stack(ring.left + 0.2, ring.top - 0.6, cflo.right - 0.2, ring.top - 0.2, M1, M5)
     b.metal(M5, ring.left + 0.2, ring.top - 0.6, cflo.right - 0.2, cflo.bottom - 0.5)
-    # 20 kohm from LOAD_LO to the switched plate, laid flat under the switch
+    # 20 kohm from the switched plate to VSS, laid flat under the switch
     pads = b.resistor(SIZES["rtank"], xc - 2.5, -60, rotation=90)
     near, far = sorted(pads, key=lambda pad: -pad.left)
-    b.stack(xc - 3.5, -60.6, xc - 2, -59.4, M2, M4)
+    b.ground(near, ring)
     b.stack(far.left - 0.3, -60.6, far.right + 0.5, -59.4, M2, M3)
     b.metal(M3, far.left - 0.3, -62, far.right + 0.5, -59.4)
     b.metal(M3, far.left - 0.3, -62, drain.left + 1, -61.2)
@@ -342,9 +349,7 @@ def lna_cascode_bank():
     b.stack(near.left - 0.2, -56.6, near.right + 0.2, -55.4, M2, M3)
     b.metal(M3, near.left - 0.2, -56.6, drain.left + 1, -55.4)
     b.metal(M3, drain.left + 0.2, -56.6, drain.left + 1, drain.top)
-    b.stack(far.left - 0.2, -57.5, far.left + 2.4, -55, M2, TM1)
-    b.metal(TM1, chi_top.right - 4, -57.5, far.left + 2.4, -55)
-    b.metal(TM1, chi_top.right - 4, -57.5, chi_top.right, chi_top.bottom + 2)
+    b.ground(far, ring)
 
     # gate drive: stubs from each gate group up to a Metal4 channel, one channel for each band
     channel = {"g4": 11, "g3": 12.5, "g2": 14, "g1": 15.5}
@@ -391,7 +396,8 @@ def lna_cascode_bank():
         b.stack(x + 2, dy + 0.2, x + 2.8, dy + 1.8, M2, M3)
         bottom, top = b.resistor(SIZES["rgate"], x + 11, 21)
         b.metal(M2, bottom.left, bottom.bottom, bottom.right, dy + 1.8)
-        b.metal(M2, bar.left, top.bottom - 0.08, top.right, top.top)
+        b.metal(M2, bar.left, bar.bottom, top.right, bar.top)
+        b.metal(M2, top.left, bar.bottom, top.right, top.top)
 
         # pull-up to VDD in the gap left of the bypass capacitor
         bottom, top = b.resistor(SIZES["rpullup"], x + 1, 29)

@@ -1,0 +1,149 @@
+stress: peak terminal voltages of the devices on CASC and the loads under a large tone
+.include ../circuit/aster_bank.sp
+.param vdd=1.2 tone_dbm=-10 high_band=0
+.param band1_level={vdd*high_band} band0_level={vdd}
+.param tone_frequency={2.4g + 2.8g*high_band}
+* available power into 50 ohm, from the source's open-circuit amplitude
+.param tone_amplitude={sqrt(0.4*10**(tone_dbm/10))}
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref 0 iref 50u
+rref iref 0 1meg
+
+* logic pins through 1 kohm, normal mode, sequencer held in reset
+vband1 band1_drive 0 {band1_level}
+vband0 band0_drive 0 {band0_level}
+vtest test_drive 0 0
+vstep step_drive 0 0
+vrst rst_drive 0 0
+rband1 band1_drive band1 1k
+rband0 band0_drive band0 1k
+rtest test_drive test 1k
+rstep step_drive step 1k
+rrst rst_drive rst_n 1k
+
+* tone from 50 ohm from the settled operating point, loads with pad capacitance
+vtone tone 0 sin(0 {tone_amplitude} {tone_frequency})
+rsource tone rfin 50
+cpad_in rfin 0 50f
+rload rfout 0 50
+cpad_out rfout 0 50f
+
+* tester on the test pin
+ctester test_out 0 10p
+rtester test_out 0 1meg
+
+xdut rfin rfout test_out iref band1 band0 test step rst_n vdd 0 aster_bank
+
+* KLU breaks .noise, add no .noise to this deck
+.options klu
+
+* The gate feeds and the tone's rectification settle the rest levels within about 12 ns, so only the
+* last 2 ns are kept. 5 ps steps read a 5.2 GHz peak within 0.3%.
+.tran 5p 16n 14n 5p
+.control
+set num_threads=1
+save v(vdd) v(xdut.xamplifier.casc) v(xdut.xamplifier.deg) v(xdut.xamplifier.xgm.gate)
++ v(xdut.load_lo) v(xdut.load_hi)
++ v(xdut.xamplifier.xcascode.g1) v(xdut.xamplifier.xcascode.g2) v(xdut.xamplifier.xcascode.g3) v(xdut.xamplifier.xcascode.g4)
++ v(xdut.xamplifier.xcascode.swlo) v(xdut.xamplifier.xcascode.swhi)
++ v(xdut.xamplifier.cap_lo_en) v(xdut.xamplifier.cap_hi_en)
++ v(xdut.xbuffer.glo) v(xdut.xbuffer.ghi) v(xdut.out_int) v(rfout)
+
+set peak_value = 0
+set substrate_value = 0
+set peak_at = none
+set peak_state = none
+set substrate_at = none
+set substrate_state = none
+
+foreach high_band 0 1
+  set state = 2.4
+  if $high_band = 1
+    set state = 5.2
+    alterparam high_band=1
+    reset
+  end
+  run
+
+  * drain, gate and source of each device, every body on VSS
+  let m0_d = v(xdut.xamplifier.casc)
+  let m0_g = v(xdut.xamplifier.xgm.gate)
+  let m0_s = v(xdut.xamplifier.deg)
+  let m1_d = v(xdut.load_hi)
+  let m1_g = v(xdut.xamplifier.xcascode.g1)
+  let m1_s = v(xdut.xamplifier.casc)
+  let m2_d = v(xdut.load_hi)
+  let m2_g = v(xdut.xamplifier.xcascode.g2)
+  let m2_s = v(xdut.xamplifier.casc)
+  let m3_d = v(xdut.load_lo)
+  let m3_g = v(xdut.xamplifier.xcascode.g3)
+  let m3_s = v(xdut.xamplifier.casc)
+  let m4_d = v(xdut.load_lo)
+  let m4_g = v(xdut.xamplifier.xcascode.g4)
+  let m4_s = v(xdut.xamplifier.casc)
+  let swlo_d = v(xdut.xamplifier.xcascode.swlo)
+  let swlo_g = v(xdut.xamplifier.cap_lo_en)
+  let swlo_s = 0*time
+  let swhi_d = v(xdut.xamplifier.xcascode.swhi)
+  let swhi_g = v(xdut.xamplifier.cap_hi_en)
+  let swhi_s = 0*time
+  let mflo_d = v(vdd)
+  let mflo_g = v(xdut.xbuffer.glo)
+  let mflo_s = v(xdut.out_int)
+  let mfhi_d = v(vdd)
+  let mfhi_g = v(xdut.xbuffer.ghi)
+  let mfhi_s = v(xdut.out_int)
+
+  echo "$state GHz state, peak volts: device ds gs gd db sb gb"
+  foreach device m0 m1 m2 m3 m4 swlo swhi mflo mfhi
+    let ds = vecmax(abs({$device}_d - {$device}_s))
+    let gs = vecmax(abs({$device}_g - {$device}_s))
+    let gd = vecmax(abs({$device}_g - {$device}_d))
+    let db = vecmax(abs({$device}_d))
+    let sb = vecmax(abs({$device}_s))
+    let gb = vecmax(abs({$device}_g))
+    echo "$state GHz $device $&ds $&gs $&gd $&db $&sb $&gb"
+    if ds > $peak_value
+      set peak_value = $&ds
+      set peak_at = "$device drain to source"
+      set peak_state = $state
+    end
+    if gs > $peak_value
+      set peak_value = $&gs
+      set peak_at = "$device gate to source"
+      set peak_state = $state
+    end
+    if gd > $peak_value
+      set peak_value = $&gd
+      set peak_at = "$device gate to drain"
+      set peak_state = $state
+    end
+    if db > $substrate_value
+      set substrate_value = $&db
+      set substrate_at = "$device drain to bulk"
+      set substrate_state = $state
+    end
+    if sb > $substrate_value
+      set substrate_value = $&sb
+      set substrate_at = "$device source to bulk"
+      set substrate_state = $state
+    end
+    if gb > $substrate_value
+      set substrate_value = $&gb
+      set substrate_at = "$device gate to bulk"
+      set substrate_state = $state
+    end
+  end
+  let rfout_peak = vecmax(abs(v(rfout)))
+  echo "$state GHz state, RFOUT peak $&rfout_peak V"
+end
+
+echo "largest channel or oxide peak: $peak_at, $peak_state GHz state"
+echo "largest substrate peak: $substrate_at, $substrate_state GHz state"
+let peak_v = $peak_value
+let substrate_peak_v = $substrate_value
+print peak_v substrate_peak_v
+.endc
+.end
