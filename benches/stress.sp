@@ -40,7 +40,7 @@ xdut rfin rfout test_out iref band1 band0 test step rst_n vdd 0 aster_bank
 .options klu
 
 * The gate feeds and the tone's rectification settle the rest levels within about 10 ns, so only the
-* last 2 ns are kept. 5 ps steps read a 5.2 GHz peak within 0.3%.
+* last 2 ns are kept. 5 ps steps read a 5.2 GHz peak within 0.4%.
 .tran 5p 12n 10n 5p
 .control
 set num_threads=1
