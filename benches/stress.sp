@@ -37,7 +37,9 @@ rtester test_out 0 1meg
 xdut rfin rfout test_out iref band1 band0 test step rst_n vdd 0 aster_bank
 
 * KLU breaks .noise, add no .noise to this deck
-.options klu
+* Trapezoidal integration stopped the 5.2 GHz state at ss_cold with too small a time step, and gear
+* integration read the 2.4 GHz state's peaks within 1 mV of it.
+.options klu method=gear
 
 * The gate feeds and the tone's rectification settle the rest levels within about 10 ns, so only the
 * last 2 ns are kept. 5 ps steps read a 5.2 GHz peak within 0.4%.
