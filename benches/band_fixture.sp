@@ -16,7 +16,10 @@ rstep step_drive step 1k
 rrst rst_drive rst_n 1k
 
 * 50 ohm ports with pad capacitance
-vin rfin 0 dc 0 ac 1 portnum 1 z0 50
+* The input port is silent in a transient unless a bench sets the tone after this include, as the later
+* .param wins. The amplitude is the port's open-circuit one, behind its own 50 ohm.
+.param tone_amplitude=0 tone_frequency=1g
+vin rfin 0 dc 0 ac 1 sin(0 {tone_amplitude} {tone_frequency}) portnum 1 z0 50
 cpad_in rfin 0 50f
 vout rfout 0 dc 0 ac 0 portnum 2 z0 50
 cpad_out rfout 0 50f

@@ -2,39 +2,12 @@ stress: peak terminal voltages of the devices on CASC and the loads under a larg
 .include ../circuit/aster_bank.sp
 .param vdd=1.2 tone_dbm=-10 high_band=0
 .param band1_level={vdd*high_band} band0_level={vdd}
+
+.include band_fixture.sp
+
+* tone at the input port from the settled operating point, available power into 50 ohm
 .param tone_frequency={2.4g + 2.8g*high_band}
-* available power into 50 ohm, from the source's open-circuit amplitude
 .param tone_amplitude={sqrt(0.4*10**(tone_dbm/10))}
-
-* supply and reference
-vdd vdd 0 {vdd}
-iref 0 iref 50u
-rref iref 0 1meg
-
-* logic pins through 1 kohm, normal mode, sequencer held in reset
-vband1 band1_drive 0 {band1_level}
-vband0 band0_drive 0 {band0_level}
-vtest test_drive 0 0
-vstep step_drive 0 0
-vrst rst_drive 0 0
-rband1 band1_drive band1 1k
-rband0 band0_drive band0 1k
-rtest test_drive test 1k
-rstep step_drive step 1k
-rrst rst_drive rst_n 1k
-
-* tone from 50 ohm from the settled operating point, loads with pad capacitance
-vtone tone 0 sin(0 {tone_amplitude} {tone_frequency})
-rsource tone rfin 50
-cpad_in rfin 0 50f
-rload rfout 0 50
-cpad_out rfout 0 50f
-
-* tester on the test pin
-ctester test_out 0 10p
-rtester test_out 0 1meg
-
-xdut rfin rfout test_out iref band1 band0 test step rst_n vdd 0 aster_bank
 
 * KLU breaks .noise, add no .noise to this deck
 * Trapezoidal integration stopped the 5.2 GHz state at ss_cold with too small a time step, and gear

@@ -26,12 +26,22 @@ xcascode CASC LOAD_LO LOAD_HI EN_1G9 EN_2G4 EN_3G5 EN_5G2 CAP_LO_EN CAP_HI_EN VD
 * through Cgd and detune it. A 10 kohm feed lets the gate follow, as the input switches do.
 xrcap_lo EN_1G9 CAP_LO_EN VSS rppd w=0.5u l=20u
 xrcap_hi EN_3G5 CAP_HI_EN VSS rppd w=0.5u l=20u
-xl_lo VDD LOAD_LO coil l=3n f_low=1.9g f_high=2.4g
-xl_hi VDD LOAD_HI coil l=2n f_low=3.5g f_high=5.2g
-* Each tank is damped to bring S21 down to about 19 dB, because the followers' 5 mA into 50 ohm
+xl_lo TANK LOAD_LO coil l=3n f_low=1.9g f_high=2.4g
+xl_hi TANK LOAD_HI coil l=2n f_low=3.5g f_high=5.2g
+* Each tank is damped to bring S21 down to about 17 dB, because the followers' 5 mA into 50 ohm
 * limits the output swing and a gain near 24 dB put IIP3 below -15 dBm. They carry no DC.
-xrq_lo VDD LOAD_LO VSS rppd w=2u l=2.7u
-xrq_hi VDD LOAD_HI VSS rppd w=1u l=3.85u
+xrq_lo TANK LOAD_LO VSS rppd w=2u l=2.7u
+xrq_hi TANK LOAD_HI VSS rppd w=1u l=3.85u
+
+* tank supply
+* 50 ohm from VDD rests the tanks about 0.2 V lower, and the tone's rectified current lowers them further.
+* A load at VDD swung to nearly twice VDD under a -10 dBm tone, 1.7 V above an off cascode's gate.
+xrfeed VDD TANK VSS rsil w=4u l=28u
+* 20 pF holds the tanks' common end at RF ground, and the tank capacitors are tuned with its reactance
+xcfeed_a TANK VSS cap_cmim w=58u l=58u
+xcfeed_b TANK VSS cap_cmim w=58u l=58u
+xcfeed_c TANK VSS cap_cmim w=58u l=58u
+xcfeed_d TANK VSS cap_cmim w=58u l=58u
 
 * wiring between blocks
 xwire_rfin RFIN VSS cparasitic c=20f

@@ -40,14 +40,14 @@ xcb1 g1 VSS cap_cmim w=32u l=32u
 * tank switches
 * 30 um fingers, as a switch gate carries no signal, in an even count so that every drain strip lies between sources
 * fixed tank capacitance with the 3 nH load: 2.4 GHz
-xcflo LOAD_LO VSS cap_cmim w=26u l=26.8u
-* 0.96 pF moves LOAD_LO from 2.4 to 1.9 GHz, 240 um keeps the branch Q above 30
-xclo LOAD_LO swlo cap_cmim w=25u l=26u
+xcflo LOAD_LO VSS cap_cmim w=28.2u l=26.8u
+* 1.15 pF moves LOAD_LO from 2.4 to 1.9 GHz, 240 um keeps the branch Q above 30
+xclo LOAD_LO swlo cap_cmim w=29.5u l=26u
 xswlo swlo CAP_LO_EN VSS VSS sg13_lv_nmos w=240u l=0.13u ng=8
 * fixed tank capacitance with the 2 nH load
 xcfhi LOAD_HI VSS cap_cmim w=6.5u l=6.5u
-* 0.66 pF moves LOAD_HI from 5.2 to 3.5 GHz, 300 um keeps the branch Q above 30
-xchi LOAD_HI swhi cap_cmim w=21u l=21u
+* 0.71 pF moves LOAD_HI from 5.2 to 3.5 GHz, 300 um keeps the branch Q above 30
+xchi LOAD_HI swhi cap_cmim w=22.3u l=21u
 xswhi swhi CAP_HI_EN VSS VSS sg13_lv_nmos w=300u l=0.13u ng=10
 * 20 kohm rests an open switch's drain at VSS, where the switch already holds it while closed
 * A drain resting at VDD rode at VDD plus the coupled tank swing, beyond the 1.5 V allowed across the switch.
