@@ -6,6 +6,7 @@ stress: peak terminal voltages of the devices on CASC and the loads under a larg
 .include band_fixture.sp
 
 * tone at the input port from the settled operating point, available power into 50 ohm
+* These follow the include, as the later .param replaces the fixture's silent port.
 .param tone_frequency={2.4g + 2.8g*high_band}
 .param tone_amplitude={sqrt(0.4*10**(tone_dbm/10))}
 
@@ -15,8 +16,9 @@ stress: peak terminal voltages of the devices on CASC and the loads under a larg
 .options klu method=gear
 
 * The gate feeds and the tone's rectification settle the rest levels within about 10 ns, so only the
-* last 2 ns are kept. 5 ps steps read a 5.2 GHz peak within 0.4%.
-.tran 5p 12n 10n 5p
+* last 2 ns are kept. A 42 ns run read the same peak within 3 mV at ff_cold, and a 5 ps bound read every
+* peak within 2 mV of this 10 ps one.
+.tran 10p 12n 10n 10p
 .control
 set num_threads=1
 save v(vdd) v(xdut.xamplifier.casc) v(xdut.xamplifier.deg) v(xdut.xamplifier.xgm.gate)
