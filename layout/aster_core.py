@@ -30,11 +30,12 @@ SIZES = {
     "swlo": dict(finger=30, length=0.13, fingers=8),
     "swhi": dict(finger=30, length=0.13, fingers=10),
     "rtank": dict(w=0.5, l=38),
-    "ccouple": dict(w=26, l=26),
+    "ccouple": dict(w=18, l=18),
     "rfollower": dict(w=0.5, l=20),
     "follower": dict(finger=25, length=0.13, fingers=8),
     "sink": dict(finger=24, length=0.26, fingers=6),
     "cout": dict(w=58, l=58),
+    "rseries": dict(w=20, l=1.65),
 }
 
 METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]
@@ -454,14 +455,32 @@ def lna_buffer():
     strap = couple_y - 5
     b.metal(M4, sink_x, -top, right, top)
     b.stack(out.left, -strap, right, strap, M4, TM1)
+
+    # series resistor on its side right of the sink ring, current running in x, its pads as tall as the strap
+    series = SIZES["rseries"]
+    series_x = sink_guard.right + 3 + series["l"] + 0.61
+    b.place(b.pcell("rppd", w=f"{series['w']}u", l=f"{series['l']}u"), series_x, -strap, rotation=90)
+    near = db.DBox(series_x - series["l"] - 0.43, -strap + 0.02, series_x - series["l"] - 0.13, strap - 0.02)
+    far = db.DBox(series_x + 0.13, -strap + 0.02, series_x + 0.43, strap - 0.02)
+    for pad in (near, far):
+        b.cuts(VIAS[M1], pad.left, pad.bottom, pad.right, pad.top, 0.19, 0.22)
+        b.box(M2, pad)
+    b.metal(M4, right - 1, -strap, near.left - 1, strap)
+    b.stack(sink_guard.right + 0.5, -strap, near.left - 1, strap, M2, M4)
+    b.metal(M2, near.left - 2, -strap, near.right, strap)
+    landing = db.DBox(far.left, -strap, far.right + 4, strap)
+    b.metal(M2, landing.left, landing.bottom, landing.right, landing.top)
+    b.stack(far.right + 1, -strap, landing.right, strap, M2, TM1)
+
+    # Cout right of the resistor, top plates on the resistor's far side
     size = SIZES["cout"]
-    cout_x = max(sink_guard.right, couple_x + SIZES["ccouple"]["w"]) + 3
+    cout_x = max(landing.right, couple_x + SIZES["ccouple"]["w"]) + 3
     first, first_top = b.cap(size, cout_x, -size["l"] / 2)
     second, second_top = b.cap(size, first.right + 3, -size["l"] / 2)
-    b.metal(TM1, right - 1, -strap, first_top.left + 2, strap)
+    b.metal(TM1, landing.right - 2, -strap, first_top.left + 2, strap)
     b.metal(TM1, first_top.right - 2, -strap, second_top.left + 2, strap)
     b.metal(M5, first.right, -size["l"] / 2 + 2, second.left, size["l"] / 2 - 2)
-    b.label("OUT_INT", TM1, right - 1, -strap, first.left - 1, strap)
+    b.label("OUT_INT", TM1, right - 1, -strap, sink_guard.right, strap)
     b.label("RFOUT", M5, second.right - 1, -2, second.right + 3, 2)
 
     # coupling caps over and under the followers, their bottom plates on the gate bars in Metal5
