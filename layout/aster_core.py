@@ -30,12 +30,15 @@ SIZES = {
     "swlo": dict(finger=30, length=0.13, fingers=8),
     "swhi": dict(finger=30, length=0.13, fingers=10),
     "rtank": dict(w=0.5, l=38),
-    "ccouple": dict(w=18, l=18),
+    "ccouple": dict(w=26, l=26),
     "rfollower": dict(w=0.5, l=20),
     "follower": dict(finger=25, length=0.13, fingers=8),
     "sink": dict(finger=24, length=0.26, fingers=6),
     "cout": dict(w=58, l=58),
     "rseries": dict(w=20, l=1.65),
+    "rdrain": dict(w=20, l=1.6),
+    "csink": dict(w=27, l=27),
+    "rsink": dict(w=0.5, l=5),
 }
 
 METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]
@@ -410,7 +413,7 @@ def lna_buffer():
     couple_x, couple_y = -1.5, 15
 
     # followers mirrored about OUT_INT, low branch above and high branch below, sources facing
-    rows = b.row("lna_buffer_follower", follower["finger"], follower["length"], [(follower["fingers"], "gate", "VDD")])
+    rows = b.row("lna_buffer_follower", follower["finger"], follower["length"], [(follower["fingers"], "gate", "drain")])
     width = rows["width"]
     up = db.DCplxTrans(1, 0, False, 0, offset)
     down = db.DCplxTrans(1, 0, True, 0, -offset)
@@ -421,15 +424,27 @@ def lna_buffer():
     out = db.DBox(source.left, -offset - source.top, source.right, offset + source.top)
     b.stack(out.left, out.bottom, out.right, out.top, M2, M4)
 
-    # drains to a VDD bar on the left in Metal4
-    vdd = []
+    # drains to a bar on the left in Metal4, which runs up and down to the bottom plates of the sink coupling caps
+    sink_cap_y = couple_y + SIZES["ccouple"]["l"] + 5.5
     for trans in (up, down):
-        drain = trans * rows["drains"]["VDD"][0]
+        drain = trans * rows["drains"]["drain"][0]
         b.stack(drain.left, drain.bottom, drain.right, drain.top, M2, M3)
         b.metal(M3, -4, drain.bottom, drain.left, drain.top)
         b.stack(-4, drain.bottom, -2, drain.top, M3, M4)
-        vdd.append(drain)
-    b.label("VDD", M4, -4, vdd[1].bottom, -2, vdd[0].top)
+    b.metal(M4, -4, -sink_cap_y - 2.5, -2, sink_cap_y + 2.5)
+
+    # drain resistor on its side left of the bar, current running in x, VDD on its far side
+    size = SIZES["rdrain"]
+    drain_x = -5
+    b.place(b.pcell("rppd", w=f"{size['w']}u", l=f"{size['l']}u"), drain_x, -size["w"] / 2, rotation=90)
+    supply = db.DBox(drain_x - size["l"] - 0.43, -size["w"] / 2 + 0.02, drain_x - size["l"] - 0.13, size["w"] / 2 - 0.02)
+    bar = db.DBox(drain_x + 0.13, -size["w"] / 2 + 0.02, drain_x + 0.43, size["w"] / 2 - 0.02)
+    for pad in (supply, bar):
+        b.cuts(VIAS[M1], pad.left, pad.bottom, pad.right, pad.top, 0.19, 0.22)
+        b.box(M2, pad)
+    b.metal(M2, bar.left, -size["w"] / 2, -2, size["w"] / 2)
+    b.stack(-4, -size["w"] / 2, -2, size["w"] / 2, M2, M4)
+    b.label("VDD", M2, supply.left - 2, -size["w"] / 2, supply.right, size["w"] / 2)
 
     # sinks on the right, sources facing and tied to their own ring
     sinks = b.row("lna_buffer_sink", sink["finger"], sink["length"], [(sink["fingers"], "gate", "OUT_INT")])
@@ -440,12 +455,41 @@ def lna_buffer():
     b.place(sinks["cell"], sink_x, -offset, mirror=True)
     sink_guard = b.ring(sink_x - 0.5, -sink["finger"] - offset - 1.5, sink_x + sinks["width"] + 0.5, sink["finger"] + offset + 1.5)
     b.metal(M1, guard.right - 0.6, -1, sink_guard.left + 0.6, 1)
-    for trans, bias in ((sink_up, "VB_SK_LO"), (sink_down, "VB_SK_HI")):
+    for trans, bias, sign in ((sink_up, "VB_SK_LO", 1), (sink_down, "VB_SK_HI", -1)):
         b.tie(trans * sinks["source"], sink_guard.left)
         drain = trans * sinks["drains"]["OUT_INT"][0]
         b.stack(drain.left, drain.bottom, drain.right, drain.top, M2, M4)
         bar = trans * sinks["gates"]["gate"][0]
-        b.label(bias, M2, bar.left, bar.bottom, bar.right, bar.top)
+
+        # gate feed right of the sink ring, its near pad level with the gate bar
+        feed = SIZES["rsink"]
+        x = sink_guard.right + 1.5
+        if sign > 0:
+            near, far = b.resistor(feed, x, bar.bottom + 0.43)
+        else:
+            far, near = b.resistor(feed, x, bar.top - 0.43 - feed["l"])
+        b.metal(M2, bar.right - 0.5, bar.bottom, near.right, bar.top)
+        b.label(bias, M2, far.left, far.bottom - 0.5 * (sign < 0), far.right, far.top + 0.5 * (sign > 0))
+
+        # gate up in Metal4 under the follower coupling cap, then in TopMetal1 onto the sink coupling cap's top plate
+        size = SIZES["csink"]
+        y = sink_cap_y if sign > 0 else -sink_cap_y - size["l"]
+        cap, plate = b.cap(size, couple_x, y)
+        b.stack(bar.left, bar.bottom, bar.left + 2, bar.top, M2, M4)
+        if sign > 0:
+            landing = db.DBox(bar.left, sink_cap_y - 3.5, bar.left + 2, sink_cap_y - 1.5)
+            b.metal(M4, bar.left, bar.bottom, bar.left + 2, landing.top)
+            b.metal(TM1, landing.left, landing.bottom, landing.right, plate.bottom + 1.5)
+        else:
+            landing = db.DBox(bar.left, -sink_cap_y + 1.5, bar.left + 2, -sink_cap_y + 3.5)
+            b.metal(M4, bar.left, landing.bottom, bar.left + 2, bar.top)
+            b.metal(TM1, landing.left, plate.top - 1.5, landing.right, landing.top)
+        b.stack(landing.left, landing.bottom, landing.right, landing.top, M4, TM1)
+
+        # drain bar onto the bottom plate
+        edge = (cap.bottom + 0.5, cap.bottom + 2.5) if sign > 0 else (cap.top - 2.5, cap.top - 0.5)
+        b.stack(-4, edge[0], -2, edge[1], M4, M5)
+        b.metal(M5, -4, edge[0], cap.left + 1, edge[1])
 
     # OUT_INT joins the sink drains in Metal4, then runs across both groups in Metal4 to TopMetal1 onto the top
     # plates of the two halves of Cout. Metal5 and TopMetal1 stay in a strap between the coupling caps, because the
