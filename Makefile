@@ -190,3 +190,31 @@ model-two-tone-table:
 				else printf "%s %s - - - -\n", corner, band[i] } }' \
 			build/model_two_tone/$$corner/command.log 2>/dev/null || echo "$$corner - - - - -"; \
 	done; } | column -t
+
+# Input P1dB and saturated output at each band centre, a single tone stepped in level, at tt and ss_hot.
+# The run folders are kept in build/compression/run, and doc/compression.rst is written from them.
+COMPRESSION_CONFIG = benches/compression.toml
+COMPRESSION_BENCHES = compression_1g9,compression_2g4,compression_3g5,compression_5g2
+COMPRESSION_CORNERS = tt,ss_hot
+COMPRESSION_LEVELS = -40,-24,-21,-19,-17,-14,-10
+COMPRESSION_JOBS = 2
+COMPRESSION_COMMAND = signoff sim $(COMPRESSION_CONFIG) $(subst $(comma), ,$(COMPRESSION_BENCHES)) \
+	--corner $(COMPRESSION_CORNERS) --samples 0 --at tone_dbm=$(COMPRESSION_LEVELS) -j $(COMPRESSION_JOBS) \
+	--out build/compression/run
+COMPRESSION_READ = python3 -m aster.compression build/compression/run --benches $(COMPRESSION_BENCHES) \
+	--corners $(COMPRESSION_CORNERS) --levels=$(COMPRESSION_LEVELS)
+comma = ,
+
+.PHONY: compression compression-table
+
+compression: netlist layout
+	rm -rf build/compression
+	mkdir -p build/compression
+	/usr/bin/time -f '%e' -o build/compression/time $(COMPRESSION_COMMAND) > build/compression/run.log 2>&1; \
+		echo $$? > build/compression/status
+	$(COMPRESSION_READ) --document doc/compression.rst --command "$(strip $(COMPRESSION_COMMAND))" \
+		--commit "$$(git describe --always --dirty)" --time build/compression/time --status build/compression/status \
+		| column -t
+
+compression-table:
+	@$(COMPRESSION_READ) | column -t
