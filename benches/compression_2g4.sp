@@ -2,5 +2,10 @@ compression_2g4: one tone through aster_bank in the 2.4 GHz state
 .include ../circuit/aster_bank.sp
 .param vdd=1.2 band1_level={0} band0_level={vdd} tone_hz=2.4g tone_dbm=-40
 
-.include compression_fixture.sp
+.include band_fixture.sp
+
+* the tone follows the include, as the later .param replaces the fixture's silent port
+.param tone_frequency={tone_hz} tone_amplitude={sqrt(0.4*10**(tone_dbm/10))}
+
+.include compression_measure.sp
 .end

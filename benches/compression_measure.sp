@@ -1,35 +1,7 @@
-* supply and reference
-vdd vdd 0 {vdd}
-iref 0 iref 50u
-rref iref 0 1meg
-
-* logic pins through 1 kohm, normal mode, sequencer held in reset
-vband1 band1_drive 0 {band1_level}
-vband0 band0_drive 0 {band0_level}
-vtest test_drive 0 0
-vstep step_drive 0 0
-vrst rst_drive 0 0
-rband1 band1_drive band1 1k
-rband0 band0_drive band0 1k
-rtest test_drive test 1k
-rstep step_drive step 1k
-rrst rst_drive rst_n 1k
-
-* one tone at the band centre from 50 ohm, its available power tone_dbm
-vtone tone_emf 0 dc 0 sin(0 {sqrt(0.4*pow(10, tone_dbm/10))} {tone_hz})
-rsource tone_emf rfin 50
-cpad_in rfin 0 50f
-rload rfout 0 50
-cpad_out rfout 0 50f
-
-* The tone's frequency as a level, so that the control block can read it.
-vtone_ghz tone_ghz 0 {tone_hz/1e9}
-
-* tester on the test pin
-ctester test_out 0 10p
-rtester test_out 0 1meg
-
-xdut rfin rfout test_out iref band1 band0 test step rst_n vdd 0 aster_bank
+* The tone's frequency and open-circuit amplitude as levels, so that the control block can read them.
+* The amplitude is the input port's, behind its own 50 ohm.
+vtone_ghz tone_ghz 0 {tone_frequency/1e9}
+vtone_emf tone_emf 0 dc 0 sin(0 {tone_amplitude} {tone_frequency})
 
 .options klu
 .control
