@@ -28,7 +28,7 @@ xrcap_lo EN_1G9 CAP_LO_EN VSS rppd w=0.5u l=20u
 xrcap_hi EN_3G5 CAP_HI_EN VSS rppd w=0.5u l=20u
 xl_lo TANK LOAD_LO coil l=3n f_low=1.9g f_high=2.4g
 xl_hi TANK LOAD_HI coil l=2n f_low=3.5g f_high=5.2g
-* Each tank is damped to bring S21 down to about 17 dB, because the followers' 5 mA into 50 ohm
+* Each tank is damped to bring S21 down to 15 to 17 dB at tt, because the followers' current into 50 ohm
 * limits the output swing and a gain near 24 dB put IIP3 below -15 dBm. They carry no DC.
 xrq_lo TANK LOAD_LO VSS rppd w=2u l=2.7u
 xrq_hi TANK LOAD_HI VSS rppd w=1u l=3.85u
