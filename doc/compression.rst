@@ -15,19 +15,19 @@ Running
 Results
 -------
 
-One run on commit 5b42946, at tone levels of -40, -24, -21, -19, -17, -14, -10 dBm, which took 1220 s.
+One run on commit e40724a, at tone levels of -40, -24, -21, -19, -17, -14, -10 dBm, which took 1093 s.
 
 ========  ========  =========  ================  =================  ======================
 Corner    Band      Gain (dB)  Input P1dB (dBm)  Output P1dB (dBm)  Saturated output (dBm)
 ========  ========  =========  ================  =================  ======================
-tt        1.9 GHz   17.57      -19.59            -3.02              -0.34
-tt        2.4 GHz   17.11      -19.29            -3.18              -0.45
-tt        3.5 GHz   17.28      -20.15            -3.86              -0.87
-tt        5.2 GHz   17.08      -21.93            -5.84              -2.09
-ss_hot    1.9 GHz   15.89      -20.04            -5.15              -1.52
-ss_hot    2.4 GHz   15.71      -19.98            -5.27              -1.56
-ss_hot    3.5 GHz   15.37      -20.27            -5.90              -1.95
-ss_hot    5.2 GHz   15.49      -22.31            -7.82              -3.12
+tt        1.9 GHz   15.21      -18.50            -4.30              -1.50
+tt        2.4 GHz   15.54      -18.89            -4.35              -1.26
+tt        3.5 GHz   15.87      -20.14            -5.27              -1.27
+tt        5.2 GHz   16.20      -22.88            -7.68              -2.38
+ss_hot    1.9 GHz   13.88      -19.67            -6.79              -3.25
+ss_hot    2.4 GHz   14.44      -20.20            -6.76              -2.76
+ss_hot    3.5 GHz   14.33      -21.02            -7.69              -2.70
+ss_hot    5.2 GHz   14.41      -23.37            -9.95              -3.75
 ========  ========  =========  ================  =================  ======================
 
 No run failed.
