@@ -25,7 +25,8 @@ def test_wiring_falls_to_its_block_port():
     groups = model_bench.Circuit().groups
     assert names(groups["degeneration"][1]) == ["xls"]
     assert set(names(groups["gate_chain"][1])) == {"xlg_d", "xlg_c", "xlg_b", "xlg_a", "xswitch", "xwire_rfin", "xwire_lgout"}
-    assert set(names(groups["tank"][1])) == {"xl_lo", "xl_hi", "xrcap_lo", "xrcap_hi", "xrq_lo", "xrq_hi"}
+    assert set(names(groups["tank"][1])) == {"xl_lo", "xl_hi", "xrcap_lo", "xrcap_hi", "xrq_lo", "xrq_hi",
+                                            "xrfeed", "xcfeed_a", "xcfeed_b", "xcfeed_c", "xcfeed_d"}
     assert set(names(groups["output"][1])) == {"xwire_outint", "xwire_test_out"}
 
 
