@@ -168,3 +168,26 @@ The two views took the same number of time points within 0.05%, every gain was t
 A larger step bound was then judged against the 16 ps run with the event view. At tt, 18 ps lowered rise_min_mv by 2.3%, 20 ps by 5.3%, 24 ps by 6.0% and 32 ps by 6.1%, while settle_max_ns stayed within 0.05 ns and bands_ok at 4. At ss_cold, 20 ps kept rise_min_mv within 0.01% but lowered the 3.5 GHz rise by 2.2% and took longer than 16 ps. No bound above 16 ps meets the 2% allowed, and none saved more than a tenth of the CPU time, because each point costs more as the step grows. At 32 ps and tt the run took 32% fewer points at 7.0 ms of CPU each against 5.0 ms. The bound stays at 16 ps. The same runs show that the 5.2 GHz rise follows the step. It read 83.46 mV at 12 ps against 79.70 mV at 16 ps at tt, so rise_min_mv reads about 4.5% low, on the safe side of its row.
 
 A 400 ns slice of the event deck at tt, run by ngspice with rusage, spent 72% of its time loading the device equations into the matrix, at 2.8 iterations a point. The flattened circuit holds 245 MOS devices, most of them the extracted fingers of the drawn core. Fewer drawn fingers or shorter tone windows are what remains, and neither was tried, so the function testbench stays over its 10 minutes and is listed in signoff/pending.
+
+Output match
+------------
+
+The followers drove the 50 ohm port with 13 to 25 ohm of output resistance, and S22 was -5.3 to -8.8 dB at tt. A 25 ohm rppd now sits in series between OUT_INT and Cout. On its own it met S22 at every corner, but the follower then cut off on the negative swing at about 3.4 mA of load current, because the load current and the charge of OUT_INT's capacitance came out of the fixed 5.5 mA sink. The input P1dB at 5.2 GHz and tt fell to -20.7 dBm and S21 to 13.3 to 15.2 dB. The follower drains now reach VDD through 24 ohm, and two 1.1 pF capacitors pass the drop across it to the sink gates, which take their bias through 2.6 kohm feeds. As the follower current falls, the sink current rises, so the follower no longer cuts off and its output resistance falls to 9.9 to 18.7 ohm. With 0.5 pF follower coupling this gave the best P1dB at 1.9 GHz, -18.9 dBm at tt. The 1 pF coupling was kept, because it is the load the tanks were tuned with and it keeps 1 dB more S21, which the package work needs. More tank damping on top cost 0.5 to 0.75 dB of S21 and did not move the 5.2 GHz figure. These trials were signoff sim of the band and compression testbenches at tt and ss_hot, with the drawn blocks extracted.
+
+In the sign-off run of commit e93f2ef S22 is at worst -12.2 dB, at 1.9 GHz and ff_cold. At 5.2 GHz the high band cascode, and not the follower, now sets the compression. In an ngspice run of the new output stage at 5.2 GHz and tt with -20 dBm in, before the tank feed below, LOAD_HI dipped to 0.67 V while CASC rose to 0.58 V, so the cascode neared triode, and the tank feed that the stress row needs takes another 0.2 V of its headroom. The input P1dB is -18.5 dBm at 1.9 GHz and -22.9 dBm at 5.2 GHz at tt in the compression record, and the -20 dBm aimed for stays listed in signoff/pending.
+
+Device stress under a large tone
+--------------------------------
+
+Under a -10 dBm tone at ff_cold in the 2.4 GHz state, LOAD_LO swung from near 0.3 V to 2.33 V, because the stage clips at the bottom of the swing and the coil carries the top to nearly twice VDD. That put 1.72 V from gate to drain across the off 1.9 GHz cascode and 1.57 V from drain to source across the on 2.4 GHz cascode. In the 5.2 GHz state the off 3.5 GHz cascode saw 1.66 V. The open C_LO switch, whose drain had rested at VDD, was no longer the worst once its drain rested at VSS. Run by ngspice from a copy of signoff's stress deck at ff_cold, a damping resistor of two thirds the value gave a 1.66 V peak, nmos diode clamps from LOAD_LO to VDD of 20, 60 and 200 um gave 1.64, 1.54 and 1.42 V, pmos clamps of 20 and 60 um gave 1.64 and 1.55 V, and a 60 um clamp to VSS gave 1.58 V. A clamp that works adds hundreds of fF, which LOAD_HI cannot take. The coils and damping resistors now hang on a node TANK, fed from VDD through about 50 ohm of rsil and held at RF ground by 20 pF of MIM. The tanks rest about 0.2 V lower, and the tone's rectified current lowers them further. The fixed tank capacitors were retuned for the reactance of the 20 pF. A 90 ohm feed would also bring the drain-bulk peaks under 1.6 V, but it leaves 0.44 V of cascode headroom at ss_cold, so it was not taken.
+
+The stress testbench reads its tone through the band fixture's input port, whose source takes a sine beside its port number. It keeps the last 2 ns of a 12 ns transient at a 10 ps bound. A 42 ns run read the same peak within 3 mV at ff_cold, and a 5 ps bound read every peak within 2 mV. In signoff sim of stress on commit 16a01b0 the largest peak was 1.32 V at ff_cold, and the row held up to -6 dBm at every corner (1.49 V at ff_cold) and not at -5 dBm (1.53 V). The feed cost 0.8 to 2.4 dB of S21 at tt before the output stage changed, and the drain-bulk peaks of the high band cascodes stay above the PDK's 1.6 V at tt, ss_cold and ff_cold, as signoff/pending lists.
+
+Planted faults after the redesign
+---------------------------------
+
+The fault that takes the C_LO switch's gate feed from the 2.4 GHz enable stopped applying when the coils moved to TANK, because its patch carried the coil lines as context, and its context was updated. Applied to a copy of the project, it read selectivity_1g9 at -3.8 to -3.0 dB over the four corners in signoff sim of band_1g9, while s21_1g9 still passed at 11.2 to 12.8 dB.
+
+The fault aimed at a model row was first a slip in the low band sink reference of lna_bias, ten pmos fingers instead of 25, which runs the sink near 2.2 mA. Before the sinks followed the follower current, it took iip3_1g9 to -16.35 dBm at tt. With the new sinks it moved iip3_1g9 only from -8.14 to -9.78 dBm, and a sink reference of two fingers, which did fail the row, also took 4 dB of S21. The planted fault is now a low band damping resistor drawn 27 um long instead of 2.7 um. In signoff sim of the model testbench at tt on a copy of the project, the gain at 2.4 GHz rose from 15.5 to 20.3 dB and iip3_2g4 fell from -8.89 to -15.67 dBm, while no band row has an upper limit on S21.
+
+A compression testbench first stopped in signoff with the message that its deck never uses {tone_dbm}. The level was read in an expression with a space after a comma, pow(10, tone_dbm/10), on a .param line that set two parameters. The expression is now written without the space, as the stress testbench writes it.

@@ -207,4 +207,4 @@ On commit a3ec744 the bench took 144 s at tt, 143 s at ss_hot, 204 s at ss_cold 
 Comparison with a 1 MHz two-tone
 --------------------------------
 
-``make model-two-tone`` compares the model with a transistor two-tone 1 MHz apart at 1.9 and 2.4 GHz, at tt and ss_hot. On commit 9f8f44d the model lay within 0.16 dB of the transistors in all four cases. The record is in the note on the 1 MHz two-tone.
+``make model-two-tone`` compares the model with a transistor two-tone 1 MHz apart at 1.9 and 2.4 GHz, at -40, -35 and -30 dBm a tone at tt and at -30 dBm at ss_hot. On commit 16a01b0 the model lay 0.15 to 0.63 dB below the transistors in all eight runs, and the third-order products rose by 3.06 and 3.08 dB a dB from -40 to -30 dBm at tt. The record is in the note on the 1 MHz two-tone.

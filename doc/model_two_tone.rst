@@ -1,57 +1,111 @@
 1 MHz two-tone
 ==============
 
-The specification asks for IIP3 at 1 MHz spacing, and the model gives it from a transistor two-tone at 100 MHz spacing whose products it takes back to the top of the tank (see the note on the Python model). This record holds the model against a transistor two-tone 1 MHz apart at 1.9 and 2.4 GHz, where the tanks are narrowest, at tt and ss_hot.
+The specification asks for IIP3 at 1 MHz spacing, and the model gives it from a transistor two-tone at 100 MHz spacing whose products it takes back to the top of the tank (see the note on the Python model). This record holds the model against a transistor two-tone 1 MHz apart at 1.9 and 2.4 GHz, where the tanks are narrowest. At tt the two-tone runs at -40, -35 and -30 dBm a tone, which shows whether the third-order products follow their 3:1 slope at the model bench's level of -30 dBm. At ss_hot it runs at -30 dBm only.
 
 Running
 -------
 
-``make model-two-tone`` runs ``signoff sim benches/model_two_tone.toml model_two_tone --corner CORNER --samples 0`` at each corner. The configuration includes signoff/aster_bank.toml and adds one command bench, which runs the model bench's block runs, 100 MHz two-tone and transistor S21 for the two bands and then a transistor two-tone of its own. That two-tone uses the model bench's deck with tones at the band centre and 1 MHz above it, each -30 dBm from 50 ohm, a window of 1 us after 20 ns of settling and the same time step. Each corner's run folder is kept in build/model_two_tone, and a corner whose run fails is listed by ``make model-two-tone-table``, which prints the table again from the kept folders. Before the first run, a 100 ns slice of the 1.9 GHz deck at tt, with the step at a fiftieth of the period, took 91 s, which put each corner near half an hour.
+``make model-two-tone`` runs ``signoff sim benches/model_two_tone.toml BENCH --corner CORNER --samples 0`` for each run in MODEL_TWO_TONE_RUNS, up to MODEL_TWO_TONE_JOBS at once, one corner after the other because the corners of a bench share its run folder. The configuration includes signoff/aster_bank.toml and adds one command bench for each band and tone level. Each bench runs the model bench's block runs, 100 MHz two-tone and transistor S21 for its band and then a transistor two-tone of its own, with ``--compare-dbm`` setting the available power of each tone. That two-tone uses the model bench's deck with tones at the band centre and 1 MHz above it, a window of 1 us after 20 ns of settling and the same time step. Each run folder is kept in build/model_two_tone, and ``make model-two-tone-table`` prints the tables again from them and lists any run that failed.
 
-Both IIP3 figures below come from the cubic's coefficients, sqrt(4/3 abs(a1/a3)), with the 1 MHz two-tone's first-order coefficient taken as its output tone less the cubic's share of it, 9/4 a3 A^3. The last column is the 1 MHz two-tone read from its output tones as they stand. At -30 dBm the follower already compresses its tones, by 1.5 dB at 1.9 GHz and 1.7 dB at 2.4 GHz at tt, so that reading lies lower. Each figure is the lower of the two products.
+Both IIP3 figures below come from the cubic's coefficients, sqrt(4/3 abs(a1/a3)), with the 1 MHz two-tone's first-order coefficient taken as its output tone less the cubic's share of it, 9/4 a3 A^3. The column of output tones gives IIP3 read from the output tones as they stand. Each figure is the lower of the two products. The output powers are those of the lower tone and the larger third-order product into the 50 ohm load.
 
 Results
 -------
 
-One run of ``make model-two-tone`` on commit 9f8f44d, with lna_gm, lna_cascode_bank and lna_buffer extracted and the other blocks on the schematic. Every figure is in dBm.
+One run of ``make model-two-tone`` on commit 16a01b0, with lna_gm, lna_cascode_bank and lna_buffer extracted and the other blocks on the schematic. Powers are in dBm and differences in dB.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 12 16 20 18 22
+   :widths: 10 10 10 12 14 12 14 14 14
 
    * - Corner
      - Band
+     - Tones
      - Model
      - Transistors, 1 MHz
      - Model less transistors
-     - Transistors, 1 MHz, output tones
+     - Transistors, output tones
+     - Tone out
+     - IM3 out
    * - tt
      - 1.9 GHz
-     - -12.46
-     - -12.61
-     - 0.16
-     - -12.86
+     - -40
+     - -8.14
+     - -7.51
+     - -0.63
+     - -7.51
+     - -24.82
+     - -89.82
+   * - tt
+     - 1.9 GHz
+     - -35
+     - -8.14
+     - -7.69
+     - -0.45
+     - -7.72
+     - -19.85
+     - -74.45
+   * - tt
+     - 1.9 GHz
+     - -30
+     - -8.14
+     - -7.83
+     - -0.32
+     - -7.90
+     - -14.95
+     - -59.18
    * - tt
      - 2.4 GHz
-     - -12.09
-     - -12.24
-     - 0.15
-     - -12.46
+     - -40
+     - -8.89
+     - -8.34
+     - -0.56
+     - -8.35
+     - -24.49
+     - -87.83
+   * - tt
+     - 2.4 GHz
+     - -35
+     - -8.89
+     - -8.53
+     - -0.36
+     - -8.56
+     - -19.52
+     - -72.45
+   * - tt
+     - 2.4 GHz
+     - -30
+     - -8.89
+     - -8.74
+     - -0.15
+     - -8.83
+     - -14.64
+     - -57.02
    * - ss_hot
      - 1.9 GHz
-     - -11.80
-     - -11.94
-     - 0.14
-     - -12.15
+     - -30
+     - -10.06
+     - -9.74
+     - -0.33
+     - -9.86
+     - -16.36
+     - -56.69
    * - ss_hot
      - 2.4 GHz
-     - -11.60
-     - -11.76
-     - 0.16
-     - -11.96
+     - -30
+     - -10.73
+     - -10.52
+     - -0.22
+     - -10.66
+     - -15.85
+     - -54.56
 
-No corner failed. The runs took 1294 s at tt and 1080 s at ss_hot, of which the 1 MHz two-tones took 544 and 682 s at tt and 496 and 516 s at ss_hot, with other simulations sharing the machine. The 100 MHz bench, read from its own output tones, gave -12.41 and -12.20 dBm at tt and -11.71 and -11.63 dBm at ss_hot, 0.26 to 0.45 dB above the 1 MHz two-tone read the same way. That is the error that the model's correction removes, smaller than before because the damped tanks are wider.
+No run failed. From -40 to -30 dBm a tone at tt, the output tone rose by 0.99 dB a dB at 1.9 GHz and 0.98 at 2.4 GHz, and the third-order product by 3.06 and 3.08 dB a dB, so the products follow their 3:1 slope over the whole range. The transistors' IIP3 at -40 dBm lies 0.32 dB (1.9 GHz) and 0.40 dB (2.4 GHz) above the figure at -30 dBm, inside the 1 dB allowed, so the model bench keeps its tones at -30 dBm. At -30 dBm the output tones lie 0.13 dB (1.9 GHz) and 0.15 dB (2.4 GHz) below their small-signal line from -40 dBm, where the output stage of the first release compressed them by 1.5 to 1.7 dB. Each run took 362 to 484 s with other simulations sharing the machine.
 
-The model's figure lies within 0.16 dB of the transistors' in all four cases, inside the 0.5 dB that the design review expected, and every figure meets the specification's -15 dBm.
+The model lies 0.15 to 0.63 dB below the transistors, on the safe side of the rows. The 100 MHz bench, whose products the model takes back to the top of the tank, reads the same whatever the 1 MHz level, so the gap widens a little as the 1 MHz level falls.
 
-Before both tanks were damped, one run on commit a3ec744 gave -18.07 and -18.79 dBm from the model at tt and -15.20 and -16.20 dBm at ss_hot, within 0.15 dB of the 1 MHz transistor two-tone in all four cases, and every figure then missed -15 dBm. The 100 MHz bench then read 0.6 to 1.1 dB above the 1 MHz two-tone.
+Earlier records
+---------------
+
+On commit 9f8f44d, with the first release's output stage, the model lay within 0.16 dB of the 1 MHz two-tone at -30 dBm at tt and ss_hot, and the figures were -12.46 and -12.09 dBm (model) at 1.9 and 2.4 GHz at tt. Before both tanks were damped, one run on commit a3ec744 gave -18.07 and -18.79 dBm from the model at tt and -15.20 and -16.20 dBm at ss_hot, within 0.15 dB of the 1 MHz transistor two-tone in all four cases, and every figure then missed -15 dBm.
