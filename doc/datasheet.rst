@@ -28,9 +28,9 @@ Pins
 Pin         Direction Function
 =========== ========= ===================================================================
 RFIN        input     RF input, 50 ohm, at DC 0 V and AC-coupled to M0's gate on chip
-RFOUT       output    RF output into 50 ohm, AC-coupled on chip
+RFOUT       output    RF output into 50 ohm, matched to 50 ohm, AC-coupled on chip
 TEST_OUT    output    detector level in test mode, high impedance in normal mode
-IREF        input     reference current, 50 uA into the pin
+IREF        input     reference current, 50 uA into the pin, 0.35 to 0.43 V
 BAND1 BAND0 input     band code in normal mode
 TEST        input     test mode when high
 STEP        input     a rising edge moves the band on in test mode
@@ -80,35 +80,65 @@ ff_cold   ff      1.26 V -20 C   bcs
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from the sign-off run of commit a44f2bf on a clean clone (`make check`), with lna_gm, lna_cascode_bank and lna_buffer extracted from their layout and the other blocks on the schematic, except the IIP3 rows, which come from the Python model in the same run. Typical is the tt corner. Minimum and maximum are taken over the four corners. S11 is the worst value over the band centre plus or minus 50 MHz, and the noise figure is referred to a 290 K source at every corner.
+Every figure in this table comes from the sign-off run of commit e93f2ef on a clean clone (.ci/run, which calls `make check`), with lna_gm, lna_cascode_bank and lna_buffer extracted from their layout and the other blocks on the schematic, except the IIP3 rows, which come from the Python model in the same run. Typical is the tt corner. Minimum and maximum are taken over the four corners. S11 and S22 are the worst values over the band centre plus or minus 50 MHz, and the noise figure is referred to a 290 K source at every corner. Selectivity is S21 at the band centre less S21 of the same state at the neighbouring centre of the same load (1.9 against 2.4 GHz, 2.4 against 1.9, 3.5 against 5.2 and 5.2 against 3.5).
 
 ============================================ ======== ======== ======== ====== ============================
 Parameter                                    Min      Typ      Max      Unit   Source
 ============================================ ======== ======== ======== ====== ============================
-S21 at 1.9 GHz                               18.14    19.37    19.56    dB     extracted
-S21 at 2.4 GHz                               17.90    18.84    19.30    dB     extracted
-S21 at 3.5 GHz                               17.43    18.79    18.96    dB     extracted
-S21 at 5.2 GHz                               17.42    18.26    18.89    dB     extracted
-S11 over the 1.9 GHz band                    -21.76   -20.30   -18.71   dB     extracted
-S11 over the 2.4 GHz band                    -27.47   -22.20   -21.55   dB     extracted
-S11 over the 3.5 GHz band                    -24.87   -24.87   -21.03   dB     extracted
-S11 over the 5.2 GHz band                    -20.84   -17.15   -14.14   dB     extracted
-Noise figure at 1.9 GHz                      1.78     2.12     2.44     dB     extracted
-Noise figure at 2.4 GHz                      1.95     2.30     2.74     dB     extracted
-Noise figure at 3.5 GHz                      1.98     2.33     2.84     dB     extracted
-Noise figure at 5.2 GHz                      2.36     2.77     3.36     dB     extracted
-IIP3 at 1.9 GHz, 1 MHz spacing               -13.25   -12.45   -11.57   dBm    model
-IIP3 at 2.4 GHz, 1 MHz spacing               -13.03   -12.08   -11.39   dBm    model
-IIP3 at 3.5 GHz, 1 MHz spacing               -13.17   -12.54   -11.49   dBm    model
-IIP3 at 5.2 GHz, 1 MHz spacing               -13.95   -13.06   -12.49   dBm    model
-Rollett K, least over 0.1 to 10 GHz          6.77     7.18              ratio  extracted, 5.2 GHz state
-Supply power, worst band                              13.67             mW     extracted, tt only
-Detector rise, -30 dBm tone, least band      61.0     86.8     106.1    mV     extracted
-Detector settling after a band change                 111.4    142.1    ns     extracted, worst dwell
-Bias loop phase margin                       83.8     84.2     87.8     deg    extracted
+S21 at 1.9 GHz                               13.95    15.21    15.45    dB     extracted
+S21 at 2.4 GHz                               14.50    15.55    16.08    dB     extracted
+S21 at 3.5 GHz                               14.40    15.86    16.28    dB     extracted
+S21 at 5.2 GHz                               14.54    16.29    17.06    dB     extracted
+S11 over the 1.9 GHz band                    -21.85   -18.99   -18.99   dB     extracted
+S11 over the 2.4 GHz band                    -25.35   -20.61   -20.61   dB     extracted
+S11 over the 3.5 GHz band                    -28.42   -22.60   -20.44   dB     extracted
+S11 over the 5.2 GHz band                    -20.94   -17.03   -13.73   dB     extracted
+S22 over the 1.9 GHz band                    -17.05   -14.24   -12.18   dB     extracted
+S22 over the 2.4 GHz band                    -18.75   -15.08   -12.66   dB     extracted
+S22 over the 3.5 GHz band                    -23.59   -16.16   -12.68   dB     extracted
+S22 over the 5.2 GHz band                    -29.03   -29.03   -19.00   dB     extracted
+Selectivity, 1.9 GHz state                   6.31     9.10     10.80    dB     extracted
+Selectivity, 2.4 GHz state                   5.57     6.43     6.43     dB     extracted
+Selectivity, 3.5 GHz state                   14.21    16.67    18.08    dB     extracted
+Selectivity, 5.2 GHz state                   8.85     9.88     10.21    dB     extracted
+Noise figure at 1.9 GHz                      1.85     2.19     2.57     dB     extracted
+Noise figure at 2.4 GHz                      2.03     2.38     2.89     dB     extracted
+Noise figure at 3.5 GHz                      2.07     2.45     3.02     dB     extracted
+Noise figure at 5.2 GHz                      2.42     2.90     3.58     dB     extracted
+IIP3 at 1.9 GHz, 1 MHz spacing               -10.55   -8.14    -5.16    dBm    model
+IIP3 at 2.4 GHz, 1 MHz spacing               -11.28   -8.89    -6.33    dBm    model
+IIP3 at 3.5 GHz, 1 MHz spacing               -12.24   -10.91   -8.16    dBm    model
+IIP3 at 5.2 GHz, 1 MHz spacing               -14.73   -13.70   -12.90   dBm    model
+Rollett K, least over 0.1 to 10 GHz          10.80    10.85             ratio  extracted, 5.2 GHz state
+Supply power, worst band                              13.31             mW     extracted, tt only
+Supply power over 6 bias mismatch samples    13.02             13.60    mW     extracted, tt only
+Peak across a device, -10 dBm tone           1.13     1.23     1.32     V      extracted
+Detector rise, -30 dBm tone, least band      67.7     106.2    123.7    mV     extracted
+Detector settling after a band change        86.5     113.7    144.3    ns     extracted, worst dwell
+Bias loop phase margin                       73.0     73.0     74.6     deg    extracted
 ============================================ ======== ======== ======== ====== ============================
 
-The supply power is simulated at tt only. The stretch figures of the specification are a noise figure of 3 dB at 1.9 GHz, which is met at every corner, and an IIP3 of -10 dBm, which is not met.
+The supply power is simulated at tt only. The peak across a device is the largest drain-source, gate-source or gate-drain peak of M0, the cascodes, the tank switches and the followers with a -10 dBm tone at the centre of the 2.4 and 5.2 GHz states, against the 1.5 V that the PDK allows. The stretch figures of the specification are a noise figure of 3 dB at 1.9 GHz, which is met at every corner, and an IIP3 of -10 dBm, which is not met.
+
+Large signals
+-------------
+
+The figures below have no row in the sign-off. The input P1dB and saturated output come from `make compression` on commit e40724a, which steps a single tone at each band centre from -40 to -10 dBm at tt and ss_hot with the drawn blocks extracted. doc/compression.rst holds the record.
+
+========= ============================ ============================ ==============================
+Band      Input P1dB, tt (ss_hot)      Output P1dB, tt (ss_hot)     Saturated output, tt (ss_hot)
+========= ============================ ============================ ==============================
+1.9 GHz   -18.50 (-19.67) dBm          -4.30 (-6.79) dBm            -1.50 (-3.25) dBm
+2.4 GHz   -18.89 (-20.20) dBm          -4.35 (-6.76) dBm            -1.26 (-2.76) dBm
+3.5 GHz   -20.14 (-21.02) dBm          -5.27 (-7.69) dBm            -1.27 (-2.70) dBm
+5.2 GHz   -22.88 (-23.37) dBm          -7.68 (-9.95) dBm            -2.38 (-3.75) dBm
+========= ============================ ============================ ==============================
+
+The input P1dB misses the -20 dBm aimed for at 5.2 and 3.5 GHz and at 1.9 GHz and ss_hot, where the high band cascode or the follower runs out of headroom, as signoff/pending lists.
+
+The largest RF input is -6 dBm. Run by `signoff sim signoff/aster_bank.toml stress --at tone_dbm=-10,-8,-6,-5` at the four corners on commit 16a01b0, the peak across a device was at most 1.49 V at -6 dBm (ff_cold) and 1.53 V at -5 dBm. Under a -10 dBm tone the drains of the high band cascodes peak up to 1.94 V above the substrate at ff_cold, above the 1.6 V that the PDK's model cards give for that pair, which signoff/pending lists.
+
+The IREF pin sits at 0.381 V at tt in the power testbench of the sign-off run, 0.381 to 0.383 V over its six bias mismatch samples, and 0.352 to 0.432 V over the four corners in `signoff sim signoff/aster_bank.toml power` at ss_hot, ss_cold and ff_cold on commit f122b56.
 
 Typical curves
 --------------
@@ -157,16 +187,16 @@ Over the four corners of the sign-off run the least rise was 61.0 mV, at 5.2 GHz
 Model
 -----
 
-aster/model.py gives the gain, noise figure and IIP3 of each band from block simulations that the command bench `model` makes at the corner being signed off: the gate chain, the transconductor, the cascode bank with its tank, the follower and a transistor two-tone 100 MHz apart at each band centre, whose third-order products it takes back to the top of the tank. The same run simulates the S21 of the whole amplifier at each band centre. The figures below come from the sign-off run of commit a44f2bf. The note on the Python model gives the equations, and the note on the 1 MHz two-tone compares the model with a transistor two-tone 1 MHz apart, within 0.16 dB at 1.9 and 2.4 GHz at tt and ss_hot.
+aster/model.py gives the gain, noise figure and IIP3 of each band from block simulations that the command bench `model` makes at the corner being signed off: the gate chain, the transconductor, the cascode bank with its tank, the follower and a transistor two-tone 100 MHz apart at each band centre, whose third-order products it takes back to the top of the tank. The same run simulates the S21 of the whole amplifier at each band centre. The figures below come from the sign-off run of commit e93f2ef. The note on the Python model gives the equations, and the note on the 1 MHz two-tone compares the model with a transistor two-tone 1 MHz apart at 1.9 and 2.4 GHz. On commit 16a01b0 the model lay 0.15 to 0.63 dB below the transistors at tt and ss_hot, and the transistors' third-order products rose by 3.06 and 3.08 dB a dB from -40 to -30 dBm a tone at tt.
 
 =================================== ============================== ==============================
 Figure                              tt                             Worst corner
 =================================== ============================== ==============================
-Gain at 1.9, 2.4, 3.5, 5.2 GHz      19.36, 18.85, 18.78, 18.21 dB  17.41 dB (5.2 GHz, ss_hot)
-NF at 1.9, 2.4, 3.5, 5.2 GHz        2.07, 2.25, 2.29, 2.72 dB      3.30 dB (5.2 GHz, ss_hot)
-IIP3 at 1.9, 2.4, 3.5, 5.2 GHz      -12.45, -12.08, -12.54,        -13.95 dBm (5.2 GHz, ss_cold)
-                                    -13.06 dBm
-S21 against the transistors         0.053 dB                       0.053 dB (tt)
+Gain at 1.9, 2.4, 3.5, 5.2 GHz      15.18, 15.53, 15.88, 16.27 dB  13.94 dB (1.9 GHz, ss_hot)
+NF at 1.9, 2.4, 3.5, 5.2 GHz        2.16, 2.34, 2.41, 2.84 dB      3.52 dB (5.2 GHz, ss_hot)
+IIP3 at 1.9, 2.4, 3.5, 5.2 GHz      -8.14, -8.89, -10.91,          -14.73 dBm (5.2 GHz, ss_cold)
+                                    -13.70 dBm
+S21 against the transistors         0.033 dB                       0.068 dB (ff_cold)
 =================================== ============================== ==============================
 
 Layout
@@ -174,21 +204,21 @@ Layout
 
 .. image:: aster_core.png
 
-The transconductor, the cascode bank with both tanks and the followers are drawn by layout/aster_core.py from the kit's PCells. The coils, the input switches, the bias block, the detector and the sequencer are not drawn. The areas are those that the sign-off run of commit a44f2bf reported from each block's LVS.
+The transconductor, the cascode bank with both tanks and the followers are drawn by layout/aster_core.py from the kit's PCells. The coils, the input switches, the bias block, the detector and the sequencer are not drawn. The areas are those that the sign-off run of commit e93f2ef reported from each block's LVS.
 
 ================== ============ ==========================
 Block              Area (um2)   Extracted wiring (fF)
 ================== ============ ==========================
 lna_gm             4675         153
-lna_cascode_bank   18469        376
-lna_buffer         14576        299
+lna_cascode_bank   18469        374
+lna_buffer         23494        380
 ================== ============ ==========================
 
 What is not met
 ---------------
 
-Every row of the specification is met at every corner in the sign-off run of commit a44f2bf, which ended SIGNOFF PASS for the amplifier and for each drawn block. The stretch row for IIP3 of -10 dBm is not met, with -13.95 dBm at 5.2 GHz and ss_cold, and it gates nothing.
+Every row of the specification and every row of the project is met at every corner in the sign-off run of commit e93f2ef, which ended SIGNOFF PASS for the amplifier and for each drawn block. The stretch row for IIP3 of -10 dBm is not met, with -14.73 dBm at 5.2 GHz and ss_cold, and it gates nothing. Three figures without a row are not met, and signoff/pending lists them. The input P1dB misses -20 dBm at 3.5 and 5.2 GHz, the drain-bulk peaks of the high band cascodes under a -10 dBm tone exceed the PDK's 1.6 V, and M0's current spreads by 2.8% a sigma over the six bias mismatch samples against the 2% aimed for.
 
-The sign-off took 23.9 minutes on 8 cores and 130 CPU minutes, within its budget of 30 minutes and 200 CPU minutes. The function testbench on the extracted core takes 18 to 22 minutes at each corner against the 10 minutes planned for it, which stays listed in signoff/pending.
+The sign-off took 26.0 minutes on 8 cores and 136 CPU minutes, within its budget of 30 minutes and 200 CPU minutes. The function testbench on the extracted core takes 13 to 18 minutes at each corner against the 10 minutes planned for it, which stays listed in signoff/pending.
 
 The supply power is simulated at tt only.

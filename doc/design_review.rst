@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work for faults that could be shown by a worked case, and again after the first cut (R11 to R16). Row M1 was found by the model bench and not by a review. The change of the test sequencer to a two-bit counter was reviewed by one reviewer who read only the specification and the changed plan (S2 to S10). The change that rests the off cascode and follower gates out of accumulation was reviewed in the same way (A1 to A3). This table keeps each finding, the fix that the design carries, and the run that covers it. A run listed as not made yet has not been made.
+The plan was reviewed before design work for faults that could be shown by a worked case, and again after the first cut (R11 to R16). Row M1 was found by the model bench and not by a review. The change of the test sequencer to a two-bit counter was reviewed by one reviewer who read only the specification and the changed plan (S2 to S10). The change that rests the off cascode and follower gates out of accumulation was reviewed in the same way (A1 to A3). The first release was read again as netlists and run outside the project's testbenches (R17 to R24), and the plan of the second release was reviewed by one reviewer (G1 to G5). G1 to G3 and G5 concern gain control, which is not built yet, and are not listed here. This table keeps each finding, the fix that the design carries, and the run that covers it. A run listed as not made yet has not been made.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,48 @@ The plan was reviewed before design work for faults that could be shown by a wor
      - low
      - No change. The cascode gates are fed from the band enables at VDD, and the fallback is not used.
      - None.
+   * - R17
+     - At ff_cold in the 2.4 GHz state, a -20 dBm tone drove the open C_LO switch's drain to 1.68 V, above the PDK's 1.5 V, because it rested at VDD.
+     - high
+     - The open switch drains rest at VSS and the off cascode gates near 0.55 V. The loads then still swung to 2.33 V under -10 dBm, so the tanks are fed from VDD through about 50 ohm with 20 pF to VSS, which rests them about 0.2 V lower.
+     - The stress row at every corner. In the sign-off run of commit e93f2ef the largest peak was 1.32 V at ff_cold. signoff sim of stress at the four corners on commit 16a01b0 held the row up to -6 dBm. The drain-bulk peaks, up to 1.94 V, have no row and are listed in signoff/pending. The detector's settling, which the open drain's recharge affects, was 144.3 ns at worst in the same sign-off run.
+   * - R18
+     - S22 was -5.3 to -8.8 dB at tt, because the followers' output resistance was 18.6 to 25 ohm.
+     - medium
+     - 25 ohm in series before Cout, and sinks whose gates follow the follower current through a 24 ohm drain resistor.
+     - The s22 rows at every corner. In the sign-off run of commit e93f2ef S22 was at worst -12.2 dB (1.9 GHz, ff_cold).
+   * - R19
+     - The output compressed by 1.9 dB at -20 dBm in at 1.9 GHz, and the 1 MHz two-tone at -30 dBm a tone was 1.5 to 1.7 dB compressed.
+     - medium
+     - The sinks take up the load current that the follower gives up, so the follower no longer cuts off.
+     - ``make compression`` on commit e40724a gave an input P1dB of -18.5 dBm at 1.9 GHz and -22.9 dBm at 5.2 GHz at tt, where the high band cascode now limits, so -20 dBm is met at 1.9 and 2.4 GHz at tt only and stays listed in signoff/pending. ``make model-two-tone`` on commit 16a01b0 showed IM3 rising by 3.06 and 3.08 dB a dB from -40 to -30 dBm a tone, and IIP3 at -40 dBm within 0.40 dB of the figure at -30 dBm, so the model bench keeps its level.
+   * - R20
+     - M0's current spread over 4.49 to 5.43 mA over the six bias mismatch samples from a one-finger replica.
+     - medium
+     - IREF sinks into a long-channel diode, and a replica of four repeated fingers is fed from a pmos mirror.
+     - The power_mismatch row. In the sign-off run of commit e93f2ef the six samples read 13.02 to 13.60 mW, and M0 4.20 to 4.54 mA in the 1.9 GHz state, 2.8% a sigma against the 2% aimed for, which signoff/pending lists.
+   * - R21
+     - With C_LO never closed, the 1.9 GHz state ran on the 2.4 GHz tank and passed every row.
+     - medium
+     - Selectivity rows in each band testbench, and a planted fault that feeds the C_LO switch gate from the 2.4 GHz enable.
+     - The selectivity rows at every corner, at least 5.57 dB in the sign-off run of commit e93f2ef, and the fault, which selectivity_1g9 caught in the same run.
+   * - R22
+     - The fault meant to move a model figure was caught by a band row.
+     - low
+     - A planted low band damping resistor drawn ten times too long, which raises the gain by 4 to 5 dB and passes the S21 rows.
+     - The fault, which iip3_2g4 caught in the sign-off run of commit e93f2ef.
+   * - R23
+     - The detector's filter comment, the README's enable timing and the datasheet's reset behaviour disagreed with the netlists, and the datasheet gave no IREF pin voltage.
+     - low
+     - The texts are corrected, the datasheet states the enable pulse after a reset from 3.5 GHz, and the power testbench prints the IREF pin voltage. The allowed ground inductance belongs to the package work.
+     - Reading, and the IREF pin at 0.352 to 0.432 V over the four corners in signoff sim of power on commit f122b56.
+   * - R24
+     - signoff's table prints every row as met on the schematic, because the input switches, the bias block, the detector and the sequencer's cells have no layout.
+     - low
+     - None yet. The remaining blocks are to be drawn in a later step.
+     - Not made.
+   * - G4
+     - More devices and logic in every time point would push the function run past CI's 30 minutes.
+     - medium
+     - The sequencer's logic runs event-driven in the function testbench. Larger step bounds were tried and not taken.
+     - The run times in the design notes. In the sign-off run of commit e93f2ef the function testbench took 13.2 to 17.8 minutes a corner against the 10 minutes planned, which signoff/pending lists, and CI took 26.0 minutes.

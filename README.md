@@ -26,39 +26,50 @@ lna_sequencer: BAND[1:0], TEST, STEP, RST_N -> enables
 
 ## Results
 
-Three runs give the figures below. The extracted columns come from one whole run of `make check` on a clean clone of commit a44f2bf, in which lna_gm, lna_cascode_bank and lna_buffer were extracted from their layout and the other blocks ran on the schematic. The model column gives the Python model's own figures at tt from the model testbench of the same run. The schematic column comes from `make schematic-table` on the same commit, which runs every testbench at tt with all blocks on the schematic. The coils and the fixed tank capacitors were tuned on the extracted core, and the schematic lacks the wiring capacitance of the drawn blocks, so the two columns differ. The typical corner is tt (1.2 V, 27 C). The worst corner is the worst of tt, ss_hot, ss_cold and ff_cold.
+Three runs give the figures below. The extracted columns come from one whole run of .ci/run, which calls `make check`, on a clean clone of commit e93f2ef, in which lna_gm, lna_cascode_bank and lna_buffer were extracted from their layout and the other blocks ran on the schematic. The model column gives the Python model's own figures at tt from the model testbench of the same run. The schematic column comes from `signoff sim` of every testbench at tt without mismatch samples, on build/schematic/aster_bank.toml, the configuration that `make schematic-table` writes with every block on the schematic, on commit e93f2ef. The coils and the fixed tank capacitors were tuned on the extracted core, and the schematic lacks the wiring capacitance of the drawn blocks, so the two columns differ. The typical corner is tt (1.2 V, 27 C). The worst corner is the worst of tt, ss_hot, ss_cold and ff_cold.
 
 | Row | Limit | Model, tt | Schematic, tt | Extracted, tt | Extracted, worst corner | Status |
 |---|---|---|---|---|---|---|
-| S21 at 1.9, 2.4, 3.5, 5.2 GHz | at least 10 dB | 19.4, 18.8, 18.8, 18.2 dB | 17.9, 17.3, 16.6, 15.5 dB | 19.4, 18.8, 18.8, 18.3 dB | 18.1, 17.9, 17.4, 17.4 dB at ss_hot | met |
-| S11 over each band | at most -10 dB | | -15.0, -18.9, -18.0, -15.3 dB | -20.3, -22.2, -24.9, -17.2 dB | -18.7 dB (1.9 GHz, ff_cold), -14.1 dB (5.2 GHz, ss_hot) | met |
-| NF at 1.9 and 2.4 GHz | at most 4 dB | 2.07, 2.25 dB | 2.60, 2.84 dB | 2.12, 2.30 dB | 2.44, 2.74 dB at ss_hot | met |
-| NF at 3.5 GHz | at most 4.5 dB | 2.29 dB | 3.01 dB | 2.33 dB | 2.84 dB at ss_hot | met |
-| NF at 5.2 GHz | at most 5 dB | 2.72 dB | 3.65 dB | 2.77 dB | 3.36 dB at ss_hot | met |
-| NF at 1.9 GHz, stretch | 3 dB | 2.07 dB | 2.60 dB | 2.12 dB | 2.44 dB at ss_hot | stretch met |
-| Rollett K, least over 0.1 to 10 GHz | above 1 | | 58.7, 41.2, 18.5, 8.54 | 78.2, 54.5, 19.2, 7.18 | 6.77 (5.2 GHz, ss_cold) | met |
-| Power, worst band | at most 14 mW | | 13.67 mW | 13.67 mW | tt only | met |
+| S21 at 1.9, 2.4, 3.5, 5.2 GHz | at least 10 dB | 15.2, 15.5, 15.9, 16.3 dB | 13.8, 14.0, 13.8, 13.5 dB | 15.2, 15.5, 15.9, 16.3 dB | 13.9, 14.5, 14.4, 14.5 dB at ss_hot | met |
+| S11 over each band | at most -10 dB | | -15.8, -19.7, -18.6, -14.8 dB | -19.0, -20.6, -22.6, -17.0 dB | -18.99 dB (1.9 GHz, tt), -13.7 dB (5.2 GHz, ss_hot) | met |
+| NF at 1.9 and 2.4 GHz | at most 4 dB | 2.16, 2.34 dB | 2.67, 2.93 dB | 2.19, 2.38 dB | 2.57, 2.89 dB at ss_hot | met |
+| NF at 3.5 GHz | at most 4.5 dB | 2.41 dB | 3.13 dB | 2.45 dB | 3.02 dB at ss_hot | met |
+| NF at 5.2 GHz | at most 5 dB | 2.84 dB | 3.81 dB | 2.90 dB | 3.58 dB at ss_hot | met |
+| NF at 1.9 GHz, stretch | 3 dB | 2.16 dB | 2.67 dB | 2.19 dB | 2.57 dB at ss_hot | stretch met |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | | 168, 92.9, 34.5, 13.2 | 221, 123, 35.0, 10.9 | 10.8 (5.2 GHz, ss_cold) | met |
+| Power, worst band | at most 14 mW | | 13.31 mW | 13.31 mW | tt only | met |
 | Bands stepped and read in test mode | 4 | | 4 | 4 | 4 at every corner | met |
-| Detector rise, -30 dBm tone | at least 4 mV | | 60.0 mV | 86.8 mV | 61.0 mV at ss_hot | met |
-| Detector settling after a band change | at most 200 ns | | 108.7 ns | 111.4 ns | 142.1 ns at ss_cold | met |
-| Detector rise over 4 mismatch samples | at least 4 mV | | 62.2 to 64.6 mV | 76.5 to 92.0 mV | tt only | met |
-| S21 over 6 bias mismatch samples | at least 10 dB | | least 17.6, 17.0, 16.3, 15.1 dB | least 18.8, 18.2, 18.2, 17.6 dB | tt only | met |
-| Bias loop phase margin | at least 45 degrees | | 84.3 degrees | 84.2 degrees | 83.8 degrees at ff_cold | met |
-| IIP3 at 1.9, 2.4, 3.5, 5.2 GHz, 1 MHz spacing | at least -15 dBm | -12.5, -12.1, -12.5, -13.1 dBm | -10.6, -10.0, -9.8, -9.4 dBm | | -13.95 dBm (5.2 GHz, ss_cold) | met |
-| IIP3, worst band, stretch | -10 dBm | -13.1 dBm | -10.6 dBm | | -13.95 dBm at ss_cold | stretch missed |
-| Model S21 against the transistors, worst band | at most 1 dB | 0.053 dB | 0.007 dB | | 0.053 dB at tt | met |
+| Detector rise, -30 dBm tone | at least 4 mV | | 75.2 mV | 106.2 mV | 67.7 mV at ss_hot | met |
+| Detector settling after a band change | at most 200 ns | | 110.9 ns | 113.7 ns | 144.3 ns at ss_cold | met |
+| Detector rise over 4 mismatch samples | at least 4 mV | | not run | 104.6 to 112.4 mV | tt only | met |
+| S21 over 6 bias mismatch samples | at least 10 dB | | not run | least 15.0, 15.3, 15.7, 16.2 dB | tt only | met |
+| Bias loop phase margin | at least 45 degrees | | 73.3 degrees | 73.0 degrees | 73.0 degrees at tt | met |
+| IIP3 at 1.9, 2.4, 3.5, 5.2 GHz, 1 MHz spacing | at least -15 dBm | -8.1, -8.9, -10.9, -13.7 dBm | -6.9, -7.4, -8.5, -9.9 dBm | | -14.73 dBm (5.2 GHz, ss_cold) | met |
+| IIP3, worst band, stretch | -10 dBm | -13.7 dBm | -9.9 dBm | | -14.73 dBm at ss_cold | stretch missed |
+| Model S21 against the transistors, worst band | at most 1 dB | 0.033 dB | 0.040 dB | | 0.068 dB at ff_cold | met |
 
-The IIP3 rows are the model's, with its parameters taken from block runs on the extracted core in the extracted columns and on the schematic in the schematic column. The noise figure is referred to a 290 K source at every corner. M0 carries 4.96 to 5.41 mA at every corner and band state of the extracted run, and CASC is lowest at ss_cold, 0.30 V in the low band. Every row that is missed or not built yet is listed in signoff/pending with its reason. The datasheet, doc/datasheet.rst, gives the same figures with minimum, typical and maximum, and the curves.
+The IIP3 rows are the model's, with its parameters taken from block runs on the extracted core in the extracted columns and on the schematic in the schematic column. The noise figure is referred to a 290 K source at every corner. M0 carries 4.08 to 4.91 mA at every corner and band state of the extracted run, and CASC is lowest at ss_cold, 0.33 V in the low band. Every row that is missed or not built yet is listed in signoff/pending with its reason. The datasheet, doc/datasheet.rst, gives the same figures with minimum, typical and maximum, and the curves.
+
+The project adds rows of its own for what a user of a 50 ohm amplifier meets beyond the specification. They come from the same runs.
+
+| Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst corner | Status |
+|---|---|---|---|---|---|
+| S22 over each band | at most -10 dB | -15.2, -15.9, -17.0, -17.9 dB | -14.2, -15.1, -16.2, -29.0 dB | -12.2 dB (1.9 GHz, ff_cold) | met |
+| Selectivity, S21 at the centre less S21 at the neighbouring centre of the same load | at least 3 dB | 9.2, 5.9, 16.2, 8.1 dB | 9.1, 6.4, 16.7, 9.9 dB | 5.57 dB (2.4 GHz, ss_hot) | met |
+| Largest drain-source, gate-source or gate-drain peak, -10 dBm tone at 2.4 and 5.2 GHz | at most 1.5 V | 1.13 V | 1.23 V | 1.32 V at ff_cold | met |
+| Power over 6 bias mismatch samples | at most 14 mW | not run | 13.02 to 13.60 mW | tt only | met |
+
+Two figures have no row. `make compression` steps a single tone at each band centre at tt and ss_hot, and on commit e40724a it gave an input P1dB of -18.5, -18.9, -20.1 and -22.9 dBm at 1.9, 2.4, 3.5 and 5.2 GHz at tt, against the -20 dBm aimed for, which signoff/pending lists (doc/compression.rst). The stress testbench, run by `signoff sim signoff/aster_bank.toml stress --at tone_dbm=-10,-8,-6,-5` at the four corners on commit 16a01b0, held the stress row up to -6 dBm at the input (1.49 V at ff_cold) and missed it at -5 dBm (1.53 V), so the largest RF input is -6 dBm. The same runs read drain-bulk peaks of the high band cascodes up to 1.94 V under -10 dBm, above the PDK's 1.6 V, which signoff/pending also lists.
 
 Each drawn block also has one row of its own, from a short block testbench at the four corners of the same run. These rows are the project's, not the specification's.
 
 | Block | Row | Limit | tt | Worst corner |
 |---|---|---|---|---|
 | lna_gm | gm of M0 at a fixed gate bias of 0.52 V | at least 25 mS | 63.1 mS | 30.7 mS at ss_cold |
-| lna_cascode_bank | capacitance at CASC, 5.2 GHz cascode on | at most 250 fF | 238.4 fF | 244.4 fF at ss_hot |
-| lna_buffer | output resistance at OUT_INT, high branch on | at most 32 ohm | 18.6 ohm | 25.2 ohm at ss_cold |
+| lna_cascode_bank | capacitance at CASC, 5.2 GHz cascode on | at most 250 fF | 241.9 fF | 247.3 fF at ss_hot |
+| lna_buffer | output resistance at OUT_INT, high branch on | at most 32 ohm | 13.5 ohm | 18.7 ohm at ss_cold |
 
-The flow rows below come from the flow testbench in the sign-off run of commit a44f2bf, which gave the same figures as its first run on commit ccddff4. The sequencer testbench and the reset test in the same run gave 0 failures and 0 unknown outputs. The slacks are read after detailed routing and extraction, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, and each figure is the worse of the two corners.
+The flow rows below come from the flow testbench in the sign-off run of commit e93f2ef, which gave the same figures as its first run on commit ccddff4. The sequencer testbench and the reset test in the same run gave 0 failures and 0 unknown outputs. The slacks are read after detailed routing and extraction, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, and each figure is the worse of the two corners.
 
 | Row | Limit | Figure | Path |
 |---|---|---|---|
@@ -99,32 +110,33 @@ The sequencer has a self-checking testbench and a reset test in benches/sequence
 
 ![Drawn core](doc/aster_core.png)
 
-The transconductor (lna_gm), the cascode bank with both tanks (lna_cascode_bank) and the followers with their sinks and coupling capacitors (lna_buffer) are drawn by layout/aster_core.py, one klayout.db script that places the kit's sg13_lv_nmos, cap_cmim and rppd PCells. M0's cells sit in one row with shared source and drain and dummies at the ends, the four cascodes sit symmetrically about CASC, and the two follower groups are mirrored about OUT_INT, each block inside its own guard ring. The coils, the input switches, the bias block, the detector and the sequencer are not drawn. Each drawn block passes the kit's KLayout DRC deck, LVS and C-only extraction in its own sign-off configuration (signoff/lna_gm.toml, signoff/lna_cascode_bank.toml, signoff/lna_buffer.toml), and the main configuration simulates all three extracted. The areas and the extracted wiring capacitance below are the figures that the sign-off run of commit a44f2bf reported for each block's layout.
+The transconductor (lna_gm), the cascode bank with both tanks (lna_cascode_bank) and the followers with their sinks and coupling capacitors (lna_buffer) are drawn by layout/aster_core.py, one klayout.db script that places the kit's sg13_lv_nmos, cap_cmim and rppd PCells. M0's cells sit in one row with shared source and drain and dummies at the ends, the four cascodes sit symmetrically about CASC, and the two follower groups are mirrored about OUT_INT, each block inside its own guard ring. The coils, the input switches, the bias block, the detector and the sequencer are not drawn. Each drawn block passes the kit's KLayout DRC deck, LVS and C-only extraction in its own sign-off configuration (signoff/lna_gm.toml, signoff/lna_cascode_bank.toml, signoff/lna_buffer.toml), and the main configuration simulates all three extracted. The areas and the extracted wiring capacitance below are the figures that the sign-off run of commit e93f2ef reported for each block's layout.
 
 | Block | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|
 | lna_gm | 4675 | 153 |
-| lna_cascode_bank | 18469 | 376 |
-| lna_buffer | 14576 | 299 |
+| lna_cascode_bank | 18469 | 374 |
+| lna_buffer | 23494 | 380 |
 
 ## Run time
 
-The sign-off run of commit a44f2bf took 23.9 minutes on 8 cores from the start of .ci/run, on a clean clone with an empty HOME and no other simulation on the machine, and its testbench runs added up to 130 CPU minutes. Both are within the budget of 30 minutes on 8 cores and 200 CPU minutes. The same commit took 62.3 minutes on a clean clone with .ci/run limited to 2 cores by taskset, within CI's limit of 120 minutes, with every figure the same as on 8 cores. A second run on 8 cores, on a clean clone of commit 746c1a2, which changed only documents, took 28.7 minutes with the same figures, because every testbench ran 10 to 20% slower (the function testbench 26.6 minutes at ss_cold), so the margin to 30 minutes is small. The table gives each check's time from build/signoff/NAME/report.json and, for the spec check of aster_bank, the summed time of each testbench's runs from its run folders. Every simulation is one ngspice thread.
+The sign-off run of commit e93f2ef took 26.0 minutes on 8 cores from the start of .ci/run, on a clean clone with an empty HOME and no other simulation on the machine, and .ci/run used 136 CPU minutes. Both are within the budget of 30 minutes on 8 cores and 200 CPU minutes, with 4.0 minutes to spare. The run on 2 cores was not repeated for this commit, and the 136 CPU minutes put it near 70 minutes, within CI's limit of 120 minutes. The table gives each check's time from build/signoff/NAME/report.json and, for the spec check of aster_bank, each testbench's time summed over its run folders, from the time its deck was written to the time its last output was written. Every simulation is one ngspice thread.
 
 | Configuration | Check or testbench | Runs | Time (minutes) |
 |---|---|---|---|
-| aster_bank | spec, wall clock | | 22.7 |
-| aster_bank | function | 4 corners | 81.6 (tt 19.9, ss_hot 18.4, ss_cold 22.1, ff_cold 21.2) |
-| aster_bank | detector | 4 mismatch samples | 21.6 |
-| aster_bank | band_1g9 to band_5g2 | 4 corners and 6 mismatch samples each | 9.8 |
-| aster_bank | model | 4 corners | 9.0 |
-| aster_bank | bias_loop | 4 corners | 3.2 |
-| aster_bank | power | tt | 1.0 |
+| aster_bank | spec, wall clock | | 18.4 |
+| aster_bank | function | 4 corners | 62.1 (tt 14.8, ss_hot 13.2, ss_cold 17.8, ff_cold 16.3) |
+| aster_bank | detector | 4 mismatch samples | 25.0 |
+| aster_bank | stress | 4 corners | 10.0 |
+| aster_bank | band_1g9 to band_5g2 | 4 corners and 6 mismatch samples each | 10.2 |
+| aster_bank | model | 4 corners | 8.6 |
+| aster_bank | power | tt and 6 mismatch samples | 6.6 |
+| aster_bank | bias_loop | 4 corners | 3.8 |
 | aster_bank | flow and sequencer | once | 0.8 |
-| aster_bank | faults | 3 faults, 9 runs | 2.5 |
-| lna_gm, lna_cascode_bank, lna_buffer | drc, lvs, pex, spec and faults | | 0.5 |
+| aster_bank | faults | 5 faults | 7.2 |
+| lna_gm, lna_cascode_bank, lna_buffer | drc, lvs, pex, spec and faults | | 0.4 |
 
-The function testbench sets the time. Its slowest corner, ss_cold, took 22.1 minutes against the 10 minutes set for it in the section "CPU budget" of the aster-bank architecture, and this stays listed in signoff/pending. Every corner now runs close to its fixed 16 ps step bound, which holds the detector level within the settling band. The design notes record what was tried.
+The function testbench sets the time. It now runs the sequencer's logic event-driven, which took 35% off each corner, but its slowest corner, ss_cold, still took 17.8 minutes against the 10 minutes set for it in the section "CPU budget" of the aster-bank architecture, and this stays listed in signoff/pending. The design notes record what was tried.
 
 ## Use
 
@@ -132,7 +144,7 @@ Two commands cover normal work. The first builds the sequencer's gate netlist an
 
     make table
 
-The function testbench takes most of that time, about 20 minutes. The second is the test that CI runs: the Python tests, then `signoff run` of every configuration in signoff/ over every corner and mismatch sample:
+The function testbench takes most of that time, about 15 minutes. The second is the test that CI runs: the Python tests, then `signoff run` of every configuration in signoff/ over every corner and mismatch sample:
 
     make check
 
@@ -168,7 +180,8 @@ Other targets serve the design work and are not part of CI.
 | `make crossings` | the crossings of the operating ranges, recorded in doc/crossings.rst |
 | `make switch-sweep` | the input switch width sweep, recorded in doc/switch_sweep.rst |
 | `make plots` | redraws the datasheet's curves in doc/ from the band and function testbenches at tt, and prints the detector levels (needs matplotlib) |
-| `make model-two-tone` | the model's IIP3 against a 1 MHz transistor two-tone at 1.9 and 2.4 GHz, recorded in doc/model_two_tone.rst |
+| `make model-two-tone` | the model's IIP3 against a 1 MHz transistor two-tone at 1.9 and 2.4 GHz, with the IM3 slope from -40 to -30 dBm a tone, recorded in doc/model_two_tone.rst |
+| `make compression` | a single-tone sweep at each band centre at tt and ss_hot, with the input P1dB and saturated output recorded in doc/compression.rst |
 
 ## Layout of the repository
 
@@ -178,8 +191,8 @@ Other targets serve the design work and are not part of CI.
 | layout | the drawing script of the three drawn blocks and the script that draws the layout picture |
 | rtl | the test sequencer |
 | flow | the OpenROAD flow script of the sequencer, its configuration and its constraints |
-| benches | the ngspice testbenches that sign-off runs, the block testbenches in benches/blocks, the sequencer testbench and reset test in benches/sequencer, the crossing corners and the configuration of the 1 MHz two-tone |
-| aster | the function testbench's measurement, the reader of the flow's reports, the netlist writer for the sequencer, the Python model with its command bench and the datasheet plots |
+| benches | the ngspice testbenches that sign-off runs with the band fixture they share, the block testbenches in benches/blocks, the sequencer testbench and reset test in benches/sequencer, the crossing corners, and the configurations and testbenches of the 1 MHz two-tone and the compression sweep |
+| aster | the function testbench's measurement, the reader of the flow's reports, the netlist writers for the sequencer's transistor and event-driven views, the Python model with its command bench, the two-tone and compression tables and the datasheet plots |
 | signoff | the sign-off configurations, the locked limits and the pending list |
-| doc | the design review table, the design notes, the crossings, the switch sweep, the Python model, the 1 MHz two-tone and the layout picture |
+| doc | the datasheet, the design review table, the design notes, the crossings, the switch sweep, the Python model, the 1 MHz two-tone, the compression sweep and the layout picture |
 | tests | pytest tests, with their inputs in tests/cases and the planted faults in tests/faults |
