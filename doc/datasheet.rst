@@ -143,11 +143,11 @@ The IREF pin sits at 0.381 V at tt in the power testbench of the sign-off run, 0
 Typical curves
 --------------
 
-The curves below come from `make plots` on commit a44f2bf, which runs the band and function testbenches at tt with the drawn blocks extracted. Each picture names the commit of its run.
+The curves below come from the band and function testbenches of `make plots` at tt with the drawn blocks extracted, whose pictures were drawn on commit 3ae4c1f. The circuits are those of commit e93f2ef. The drawing step of the target first stopped for want of matplotlib, and was run again by hand from the same run folders. Each picture names its commit.
 
 .. image:: s_parameters.png
 
-S21 (solid) and S11 (dashed) of each band state from 0.5 to 7 GHz.
+S21 (solid), S11 (dashed) and S22 (dotted) of each band state from 0.5 to 7 GHz. The 5.2 GHz state peaks near 5.0 GHz, and its S21 at 5.2 GHz is 0.6 dB below the peak at tt.
 
 .. image:: noise_figure.png
 
@@ -162,7 +162,7 @@ RST_N clears both flip-flops at once. From 11 (3.5 GHz) the two flip-flops need 
 
 A test starts with RST_N low and TEST high, releases RST_N, reads the 1.9 GHz level, and then gives one STEP for each further band. TEST_OUT must be read at least 200 ns after each STEP, the settling time that the function testbench holds at every corner. The function testbench gives four STEPs after reset, through 2.4, 3.5 and 5.2 GHz and back to 1.9 GHz, applies each band's tone at the STEP edge for 410 ns and reads the tone-off level 100 ns later.
 
-The sequencer's gate netlist was taken through the kit's stock OpenROAD flow at 5 MHz on STEP, with a 2 pF load on each band enable. In the sign-off run of commit a44f2bf its worst setup slack was 13.161 ns at the slow corner and its worst hold slack 0.150 ns at the fast corner, with a 5% derate and no violation after detailed routing.
+The sequencer's gate netlist was taken through the kit's stock OpenROAD flow at 5 MHz on STEP, with a 2 pF load on each band enable. In the sign-off run of commit e93f2ef its worst setup slack was 13.161 ns at the slow corner and its worst hold slack 0.150 ns at the fast corner, with a 5% derate and no violation after detailed routing.
 
 .. image:: test_out.png
 
@@ -171,18 +171,18 @@ TEST_OUT through reset and four STEPs, each band's -30 dBm tone on in the shaded
 Detector levels
 ---------------
 
-The levels below were read by `python3 -m aster.plots` from the function testbench's record at tt in the run of `make plots` on commit a44f2bf, on the extracted core, each as the mean of the last 50 ns of the tone-on and tone-off parts of a dwell, into the tester's 10 pF and 1 Mohm.
+The levels below were read by `python3 -m aster.plots` from the function testbench's record at tt in the run of `make plots` above, on the extracted core, each as the mean of the last 50 ns of the tone-on and tone-off parts of a dwell, into the tester's 10 pF and 1 Mohm.
 
 ========= ============= ============ =========
 Band      Tone off (mV) Tone on (mV) Rise (mV)
 ========= ============= ============ =========
-1.9 GHz   679.4         797.0        117.6
-2.4 GHz   679.2         787.6        108.4
-3.5 GHz   679.1         784.7        105.6
-5.2 GHz   678.8         765.6        86.8
+1.9 GHz   671.4         777.6        106.2
+2.4 GHz   671.4         782.3        110.9
+3.5 GHz   671.5         787.6        116.1
+5.2 GHz   671.4         781.4        110.0
 ========= ============= ============ =========
 
-Over the four corners of the sign-off run the least rise was 61.0 mV, at 5.2 GHz and ss_hot.
+Over the four corners of the sign-off run of commit e93f2ef the least rise was 67.7 mV, at ss_hot.
 
 Model
 -----
