@@ -1,6 +1,6 @@
 .subckt lna_buffer LOAD_LO LOAD_HI VB_SF_LO VB_SF_HI VB_SK_LO VB_SK_HI OUT_INT RFOUT VDD VSS
 * 1 pF coupling, about six times the follower's gate load, passes 0.86 of the tank's swing to the gate.
-* Halving it cost 1 dB of S21 and gained no compression once the sinks follow the load.
+* Halving it raised the input P1dB by 0.5 to 0.8 dB but cost 1 dB of S21, which the package work needs.
 xcclo LOAD_LO glo cap_cmim w=26u l=26u
 xcchi LOAD_HI ghi cap_cmim w=26u l=26u
 * 10.4 kohm gate feeds, 4% of the tank's Q, settle the follower bias in about 15 ns
