@@ -215,3 +215,27 @@ compression: netlist layout
 
 compression-table:
 	@$(COMPRESSION_READ) | column -t
+
+# The package rows against the supply ground bondwire, at tt and ss_cold, with the VDD and VSS_RF bondwires as the
+# package model has them. The run folders are kept in build/package_sweep/run, and doc/package_sweep.rst is
+# written from them.
+PACKAGE_SWEEP_CORNERS = tt,ss_cold
+PACKAGE_SWEEP_INDUCTANCES = 0,0.1n,0.2n,0.3n,0.4n,0.5n,0.6n,0.8n,1n
+PACKAGE_SWEEP_JOBS = 4
+PACKAGE_SWEEP_COMMAND = signoff sim signoff/aster_bank.toml package --corner $(PACKAGE_SWEEP_CORNERS) --samples 0 \
+	--at vss_bondwire=$(PACKAGE_SWEEP_INDUCTANCES) -j $(PACKAGE_SWEEP_JOBS) --out build/package_sweep/run
+PACKAGE_SWEEP_READ = python3 -m aster.package_sweep build/package_sweep/run --corners $(PACKAGE_SWEEP_CORNERS) \
+	--inductances $(PACKAGE_SWEEP_INDUCTANCES)
+
+.PHONY: package-sweep package-sweep-table
+
+package-sweep: netlist layout
+	rm -rf build/package_sweep
+	mkdir -p build/package_sweep
+	/usr/bin/time -f '%e' -o build/package_sweep/time $(PACKAGE_SWEEP_COMMAND) > build/package_sweep/run.log 2>&1; \
+		echo $$? > build/package_sweep/status
+	$(PACKAGE_SWEEP_READ) --document doc/package_sweep.rst --command "$(strip $(PACKAGE_SWEEP_COMMAND))" \
+		--commit "$$(git describe --always --dirty)" --time build/package_sweep/time --status build/package_sweep/status
+
+package-sweep-table:
+	@$(PACKAGE_SWEEP_READ)

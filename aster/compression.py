@@ -1,35 +1,17 @@
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
+
+from aster.records import RecordError, grid, read_figures
 
 FIGURES = ("source_dbm", "out_dbm", "gain_db")
 RUN = re.compile(r"^(?P<corner>.+)_tone_dbm_(?P<level>-?[0-9.]+)$")
 BANDS = {"1g9": "1.9 GHz", "2g4": "2.4 GHz", "3g5": "3.5 GHz", "5g2": "5.2 GHz"}
 
 
-class CompressionError(ValueError):
-    pass
-
-
 def read_run(log):
-    try:
-        text = log.read_text(errors="replace")
-    except OSError as error:
-        raise CompressionError(f"no run log: {error.strerror}") from None
-    values = {}
-    for name in FIGURES:
-        found = re.findall(rf"^{name} = (\S+)$", text, re.M)
-        if not found:
-            raise CompressionError(f"prints no {name}")
-        try:
-            values[name] = float(found[-1])
-        except ValueError:
-            raise CompressionError(f"{name} = {found[-1]} does not parse") from None
-        if not math.isfinite(values[name]):
-            raise CompressionError(f"{name} = {found[-1]}")
-    return values
+    return read_figures(log, FIGURES)
 
 
 def sweeps(folder, benches, corners, levels):
@@ -50,7 +32,7 @@ def sweeps(folder, benches, corners, levels):
                     continue
                 try:
                     sweep.append((level, read_run(log)))
-                except CompressionError as error:
+                except RecordError as error:
                     failed.append((level, str(error)))
             result[bench, corner] = sweep, failed
     return result
@@ -102,16 +84,10 @@ def text_table(table):
 
 def document(table, failures, levels, command, commit, seconds, status):
     cells = ["Corner", "Band", "Gain (dB)", "Input P1dB (dBm)", "Output P1dB (dBm)", "Saturated output (dBm)"]
-    widths = [max(len(cells[i]), 8) for i in range(len(cells))]
     body = []
     for corner, band, gain, point, output, saturated in table:
         body.append([corner, BANDS.get(band, band), figure(gain), figure(point), figure(output), figure(saturated)])
-    for row in body:
-        widths = [max(width, len(cell)) for width, cell in zip(widths, row)]
-    rule = "  ".join("=" * width for width in widths)
-    grid = [rule, "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip(), rule]
-    grid += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in body]
-    grid.append(rule)
+    table_lines = grid(cells, body)
     listed = ", ".join(f"{level:g}" for level in levels)
     if failures:
         failed = ["The following runs failed, and no point is read within 3 dB of a failed level.", ""]
@@ -147,7 +123,7 @@ def document(table, failures, levels, command, commit, seconds, status):
         "",
         f"One run on commit {commit}, at tone levels of {listed} dBm, which took {seconds}.",
         "",
-        *grid,
+        *table_lines,
         "",
         *failed,
         "",

@@ -12,6 +12,7 @@ from aster import model
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "circuit" / "aster_bank.sp"
 SEQUENCER = ROOT / "build" / "lna_sequencer.spice"
+BONDWIRE = ROOT / "benches" / "vss_rf_bondwire.sp"
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LIBRARY = ("lna_gm", "lna_cascode_bank", "lna_buffer", "lna_input_switch", "lna_bias", "lna_detector")
 
@@ -93,6 +94,9 @@ def element(line):
     return words[0], words[1:3], words[0][0].lower()
 
 
+SUPPLIES = ("VDD", "VSS")
+
+
 def partition(netlist, top, blocks, sides, rails):
     """The elements of a cell other than its blocks, grouped by the block port that each group hangs on."""
     ports, body = netlist.subcircuit(top)
@@ -104,6 +108,7 @@ def partition(netlist, top, blocks, sides, rails):
         return net
 
     loose = []
+    touched = {}
     for line in body:
         name, nodes, kind = element(line)
         if kind in blocks:
@@ -112,10 +117,15 @@ def partition(netlist, top, blocks, sides, rails):
         for net in nets[1:]:
             parent[root(net)] = root(nets[0])
         if nets:
-            loose.append((line, nets[0]))
+            loose.append((line, nets[0], {node.upper() for node in nodes} & set(SUPPLIES)))
+    for line, net, supplies in loose:
+        touched.setdefault(root(net), set()).update(supplies)
     groups = {side: [] for side in sides}
-    for line, net in loose:
+    for line, net, _ in loose:
         reached = [side for side, nets in sides.items() if any(root(one) == root(net) for one in nets)]
+        # decoupling on a net of its own between the supplies is left out, as the model's supplies are ideal
+        if not reached and touched[root(net)] >= set(SUPPLIES):
+            continue
         if len(reached) != 1:
             where = "no block port" if not reached else "the " + " and the ".join(reached)
             raise BenchError(f"{element(line)[0]} in {top} reaches {where}, which the model cannot place")
@@ -196,7 +206,7 @@ def levels(band, vdd):
     return "\n".join(f"v{net} {net} 0 {high.get(net, 0)}" for net in nets)
 
 
-RAILS = {"VDD": "vdd", "VSS": "0", "VB_GM": "vb_gm", "EN_1G9": "en_1g9", "EN_2G4": "en_2g4",
+RAILS = {"VDD": "vdd", "VSS": "0", "VSS_RF": "0", "VB_GM": "vb_gm", "EN_1G9": "en_1g9", "EN_2G4": "en_2g4",
          "EN_3G5": "en_3g5", "EN_5G2": "en_5g2", "IB_DET": "ib_det", "DET_EN": "det_en", "DET_EN_N": "det_en_n",
          "BUF_LO_EN": "buf_lo_en", "BUF_HI_EN": "buf_hi_en"}
 
@@ -273,8 +283,9 @@ cchain_driven_pad chain_driven 0 50f
 {circuit.instance("gate_chain", "xchain_driven", amplifier_nets | {"RFIN": "chain_driven", "LG_OUT": "lg_driven"})}
 ichain 0 lg_driven dc 0 ac 1
 
-* degeneration alone
-{circuit.instance("degeneration", "xdeg_probe", RAILS | {"DEG": "deg_probe"})}
+* degeneration alone, with the bondwire on VSS_RF
+{circuit.instance("degeneration", "xdeg_probe", RAILS | {"DEG": "deg_probe", "VSS_RF": "vss_rf"})}
+.include "{BONDWIRE}"
 ideg 0 deg_probe dc 0 ac 1
 
 * transconductor, DC through chokes to its coil and to the cascode bank
@@ -333,7 +344,8 @@ vtone_high tone_mid 0 dc 0 sin(0 {volts:.6g} {tones[1]:.9g})
 rtone tone_emf rfin 50
 cpad_in rfin 0 50f
 
-xamplifier rfin load_lo load_hi vb_gm en_1g9 en_2g4 en_3g5 en_5g2 vdd 0 aster_amplifier
+xamplifier rfin load_lo load_hi vb_gm en_1g9 en_2g4 en_3g5 en_5g2 vdd 0 vss_rf aster_amplifier
+.include "{BONDWIRE}"
 xbuffer load_lo load_hi vb_sf_lo vb_sf_hi vb_sk_lo vb_sk_hi out_int rfout vdd 0 lna_buffer
 {output_side(circuit)}
 rload rfout 0 50
@@ -376,7 +388,8 @@ vout rfout 0 dc 0 ac 0 portnum 2 z0 50
 cpad_out rfout 0 50f
 ctester test_out 0 10p
 rtester test_out 0 1meg
-xdut rfin rfout test_out iref band1 band0 test step rst_n vdd 0 aster_bank
+xdut rfin rfout test_out iref band1 band0 test step rst_n vdd 0 vss_rf aster_bank
+.include "{BONDWIRE}"
 
 .control
 set wr_vecnames

@@ -19,7 +19,7 @@ ren_3g5 en_3g5 VSS 1k
 ren_5g2 en_5g2 VSS 1k
 
 * the amplifier that VB_GM biases, with its source
-xamplifier rfin load_lo load_hi VB_GM en_1g9 en_2g4 en_3g5 en_5g2 VDD VSS aster_amplifier
+xamplifier rfin load_lo load_hi VB_GM en_1g9 en_2g4 en_3g5 en_5g2 VDD VSS VSS aster_amplifier
 rsource rfin VSS 50
 cpad_in rfin VSS 50f
 .ends replica_loop
@@ -55,7 +55,8 @@ rload rfout 0 50
 cpad_out rfout 0 50f
 ctester test_out 0 10p
 rtester test_out 0 1meg
-xdut rfin rfout test_out iref band1 band0 test step rst_n vdd 0 aster_bank
+xdut rfin rfout test_out iref band1 band0 test step rst_n vdd 0 vss_rf aster_bank
+.include vss_rf_bondwire.sp
 
 * KLU breaks .noise, add no .noise to this deck
 .options klu

@@ -38,7 +38,8 @@ cpad_out rfout 0 50f
 ctester test_out 0 10p
 rtester test_out 0 1meg
 
-xdut rfin rfout test_out iref band1 band0 test step rst_n vdd 0 aster_bank
+xdut rfin rfout test_out iref band1 band0 test step rst_n vdd 0 vss_rf aster_bank
+.include vss_rf_bondwire.sp
 
 * KLU breaks .noise, add no .noise to this deck
 .options klu

@@ -7,18 +7,19 @@
 .include lna_detector.sp
 * each testbench includes a view of lna_sequencer from build/
 
-.subckt aster_amplifier RFIN LOAD_LO LOAD_HI VB_GM EN_1G9 EN_2G4 EN_3G5 EN_5G2 VDD VSS
+.subckt aster_amplifier RFIN LOAD_LO LOAD_HI VB_GM EN_1G9 EN_2G4 EN_3G5 EN_5G2 VDD VSS VSS_RF
 
 * gate coil chain, each coil Q 10 at the lowest and highest band it carries
 xlg_d RFIN N1 coil l=3.4n f_low=1.9g f_high=1.9g
 xlg_c N1 N2 coil l=2.8n f_low=1.9g f_high=2.4g
 xlg_b N2 N3 coil l=1.7n f_low=1.9g f_high=3.5g
 xlg_a N3 LG_OUT coil l=2.0n f_low=1.9g f_high=5.2g
-xswitch RFIN N1 N2 N3 EN_5G2 EN_3G5 EN_2G4 VSS lna_input_switch
+xswitch RFIN N1 N2 N3 EN_5G2 EN_3G5 EN_2G4 VSS_RF lna_input_switch
 
 * transconductor and degeneration
-xgm LG_OUT CASC DEG VB_GM VSS lna_gm
-xls DEG VSS coil l=0.5n f_low=1.9g f_high=5.2g
+xgm LG_OUT CASC DEG VB_GM VSS_RF lna_gm
+* 0.5 nH in all with the 0.3 nH bondwire on VSS_RF, which the application circuit prescribes
+xls DEG VSS_RF coil l=0.2n f_low=1.9g f_high=5.2g
 
 * cascode bank and loads
 xcascode CASC LOAD_LO LOAD_HI EN_1G9 EN_2G4 EN_3G5 EN_5G2 CAP_LO_EN CAP_HI_EN VDD VSS lna_cascode_bank
@@ -30,8 +31,10 @@ xl_lo TANK LOAD_LO coil l=3n f_low=1.9g f_high=2.4g
 xl_hi TANK LOAD_HI coil l=2n f_low=3.5g f_high=5.2g
 * Each tank is damped to bring S21 down to 15 to 17 dB at tt, because the followers' current into 50 ohm
 * limits the output swing and a gain near 24 dB put IIP3 below -15 dBm. They carry no DC.
+* The high band one is shorter, because the lossless VSS_RF bondwire took loss out of the degeneration
+* and gave the 5.2 GHz state 0.7 dB more gain, which put IIP3 below -15 dBm at ss_cold.
 xrq_lo TANK LOAD_LO VSS rppd w=2u l=2.7u
-xrq_hi TANK LOAD_HI VSS rppd w=1u l=3.85u
+xrq_hi TANK LOAD_HI VSS rppd w=1u l=2.3u
 
 * tank supply
 * 50 ohm from VDD rests the tanks about 0.2 V lower, and the tone's rectified current lowers them further.
@@ -44,14 +47,14 @@ xcfeed_c TANK VSS cap_cmim w=58u l=58u
 xcfeed_d TANK VSS cap_cmim w=58u l=58u
 
 * wiring between blocks
-xwire_rfin RFIN VSS cparasitic c=20f
-xwire_lgout LG_OUT VSS cparasitic c=10f
+xwire_rfin RFIN VSS_RF cparasitic c=20f
+xwire_lgout LG_OUT VSS_RF cparasitic c=10f
 .ends aster_amplifier
 
-.subckt aster_bank RFIN RFOUT TEST_OUT IREF BAND1 BAND0 TEST STEP RST_N VDD VSS
+.subckt aster_bank RFIN RFOUT TEST_OUT IREF BAND1 BAND0 TEST STEP RST_N VDD VSS VSS_RF
 
 * gate chain, transconductor, cascode bank and loads
-xamplifier RFIN LOAD_LO LOAD_HI VB_GM EN_1G9 EN_2G4 EN_3G5 EN_5G2 VDD VSS aster_amplifier
+xamplifier RFIN LOAD_LO LOAD_HI VB_GM EN_1G9 EN_2G4 EN_3G5 EN_5G2 VDD VSS VSS_RF aster_amplifier
 
 * output followers
 xbuffer LOAD_LO LOAD_HI VB_SF_LO VB_SF_HI VB_SK_LO VB_SK_HI OUT_INT RFOUT VDD VSS lna_buffer
@@ -62,10 +65,13 @@ xdetector OUT_INT IB_DET DET_EN DET_EN_N TEST_OUT VDD VSS lna_detector
 xsequencer BAND1 BAND0 TEST STEP RST_N EN_1G9 EN_2G4 EN_3G5 EN_5G2 BUF_LO_EN BUF_HI_EN DET_EN DET_EN_N VDD VSS lna_sequencer
 
 * supply decoupling, 20 pF
-xdecap_a VDD VSS cap_cmim w=58u l=58u
-xdecap_b VDD VSS cap_cmim w=58u l=58u
-xdecap_c VDD VSS cap_cmim w=58u l=58u
-xdecap_d VDD VSS cap_cmim w=58u l=58u
+* The supply and ground bondwires resonate with it near 1 GHz. 8 ohm in series, near the square root of
+* their 1.3 nH over 20 pF, holds that resonance at a Q near 1.
+xrdecap VDD DECAP VSS rsil w=20u l=22u
+xdecap_a DECAP VSS cap_cmim w=58u l=58u
+xdecap_b DECAP VSS cap_cmim w=58u l=58u
+xdecap_c DECAP VSS cap_cmim w=58u l=58u
+xdecap_d DECAP VSS cap_cmim w=58u l=58u
 
 * wiring between blocks
 xwire_outint OUT_INT VSS cparasitic c=15f

@@ -31,21 +31,33 @@ def test_wiring_falls_to_its_block_port():
 
 
 def test_a_changed_coil_reaches_the_model(tmp_path):
-    path = copy_of_top(tmp_path, lambda text: text.replace("xls DEG VSS coil l=0.5n", "xls DEG VSS coil l=1.5n"))
+    path = copy_of_top(tmp_path, lambda text: text.replace("xls DEG VSS_RF coil l=0.2n", "xls DEG VSS_RF coil l=1.5n"))
     assert "l=1.5n" in model_bench.Circuit(path).groups["degeneration"][1]
 
 
 def test_wiring_on_casc_fails(tmp_path):
     path = copy_of_top(tmp_path, lambda text: text.replace(
-        "xwire_lgout LG_OUT VSS cparasitic c=10f", "xwire_lgout LG_OUT VSS cparasitic c=10f\nxwire_casc CASC VSS cparasitic c=10f"))
+        "xwire_lgout LG_OUT VSS_RF cparasitic c=10f", "xwire_lgout LG_OUT VSS_RF cparasitic c=10f\nxwire_casc CASC VSS cparasitic c=10f"))
     with pytest.raises(model_bench.BenchError, match="CASC"):
         model_bench.Circuit(path)
 
 
 def test_wiring_across_two_blocks_fails(tmp_path):
     path = copy_of_top(tmp_path, lambda text: text.replace(
-        "xwire_lgout LG_OUT VSS cparasitic c=10f", "xwire_lgout LG_OUT DEG cparasitic c=10f"))
+        "xwire_lgout LG_OUT VSS_RF cparasitic c=10f", "xwire_lgout LG_OUT DEG cparasitic c=10f"))
     with pytest.raises(model_bench.BenchError, match="gate_chain and the degeneration"):
+        model_bench.Circuit(path)
+
+
+def test_decoupling_between_the_supplies_is_left_out():
+    lines = [line for _, text in model_bench.Circuit().groups.values() for line in text.splitlines()]
+    assert not [line for line in lines if line.startswith(("xrdecap", "xdecap"))]
+
+
+def test_wiring_on_a_net_of_its_own_fails(tmp_path):
+    path = copy_of_top(tmp_path, lambda text: text.replace(
+        "xwire_outint OUT_INT VSS cparasitic c=15f", "xwire_outint OUT_INTERNAL VSS cparasitic c=15f"))
+    with pytest.raises(model_bench.BenchError, match="xwire_outint in aster_bank reaches no block port"):
         model_bench.Circuit(path)
 
 
