@@ -282,9 +282,9 @@ def lna_gm():
     b.metal(M2, bottom_pad.left, bottom_pad.bottom - 0.5, bottom_pad.right, bottom_pad.top)
     b.label("VB_GM", M2, bottom_pad.left, bottom_pad.bottom - 0.5, bottom_pad.right, bottom_pad.top)
 
-    # substrate return strapped up to Metal3 along the ring's bottom, below DEG, for the VSS_RF bondwire
+    # substrate ties strapped up to Metal3 along the ring's bottom, beside DEG, for the return through VSS_RF
     b.stack(guard.left + 0.2, guard.bottom + 0.17, guard.right - 0.2, guard.bottom + 0.61, M1, M3)
-    b.label("VSS_RF", M3, guard.left + 0.2, guard.bottom + 0.17, guard.right - 0.2, guard.bottom + 0.61)
+    b.label("VSS", M3, guard.left + 0.2, guard.bottom + 0.17, guard.right - 0.2, guard.bottom + 0.61)
     return b
 
 
