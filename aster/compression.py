@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from aster.records import RecordError, grid, read_figures
+from aster.records import RecordError, grid, read_figures, read_seconds
 
 FIGURES = ("source_dbm", "out_dbm", "gain_db")
 RUN = re.compile(r"^(?P<corner>.+)_tone_dbm_(?P<level>-?[0-9.]+)$")
@@ -156,7 +156,7 @@ def main(argv=None):
     if arguments.document:
         seconds = "an unrecorded time"
         if arguments.time and Path(arguments.time).exists():
-            seconds = f"{float(Path(arguments.time).read_text().split()[0]):.0f} s"
+            seconds = f"{read_seconds(Path(arguments.time)):.0f} s"
         status = None
         if arguments.status and Path(arguments.status).exists():
             code = Path(arguments.status).read_text().strip()

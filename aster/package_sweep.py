@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from aster.records import RecordError, grid, read_figures
+from aster.records import RecordError, grid, read_figures, read_seconds
 
 BANDS = {"1g9": "1.9 GHz", "2g4": "2.4 GHz", "3g5": "3.5 GHz", "5g2": "5.2 GHz"}
 RUN = re.compile(r"^(?P<corner>.+)_vss_bondwire_(?P<henry>[0-9.]+)(?P<unit>n?)$")
@@ -99,8 +99,10 @@ def document(rows, missed, broken, largest, corners, inductances, command, commi
     if broken:
         failed += ["", "The following points gave no figures, and no inductance above them counts as holding.", ""]
         failed += [f"- {corner}, {henry:g} nH: {cause}" for corner, henry, cause in broken]
-    if status:
-        failed += ["", f"signoff sim ended with: {status}"]
+    if status and missed:
+        failed += ["", f"signoff sim ended with {status}, as it does when a point misses a row."]
+    elif status:
+        failed += ["", f"signoff sim ended with {status} although no point missed a row, so the run is in doubt."]
     lines = [
         "Package sweep",
         "=============",
@@ -160,17 +162,17 @@ def main(argv=None):
         print(f"no figures: {corner} {henry:g} nH: {cause}")
     for corner in corners:
         print(f"largest: {corner} {largest[corner]:g} nH" if corner in largest else f"largest: {corner} none")
+    status = None
+    if arguments.status and Path(arguments.status).exists():
+        code = Path(arguments.status).read_text().strip()
+        status = None if code == "0" else f"exit status {code}"
     if arguments.document:
         seconds = "an unrecorded time"
         if arguments.time and Path(arguments.time).exists():
-            seconds = f"{float(Path(arguments.time).read_text().split()[0]):.0f} s"
-        status = None
-        if arguments.status and Path(arguments.status).exists():
-            code = Path(arguments.status).read_text().strip()
-            status = None if code == "0" else f"exit status {code}"
+            seconds = f"{read_seconds(Path(arguments.time)):.0f} s"
         Path(arguments.document).write_text(document(rows, missed, broken, largest, corners, inductances,
                                                      arguments.command, arguments.commit, seconds, status))
-    return 1 if broken else 0
+    return 1 if broken or (status and not missed) else 0
 
 
 if __name__ == "__main__":

@@ -34,3 +34,14 @@ def grid(header, body):
     lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in body]
     lines.append(rule)
     return lines
+
+
+def read_seconds(path):
+    """The wall time that /usr/bin/time -f '%e' wrote, after any line it adds on a failed command."""
+    lines = path.read_text().split("\n")
+    for line in reversed(lines):
+        try:
+            return float(line.strip())
+        except ValueError:
+            continue
+    raise RecordError(f"{path} holds no time")

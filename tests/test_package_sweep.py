@@ -1,4 +1,6 @@
-from aster import package_sweep
+import pytest
+
+from aster import package_sweep, records
 
 GOOD = {"k_min": 3.0, "k_min_ghz": 5.2, "s11": -15.0, "s21": 15.0}
 
@@ -40,3 +42,12 @@ def test_a_low_s21_and_a_poor_match_are_misses(tmp_path):
     _, missed, _, largest = package_sweep.sweep(tmp_path, ["tt"], [0.0])
     assert "S21 9.50 dB" in missed[0][2] and "S11 -9.00 dB" in missed[0][2]
     assert largest == {}
+
+
+def test_the_time_of_a_failed_command_is_read(tmp_path):
+    path = tmp_path / "time"
+    path.write_text("Command exited with non-zero status 1\n119.87\n")
+    assert records.read_seconds(path) == 119.87
+    path.write_text("Command terminated by signal 9\n")
+    with pytest.raises(records.RecordError):
+        records.read_seconds(path)
