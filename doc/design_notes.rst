@@ -191,3 +191,45 @@ The fault that takes the C_LO switch's gate feed from the 2.4 GHz enable stopped
 The fault aimed at a model row was first a slip in the low band sink reference of lna_bias, ten pmos fingers instead of 25, which runs the sink near 2.2 mA. Before the sinks followed the follower current, it took iip3_1g9 to -16.35 dBm at tt. With the new sinks it moved iip3_1g9 only from -8.14 to -9.78 dBm, and a sink reference of two fingers, which did fail the row, also took 4 dB of S21. The planted fault is now a low band damping resistor drawn 27 um long instead of 2.7 um. In signoff sim of the model testbench at tt on a copy of the project, the gain at 2.4 GHz rose from 15.5 to 20.3 dB and iip3_2g4 fell from -8.89 to -15.67 dBm, while no band row has an upper limit on S21.
 
 A compression testbench first stopped in signoff with the message that its deck never uses {tone_dbm}. The level was read in an expression with a space after a comma, pow(10, tone_dbm/10), on a .param line that set two parameters. The expression is now written without the space, as the stress testbench writes it.
+
+Supply and ground bondwires
+---------------------------
+
+Every band testbench ties VDD and VSS to ideal nodes. The package testbench puts bare bondwires in series with them, 1 nH on VDD and a swept inductance on VSS. On commit 51f538d, where everything returned through one VSS pin and the tanks hung on VDD, it gave the least Rollett K below in the 1.9 and 5.2 GHz states at tt. These were signoff sim runs of the package testbench, with its device line changed to the pins of that commit, on a copy of commit 51f538d with the drawn blocks extracted.
+
+============================  =========  ========  ========  =========
+VSS bondwire                  0.05 nH    0.1 nH    0.2 nH    0.3 nH
+============================  =========  ========  ========  =========
+K, 1.9 GHz state              2.27       1.48      0.01      -1.09
+K, 5.2 GHz state              1.71       1.00      0.26      -0.77
+S11 over the 5.2 GHz band     -12.8 dB   -9.7 dB   -6.4 dB   -4.7 dB
+============================  =========  ========  ========  =========
+
+Two loops closed K. The first is the supply resonance. The 1.3 nH of the two bondwires resonate with the 20 pF of supply decoupling at 0.99 GHz, and the least K of the 1.9 GHz state sat at 1.0 GHz from 0.1 nH on, and that of every state at 0.3 nH, because the tanks and the followers rode on that VDD. The same copy with 8 ohm of rsil in series with the decoupling, near the square root of 1.3 nH over 20 pF, gave K of 10.0, 4.0, 1.9 and 1.5 in the 1.9 GHz state, with the least K at 10 GHz from 0.1 nH on.
+
+The second loop is the shared ground wire. M0's source current left through Ls and then through the VSS bondwire, which also carried the load current from the tanks' decoupling and the tank switches and the output current from the followers' sinks. The output current thus set a voltage in series with Ls, which fed the output back into the input loop. With the damping in place the 5.2 GHz state still fell to a K of 0.12 and an S11 of -11.5 dB at 0.3 nH, with the least K at 6.2 GHz.
+
+The top cell now has a pin VSS_RF for the return of Ls, M0's substrate ties, the input switch bodies and the wiring capacitance of RFIN and LG_OUT, and the datasheet prescribes a bondwire of 0.3 nH on it as part of the degeneration. The lumped Ls is 0.2 nH, so that the band testbenches, which carry the prescribed bondwire, keep 0.5 nH in all. The supply decoupling carries its 8 ohm. The table compares the two ground arrangements on the present circuit, from the package testbench at tt on copies of commit 54f5dc7. The one-pin copy joins VSS_RF to VSS on the die and has a lumped Ls of 0.5 nH.
+
+===================================  =========  ========  ========  ========  ========
+VSS bondwire                         0.05 nH    0.1 nH    0.2 nH    0.3 nH    0.5 nH
+===================================  =========  ========  ========  ========  ========
+K, 5.2 GHz state, one pin            3.94       2.49      1.40      0.88      0.41
+S11, 5.2 GHz band, one pin           -14.3 dB   -12.0 dB  -9.0 dB   -7.1 dB   -4.9 dB
+K, 5.2 GHz state, VSS_RF             11.6       8.43      5.74      4.48      2.94
+S11, 5.2 GHz band, VSS_RF            -19.5 dB   -19.6 dB  -19.5 dB  -19.1 dB  -18.2 dB
+===================================  =========  ========  ========  ========  ========
+
+A copy with the one-pin circuit's 0.8 nH of degeneration but the VSS_RF return, a lumped Ls of 0.5 nH with the 0.3 nH bondwire, gave an S11 of -12.1 dB and a K of 3.83 in the 5.2 GHz state at 0.3 nH on VSS, against -7.1 dB and 0.88 on one pin. The longer degeneration alone takes S11 from -19.1 to -12.1 dB, and the output current in the shared wire takes it on to -7.1 dB and K below 1.
+
+The tank feed of the stress fix already holds the tanks away from VDD, so the supply resonance no longer shows in K on this circuit. Without the 8 ohm the VSS_RF copy gave 4.58 against 4.48 at 0.3 nH and the one-pin copy 0.85 against 0.88. The damping stays, because the package model has no resistance across its bondwires and the resonance still rings on VDD. What remains of the loop is the load current in the VSS bondwire. With the cascode bank's ground or the followers' ground taken to the board in a copy, K in the 5.2 GHz state at 0.5 nH rose from 2.94 to 8.54 and to 6.27. The package rows hold at every corner in the sign-off run, and the sweep of the VSS bondwire is recorded in the package sweep note.
+
+Gain at 5.2 GHz with the VSS_RF bondwire
+----------------------------------------
+
+The lumped coil model gives Ls a Q of 10, while the prescribed bondwire is lossless. Moving 0.3 nH of the 0.5 nH from the coil to the bondwire took about 1 ohm out of the degeneration at 5.2 GHz, and S21 at 5.2 GHz rose by 0.7 dB at tt. In signoff sim of the model testbench at ss_cold, iip3_5g2 fell from -14.73 dBm in the sign-off run of commit e93f2ef to -15.80 dBm, below the specification's -15 dBm. The damping resistor across the high band coil was shortened from 3.85 um to 3.2, 2.7 and 2.3 um in copies of the project, which gave iip3_5g2 of -15.39, -14.95 and -14.50 dBm at ss_cold, and NF at 5.2 GHz of 3.41, 3.43 and 3.46 dB and S21 at 5.2 GHz of 14.92, 14.56 and 14.18 dB at ss_hot. The resistor is now 2.3 um long. In the sign-off run of commit 01793de iip3_5g2 was -14.52 dBm at ss_cold and NF at 5.2 GHz 3.46 dB at ss_hot, and S21 at 3.5 GHz was 15.10 dB at tt against 15.86 dB on commit e93f2ef.
+
+The model and the VSS_RF bondwire
+---------------------------------
+
+The model bench measures the transconductor with M0's body at ground and the gate chain with the input switch bodies at ground, and it takes the degeneration as one impedance from DEG, the lumped coil with the bondwire. In the circuit both bodies sit at the die's end of the bondwire, where the source current sets a voltage, and the transistor runs see that coupling while the block runs do not. The model's S21 now lies 0.63 to 0.71 dB below the transistors over the four corners of the sign-off run of commit 01793de, against 0.07 dB at most before, within the row's 1 dB. At ss_cold and 5.2 GHz, copies of commit 54f5dc7 with M0's body or the input switch bodies taken to the board ground brought the transistors' S21 from 16.54 dB to 16.30 and 16.10 dB, against the model's 15.83 dB, so the switch bodies carry about two thirds of the difference. The IIP3 rows rest on the transistor two-tone of the same bench, which carries the bondwire and both bodies as the circuit does.

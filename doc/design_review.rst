@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work for faults that could be shown by a worked case, and again after the first cut (R11 to R16). Row M1 was found by the model bench and not by a review. The change of the test sequencer to a two-bit counter was reviewed by one reviewer who read only the specification and the changed plan (S2 to S10). The change that rests the off cascode and follower gates out of accumulation was reviewed in the same way (A1 to A3). The first release was read again as netlists and run outside the project's testbenches (R17 to R24), and the plan of the second release was reviewed by one reviewer (G1 to G5). G1 to G3 and G5 concern gain control, which is not built yet, and are not listed here. This table keeps each finding, the fix that the design carries, and the run that covers it. A run listed as not made yet has not been made.
+The plan was reviewed before design work for faults that could be shown by a worked case, and again after the first cut (R11 to R16). Row M1 was found by the model bench and not by a review. The change of the test sequencer to a two-bit counter was reviewed by one reviewer who read only the specification and the changed plan (S2 to S10). The change that rests the off cascode and follower gates out of accumulation was reviewed in the same way (A1 to A3). The first release was read again as netlists and run outside the project's testbenches (R17 to R25), the plan of the second release was reviewed by one reviewer (G1 to G5), and its package section by another (P1 to P5). G1 to G3 and G5 concern gain control, which is not built yet, and are not listed here. This table keeps each finding, the fix that the design carries, and the run that covers it. A run listed as not made yet has not been made.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,33 @@ The plan was reviewed before design work for faults that could be shown by a wor
      - medium
      - The sequencer's logic runs event-driven in the function testbench. Larger step bounds were tried and not taken.
      - The run times in the design notes. In the sign-off run of commit e93f2ef the function testbench took 13.2 to 17.8 minutes a corner against the 10 minutes planned, which signoff/pending lists, and CI took 26.0 minutes.
+   * - R25
+     - With 1 nH on VDD and a ground inductance of 0.05 to 0.3 nH on the one VSS pin, K fell from 2.28 to -1.02 in the 1.9 GHz state, with its dip at 1.0 GHz, and from 1.71 to -0.69 in the 5.2 GHz state, with its dip at 5.5 to 5.8 GHz. S11 at 5.2 GHz rose to -4.7 dB.
+     - high
+     - A package model in the datasheet and a package testbench with K, S21 and S11 rows in every band state. The return pin VSS_RF of P1, and 8 ohm in series with the 20 pF of supply decoupling. The design notes trace the 1.0 GHz dip to the supply resonance and the other to the shared ground wire.
+     - The package rows at every corner. In the sign-off run of commit 01793de the least K was 3.88 (5.2 GHz, ff_cold), S21 at least 13.95 dB (3.5 GHz, ss_hot) and S11 at worst -15.99 dB (1.9 GHz, ff_cold). The fault that returns Ls to VSS, which the band rows pass, failed package_s11_5g2 in the same run.
+   * - P1
+     - With one VSS pin the load current and the tank switch returns flow in the wire that is in series with Ls, so no decoupling brings K above 1.2 in the 5.2 GHz state beyond 0.09 nH.
+     - high
+     - VSS_RF carries Ls, M0's substrate ties, the input switch bodies and the input wiring capacitance. VSS keeps the cascode bank, the tanks, the followers, the bias, the detector and the sequencer.
+     - The package rows at every corner, and make package-sweep, which held every row up to 1 nH on VSS at tt and up to 0.8 nH at ss_cold on commit 8317673. On copies of commit 54f5dc7 at tt and 0.3 nH, K in the 5.2 GHz state was 4.48 with VSS_RF and 0.88 with VSS_RF joined to VSS.
+   * - P2
+     - The extra source inductance explains only part of the measured S11, and a shorter Ls to cure it fails s11_5g2 in the band testbench.
+     - medium
+     - The degeneration stays 0.5 nH in both testbenches, and the design notes name the coupling through the shared wire as the cause.
+     - s11_5g2 and package_s11_5g2 at every corner, at worst -18.41 and -17.97 dB (ss_cold) in the sign-off run of commit 01793de. On copies of commit 54f5dc7 at tt and 0.3 nH on VSS, 0.8 nH of degeneration with the VSS_RF return gave -12.1 dB, and the one pin gave -7.1 dB.
+   * - P3
+     - A return wire counts as part of Ls only with its own pin and a length within Ls. A 1 nH wire gives S11 of -9.2 dB at the fast corner.
+     - medium
+     - The datasheet prescribes 0.3 nH on VSS_RF, the lumped Ls is 0.2 nH, and every testbench that runs the top cell carries the bondwire.
+     - The s11 rows in the band testbenches and the package rows at every corner.
+   * - P4
+     - The package S21 at 1.9 GHz had less than 1 dB of corner margin, and undamping the tanks for the output match would make the MIM corners cost more.
+     - medium
+     - The tanks keep their damping. The output match comes from the series resistor and the sinks that follow the follower current.
+     - package_s21_1g9 to package_s21_5g2, at 1.9 GHz 14.17 dB at ss_hot and 15.19 dB at ff_cold in the sign-off run of commit 01793de, and at least 13.95 dB in any state.
+   * - P5
+     - The first measurement had 1 kohm across the VDD bondwire, which a bare package model does not have.
+     - low
+     - The package model is bare inductors, and the supply decoupling carries 8 ohm of rsil in series.
+     - The package K rows at every corner. On a copy of commit 51f538d the damping alone raised K in the 1.9 GHz state at 0.3 nH from -1.09 to 1.49.
