@@ -15,19 +15,19 @@ Running
 Results
 -------
 
-One run on commit e40724a, at tone levels of -40, -24, -21, -19, -17, -14, -10 dBm, which took 1093 s.
+One run on commit 4cf1b35, at tone levels of -40, -24, -21, -19, -17, -14, -10 dBm, which took 1300 s.
 
-========  ========  =========  ================  =================  ======================
-Corner    Band      Gain (dB)  Input P1dB (dBm)  Output P1dB (dBm)  Saturated output (dBm)
-========  ========  =========  ================  =================  ======================
-tt        1.9 GHz   15.21      -18.50            -4.30              -1.50
-tt        2.4 GHz   15.54      -18.89            -4.35              -1.26
-tt        3.5 GHz   15.87      -20.14            -5.27              -1.27
-tt        5.2 GHz   16.20      -22.88            -7.68              -2.38
-ss_hot    1.9 GHz   13.88      -19.67            -6.79              -3.25
-ss_hot    2.4 GHz   14.44      -20.20            -6.76              -2.76
-ss_hot    3.5 GHz   14.33      -21.02            -7.69              -2.70
-ss_hot    5.2 GHz   14.41      -23.37            -9.95              -3.75
-========  ========  =========  ================  =================  ======================
+======  =======  =========  ================  =================  ======================
+Corner  Band     Gain (dB)  Input P1dB (dBm)  Output P1dB (dBm)  Saturated output (dBm)
+======  =======  =========  ================  =================  ======================
+tt      1.9 GHz  15.13      -18.40            -4.27              -1.47
+tt      2.4 GHz  15.58      -18.93            -4.35              -1.24
+tt      3.5 GHz  15.11      -19.29            -5.18              -1.39
+tt      5.2 GHz  15.57      -22.11            -7.54              -2.48
+ss_hot  1.9 GHz  13.79      -19.55            -6.76              -3.23
+ss_hot  2.4 GHz  14.47      -20.25            -6.78              -2.75
+ss_hot  3.5 GHz  13.69      -20.43            -7.74              -2.89
+ss_hot  5.2 GHz  14.08      -22.97            -9.89              -3.84
+======  =======  =========  ================  =================  ======================
 
 No run failed.

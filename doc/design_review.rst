@@ -216,7 +216,7 @@ The plan was reviewed before design work for faults that could be shown by a wor
      - With one VSS pin the load current and the tank switch returns flow in the wire that is in series with Ls, so no decoupling brings K above 1.2 in the 5.2 GHz state beyond 0.09 nH.
      - high
      - VSS_RF carries Ls, M0's substrate ties, the input switch bodies and the input wiring capacitance. VSS keeps the cascode bank, the tanks, the followers, the bias, the detector and the sequencer.
-     - The package rows at every corner, and make package-sweep, which held every row up to 1 nH on VSS at tt and up to 0.8 nH at ss_cold on commit 8317673. On copies of commit 54f5dc7 at tt and 0.3 nH, K in the 5.2 GHz state was 4.48 with VSS_RF and 0.88 with VSS_RF joined to VSS.
+     - The package rows at every corner, and make package-sweep, which held every row up to 1 nH on VSS at tt and up to 0.8 nH at ss_cold on commit 4cf1b35. On copies of commit 54f5dc7 at tt and 0.3 nH, K in the 5.2 GHz state was 4.48 with VSS_RF and 0.88 with VSS_RF joined to VSS.
    * - P2
      - The extra source inductance explains only part of the measured S11, and a shorter Ls to cure it fails s11_5g2 in the band testbench.
      - medium

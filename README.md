@@ -8,7 +8,7 @@ aster-bank is a reconfigurable low-noise amplifier IP for IHP SG13G2 that covers
           +-- SW_D --+-- SW_C --+-- SW_B --+        lna_input_switch, one switch on at a time
           |          |          |          |
 RFIN --+--+- LG_D -- N1 - LG_C -- N2 - LG_B -- N3 - LG_A -- Cin -- M0 gate           lna_gm
-                                                              M0 drain = CASC, source - Ls - VSS
+                                                              M0 drain = CASC, source - Ls - VSS_RF
 CASC -+- M4 (1.9) -+- LOAD_LO (L_LO, C_LO switched) -- follower LO --+
       +- M3 (2.4) -+                                                  +-- OUT_INT -- Cout -- RFOUT
       +- M2 (3.5) -+- LOAD_HI (L_HI, C_HI switched) -- follower HI --+        lna_buffer
@@ -26,40 +26,43 @@ lna_sequencer: BAND[1:0], TEST, STEP, RST_N -> enables
 
 ## Results
 
-Three runs give the figures below. The extracted columns come from one whole run of .ci/run, which calls `make check`, on a clean clone of commit e93f2ef, in which lna_gm, lna_cascode_bank and lna_buffer were extracted from their layout and the other blocks ran on the schematic. The model column gives the Python model's own figures at tt from the model testbench of the same run. The schematic column comes from `signoff sim` of every testbench at tt without mismatch samples, on build/schematic/aster_bank.toml, the configuration that `make schematic-table` writes with every block on the schematic, on commit e93f2ef. The coils and the fixed tank capacitors were tuned on the extracted core, and the schematic lacks the wiring capacitance of the drawn blocks, so the two columns differ. The typical corner is tt (1.2 V, 27 C). The worst corner is the worst of tt, ss_hot, ss_cold and ff_cold.
+Three runs give the figures below. The extracted columns come from one whole run of `make check`, the test that .ci/run calls, in the working tree of commit 01793de, in which lna_gm, lna_cascode_bank and lna_buffer were extracted from their layout and the other blocks ran on the schematic. Commit 54f5dc7 after it only gave lna_gm's ground port back its name VSS, which changes no connection. The model column gives the Python model's own figures at tt from the model testbench of the same run. The schematic column comes from `signoff sim` of every testbench at tt without mismatch samples, on build/schematic/aster_bank.toml, the configuration that `make schematic-table` writes with every block on the schematic, on commit 4cf1b35, whose circuits are those of 54f5dc7. The coils and the fixed tank capacitors were tuned on the extracted core, and the schematic lacks the wiring capacitance of the drawn blocks, so the two columns differ. The typical corner is tt (1.2 V, 27 C). The worst corner is the worst of tt, ss_hot, ss_cold and ff_cold.
 
 | Row | Limit | Model, tt | Schematic, tt | Extracted, tt | Extracted, worst corner | Status |
 |---|---|---|---|---|---|---|
-| S21 at 1.9, 2.4, 3.5, 5.2 GHz | at least 10 dB | 15.2, 15.5, 15.9, 16.3 dB | 13.8, 14.0, 13.8, 13.5 dB | 15.2, 15.5, 15.9, 16.3 dB | 13.9, 14.5, 14.4, 14.5 dB at ss_hot | met |
-| S11 over each band | at most -10 dB | | -15.8, -19.7, -18.6, -14.8 dB | -19.0, -20.6, -22.6, -17.0 dB | -18.99 dB (1.9 GHz, tt), -13.7 dB (5.2 GHz, ss_hot) | met |
-| NF at 1.9 and 2.4 GHz | at most 4 dB | 2.16, 2.34 dB | 2.67, 2.93 dB | 2.19, 2.38 dB | 2.57, 2.89 dB at ss_hot | met |
-| NF at 3.5 GHz | at most 4.5 dB | 2.41 dB | 3.13 dB | 2.45 dB | 3.02 dB at ss_hot | met |
-| NF at 5.2 GHz | at most 5 dB | 2.84 dB | 3.81 dB | 2.90 dB | 3.58 dB at ss_hot | met |
-| NF at 1.9 GHz, stretch | 3 dB | 2.16 dB | 2.67 dB | 2.19 dB | 2.57 dB at ss_hot | stretch met |
-| Rollett K, least over 0.1 to 10 GHz | above 1 | | 168, 92.9, 34.5, 13.2 | 221, 123, 35.0, 10.9 | 10.8 (5.2 GHz, ss_cold) | met |
-| Power, worst band | at most 14 mW | | 13.31 mW | 13.31 mW | tt only | met |
+| S21 at 1.9, 2.4, 3.5, 5.2 GHz | at least 10 dB | 15.3, 15.6, 14.9, 15.0 dB | 13.8, 14.1, 13.2, 13.0 dB | 15.1, 15.6, 15.1, 15.6 dB | 13.9, 14.5, 13.7, 14.2 dB at ss_hot | met |
+| S11 over each band | at most -10 dB | | -13.9, -16.6, -16.2, -15.6 dB | -18.8, -23.7, -21.4, -19.3 dB | -17.2 dB (1.9 GHz, ff_cold), -18.4 dB (5.2 GHz, ss_cold) | met |
+| NF at 1.9 and 2.4 GHz | at most 4 dB | 2.14, 2.32 dB | 2.63, 2.87 dB | 2.16, 2.33 dB | 2.54, 2.83 dB at ss_hot | met |
+| NF at 3.5 GHz | at most 4.5 dB | 2.43 dB | 3.08 dB | 2.41 dB | 2.98 dB at ss_hot | met |
+| NF at 5.2 GHz | at most 5 dB | 2.87 dB | 3.68 dB | 2.81 dB | 3.46 dB at ss_hot | met |
+| NF at 1.9 GHz, stretch | 3 dB | 2.14 dB | 2.63 dB | 2.16 dB | 2.54 dB at ss_hot | stretch met |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | | 177, 99.6, 48.9, 22.3 | 245, 138, 53.1, 20.3 | 20.3 (5.2 GHz, ff_cold) | met |
+| Power, worst band | at most 14 mW | | 13.41 mW | 13.41 mW | tt only | met |
 | Bands stepped and read in test mode | 4 | | 4 | 4 | 4 at every corner | met |
-| Detector rise, -30 dBm tone | at least 4 mV | | 75.2 mV | 106.2 mV | 67.7 mV at ss_hot | met |
-| Detector settling after a band change | at most 200 ns | | 110.9 ns | 113.7 ns | 144.3 ns at ss_cold | met |
-| Detector rise over 4 mismatch samples | at least 4 mV | | not run | 104.6 to 112.4 mV | tt only | met |
-| S21 over 6 bias mismatch samples | at least 10 dB | | not run | least 15.0, 15.3, 15.7, 16.2 dB | tt only | met |
-| Bias loop phase margin | at least 45 degrees | | 73.3 degrees | 73.0 degrees | 73.0 degrees at tt | met |
-| IIP3 at 1.9, 2.4, 3.5, 5.2 GHz, 1 MHz spacing | at least -15 dBm | -8.1, -8.9, -10.9, -13.7 dBm | -6.9, -7.4, -8.5, -9.9 dBm | | -14.73 dBm (5.2 GHz, ss_cold) | met |
-| IIP3, worst band, stretch | -10 dBm | -13.7 dBm | -9.9 dBm | | -14.73 dBm at ss_cold | stretch missed |
-| Model S21 against the transistors, worst band | at most 1 dB | 0.033 dB | 0.040 dB | | 0.068 dB at ff_cold | met |
+| Detector rise, -30 dBm tone | at least 4 mV | | 70.5 mV | 102.1 mV | 66.3 mV at ss_hot | met |
+| Detector settling after a band change | at most 200 ns | | 111.0 ns | 113.5 ns | 144.1 ns at ss_cold | met |
+| Detector rise over 4 mismatch samples | at least 4 mV | | not run | 96.9 to 104.4 mV | tt only | met |
+| S21 over 6 bias mismatch samples | at least 10 dB | | not run | least 14.9, 15.4, 15.0, 15.5 dB | tt only | met |
+| Bias loop phase margin | at least 45 degrees | | 73.3 degrees | 73.1 degrees | 73.1 degrees at tt | met |
+| IIP3 at 1.9, 2.4, 3.5, 5.2 GHz, 1 MHz spacing | at least -15 dBm | -7.9, -9.0, -10.1, -13.2 dBm | -6.9, -7.6, -7.9, -9.6 dBm | | -14.52 dBm (5.2 GHz, ss_cold) | met |
+| IIP3, worst band, stretch | -10 dBm | -13.2 dBm | -9.6 dBm | | -14.52 dBm at ss_cold | stretch missed |
+| Model S21 against the transistors, worst band | at most 1 dB | 0.640 dB | 0.615 dB | | 0.708 dB at ss_cold | met |
 
-The IIP3 rows are the model's, with its parameters taken from block runs on the extracted core in the extracted columns and on the schematic in the schematic column. The noise figure is referred to a 290 K source at every corner. M0 carries 4.08 to 4.91 mA at every corner and band state of the extracted run, and CASC is lowest at ss_cold, 0.33 V in the low band. Every row that is missed or not built yet is listed in signoff/pending with its reason. The datasheet, doc/datasheet.rst, gives the same figures with minimum, typical and maximum, and the curves.
+The IIP3 rows are the model's, with its parameters taken from block runs on the extracted core in the extracted columns and on the schematic in the schematic column. The noise figure is referred to a 290 K source at every corner. M0 carries 4.15 to 5.00 mA at every corner and band state of the extracted run, and CASC is lowest at ss_cold, 0.32 V in the low band. Every row that is missed or not built yet is listed in signoff/pending with its reason. The datasheet, doc/datasheet.rst, gives the same figures with minimum, typical and maximum, and the curves.
 
-The project adds rows of its own for what a user of a 50 ohm amplifier meets beyond the specification. They come from the same runs.
+The project adds rows of its own for what a user of a 50 ohm amplifier meets beyond the specification. They come from the same runs. The package rows run the amplifier through the package model of the datasheet, bare bondwires of 1 nH on VDD, 0.3 nH on VSS and the prescribed 0.3 nH on VSS_RF, while the other rows keep an ideal supply and ground with the VSS_RF bondwire in place.
 
 | Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst corner | Status |
 |---|---|---|---|---|---|
-| S22 over each band | at most -10 dB | -15.2, -15.9, -17.0, -17.9 dB | -14.2, -15.1, -16.2, -29.0 dB | -12.2 dB (1.9 GHz, ff_cold) | met |
-| Selectivity, S21 at the centre less S21 at the neighbouring centre of the same load | at least 3 dB | 9.2, 5.9, 16.2, 8.1 dB | 9.1, 6.4, 16.7, 9.9 dB | 5.57 dB (2.4 GHz, ss_hot) | met |
-| Largest drain-source, gate-source or gate-drain peak, -10 dBm tone at 2.4 and 5.2 GHz | at most 1.5 V | 1.13 V | 1.23 V | 1.32 V at ff_cold | met |
-| Power over 6 bias mismatch samples | at most 14 mW | not run | 13.02 to 13.60 mW | tt only | met |
+| S22 over each band | at most -10 dB | -15.2, -15.9, -17.3, -19.6 dB | -14.2, -15.1, -16.3, -32.5 dB | -12.2 dB (1.9 GHz, ff_cold) | met |
+| Selectivity, S21 at the centre less S21 at the neighbouring centre of the same load | at least 3 dB | 9.2, 5.9, 14.9, 7.4 dB | 9.1, 6.4, 15.2, 9.0 dB | 5.56 dB (2.4 GHz, ss_hot) | met |
+| Largest drain-source, gate-source or gate-drain peak, -10 dBm tone at 2.4 and 5.2 GHz | at most 1.5 V | 1.13 V | 1.21 V | 1.30 V at ff_cold | met |
+| Power over 6 bias mismatch samples | at most 14 mW | not run | 13.11 to 13.70 mW | tt only | met |
+| Rollett K through the package, least over 0.1 to 10 GHz | above 1 | 13.7, 10.6, 7.41, 5.04 | 14.0, 10.9, 7.12, 4.48 | 3.88 (5.2 GHz, ff_cold) | met |
+| S21 through the package | at least 10 dB | 14.1, 14.2, 13.3, 13.1 dB | 15.5, 15.7, 15.1, 16.0 dB | 13.95 dB (3.5 GHz, ss_hot) | met |
+| S11 through the package, over each band | at most -10 dB | -13.4, -16.1, -16.0, -15.2 dB | -18.1, -23.2, -21.5, -19.1 dB | -16.0 dB (1.9 GHz, ff_cold) | met |
 
-Two figures have no row. `make compression` steps a single tone at each band centre at tt and ss_hot, and on commit e40724a it gave an input P1dB of -18.5, -18.9, -20.1 and -22.9 dBm at 1.9, 2.4, 3.5 and 5.2 GHz at tt, against the -20 dBm aimed for, which signoff/pending lists (doc/compression.rst). The stress testbench, run by `signoff sim signoff/aster_bank.toml stress --at tone_dbm=-10,-8,-6,-5` at the four corners on commit 16a01b0, held the stress row up to -6 dBm at the input (1.49 V at ff_cold) and missed it at -5 dBm (1.53 V), so the largest RF input is -6 dBm. The same runs read drain-bulk peaks of the high band cascodes up to 1.94 V under -10 dBm, above the PDK's 1.6 V, which signoff/pending also lists.
+Two figures have no row. `make compression` steps a single tone at each band centre at tt and ss_hot, and on commit 4cf1b35 it gave an input P1dB of -18.4, -18.9, -19.3 and -22.1 dBm at 1.9, 2.4, 3.5 and 5.2 GHz at tt, and -19.6, -20.3, -20.4 and -23.0 dBm at ss_hot, against the -20 dBm aimed for, which signoff/pending lists (doc/compression.rst). The stress testbench, run by `signoff sim signoff/aster_bank.toml stress --at tone_dbm=-10,-8,-6,-5` at the four corners on commit 2f1bacd and at -4 and -3 dBm at tt and ff_cold on commit 4cf1b35, held the stress row up to -5 dBm at the input (1.47 V at ff_cold) and missed it at -4 dBm (1.505 V), so the largest RF input is -5 dBm. The same runs read drain-bulk peaks of the high band cascodes up to 1.90 V under -10 dBm, above the PDK's 1.6 V, which signoff/pending also lists.
 
 Each drawn block also has one row of its own, from a short block testbench at the four corners of the same run. These rows are the project's, not the specification's.
 
@@ -69,7 +72,7 @@ Each drawn block also has one row of its own, from a short block testbench at th
 | lna_cascode_bank | capacitance at CASC, 5.2 GHz cascode on | at most 250 fF | 241.9 fF | 247.3 fF at ss_hot |
 | lna_buffer | output resistance at OUT_INT, high branch on | at most 32 ohm | 13.5 ohm | 18.7 ohm at ss_cold |
 
-The flow rows below come from the flow testbench in the sign-off run of commit e93f2ef, which gave the same figures as its first run on commit ccddff4. The sequencer testbench and the reset test in the same run gave 0 failures and 0 unknown outputs. The slacks are read after detailed routing and extraction, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, and each figure is the worse of the two corners.
+The flow rows below come from the flow testbench in the sign-off run of commit 01793de, which gave the same figures as its first run on commit ccddff4. The sequencer testbench and the reset test in the same run gave 0 failures and 0 unknown outputs. The slacks are read after detailed routing and extraction, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, and each figure is the worse of the two corners.
 
 | Row | Limit | Figure | Path |
 |---|---|---|---|
@@ -89,7 +92,8 @@ The flow rows below come from the flow testbench in the sign-off run of commit e
 | TEST | input | high selects test mode, where the band comes from the step counter and the detector is on |
 | STEP | input | each rising edge moves the band on in test mode, 3 wraps to 0, at most 5 MHz |
 | RST_N | input | asynchronous reset of the step counter to band 0, active low |
-| VDD, VSS | supply | 1.14 to 1.26 V |
+| VDD, VSS | supply | 1.14 to 1.26 V. VSS is the ground of the cascode bank, the tanks, the followers, the bias, the detector and the sequencer |
+| VSS_RF | supply | return of Ls, M0's substrate ties and the input switches, bonded to the board's ground through 0.3 nH, which counts as part of the 0.5 nH degeneration |
 
 ## Test mode
 
@@ -110,7 +114,7 @@ The sequencer has a self-checking testbench and a reset test in benches/sequence
 
 ![Drawn core](doc/aster_core.png)
 
-The transconductor (lna_gm), the cascode bank with both tanks (lna_cascode_bank) and the followers with their sinks and coupling capacitors (lna_buffer) are drawn by layout/aster_core.py, one klayout.db script that places the kit's sg13_lv_nmos, cap_cmim and rppd PCells. M0's cells sit in one row with shared source and drain and dummies at the ends, the four cascodes sit symmetrically about CASC, and the two follower groups are mirrored about OUT_INT, each block inside its own guard ring. The coils, the input switches, the bias block, the detector and the sequencer are not drawn. Each drawn block passes the kit's KLayout DRC deck, LVS and C-only extraction in its own sign-off configuration (signoff/lna_gm.toml, signoff/lna_cascode_bank.toml, signoff/lna_buffer.toml), and the main configuration simulates all three extracted. The areas and the extracted wiring capacitance below are the figures that the sign-off run of commit e93f2ef reported for each block's layout.
+The transconductor (lna_gm), the cascode bank with both tanks (lna_cascode_bank) and the followers with their sinks and coupling capacitors (lna_buffer) are drawn by layout/aster_core.py, one klayout.db script that places the kit's sg13_lv_nmos, cap_cmim and rppd PCells. M0's cells sit in one row with shared source and drain and dummies at the ends, inside a ring of substrate ties that is strapped up to Metal3 along its bottom for the return through VSS_RF, the four cascodes sit symmetrically about CASC, and the two follower groups are mirrored about OUT_INT, each block inside its own guard ring. The coils, the input switches, the bias block, the detector and the sequencer are not drawn. Each drawn block passes the kit's KLayout DRC deck, LVS and C-only extraction in its own sign-off configuration (signoff/lna_gm.toml, signoff/lna_cascode_bank.toml, signoff/lna_buffer.toml), and the main configuration simulates all three extracted. The areas and the extracted wiring capacitance below are the figures that the sign-off run of commit 01793de reported for each block's layout.
 
 | Block | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|
@@ -182,6 +186,7 @@ Other targets serve the design work and are not part of CI.
 | `make plots` | redraws the datasheet's curves in doc/ from the band and function testbenches at tt, and prints the detector levels (needs matplotlib) |
 | `make model-two-tone` | the model's IIP3 against a 1 MHz transistor two-tone at 1.9 and 2.4 GHz, with the IM3 slope from -40 to -30 dBm a tone, recorded in doc/model_two_tone.rst |
 | `make compression` | a single-tone sweep at each band centre at tt and ss_hot, with the input P1dB and saturated output recorded in doc/compression.rst |
+| `make package-sweep` | the package rows against the supply ground bondwire from 0 to 1 nH at tt and ss_cold, recorded in doc/package_sweep.rst |
 
 ## Layout of the repository
 
@@ -191,8 +196,8 @@ Other targets serve the design work and are not part of CI.
 | layout | the drawing script of the three drawn blocks and the script that draws the layout picture |
 | rtl | the test sequencer |
 | flow | the OpenROAD flow script of the sequencer, its configuration and its constraints |
-| benches | the ngspice testbenches that sign-off runs with the band fixture they share, the block testbenches in benches/blocks, the sequencer testbench and reset test in benches/sequencer, the crossing corners, and the configurations and testbenches of the 1 MHz two-tone and the compression sweep |
-| aster | the function testbench's measurement, the reader of the flow's reports, the netlist writers for the sequencer's transistor and event-driven views, the Python model with its command bench, the two-tone and compression tables and the datasheet plots |
+| benches | the ngspice testbenches that sign-off runs with the band fixture and pin drive they share, the prescribed VSS_RF bondwire and the package model, the block testbenches in benches/blocks, the sequencer testbench and reset test in benches/sequencer, the crossing corners, and the configurations and testbenches of the 1 MHz two-tone and the compression sweep |
+| aster | the function testbench's measurement, the reader of the flow's reports, the netlist writers for the sequencer's transistor and event-driven views, the Python model with its command bench, the two-tone, compression and package sweep tables and the datasheet plots |
 | signoff | the sign-off configurations, the locked limits and the pending list |
-| doc | the datasheet, the design review table, the design notes, the crossings, the switch sweep, the Python model, the 1 MHz two-tone, the compression sweep and the layout picture |
+| doc | the datasheet, the design review table, the design notes, the crossings, the switch sweep, the Python model, the 1 MHz two-tone, the compression sweep, the package sweep and the layout picture |
 | tests | pytest tests, with their inputs in tests/cases and the planted faults in tests/faults |
