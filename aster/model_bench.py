@@ -5,6 +5,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from aster import model
@@ -24,6 +25,10 @@ TONE_DBM = -30
 # so the step is held at a fortieth of the period. Against a hundredth that moved IIP3 by 0.01 dB at 1.9 GHz
 # and read it 0.2 dB high at 5.2 GHz.
 STEPS_PER_PERIOD = 40
+
+# Signoff runs the corners of a command bench one after another, and a planted fault on a model row reruns all
+# four alone at the end of the sign-off, so the bands of a corner run side by side.
+JOBS = min(4, os.cpu_count() or 1)
 
 # Tones 1 MHz apart need 1 us for whole periods, and the gate and follower bias feeds settle in 20 ns.
 COMPARE_SPACING = 1e6
@@ -417,24 +422,33 @@ def simulate(folder, name, deck):
     return time.monotonic() - start
 
 
-def run(folder, bands, compare=False, compare_dbm=TONE_DBM):
+def run_band(folder, circuit, band, vdd, compare, compare_dbm):
+    place = folder / band.name
+    seconds = {}
+    seconds[band.name, "blocks"] = simulate(place, "blocks", blocks_deck(circuit, band, vdd))
+    seconds[band.name, "s21"] = simulate(place, "s21", s21_deck(band))
+    tones = (band.centre - model.BENCH_SPACING / 2, band.centre + model.BENCH_SPACING / 2)
+    seconds[band.name, "two_tone"] = simulate(place, "two_tone", two_tone_deck(circuit, band, vdd, tones, model.SETTLE, model.WINDOW))
+    if compare:
+        # tones at the centre and 1 MHz above it, so that every line is a whole number of MHz
+        tones = (band.centre, band.centre + COMPARE_SPACING)
+        deck = two_tone_deck(circuit, band, vdd, tones, COMPARE_SETTLE, COMPARE_WINDOW, compare_dbm)
+        deck = deck.replace("../top.spice", "../../top.spice")
+        seconds[band.name, "compare"] = simulate(place / "compare", "two_tone", deck)
+    return seconds
+
+
+def run(folder, bands, compare=False, compare_dbm=TONE_DBM, jobs=1):
+    """Each band's simulations in its own folder, up to jobs bands at a time, one ngspice thread each."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     circuit = Circuit()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "top.spice").write_text(circuit.library())
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        results = list(pool.map(lambda band: run_band(folder, circuit, band, vdd, compare, compare_dbm), bands))
     seconds = {}
-    for band in bands:
-        place = folder / band.name
-        seconds[band.name, "blocks"] = simulate(place, "blocks", blocks_deck(circuit, band, vdd))
-        seconds[band.name, "s21"] = simulate(place, "s21", s21_deck(band))
-        tones = (band.centre - model.BENCH_SPACING / 2, band.centre + model.BENCH_SPACING / 2)
-        seconds[band.name, "two_tone"] = simulate(place, "two_tone", two_tone_deck(circuit, band, vdd, tones, model.SETTLE, model.WINDOW))
-        if compare:
-            # tones at the centre and 1 MHz above it, so that every line is a whole number of MHz
-            tones = (band.centre, band.centre + COMPARE_SPACING)
-            deck = two_tone_deck(circuit, band, vdd, tones, COMPARE_SETTLE, COMPARE_WINDOW, compare_dbm)
-            deck = deck.replace("../top.spice", "../../top.spice")
-            seconds[band.name, "compare"] = simulate(place / "compare", "two_tone", deck)
+    for result in results:
+        seconds.update(result)
     return seconds
 
 
@@ -468,6 +482,7 @@ def main(argv=None):
                         help="also run a 1 MHz transistor two-tone in each band and print its IIP3")
     parser.add_argument("--compare-dbm", type=float, default=TONE_DBM,
                         help="available power of each tone of the 1 MHz two-tone, dBm")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="bands simulated at a time")
     arguments = parser.parse_args(argv)
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT") if not os.environ.get(name)]
     if missing or not arguments.folder:
@@ -476,7 +491,7 @@ def main(argv=None):
     folder = Path(arguments.folder) / "model"
     bands = [band for band in model.BANDS if band.name in arguments.bands]
     try:
-        seconds = run(folder, bands, arguments.compare, arguments.compare_dbm)
+        seconds = run(folder, bands, arguments.compare, arguments.compare_dbm, arguments.jobs)
         transistor = compared(folder, bands) if arguments.compare else {}
     except (BenchError, model.ModelError) as error:
         print(f"model bench: {error}", file=sys.stderr)

@@ -37,7 +37,7 @@ Each band has three ngspice decks. The first measures every block at once. Each 
      - The whole aster_bank with its sequencer and the VSS_RF bondwire, set to the band through BAND1 and BAND0 as in the band testbenches
      - S21 at the centre
 
-The bench takes the top cell's wiring apart by the block port that each piece hangs on (gate chain, degeneration, tank and output), so a change to a coil or a wire in circuit/aster_bank.sp reaches the model. Wiring on CASC, or wiring that joins two of these groups, stops the bench with an error, because the model has no place for it. Supply decoupling on a net of its own between VDD and VSS is left out, as the model's supplies are ideal. The transconductor and the gate chain are measured with M0's body and the input switch bodies at ground, while in the circuit they sit at the die's end of the VSS_RF bondwire, where the source current sets a voltage. The model therefore reads the gain up to 0.7 dB below the transistors, as the design notes record. A failed simulation, a missing result file and a file with a wrong column, a missing row or a value that does not parse also stop it with a non-zero exit.
+Each band's runs go to a folder of their own, and up to four bands run side by side, one ngspice thread each. The bench takes the top cell's wiring apart by the block port that each piece hangs on (gate chain, degeneration, tank and output), so a change to a coil or a wire in circuit/aster_bank.sp reaches the model. Wiring on CASC, or wiring that joins two of these groups, stops the bench with an error, because the model has no place for it. Supply decoupling on a net of its own between VDD and VSS is left out, as the model's supplies are ideal. The transconductor and the gate chain are measured with M0's body and the input switch bodies at ground, while in the circuit they sit at the die's end of the VSS_RF bondwire, where the source current sets a voltage. The model therefore reads the gain up to 0.7 dB below the transistors, as the design notes record. A failed simulation, a missing result file and a file with a wrong column, a missing row or a value that does not parse also stop it with a non-zero exit.
 
 The two-tone runs 28 ns. Its window of 20 ns holds exactly one period of every tone and product, and starts at 8 ns, once the follower's gate bias has recovered from the tones' arrival. The time step is held at a fortieth of the period, because a step that the truncation error sets follows the beat of the tones and mixes products of its own. Both were chosen from copies of the two-tone deck run by hand at tt, read by the model's present code.
 
