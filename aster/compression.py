@@ -10,10 +10,6 @@ RUN = re.compile(r"^(?P<corner>.+)_tone_dbm_(?P<level>-?[0-9.]+)$")
 BANDS = {"1g9": "1.9 GHz", "2g4": "2.4 GHz", "3g5": "3.5 GHz", "5g2": "5.2 GHz"}
 
 
-def read_run(log):
-    return read_figures(log, FIGURES)
-
-
 def sweeps(folder, benches, corners, levels):
     """each band's and corner's figures by tone level, and the levels whose run failed or is missing"""
     logs = {}
@@ -31,7 +27,7 @@ def sweeps(folder, benches, corners, levels):
                     failed.append((level, "no run folder"))
                     continue
                 try:
-                    sweep.append((level, read_run(log)))
+                    sweep.append((level, read_figures(log, FIGURES)))
                 except RecordError as error:
                     failed.append((level, str(error)))
             result[bench, corner] = sweep, failed

@@ -1,9 +1,8 @@
 import argparse
-import re
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
+from aster.records import RecordError, read_figures
 
 
 def read_run(folder, corner, band, level):
@@ -12,14 +11,12 @@ def read_run(folder, corner, band, level):
     if (folder / f"{stem.name}.failed").exists():
         return None, f"failed, see {stem}.log"
     log = stem / "command.log"
-    if not log.exists():
-        return None, f"no record in {log}"
-    figures = {name: float(value) for name, value in FIGURE.findall(log.read_text(errors="replace"))}
     wanted = (f"iip3_{band}_dbm", f"iip3_{band}_transistor_dbm", f"iip3_{band}_transistor_tones_dbm",
               f"tone_{band}_transistor_out_dbm", f"im3_{band}_transistor_out_dbm")
-    missing = [name for name in wanted if name not in figures]
-    if missing:
-        return None, f"{log} has no {missing[0]}"
+    try:
+        figures = read_figures(log, wanted)
+    except RecordError as error:
+        return None, f"{log}: {error}"
     return [figures[name] for name in wanted], None
 
 
