@@ -256,6 +256,6 @@ What is not met
 
 Every row of the specification and every row of the project, the package rows among them, is met at every corner in the sign-off run of commit 01793de, which ended SIGNOFF PASS for the amplifier and for each drawn block. The stretch row for IIP3 of -10 dBm is not met, with -14.52 dBm at 5.2 GHz and ss_cold, and it gates nothing. Three figures without a row are not met, and signoff/pending lists them. The input P1dB misses -20 dBm at 5.2 GHz, and at 2.4 and 3.5 GHz at ss_hot, the drain-bulk peaks of the high band cascodes under a -10 dBm tone exceed the PDK's 1.6 V, and M0's current spreads by 2.8% a sigma over the six bias mismatch samples against the 2% aimed for.
 
-The sign-off run of commit 01793de took 26.5 minutes on 8 cores and 136 CPU minutes, within its budget of 30 minutes and 200 CPU minutes. The function testbench on the extracted core takes 13 to 18 minutes at each corner against the 10 minutes planned for it, which stays listed in signoff/pending.
+The sign-off of commit 4af588a, run by .ci/run on a clean clone, took 23.7 minutes on 8 cores and 144 CPU minutes, within its budget of 30 minutes and 200 CPU minutes, and gave the same figure for every row as the run of commit 01793de. The function testbench on the extracted core takes 14 to 20 minutes at each corner against the 10 minutes planned for it, which stays listed in signoff/pending.
 
 The supply power is simulated at tt only.

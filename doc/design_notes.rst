@@ -233,3 +233,8 @@ The model and the VSS_RF bondwire
 ---------------------------------
 
 The model bench measures the transconductor with M0's body at ground and the gate chain with the input switch bodies at ground, and it takes the degeneration as one impedance from DEG, the lumped coil with the bondwire. In the circuit both bodies sit at the die's end of the bondwire, where the source current sets a voltage, and the transistor runs see that coupling while the block runs do not. The model's S21 now lies 0.63 to 0.71 dB below the transistors over the four corners of the sign-off run of commit 01793de, against 0.07 dB at most before, within the row's 1 dB. At ss_cold and 5.2 GHz, copies of commit 54f5dc7 with M0's body or the input switch bodies taken to the board ground brought the transistors' S21 from 16.54 dB to 16.30 and 16.10 dB, against the model's 15.83 dB, so the switch bodies carry about two thirds of the difference. The IIP3 rows rest on the transistor two-tone of the same bench, which carries the bondwire and both bodies as the circuit does.
+
+Run time of the planted model fault
+-----------------------------------
+
+The first run of .ci/run after the package work, on a clean clone of commit fe9c8b0, took 28.7 minutes on 8 cores and 148 CPU minutes, against 26.0 minutes for commit e93f2ef. Its spec check took 20.1 minutes, as the function testbench took 19.5 minutes at ss_cold, and its faults took 8.1 minutes after that. Five faults were caught within 1.6 minutes, and the low band damping fault took the rest, because signoff runs the corners of a command bench one after another and the model bench ran its four bands in turn, about 2 minutes a corner. The model bench now runs the bands of a corner side by side, one ngspice thread each. A corner at ss_cold then took 43 s in signoff sim on an otherwise idle machine, with the same figures as before, and the next run of .ci/run, on commit 4af588a, took 23.7 minutes and 144 CPU minutes with 3.0 minutes of faults.

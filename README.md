@@ -26,7 +26,7 @@ lna_sequencer: BAND[1:0], TEST, STEP, RST_N -> enables
 
 ## Results
 
-Three runs give the figures below. The extracted columns come from one whole run of `make check`, the test that .ci/run calls, in the working tree of commit 01793de, in which lna_gm, lna_cascode_bank and lna_buffer were extracted from their layout and the other blocks ran on the schematic. Commit 54f5dc7 after it only gave lna_gm's ground port back its name VSS, which changes no connection. The model column gives the Python model's own figures at tt from the model testbench of the same run. The schematic column comes from `signoff sim` of every testbench at tt without mismatch samples, on build/schematic/aster_bank.toml, the configuration that `make schematic-table` writes with every block on the schematic, on commit 4cf1b35, whose circuits are those of 54f5dc7. The coils and the fixed tank capacitors were tuned on the extracted core, and the schematic lacks the wiring capacitance of the drawn blocks, so the two columns differ. The typical corner is tt (1.2 V, 27 C). The worst corner is the worst of tt, ss_hot, ss_cold and ff_cold.
+Three runs give the figures below. The extracted columns come from one whole run of `make check`, the test that .ci/run calls, in the working tree of commit 01793de, in which lna_gm, lna_cascode_bank and lna_buffer were extracted from their layout and the other blocks ran on the schematic. Commit 54f5dc7 after it only gave lna_gm's ground port back its name VSS, which changes no connection, and the run of .ci/run on a clean clone of commit 4af588a gave the same figure for every row. The model column gives the Python model's own figures at tt from the model testbench of the same run. The schematic column comes from `signoff sim` of every testbench at tt without mismatch samples, on build/schematic/aster_bank.toml, the configuration that `make schematic-table` writes with every block on the schematic, on commit 4cf1b35, whose circuits are those of 54f5dc7. The coils and the fixed tank capacitors were tuned on the extracted core, and the schematic lacks the wiring capacitance of the drawn blocks, so the two columns differ. The typical corner is tt (1.2 V, 27 C). The worst corner is the worst of tt, ss_hot, ss_cold and ff_cold.
 
 | Row | Limit | Model, tt | Schematic, tt | Extracted, tt | Extracted, worst corner | Status |
 |---|---|---|---|---|---|---|
@@ -124,23 +124,24 @@ The transconductor (lna_gm), the cascode bank with both tanks (lna_cascode_bank)
 
 ## Run time
 
-The sign-off run of commit e93f2ef took 26.0 minutes on 8 cores from the start of .ci/run, on a clean clone with an empty HOME and no other simulation on the machine, and .ci/run used 136 CPU minutes. Both are within the budget of 30 minutes on 8 cores and 200 CPU minutes, with 4.0 minutes to spare. The run on 2 cores was not repeated for this commit, and the 136 CPU minutes put it near 70 minutes, within CI's limit of 120 minutes. The table gives each check's time from build/signoff/NAME/report.json and, for the spec check of aster_bank, each testbench's time summed over its run folders, from the time its deck was written to the time its last output was written. Every simulation is one ngspice thread.
+The sign-off run of commit 4af588a took 23.7 minutes on 8 cores from the start of .ci/run, on a clean clone with an empty HOME and no other simulation on the machine, and .ci/run used 144 CPU minutes. Both are within the budget of 30 minutes on 8 cores and 200 CPU minutes, with 6.3 minutes to spare. The run on 2 cores was not repeated for this commit, and the 144 CPU minutes put it near 75 minutes, within CI's limit of 120 minutes. The table gives each check's time from build/signoff/NAME/report.json and, for the spec check of aster_bank, each testbench's time summed over its run folders, from the time its deck was written to the time its last output was written. Every simulation is one ngspice thread, and the model testbench runs up to four of them at once, one for each band.
 
 | Configuration | Check or testbench | Runs | Time (minutes) |
 |---|---|---|---|
-| aster_bank | spec, wall clock | | 18.4 |
-| aster_bank | function | 4 corners | 62.1 (tt 14.8, ss_hot 13.2, ss_cold 17.8, ff_cold 16.3) |
-| aster_bank | detector | 4 mismatch samples | 25.0 |
-| aster_bank | stress | 4 corners | 10.0 |
-| aster_bank | band_1g9 to band_5g2 | 4 corners and 6 mismatch samples each | 10.2 |
-| aster_bank | model | 4 corners | 8.6 |
-| aster_bank | power | tt and 6 mismatch samples | 6.6 |
-| aster_bank | bias_loop | 4 corners | 3.8 |
+| aster_bank | spec, wall clock | | 20.1 |
+| aster_bank | function | 4 corners | 66.9 (tt 15.8, ss_hot 14.4, ss_cold 19.5, ff_cold 17.2) |
+| aster_bank | detector | 4 mismatch samples | 25.2 |
+| aster_bank | stress | 4 corners | 10.6 |
+| aster_bank | band_1g9 to band_5g2 | 4 corners and 6 mismatch samples each | 11.3 |
+| aster_bank | power | tt and 6 mismatch samples | 6.9 |
+| aster_bank | model | 4 corners, wall clock of each | 6.0 |
+| aster_bank | bias_loop | 4 corners | 3.6 |
+| aster_bank | package | 4 corners | 1.6 |
 | aster_bank | flow and sequencer | once | 0.8 |
-| aster_bank | faults | 5 faults | 7.2 |
+| aster_bank | faults | 6 faults | 3.0 |
 | lna_gm, lna_cascode_bank, lna_buffer | drc, lvs, pex, spec and faults | | 0.4 |
 
-The function testbench sets the time. It now runs the sequencer's logic event-driven, which took 35% off each corner, but its slowest corner, ss_cold, still took 17.8 minutes against the 10 minutes set for it in the section "CPU budget" of the aster-bank architecture, and this stays listed in signoff/pending. The design notes record what was tried.
+The function testbench sets the time. It runs the sequencer's logic event-driven, but its slowest corner, ss_cold, took 19.5 minutes against the 10 minutes set for it in the section "CPU budget" of the aster-bank architecture, and this stays listed in signoff/pending. The design notes record what was tried. The faults run after the spec check, and the one on a model row reruns the model testbench at its four corners one after another, which is why that testbench runs its bands side by side.
 
 ## Use
 
