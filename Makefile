@@ -207,15 +207,19 @@ comma = ,
 
 .PHONY: compression compression-table
 
+# One recorded run in build/$(1): the commit, the runs of $(2)_COMMAND with their wall time and exit status, and
+# $(2)_READ writing doc/$(1).rst from them. The last line of the recipe is the reader.
+define record
+	rm -rf build/$(1)
+	mkdir -p build/$(1)
+	git describe --always --dirty > build/$(1)/commit
+	/usr/bin/time -f '%e' -o build/$(1)/time $($(2)_COMMAND) > build/$(1)/run.log 2>&1; echo $$? > build/$(1)/status
+	$($(2)_READ) --document doc/$(1).rst --command "$(strip $($(2)_COMMAND))" --commit "$$(cat build/$(1)/commit)" \
+		--time build/$(1)/time --status build/$(1)/status
+endef
+
 compression: netlist layout
-	rm -rf build/compression
-	mkdir -p build/compression
-	git describe --always --dirty > build/compression/commit
-	/usr/bin/time -f '%e' -o build/compression/time $(COMPRESSION_COMMAND) > build/compression/run.log 2>&1; \
-		echo $$? > build/compression/status
-	$(COMPRESSION_READ) --document doc/compression.rst --command "$(strip $(COMPRESSION_COMMAND))" \
-		--commit "$$(cat build/compression/commit)" --time build/compression/time --status build/compression/status \
-		| column -t
+	$(call record,compression,COMPRESSION) | column -t
 
 compression-table:
 	@$(COMPRESSION_READ) | column -t
@@ -234,13 +238,7 @@ PACKAGE_SWEEP_READ = python3 -m aster.package_sweep build/package_sweep/run --co
 .PHONY: package-sweep package-sweep-table
 
 package-sweep: netlist layout
-	rm -rf build/package_sweep
-	mkdir -p build/package_sweep
-	git describe --always --dirty > build/package_sweep/commit
-	/usr/bin/time -f '%e' -o build/package_sweep/time $(PACKAGE_SWEEP_COMMAND) > build/package_sweep/run.log 2>&1; \
-		echo $$? > build/package_sweep/status
-	$(PACKAGE_SWEEP_READ) --document doc/package_sweep.rst --command "$(strip $(PACKAGE_SWEEP_COMMAND))" \
-		--commit "$$(cat build/package_sweep/commit)" --time build/package_sweep/time --status build/package_sweep/status
+	$(call record,package_sweep,PACKAGE_SWEEP)
 
 package-sweep-table:
 	@$(PACKAGE_SWEEP_READ)

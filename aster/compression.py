@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from aster.records import RecordError, grid, read_figures, read_seconds
+from aster.records import RecordError, add_record_options, grid, read_figures, run_status, run_time
 
 FIGURES = ("source_dbm", "out_dbm", "gain_db")
 RUN = re.compile(r"^(?P<corner>.+)_tone_dbm_(?P<level>-?[0-9.]+)$")
@@ -133,11 +133,7 @@ def main(argv=None):
     parser.add_argument("--benches", required=True, help="bench names, with commas between them")
     parser.add_argument("--corners", required=True, help="corners, with commas between them")
     parser.add_argument("--levels", required=True, help="tone levels in dBm, with commas between them")
-    parser.add_argument("--document", help="write the record here")
-    parser.add_argument("--command", default="", help="the command that made the runs")
-    parser.add_argument("--commit", default="", help="the commit that the runs simulated")
-    parser.add_argument("--time", help="a file holding the run's wall time in seconds")
-    parser.add_argument("--status", help="a file holding the run's exit status")
+    add_record_options(parser)
     arguments = parser.parse_args(argv)
     try:
         levels = sorted(float(level) for level in arguments.levels.split(","))
@@ -150,15 +146,8 @@ def main(argv=None):
     for corner, band, level, cause in failures:
         print(f"failed: {corner} {band} {level:g} dBm: {cause}")
     if arguments.document:
-        seconds = "an unrecorded time"
-        if arguments.time and Path(arguments.time).exists():
-            seconds = f"{read_seconds(Path(arguments.time)):.0f} s"
-        status = None
-        if arguments.status and Path(arguments.status).exists():
-            code = Path(arguments.status).read_text().strip()
-            status = None if code == "0" else f"exit status {code}"
-        Path(arguments.document).write_text(document(table, failures, levels, arguments.command,
-                                                     arguments.commit, seconds, status))
+        Path(arguments.document).write_text(document(table, failures, levels, arguments.command, arguments.commit,
+                                                     run_time(arguments), run_status(arguments)))
     return 1 if failures or any(row[3] is None for row in table) else 0
 
 

@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from aster.records import RecordError, grid, read_figures, read_seconds
+from aster.records import RecordError, add_record_options, grid, read_figures, run_status, run_time
 
 BANDS = {"1g9": "1.9 GHz", "2g4": "2.4 GHz", "3g5": "3.5 GHz", "5g2": "5.2 GHz"}
 RUN = re.compile(r"^(?P<corner>.+)_vss_bondwire_(?P<henry>[0-9.]+)(?P<unit>n?)$")
@@ -142,11 +142,7 @@ def main(argv=None):
     parser.add_argument("folder", help="the signoff run folder of the package bench")
     parser.add_argument("--corners", required=True, help="corners, with commas between them")
     parser.add_argument("--inductances", required=True, help="VSS bondwire values as swept, with commas between them")
-    parser.add_argument("--document", help="write the record here")
-    parser.add_argument("--command", default="", help="the command that made the runs")
-    parser.add_argument("--commit", default="", help="the commit that the runs simulated")
-    parser.add_argument("--time", help="a file holding the run's wall time in seconds")
-    parser.add_argument("--status", help="a file holding the run's exit status")
+    add_record_options(parser)
     arguments = parser.parse_args(argv)
     try:
         inductances = sorted(nanohenry(value) for value in arguments.inductances.split(","))
@@ -162,16 +158,10 @@ def main(argv=None):
         print(f"no figures: {corner} {henry:g} nH: {cause}")
     for corner in corners:
         print(f"largest: {corner} {largest[corner]:g} nH" if corner in largest else f"largest: {corner} none")
-    status = None
-    if arguments.status and Path(arguments.status).exists():
-        code = Path(arguments.status).read_text().strip()
-        status = None if code == "0" else f"exit status {code}"
+    status = run_status(arguments)
     if arguments.document:
-        seconds = "an unrecorded time"
-        if arguments.time and Path(arguments.time).exists():
-            seconds = f"{read_seconds(Path(arguments.time)):.0f} s"
         Path(arguments.document).write_text(document(rows, missed, broken, largest, corners, inductances,
-                                                     arguments.command, arguments.commit, seconds, status))
+                                                     arguments.command, arguments.commit, run_time(arguments), status))
     return 1 if broken or (status and not missed) else 0
 
 

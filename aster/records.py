@@ -1,5 +1,6 @@
 import math
 import re
+from pathlib import Path
 
 
 class RecordError(ValueError):
@@ -45,3 +46,25 @@ def read_seconds(path):
         except ValueError:
             continue
     raise RecordError(f"{path} holds no time")
+
+
+def add_record_options(parser):
+    parser.add_argument("--document", help="write the record here")
+    parser.add_argument("--command", default="", help="the command that made the runs")
+    parser.add_argument("--commit", default="", help="the commit that the runs simulated")
+    parser.add_argument("--time", help="a file holding the run's wall time in seconds")
+    parser.add_argument("--status", help="a file holding the run's exit status")
+
+
+def run_time(arguments):
+    if arguments.time and Path(arguments.time).exists():
+        return f"{read_seconds(Path(arguments.time)):.0f} s"
+    return "an unrecorded time"
+
+
+def run_status(arguments):
+    """None for a run that exited with 0 or left no status, else the exit status in words."""
+    if arguments.status and Path(arguments.status).exists():
+        code = Path(arguments.status).read_text().strip()
+        return None if code == "0" else f"exit status {code}"
+    return None
