@@ -238,3 +238,8 @@ Run time of the planted model fault
 -----------------------------------
 
 The first run of .ci/run after the package work, on a clean clone of commit fe9c8b0, took 28.7 minutes on 8 cores and 148 CPU minutes, against 26.0 minutes for commit e93f2ef. Its spec check took 20.1 minutes, as the function testbench took 19.5 minutes at ss_cold, and its faults took 8.1 minutes after that. Five faults were caught within 1.6 minutes, and the low band damping fault took the rest, because signoff runs the corners of a command bench one after another and the model bench ran its four bands in turn, about 2 minutes a corner. The model bench now runs the bands of a corner side by side, one ngspice thread each. A corner at ss_cold then took 43 s in signoff sim on an otherwise idle machine, with the same figures as before, and the next run of .ci/run, on commit 4af588a, took 23.7 minutes and 144 CPU minutes with 3.0 minutes of faults.
+
+Records of the make targets
+---------------------------
+
+The first run of make package-sweep stopped after its simulations with a ValueError, because /usr/bin/time writes a line of its own before the wall time when the command exits non-zero, and signoff sim exits with 1 when a swept point misses a row. The readers now take the last line that holds a number. The next runs of make package-sweep, make compression and make plots named a commit with -dirty or a later commit, because the targets read the commit after their simulations, while documents were being edited. Those runs were repeated on commit 4cf1b35, and each recording target now reads the commit before its runs.
