@@ -209,7 +209,7 @@ Two loops closed K. The first is the supply resonance. The 1.3 nH of the two bon
 
 The second loop is the shared ground wire. M0's source current left through Ls and then through the VSS bondwire, which also carried the load current from the tanks' decoupling and the tank switches and the output current from the followers' sinks. The output current thus set a voltage in series with Ls, which fed the output back into the input loop. With the damping in place the 5.2 GHz state still fell to a K of 0.12 and an S11 of -11.5 dB at 0.3 nH, with the least K at 6.2 GHz.
 
-The top cell now has a pin VSS_RF for the return of Ls, M0's substrate ties, the input switch bodies and the wiring capacitance of RFIN and LG_OUT, and the datasheet prescribes a bondwire of 0.3 nH on it as part of the degeneration. The lumped Ls is 0.2 nH, so that the band testbenches, which carry the prescribed bondwire, keep 0.5 nH in all. The supply decoupling carries its 8 ohm. The table compares the two ground arrangements on the present circuit, from the package testbench at tt on copies of commit 54f5dc7. The one-pin copy joins VSS_RF to VSS on the die and has a lumped Ls of 0.5 nH.
+The top cell now has a pin VSS_RF for the return of Ls, M0's substrate ties, the input switch bodies and the wiring capacitance of RFIN and LG_OUT, and the datasheet prescribes a bondwire of 0.3 nH on it as part of the degeneration. The lumped Ls is 0.2 nH, so that the band testbenches, which carry the prescribed bondwire, keep 0.5 nH in all. The supply decoupling carries its 8 ohm. The table compares the two ground arrangements on the present circuit, from signoff sim of the package testbench at tt on copies of commit 54f5dc7 with the drawn blocks extracted. The one-pin copy joins VSS_RF to VSS on the die and has a lumped Ls of 0.5 nH.
 
 ===================================  =========  ========  ========  ========  ========
 VSS bondwire                         0.05 nH    0.1 nH    0.2 nH    0.3 nH    0.5 nH
@@ -227,12 +227,12 @@ The tank feed of the stress fix already holds the tanks away from VDD, so the su
 Gain at 5.2 GHz with the VSS_RF bondwire
 ----------------------------------------
 
-The lumped coil model gives Ls a Q of 10, while the prescribed bondwire is lossless. Moving 0.3 nH of the 0.5 nH from the coil to the bondwire took about 1 ohm out of the degeneration at 5.2 GHz, and S21 at 5.2 GHz rose by 0.7 dB at tt. In signoff sim of the model testbench at ss_cold, iip3_5g2 fell from -14.73 dBm in the sign-off run of commit e93f2ef to -15.80 dBm, below the specification's -15 dBm. The damping resistor across the high band coil was shortened from 3.85 um to 3.2, 2.7 and 2.3 um in copies of the project, which gave iip3_5g2 of -15.39, -14.95 and -14.50 dBm at ss_cold, and NF at 5.2 GHz of 3.41, 3.43 and 3.46 dB and S21 at 5.2 GHz of 14.92, 14.56 and 14.18 dB at ss_hot. The resistor is now 2.3 um long. In the sign-off run of commit 01793de iip3_5g2 was -14.52 dBm at ss_cold and NF at 5.2 GHz 3.46 dB at ss_hot, and S21 at 3.5 GHz was 15.10 dB at tt against 15.86 dB on commit e93f2ef.
+The lumped coil model gives Ls a Q of 10, while the prescribed bondwire is lossless. Moving 0.3 nH of the 0.5 nH from the coil to the bondwire took about 1 ohm out of the degeneration at 5.2 GHz, and S21 at 5.2 GHz rose by 0.7 dB at tt. In signoff sim of the model testbench at ss_cold with the drawn blocks extracted, iip3_5g2 fell from -14.73 dBm in the sign-off run of commit e93f2ef to -15.80 dBm, below the specification's -15 dBm. The damping resistor across the high band coil was shortened from 3.85 um to 3.2, 2.7 and 2.3 um in copies of the project, and signoff sim of the model and band testbenches with the drawn blocks extracted gave iip3_5g2 of -15.39, -14.95 and -14.50 dBm at ss_cold, and NF at 5.2 GHz of 3.41, 3.43 and 3.46 dB and S21 at 5.2 GHz of 14.92, 14.56 and 14.18 dB at ss_hot. The resistor is now 2.3 um long. In the sign-off run of commit 01793de iip3_5g2 was -14.52 dBm at ss_cold and NF at 5.2 GHz 3.46 dB at ss_hot, and S21 at 3.5 GHz was 15.10 dB at tt against 15.86 dB on commit e93f2ef.
 
 The model and the VSS_RF bondwire
 ---------------------------------
 
-The model bench measures the transconductor with M0's body at ground and the gate chain with the input switch bodies at ground, and it takes the degeneration as one impedance from DEG, the lumped coil with the bondwire. In the circuit both bodies sit at the die's end of the bondwire, where the source current sets a voltage, and the transistor runs see that coupling while the block runs do not. The model's S21 now lies 0.63 to 0.71 dB below the transistors over the four corners of the sign-off run of commit 01793de, against 0.07 dB at most before, within the row's 1 dB. At ss_cold and 5.2 GHz, copies of commit 54f5dc7 with M0's body or the input switch bodies taken to the board ground brought the transistors' S21 from 16.54 dB to 16.30 and 16.10 dB, against the model's 15.83 dB, so the switch bodies carry about two thirds of the difference. The IIP3 rows rest on the transistor two-tone of the same bench, which carries the bondwire and both bodies as the circuit does.
+The model bench measures the transconductor with M0's body at ground and the gate chain with the input switch bodies at ground, and it takes the degeneration as one impedance from DEG, the lumped coil with the bondwire. In the circuit both bodies sit at the die's end of the bondwire, where the source current sets a voltage, and the transistor runs see that coupling while the block runs do not. The model's S21 now lies 0.63 to 0.71 dB below the transistors over the four corners of the sign-off run of commit 01793de, against 0.07 dB at most before, within the row's 1 dB. At ss_cold and 5.2 GHz, in signoff sim of the model testbench with the drawn blocks extracted, copies of commit 54f5dc7 with M0's body or the input switch bodies taken to the board ground brought the transistors' S21 from 16.54 dB to 16.30 and 16.10 dB, against the model's 15.83 dB, so the switch bodies carry about two thirds of the difference. The IIP3 rows rest on the transistor two-tone of the same bench, which carries the bondwire and both bodies as the circuit does.
 
 Run time of the planted model fault
 -----------------------------------
