@@ -17,9 +17,23 @@ ren_1g9 VDD en_1g9 1k
 ren_2g4 en_2g4 VSS 1k
 ren_3g5 en_3g5 VSS 1k
 ren_5g2 en_5g2 VSS 1k
+ren_1g9_1 VDD en_1g9_1 1k
+ren_1g9_2 VDD en_1g9_2 1k
+ren_1g9_4 VDD en_1g9_4 1k
+ren_2g4_1 en_2g4_1 VSS 1k
+ren_2g4_2 en_2g4_2 VSS 1k
+ren_2g4_4 en_2g4_4 VSS 1k
+ren_3g5_1 en_3g5_1 VSS 1k
+ren_3g5_2 en_3g5_2 VSS 1k
+ren_3g5_4 en_3g5_4 VSS 1k
+ren_5g2_1 en_5g2_1 VSS 1k
+ren_5g2_2 en_5g2_2 VSS 1k
+ren_5g2_4 en_5g2_4 VSS 1k
 
 * the amplifier that VB_GM biases, with its source
-xamplifier rfin load_lo load_hi VB_GM en_1g9 en_2g4 en_3g5 en_5g2 VDD VSS VSS aster_amplifier
+xamplifier rfin load_lo load_hi VB_GM en_1g9 en_2g4 en_3g5 en_5g2
++ en_1g9_1 en_1g9_2 en_1g9_4 en_2g4_1 en_2g4_2 en_2g4_4 en_3g5_1 en_3g5_2 en_3g5_4 en_5g2_1 en_5g2_2 en_5g2_4
++ VDD VSS VSS aster_amplifier
 rsource rfin VSS 50
 cpad_in rfin VSS 50f
 .ends replica_loop
@@ -41,11 +55,15 @@ iref 0 iref 50u
 rref iref 0 1meg
 vband1 band1_drive 0 0
 vband0 band0_drive 0 0
+vgain1 gain1_drive 0 0
+vgain0 gain0_drive 0 0
 vtest test_drive 0 0
 vstep step_drive 0 0
 vrst rst_drive 0 0
 rband1 band1_drive band1 1k
 rband0 band0_drive band0 1k
+rgain1 gain1_drive gain1 1k
+rgain0 gain0_drive gain0 1k
 rtest test_drive test 1k
 rstep step_drive step 1k
 rrst rst_drive rst_n 1k
@@ -55,7 +73,7 @@ rload rfout 0 50
 cpad_out rfout 0 50f
 ctester test_out 0 10p
 rtester test_out 0 1meg
-xdut rfin rfout test_out iref band1 band0 test step rst_n vdd 0 vss_rf aster_bank
+xdut rfin rfout test_out iref band1 band0 gain1 gain0 test step rst_n vdd 0 vss_rf aster_bank
 .include vss_rf_bondwire.sp
 
 * KLU breaks .noise, add no .noise to this deck

@@ -11,11 +11,16 @@ rref iref 0 1meg
 * test mode, reset released at 50 ns, three STEPs 40 ns apart to 5.2 GHz
 vband1 band1_drive 0 0
 vband0 band0_drive 0 0
+* GAIN at its lowest step, which test mode overrides with full gain
+vgain1 gain1_drive 0 {vdd}
+vgain0 gain0_drive 0 0
 vtest test_drive 0 {vdd}
 vrst rst_drive 0 pwl(0 0 50n 0 51n {vdd})
 vstep step_drive 0 pwl(0 0 60n 0 61n {vdd} 80n {vdd} 81n 0 100n 0 101n {vdd} 120n {vdd} 121n 0 140n 0 141n {vdd} 160n {vdd} 161n 0)
 rband1 band1_drive band1 1k
 rband0 band0_drive band0 1k
+rgain1 gain1_drive gain1 1k
+rgain0 gain0_drive gain0 1k
 rtest test_drive test 1k
 rstep step_drive step 1k
 rrst rst_drive rst_n 1k
@@ -32,7 +37,7 @@ cpad_out rfout 0 50f
 ctester test_out 0 10p
 rtester test_out 0 1meg
 
-xdut rfin rfout test_out iref band1 band0 test step rst_n vdd 0 vss_rf aster_bank
+xdut rfin rfout test_out iref band1 band0 gain1 gain0 test step rst_n vdd 0 vss_rf aster_bank
 .include vss_rf_bondwire.sp
 
 * KLU breaks .noise, add no .noise to this deck

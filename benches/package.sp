@@ -5,7 +5,7 @@ package: stability and match of aster_bank through the package's bondwires in ev
 .csparam logic_high={vdd}
 .include pins.sp
 
-xdut rfin rfout test_out iref band1 band0 test step rst_n vdd_die vss_die vss_rf aster_bank
+xdut rfin rfout test_out iref band1 band0 gain1 gain0 test step rst_n vdd_die vss_die vss_rf aster_bank
 .include vss_rf_bondwire.sp
 .include package_model.sp
 

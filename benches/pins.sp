@@ -3,14 +3,19 @@ vdd vdd 0 {vdd}
 iref 0 iref 50u
 rref iref 0 1meg
 
-* logic pins through 1 kohm, normal mode, sequencer held in reset
+* logic pins through 1 kohm, normal mode at full gain, sequencer held in reset
+.param gain1_level=0 gain0_level=0
 vband1 band1_drive 0 {band1_level}
 vband0 band0_drive 0 {band0_level}
+vgain1 gain1_drive 0 {gain1_level}
+vgain0 gain0_drive 0 {gain0_level}
 vtest test_drive 0 0
 vstep step_drive 0 0
 vrst rst_drive 0 0
 rband1 band1_drive band1 1k
 rband0 band0_drive band0 1k
+rgain1 gain1_drive gain1 1k
+rgain0 gain0_drive gain0 1k
 rtest test_drive test 1k
 rstep step_drive step 1k
 rrst rst_drive rst_n 1k

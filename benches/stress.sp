@@ -23,7 +23,8 @@ stress: peak terminal voltages of the devices on CASC and the loads under a larg
 set num_threads=1
 save v(vdd) v(xdut.xamplifier.casc) v(xdut.xamplifier.deg) v(xdut.xamplifier.xgm.gate)
 + v(xdut.load_lo) v(xdut.load_hi)
-+ v(xdut.xamplifier.xcascode.g1) v(xdut.xamplifier.xcascode.g2) v(xdut.xamplifier.xcascode.g3) v(xdut.xamplifier.xcascode.g4)
++ v(xdut.xamplifier.xcascode.g1g9) v(xdut.xamplifier.xcascode.g1g9_1) v(xdut.xamplifier.xcascode.g1g9_2) v(xdut.xamplifier.xcascode.g1g9_4) v(xdut.xamplifier.xcascode.g2g4) v(xdut.xamplifier.xcascode.g2g4_1) v(xdut.xamplifier.xcascode.g2g4_2) v(xdut.xamplifier.xcascode.g2g4_4)
++ v(xdut.xamplifier.xcascode.g3g5) v(xdut.xamplifier.xcascode.g3g5_1) v(xdut.xamplifier.xcascode.g3g5_2) v(xdut.xamplifier.xcascode.g3g5_4) v(xdut.xamplifier.xcascode.g5g2) v(xdut.xamplifier.xcascode.g5g2_1) v(xdut.xamplifier.xcascode.g5g2_2) v(xdut.xamplifier.xcascode.g5g2_4)
 + v(xdut.xamplifier.xcascode.swlo) v(xdut.xamplifier.xcascode.swhi)
 + v(xdut.xamplifier.cap_lo_en) v(xdut.xamplifier.cap_hi_en)
 + v(xdut.xbuffer.glo) v(xdut.xbuffer.ghi) v(xdut.out_int) v(rfout)
@@ -48,18 +49,54 @@ foreach high_band 0 1
   let m0_d = v(xdut.xamplifier.casc)
   let m0_g = v(xdut.xamplifier.xgm.gate)
   let m0_s = v(xdut.xamplifier.deg)
-  let m1_d = v(xdut.load_hi)
-  let m1_g = v(xdut.xamplifier.xcascode.g1)
-  let m1_s = v(xdut.xamplifier.casc)
-  let m2_d = v(xdut.load_hi)
-  let m2_g = v(xdut.xamplifier.xcascode.g2)
-  let m2_s = v(xdut.xamplifier.casc)
-  let m3_d = v(xdut.load_lo)
-  let m3_g = v(xdut.xamplifier.xcascode.g3)
-  let m3_s = v(xdut.xamplifier.casc)
-  let m4_d = v(xdut.load_lo)
-  let m4_g = v(xdut.xamplifier.xcascode.g4)
-  let m4_s = v(xdut.xamplifier.casc)
+  let m1g9_d = v(xdut.load_lo)
+  let m1g9_g = v(xdut.xamplifier.xcascode.g1g9)
+  let m1g9_s = v(xdut.xamplifier.casc)
+  let m1g9_1_d = v(xdut.load_lo)
+  let m1g9_1_g = v(xdut.xamplifier.xcascode.g1g9_1)
+  let m1g9_1_s = v(xdut.xamplifier.casc)
+  let m1g9_2_d = v(xdut.load_lo)
+  let m1g9_2_g = v(xdut.xamplifier.xcascode.g1g9_2)
+  let m1g9_2_s = v(xdut.xamplifier.casc)
+  let m1g9_4_d = v(xdut.load_lo)
+  let m1g9_4_g = v(xdut.xamplifier.xcascode.g1g9_4)
+  let m1g9_4_s = v(xdut.xamplifier.casc)
+  let m2g4_d = v(xdut.load_lo)
+  let m2g4_g = v(xdut.xamplifier.xcascode.g2g4)
+  let m2g4_s = v(xdut.xamplifier.casc)
+  let m2g4_1_d = v(xdut.load_lo)
+  let m2g4_1_g = v(xdut.xamplifier.xcascode.g2g4_1)
+  let m2g4_1_s = v(xdut.xamplifier.casc)
+  let m2g4_2_d = v(xdut.load_lo)
+  let m2g4_2_g = v(xdut.xamplifier.xcascode.g2g4_2)
+  let m2g4_2_s = v(xdut.xamplifier.casc)
+  let m2g4_4_d = v(xdut.load_lo)
+  let m2g4_4_g = v(xdut.xamplifier.xcascode.g2g4_4)
+  let m2g4_4_s = v(xdut.xamplifier.casc)
+  let m3g5_d = v(xdut.load_hi)
+  let m3g5_g = v(xdut.xamplifier.xcascode.g3g5)
+  let m3g5_s = v(xdut.xamplifier.casc)
+  let m3g5_1_d = v(xdut.load_hi)
+  let m3g5_1_g = v(xdut.xamplifier.xcascode.g3g5_1)
+  let m3g5_1_s = v(xdut.xamplifier.casc)
+  let m3g5_2_d = v(xdut.load_hi)
+  let m3g5_2_g = v(xdut.xamplifier.xcascode.g3g5_2)
+  let m3g5_2_s = v(xdut.xamplifier.casc)
+  let m3g5_4_d = v(xdut.load_hi)
+  let m3g5_4_g = v(xdut.xamplifier.xcascode.g3g5_4)
+  let m3g5_4_s = v(xdut.xamplifier.casc)
+  let m5g2_d = v(xdut.load_hi)
+  let m5g2_g = v(xdut.xamplifier.xcascode.g5g2)
+  let m5g2_s = v(xdut.xamplifier.casc)
+  let m5g2_1_d = v(xdut.load_hi)
+  let m5g2_1_g = v(xdut.xamplifier.xcascode.g5g2_1)
+  let m5g2_1_s = v(xdut.xamplifier.casc)
+  let m5g2_2_d = v(xdut.load_hi)
+  let m5g2_2_g = v(xdut.xamplifier.xcascode.g5g2_2)
+  let m5g2_2_s = v(xdut.xamplifier.casc)
+  let m5g2_4_d = v(xdut.load_hi)
+  let m5g2_4_g = v(xdut.xamplifier.xcascode.g5g2_4)
+  let m5g2_4_s = v(xdut.xamplifier.casc)
   let swlo_d = v(xdut.xamplifier.xcascode.swlo)
   let swlo_g = v(xdut.xamplifier.cap_lo_en)
   let swlo_s = 0*time
@@ -74,7 +111,7 @@ foreach high_band 0 1
   let mfhi_s = v(xdut.out_int)
 
   echo "$state GHz state, peak volts: device ds gs gd db sb gb"
-  foreach device m0 m1 m2 m3 m4 swlo swhi mflo mfhi
+  foreach device m0 m1g9 m1g9_1 m1g9_2 m1g9_4 m2g4 m2g4_1 m2g4_2 m2g4_4 m3g5 m3g5_1 m3g5_2 m3g5_4 m5g2 m5g2_1 m5g2_2 m5g2_4 swlo swhi mflo mfhi
     let ds = vecmax(abs({$device}_d - {$device}_s))
     let gs = vecmax(abs({$device}_g - {$device}_s))
     let gd = vecmax(abs({$device}_g - {$device}_d))

@@ -1,41 +1,106 @@
-.subckt lna_cascode_bank CASC LOAD_LO LOAD_HI EN_1G9 EN_2G4 EN_3G5 EN_5G2 CAP_LO_EN CAP_HI_EN VDD VSS
-* low-band cascodes small to keep CASC light, the 5.2 GHz one wide for its pole
-* cells of four 7.5 um fingers, repeated to share the gate offset resistance
-xm4a LOAD_LO g4 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
-xm4b LOAD_LO g4 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
-xm3a LOAD_LO g3 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
-xm3b LOAD_LO g3 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
-xm2a LOAD_HI g2 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
-xm2b LOAD_HI g2 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
-xm2c LOAD_HI g2 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
-xm1a LOAD_HI g1 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
-xm1b LOAD_HI g1 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
-xm1c LOAD_HI g1 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
-xm1d LOAD_HI g1 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
+.subckt lna_cascode_bank CASC LOAD_LO LOAD_HI EN_1G9 EN_2G4 EN_3G5 EN_5G2
++ EN_1G9_1 EN_1G9_2 EN_1G9_4 EN_2G4_1 EN_2G4_2 EN_2G4_4 EN_3G5_1 EN_3G5_2 EN_3G5_4 EN_5G2_1 EN_5G2_2 EN_5G2_4
++ CAP_LO_EN CAP_HI_EN VDD VSS
+* Each band cascode is cut into segments of one, one, two and four eighths. A lower gain step moves
+* segments of the active band onto the idle load, whose follower is off, through the idle bands'
+* segments of the same width, so CASC, M0's drain and every DC current stay as at full gain.
+* low-band and 3.5 GHz cascodes of 60 um keep CASC light, the 5.2 GHz one 120 um for its pole
+* 7.5 um fingers, the 5.2 GHz half in two cells of four to share the gate offset resistance
+xm1g9_0 LOAD_LO g1g9 CASC VSS sg13_lv_nmos w=7.5u l=0.13u ng=1 rfmode=1
+xm1g9_1 LOAD_LO g1g9_1 CASC VSS sg13_lv_nmos w=7.5u l=0.13u ng=1 rfmode=1
+xm1g9_2 LOAD_LO g1g9_2 CASC VSS sg13_lv_nmos w=15u l=0.13u ng=2 rfmode=1
+xm1g9_4 LOAD_LO g1g9_4 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
+xm2g4_0 LOAD_LO g2g4 CASC VSS sg13_lv_nmos w=7.5u l=0.13u ng=1 rfmode=1
+xm2g4_1 LOAD_LO g2g4_1 CASC VSS sg13_lv_nmos w=7.5u l=0.13u ng=1 rfmode=1
+xm2g4_2 LOAD_LO g2g4_2 CASC VSS sg13_lv_nmos w=15u l=0.13u ng=2 rfmode=1
+xm2g4_4 LOAD_LO g2g4_4 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
+xm3g5_0 LOAD_HI g3g5 CASC VSS sg13_lv_nmos w=7.5u l=0.13u ng=1 rfmode=1
+xm3g5_1 LOAD_HI g3g5_1 CASC VSS sg13_lv_nmos w=7.5u l=0.13u ng=1 rfmode=1
+xm3g5_2 LOAD_HI g3g5_2 CASC VSS sg13_lv_nmos w=15u l=0.13u ng=2 rfmode=1
+xm3g5_4 LOAD_HI g3g5_4 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
+xm5g2_0 LOAD_HI g5g2 CASC VSS sg13_lv_nmos w=15u l=0.13u ng=2 rfmode=1
+xm5g2_1 LOAD_HI g5g2_1 CASC VSS sg13_lv_nmos w=15u l=0.13u ng=2 rfmode=1
+xm5g2_2 LOAD_HI g5g2_2 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
+xm5g2_4a LOAD_HI g5g2_4 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
+xm5g2_4b LOAD_HI g5g2_4 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
 
 * gate drive
-* the diode lifts a gate to 0.6 V in about 6 ns, and 7.3 kohm lets it fall
-xr4 EN_1G9 g4 VSS rppd w=0.5u l=14u
-xr3 EN_2G4 g3 VSS rppd w=0.5u l=14u
-xr2 EN_3G5 g2 VSS rppd w=0.5u l=14u
-xr1 EN_5G2 g1 VSS rppd w=0.5u l=14u
-xd4 EN_1G9 EN_1G9 g4 VSS sg13_lv_nmos w=4u l=0.13u
-xd3 EN_2G4 EN_2G4 g3 VSS sg13_lv_nmos w=4u l=0.13u
-xd2 EN_3G5 EN_3G5 g2 VSS sg13_lv_nmos w=4u l=0.13u
-xd1 EN_5G2 EN_5G2 g1 VSS sg13_lv_nmos w=4u l=0.13u
+* Every band's networks add up to one of 1.5 pF, 7.3 kohm down and 8.3 kohm up, scaled by the segment's
+* share, so every gate has the same time constants and the off gates draw 77 uA a band as before.
+* The diode lifts a gate to 0.6 V in about 6 ns and the resistor lets it fall in about 11 ns, so a
+* segment and the dump that replaces it overlap on a gain change and CASC always sees its full width.
 * 8.3 kohm to VDD rests an off gate near 0.55 V, about level with CASC
 * An off cascode on the active tank sees the tank's peak less this level across its gate, which a gate
 * near 0.2 V put beyond 1.5 V under a large tone. An accumulated gate also halves the kit's
 * nonquasistatic time step at the cold corners.
-xru4 VDD g4 VSS rppd w=0.5u l=16u
-xru3 VDD g3 VSS rppd w=0.5u l=16u
-xru2 VDD g2 VSS rppd w=0.5u l=16u
-xru1 VDD g1 VSS rppd w=0.5u l=16u
-* 1.5 pF bypass holds each gate under 26 ohm from 4 GHz up, more slows the handover of CASC
-xcb4 g4 VSS cap_cmim w=32u l=32u
-xcb3 g3 VSS cap_cmim w=32u l=32u
-xcb2 g2 VSS cap_cmim w=32u l=32u
-xcb1 g1 VSS cap_cmim w=32u l=32u
+* 1.9 GHz
+xd1g9 EN_1G9 EN_1G9 g1g9 VSS sg13_lv_nmos w=0.5u l=0.13u
+xrd1g9 EN_1G9 g1g9 VSS rppd w=0.5u l=112u
+xru1g9 VDD g1g9 VSS rppd w=0.5u l=128u
+xcb1g9 g1g9 VSS cap_cmim w=11.3u l=11.3u
+xd1g9_1 EN_1G9_1 EN_1G9_1 g1g9_1 VSS sg13_lv_nmos w=0.5u l=0.13u
+xrd1g9_1 EN_1G9_1 g1g9_1 VSS rppd w=0.5u l=112u
+xru1g9_1 VDD g1g9_1 VSS rppd w=0.5u l=128u
+xcb1g9_1 g1g9_1 VSS cap_cmim w=11.3u l=11.3u
+xd1g9_2 EN_1G9_2 EN_1G9_2 g1g9_2 VSS sg13_lv_nmos w=1u l=0.13u
+xrd1g9_2 EN_1G9_2 g1g9_2 VSS rppd w=0.5u l=56u
+xru1g9_2 VDD g1g9_2 VSS rppd w=0.5u l=64u
+xcb1g9_2 g1g9_2 VSS cap_cmim w=16u l=16u
+xd1g9_4 EN_1G9_4 EN_1G9_4 g1g9_4 VSS sg13_lv_nmos w=2u l=0.13u
+xrd1g9_4 EN_1G9_4 g1g9_4 VSS rppd w=0.5u l=28u
+xru1g9_4 VDD g1g9_4 VSS rppd w=0.5u l=32u
+xcb1g9_4 g1g9_4 VSS cap_cmim w=22.6u l=22.6u
+* 2.4 GHz
+xd2g4 EN_2G4 EN_2G4 g2g4 VSS sg13_lv_nmos w=0.5u l=0.13u
+xrd2g4 EN_2G4 g2g4 VSS rppd w=0.5u l=112u
+xru2g4 VDD g2g4 VSS rppd w=0.5u l=128u
+xcb2g4 g2g4 VSS cap_cmim w=11.3u l=11.3u
+xd2g4_1 EN_2G4_1 EN_2G4_1 g2g4_1 VSS sg13_lv_nmos w=0.5u l=0.13u
+xrd2g4_1 EN_2G4_1 g2g4_1 VSS rppd w=0.5u l=112u
+xru2g4_1 VDD g2g4_1 VSS rppd w=0.5u l=128u
+xcb2g4_1 g2g4_1 VSS cap_cmim w=11.3u l=11.3u
+xd2g4_2 EN_2G4_2 EN_2G4_2 g2g4_2 VSS sg13_lv_nmos w=1u l=0.13u
+xrd2g4_2 EN_2G4_2 g2g4_2 VSS rppd w=0.5u l=56u
+xru2g4_2 VDD g2g4_2 VSS rppd w=0.5u l=64u
+xcb2g4_2 g2g4_2 VSS cap_cmim w=16u l=16u
+xd2g4_4 EN_2G4_4 EN_2G4_4 g2g4_4 VSS sg13_lv_nmos w=2u l=0.13u
+xrd2g4_4 EN_2G4_4 g2g4_4 VSS rppd w=0.5u l=28u
+xru2g4_4 VDD g2g4_4 VSS rppd w=0.5u l=32u
+xcb2g4_4 g2g4_4 VSS cap_cmim w=22.6u l=22.6u
+* 3.5 GHz
+xd3g5 EN_3G5 EN_3G5 g3g5 VSS sg13_lv_nmos w=0.5u l=0.13u
+xrd3g5 EN_3G5 g3g5 VSS rppd w=0.5u l=112u
+xru3g5 VDD g3g5 VSS rppd w=0.5u l=128u
+xcb3g5 g3g5 VSS cap_cmim w=11.3u l=11.3u
+xd3g5_1 EN_3G5_1 EN_3G5_1 g3g5_1 VSS sg13_lv_nmos w=0.5u l=0.13u
+xrd3g5_1 EN_3G5_1 g3g5_1 VSS rppd w=0.5u l=112u
+xru3g5_1 VDD g3g5_1 VSS rppd w=0.5u l=128u
+xcb3g5_1 g3g5_1 VSS cap_cmim w=11.3u l=11.3u
+xd3g5_2 EN_3G5_2 EN_3G5_2 g3g5_2 VSS sg13_lv_nmos w=1u l=0.13u
+xrd3g5_2 EN_3G5_2 g3g5_2 VSS rppd w=0.5u l=56u
+xru3g5_2 VDD g3g5_2 VSS rppd w=0.5u l=64u
+xcb3g5_2 g3g5_2 VSS cap_cmim w=16u l=16u
+xd3g5_4 EN_3G5_4 EN_3G5_4 g3g5_4 VSS sg13_lv_nmos w=2u l=0.13u
+xrd3g5_4 EN_3G5_4 g3g5_4 VSS rppd w=0.5u l=28u
+xru3g5_4 VDD g3g5_4 VSS rppd w=0.5u l=32u
+xcb3g5_4 g3g5_4 VSS cap_cmim w=22.6u l=22.6u
+* 5.2 GHz
+xd5g2 EN_5G2 EN_5G2 g5g2 VSS sg13_lv_nmos w=0.5u l=0.13u
+xrd5g2 EN_5G2 g5g2 VSS rppd w=0.5u l=112u
+xru5g2 VDD g5g2 VSS rppd w=0.5u l=128u
+xcb5g2 g5g2 VSS cap_cmim w=11.3u l=11.3u
+xd5g2_1 EN_5G2_1 EN_5G2_1 g5g2_1 VSS sg13_lv_nmos w=0.5u l=0.13u
+xrd5g2_1 EN_5G2_1 g5g2_1 VSS rppd w=0.5u l=112u
+xru5g2_1 VDD g5g2_1 VSS rppd w=0.5u l=128u
+xcb5g2_1 g5g2_1 VSS cap_cmim w=11.3u l=11.3u
+xd5g2_2 EN_5G2_2 EN_5G2_2 g5g2_2 VSS sg13_lv_nmos w=1u l=0.13u
+xrd5g2_2 EN_5G2_2 g5g2_2 VSS rppd w=0.5u l=56u
+xru5g2_2 VDD g5g2_2 VSS rppd w=0.5u l=64u
+xcb5g2_2 g5g2_2 VSS cap_cmim w=16u l=16u
+xd5g2_4 EN_5G2_4 EN_5G2_4 g5g2_4 VSS sg13_lv_nmos w=2u l=0.13u
+xrd5g2_4 EN_5G2_4 g5g2_4 VSS rppd w=0.5u l=28u
+xru5g2_4 VDD g5g2_4 VSS rppd w=0.5u l=32u
+xcb5g2_4 g5g2_4 VSS cap_cmim w=22.6u l=22.6u
 
 * tank switches
 * 30 um fingers, as a switch gate carries no signal, in an even count so that every drain strip lies between sources

@@ -1,5 +1,6 @@
 module lna_sequencer (
     input  logic [1:0] band,
+    input  logic [1:0] gain,
     input  logic       test,
     input  logic       step,
     input  logic       rst_n,
@@ -7,6 +8,18 @@ module lna_sequencer (
     output logic       en_2g4,
     output logic       en_3g5,
     output logic       en_5g2,
+    output logic       en_1g9_1,
+    output logic       en_1g9_2,
+    output logic       en_1g9_4,
+    output logic       en_2g4_1,
+    output logic       en_2g4_2,
+    output logic       en_2g4_4,
+    output logic       en_3g5_1,
+    output logic       en_3g5_2,
+    output logic       en_3g5_4,
+    output logic       en_5g2_1,
+    output logic       en_5g2_2,
+    output logic       en_5g2_4,
     output logic       buf_lo_en,
     output logic       buf_hi_en,
     output logic       det_en,
@@ -17,6 +30,12 @@ module lna_sequencer (
     logic [3:0] decoded;
     logic [3:0] counted;
     logic [3:0] selected;
+    logic [1:0] code;
+    logic [2:0] loaded;
+    logic [2:0] segment_1g9;
+    logic [2:0] segment_2g4;
+    logic [2:0] segment_3g5;
+    logic [2:0] segment_5g2;
 
     // STEP clocks the counter in either mode, so test mode is entered with RST_N asserted.
     always_ff @(posedge step or negedge rst_n) begin
@@ -38,10 +57,38 @@ module lna_sequencer (
 
     assign selected = test ? counted : decoded;
 
+    // Gray gain code 00 01 11 10 for 0, 6, 12 and 18 dB, full gain in test mode.
+    // Each step moves one segment of the active band, of four, two or one eighths, to the dump.
+    assign code = test ? 2'b00 : gain;
+    assign loaded[0] = !code[1] || code[0];
+    assign loaded[1] = !code[1];
+    assign loaded[2] = !code[1] && !code[0];
+
+    // segments on the load, or on the dump for a band of the other load
+    // The 1.9 and 2.4 GHz bands dump into the 3.5 GHz cascode, the 3.5 GHz band into the 2.4 GHz one,
+    // and the 5.2 GHz band, twice as wide, into both low-band cascodes.
+    assign segment_1g9 = ({3{selected[0]}} & loaded) | ({3{selected[3]}} & ~loaded);
+    assign segment_2g4 = ({3{selected[1]}} & loaded) | ({3{selected[2] || selected[3]}} & ~loaded);
+    assign segment_3g5 = ({3{selected[2]}} & loaded) | ({3{selected[0] || selected[1]}} & ~loaded);
+    assign segment_5g2 = {3{selected[3]}} & loaded;
+
     lna_sequencer_drive drive_1g9 (.a(selected[0]), .y(en_1g9));
     lna_sequencer_drive drive_2g4 (.a(selected[1]), .y(en_2g4));
     lna_sequencer_drive drive_3g5 (.a(selected[2]), .y(en_3g5));
     lna_sequencer_drive drive_5g2 (.a(selected[3]), .y(en_5g2));
+
+    lna_sequencer_segment_drive drive_1g9_1 (.a(segment_1g9[0]), .y(en_1g9_1));
+    lna_sequencer_segment_drive drive_1g9_2 (.a(segment_1g9[1]), .y(en_1g9_2));
+    lna_sequencer_segment_drive drive_1g9_4 (.a(segment_1g9[2]), .y(en_1g9_4));
+    lna_sequencer_segment_drive drive_2g4_1 (.a(segment_2g4[0]), .y(en_2g4_1));
+    lna_sequencer_segment_drive drive_2g4_2 (.a(segment_2g4[1]), .y(en_2g4_2));
+    lna_sequencer_segment_drive drive_2g4_4 (.a(segment_2g4[2]), .y(en_2g4_4));
+    lna_sequencer_segment_drive drive_3g5_1 (.a(segment_3g5[0]), .y(en_3g5_1));
+    lna_sequencer_segment_drive drive_3g5_2 (.a(segment_3g5[1]), .y(en_3g5_2));
+    lna_sequencer_segment_drive drive_3g5_4 (.a(segment_3g5[2]), .y(en_3g5_4));
+    lna_sequencer_segment_drive drive_5g2_1 (.a(segment_5g2[0]), .y(en_5g2_1));
+    lna_sequencer_segment_drive drive_5g2_2 (.a(segment_5g2[1]), .y(en_5g2_2));
+    lna_sequencer_segment_drive drive_5g2_4 (.a(segment_5g2[2]), .y(en_5g2_4));
 
     assign buf_lo_en = test ? !count[1] : !band[1];
     assign buf_hi_en = test ?  count[1] :  band[1];
@@ -53,6 +100,14 @@ endmodule
 // Synthesis maps each drive to a strong kit buffer, because one enable net carries several
 // analog gate networks that a small logic gate would switch in tens of ns.
 module lna_sequencer_drive (
+    input  logic a,
+    output logic y
+);
+    assign y = a;
+endmodule
+
+// Each segment line carries one gate network of at most half a band's, so a smaller buffer drives it.
+module lna_sequencer_segment_drive (
     input  logic a,
     output logic y
 );

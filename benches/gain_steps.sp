@@ -1,0 +1,104 @@
+gain_steps: attenuation, match, stability and noise of aster_bank in every band and gain state
+.include ../circuit/aster_bank.sp
+.param vdd=1.2 band1_level=0 band0_level=0
+.csparam logic_high={vdd}
+
+.include band_fixture.sp
+
+.options sparse
+.control
+set db = db
+foreach band1 0 1
+  foreach band0 0 1
+    let band1_v = $band1*logic_high
+    let band0_v = $band0*logic_high
+    alter vband1 dc = $&band1_v
+    alter vband0 dc = $&band0_v
+    * A word that begins with a digit reads as a number in the control language, so each name keeps its underscore.
+    if $band1 = 0
+      if $band0 = 0
+        set state = _1g9
+        set centre = 1.9e9
+      else
+        set state = _2g4
+        set centre = 2.4e9
+      end
+    else
+      if $band0 = 0
+        set state = _3g5
+        set centre = 3.5e9
+      else
+        set state = _5g2
+        set centre = 5.2e9
+      end
+    end
+    let low = $centre - 50e6
+    let high = $centre + 50e6
+    let noise_low = $centre - 1e6
+    let noise_high = $centre + 1e6
+    set k_worst = 1e9
+    set s11_worst = -1e9
+
+    * Gray gain codes 00 01 11 10, from full gain down in 6 dB steps
+    foreach step 0 6 12 18
+      set gain1 = 0
+      set gain0 = 0
+      if $step = 6
+        set gain0 = 1
+      end
+      if $step = 12
+        set gain1 = 1
+        set gain0 = 1
+      end
+      if $step = 18
+        set gain1 = 1
+      end
+      let gain1_v = $gain1*logic_high
+      let gain0_v = $gain0*logic_high
+      alter vgain1 dc = $&gain1_v
+      alter vgain0 dc = $&gain0_v
+      set suffix = _$step
+
+      * stability over the whole range
+      sp dec 100 0.1g 10g
+      let delta = s_1_1*s_2_2 - s_1_2*s_2_1
+      let rollett = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2)/(2*mag(s_1_2*s_2_1))
+      let k_min = vecmin(rollett)
+      echo "k_min$state$suffix$db = $&k_min"
+      if k_min < $k_worst
+        set k_worst = $&k_min
+      end
+
+      * input match over the band
+      sp lin 11 $&low $&high
+      let s11 = vecmax(db(s_1_1))
+      echo "s11$state$suffix$db = $&s11"
+      if s11 > $s11_worst
+        set s11_worst = $&s11
+      end
+
+      * gain at the centre
+      * ngspice gives one point for lin 2, so a third point above the centre is swept and not read
+      sp lin 3 $centre $&high
+      let s21_all = db(s_2_1)
+      let s21 = s21_all[0]
+      echo "s21$state$suffix$db = $&s21"
+      if $step = 0
+        set s21_full = $&s21
+      else
+        let attenuation = $s21_full - s21
+        echo "attenuation$state$suffix$db = $&attenuation"
+      end
+
+      * noise figure referred to 290 K, the port resistances are noiseless
+      noise v(rfout) vin lin 3 $&noise_low $&noise_high 1
+      setplot previous
+      let nf = 10*log10(1 + inoise_spectrum[1]^2/(4*1.380649e-23*290*50))
+      echo "nf$state$suffix$db = $&nf"
+    end
+    echo "k_min$state = $k_worst"
+    echo "s11$state = $s11_worst"
+  end
+end
+.endc
+.end
