@@ -5,6 +5,8 @@ set tester_skew 5.0
 set enable_settle 20.0
 
 set band_enables [get_ports {en_1g9 en_2g4 en_3g5 en_5g2}]
+set segment_enables [get_ports {en_1g9_1 en_1g9_2 en_1g9_4 en_2g4_1 en_2g4_2 en_2g4_4
+                                en_3g5_1 en_3g5_2 en_3g5_4 en_5g2_1 en_5g2_2 en_5g2_4}]
 set other_enables [get_ports {buf_lo_en buf_hi_en det_en det_en_n}]
 
 # clock
@@ -13,8 +15,8 @@ create_clock -name step -period $step_period [get_ports step]
 # Input delays count from STEP at the pin, where the tester places every edge, and not from
 # the clock's arrival at the counter.
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
-set_input_delay -clock step -max $tester_skew [get_ports {band[1] band[0] test}]
-set_input_delay -clock step -min 0.0 [get_ports {band[1] band[0] test}]
+set_input_delay -clock step -max $tester_skew [get_ports {band[1] band[0] gain[1] gain[0] test}]
+set_input_delay -clock step -min 0.0 [get_ports {band[1] band[0] gain[1] gain[0] test}]
 
 # The tester moves RST_N on the falling edge of STEP, so that its release is half a period
 # from the edge that clocks the counter and recovery and removal both have that margin.
@@ -23,6 +25,9 @@ set_input_delay -clock step -clock_fall -min 0.0 [get_ports rst_n]
 
 # analog gate networks
 set_load 2.0 $band_enables
+# A segment line swings 1.2 V, but its gate network of at most 0.75 pF moves only from its rest
+# near 0.55 V, so the line sees about 0.5 pF.
+set_load 0.5 $segment_enables
 set_load 0.2 $other_enables
 
 # The transition limit is meant for the band enables but is set on the whole design, because

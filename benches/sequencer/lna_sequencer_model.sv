@@ -1,5 +1,6 @@
 module lna_sequencer_model (
     input  logic [1:0] band,
+    input  logic [1:0] gain,
     input  logic       test,
     input  logic       step,
     input  logic       rst_n,
@@ -7,11 +8,51 @@ module lna_sequencer_model (
     output logic       en_2g4,
     output logic       en_3g5,
     output logic       en_5g2,
+    output logic       en_1g9_1,
+    output logic       en_1g9_2,
+    output logic       en_1g9_4,
+    output logic       en_2g4_1,
+    output logic       en_2g4_2,
+    output logic       en_2g4_4,
+    output logic       en_3g5_1,
+    output logic       en_3g5_2,
+    output logic       en_3g5_4,
+    output logic       en_5g2_1,
+    output logic       en_5g2_2,
+    output logic       en_5g2_4,
     output logic       buf_lo_en,
     output logic       buf_hi_en,
     output logic       det_en,
     output logic       det_en_n
 );
+
+    // Segment lines high for each band and GAIN pin code, as _4 _2 _1 of the 1.9, 2.4, 3.5 and
+    // 5.2 GHz cascodes in turn. The case label is the band index, then the code.
+    function automatic logic [11:0] segment_lines(input logic [1:0] band_index, input logic [1:0] code);
+        case ({band_index, code})
+            // 1.9 GHz, dump in the 3.5 GHz segments
+            4'b00_00: return 12'b111_000_000_000;
+            4'b00_01: return 12'b011_000_100_000;
+            4'b00_11: return 12'b001_000_110_000;
+            4'b00_10: return 12'b000_000_111_000;
+            // 2.4 GHz, dump in the 3.5 GHz segments
+            4'b01_00: return 12'b000_111_000_000;
+            4'b01_01: return 12'b000_011_100_000;
+            4'b01_11: return 12'b000_001_110_000;
+            4'b01_10: return 12'b000_000_111_000;
+            // 3.5 GHz, dump in the 2.4 GHz segments
+            4'b10_00: return 12'b000_000_111_000;
+            4'b10_01: return 12'b000_100_011_000;
+            4'b10_11: return 12'b000_110_001_000;
+            4'b10_10: return 12'b000_111_000_000;
+            // 5.2 GHz, dump in the 1.9 and 2.4 GHz segments
+            4'b11_00: return 12'b000_000_000_111;
+            4'b11_01: return 12'b100_100_000_011;
+            4'b11_11: return 12'b110_110_000_001;
+            4'b11_10: return 12'b111_111_000_000;
+            default:  return 12'bx;
+        endcase
+    endfunction
 
     // band index 0 to 3 for 1.9, 2.4, 3.5 and 5.2 GHz
     int position;
@@ -28,6 +69,9 @@ module lna_sequencer_model (
         en_2g4    = active == 1;
         en_3g5    = active == 2;
         en_5g2    = active == 3;
+        {en_1g9_4, en_1g9_2, en_1g9_1, en_2g4_4, en_2g4_2, en_2g4_1,
+         en_3g5_4, en_3g5_2, en_3g5_1, en_5g2_4, en_5g2_2, en_5g2_1}
+            = segment_lines(2'(active), test ? 2'b00 : gain);
         buf_lo_en = active < 2;
         buf_hi_en = active >= 2;
         det_en    = test;

@@ -4,30 +4,43 @@ module lna_sequencer_tb;
 
     localparam realtime SETTLE = 10ns;
     localparam realtime HALF_PERIOD = 50ns;
+    localparam int OUTPUTS = 20;
 
     logic [1:0] band = 2'b00;
+    logic [1:0] gain = 2'b00;
     logic       test = 1'b0;
     logic       step = 1'b0;
     logic       rst_n;
 
-    logic [7:0] design_out;
-    logic [7:0] model_out;
-    string      names [8] = '{"det_en_n", "det_en", "buf_hi_en", "buf_lo_en",
-                              "en_5g2", "en_3g5", "en_2g4", "en_1g9"};
+    logic [OUTPUTS-1:0] design_out;
+    logic [OUTPUTS-1:0] model_out;
+    string      names [OUTPUTS] = '{"det_en_n", "det_en", "buf_hi_en", "buf_lo_en",
+                                    "en_5g2_4", "en_5g2_2", "en_5g2_1", "en_3g5_4", "en_3g5_2", "en_3g5_1",
+                                    "en_2g4_4", "en_2g4_2", "en_2g4_1", "en_1g9_4", "en_1g9_2", "en_1g9_1",
+                                    "en_5g2", "en_3g5", "en_2g4", "en_1g9"};
+    logic [1:0] gray [4] = '{2'b00, 2'b01, 2'b11, 2'b10};
     string      label;
     int         checks = 0;
     int         failures = 0;
 
     lna_sequencer dut (
-        .band(band), .test(test), .step(step), .rst_n(rst_n),
-        .en_1g9(design_out[7]), .en_2g4(design_out[6]), .en_3g5(design_out[5]), .en_5g2(design_out[4]),
+        .band(band), .gain(gain), .test(test), .step(step), .rst_n(rst_n),
+        .en_1g9(design_out[19]), .en_2g4(design_out[18]), .en_3g5(design_out[17]), .en_5g2(design_out[16]),
+        .en_1g9_1(design_out[15]), .en_1g9_2(design_out[14]), .en_1g9_4(design_out[13]),
+        .en_2g4_1(design_out[12]), .en_2g4_2(design_out[11]), .en_2g4_4(design_out[10]),
+        .en_3g5_1(design_out[9]), .en_3g5_2(design_out[8]), .en_3g5_4(design_out[7]),
+        .en_5g2_1(design_out[6]), .en_5g2_2(design_out[5]), .en_5g2_4(design_out[4]),
         .buf_lo_en(design_out[3]), .buf_hi_en(design_out[2]),
         .det_en(design_out[1]), .det_en_n(design_out[0])
     );
 
     lna_sequencer_model model (
-        .band(band), .test(test), .step(step), .rst_n(rst_n),
-        .en_1g9(model_out[7]), .en_2g4(model_out[6]), .en_3g5(model_out[5]), .en_5g2(model_out[4]),
+        .band(band), .gain(gain), .test(test), .step(step), .rst_n(rst_n),
+        .en_1g9(model_out[19]), .en_2g4(model_out[18]), .en_3g5(model_out[17]), .en_5g2(model_out[16]),
+        .en_1g9_1(model_out[15]), .en_1g9_2(model_out[14]), .en_1g9_4(model_out[13]),
+        .en_2g4_1(model_out[12]), .en_2g4_2(model_out[11]), .en_2g4_4(model_out[10]),
+        .en_3g5_1(model_out[9]), .en_3g5_2(model_out[8]), .en_3g5_4(model_out[7]),
+        .en_5g2_1(model_out[6]), .en_5g2_2(model_out[5]), .en_5g2_4(model_out[4]),
         .buf_lo_en(model_out[3]), .buf_hi_en(model_out[2]),
         .det_en(model_out[1]), .det_en_n(model_out[0])
     );
@@ -35,7 +48,7 @@ module lna_sequencer_tb;
     task automatic compare();
         #SETTLE;
         checks++;
-        for (int bit_index = 0; bit_index < 8; bit_index++) begin
+        for (int bit_index = 0; bit_index < OUTPUTS; bit_index++) begin
             if (design_out[bit_index] !== model_out[bit_index]) begin
                 failures++;
                 $display("mismatch: %s is %b, model %b, case '%s', at %0t",
@@ -44,9 +57,60 @@ module lna_sequencer_tb;
         end
     endtask
 
+    // segment line of a band (0 to 3 from 1.9 GHz) and weight (0, 1, 2 for one, two, four eighths)
+    function automatic int segment_bit(input int band_index, input int weight);
+        return 4 + 3 * (3 - band_index) + 2 - weight;
+    endfunction
+
+    // A single GAIN step may move one line in each band's segments, all of one weight, and nothing
+    // else. It is judged on the design's outputs alone.
+    task automatic check_single_step(input logic [OUTPUTS-1:0] previous);
+        logic [OUTPUTS-1:0] changed;
+        int moved_weight;
+        int band_moves;
+        changed = previous ^ design_out;
+        moved_weight = -1;
+        if (changed[19:16] != 0 || changed[3:0] != 0) begin
+            failures++;
+            $display("step fault: a band or buffer enable moved on a gain step, case '%s', at %0t",
+                     label, $realtime);
+        end
+        for (int band_index = 0; band_index < 4; band_index++) begin
+            band_moves = 0;
+            for (int weight = 0; weight < 3; weight++) begin
+                if (changed[segment_bit(band_index, weight)]) begin
+                    band_moves++;
+                    if (moved_weight >= 0 && moved_weight != weight) begin
+                        failures++;
+                        $display("step fault: segments of two weights moved, case '%s', at %0t",
+                                 label, $realtime);
+                    end
+                    moved_weight = weight;
+                end
+            end
+            if (band_moves > 1) begin
+                failures++;
+                $display("step fault: %0d segment lines of band %0d moved, case '%s', at %0t",
+                         band_moves, band_index, label, $realtime);
+            end
+        end
+    endtask
+
     task automatic set_band(input logic [1:0] value);
         band = value;
         compare();
+    endtask
+
+    task automatic set_gain(input logic [1:0] value);
+        gain = value;
+        compare();
+    endtask
+
+    task automatic step_gain(input logic [1:0] value);
+        logic [OUTPUTS-1:0] previous;
+        previous = design_out;
+        set_gain(value);
+        check_single_step(previous);
     endtask
 
     task automatic set_test(input logic value);
@@ -85,6 +149,29 @@ module lna_sequencer_tb;
         set_band(2'b10);
         set_band(2'b01);
 
+        label = "every band and gain code, normal mode";
+        for (int band_code = 0; band_code < 4; band_code++) begin
+            set_band(band_code);
+            for (int gain_code = 0; gain_code < 4; gain_code++) set_gain(gain_code);
+        end
+        set_gain(2'b00);
+
+        label = "every band code at each gain code, normal mode";
+        for (int gain_code = 0; gain_code < 4; gain_code++) begin
+            set_gain(gain_code);
+            for (int band_code = 0; band_code < 4; band_code++) set_band(band_code);
+            set_band(2'b01);
+            set_band(2'b11);
+        end
+        set_gain(2'b00);
+
+        label = "single gain steps down and up in every band";
+        for (int band_code = 0; band_code < 4; band_code++) begin
+            set_band(band_code);
+            for (int index = 1; index < 4; index++) step_gain(gray[index]);
+            for (int index = 2; index >= 0; index--) step_gain(gray[index]);
+        end
+
         label = "test mode entry with reset asserted";
         set_reset(1'b0);
         set_test(1'b1);
@@ -98,6 +185,15 @@ module lna_sequencer_tb;
         pulse_step();
         set_band(2'b10);
         set_band(2'b01);
+
+        label = "gain change in test mode";
+        for (int count = 0; count < 4; count++) begin
+            for (int gain_code = 0; gain_code < 4; gain_code++) set_gain(gain_code);
+            pulse_step();
+        end
+        set_gain(2'b10);
+        pulse_step();
+        set_gain(2'b00);
 
         label = "step with reset asserted";
         set_reset(1'b0);
@@ -113,6 +209,12 @@ module lna_sequencer_tb;
         pulse_step();
         pulse_step();
 
+        label = "gain change with reset asserted, test mode";
+        set_reset(1'b0);
+        for (int gain_code = 0; gain_code < 4; gain_code++) set_gain(gain_code);
+        set_reset(1'b1);
+        pulse_step();
+
         label = "test toggled between steps";
         set_band(2'b00);
         set_test(1'b0);
@@ -122,6 +224,17 @@ module lna_sequencer_tb;
         pulse_step();
         set_test(1'b1);
         pulse_step();
+
+        label = "test toggled at the lowest gain";
+        set_band(2'b11);
+        set_gain(2'b10);
+        set_test(1'b0);
+        set_test(1'b1);
+        pulse_step();
+        set_test(1'b0);
+        set_gain(2'b11);
+        set_test(1'b1);
+        set_gain(2'b00);
 
         label = "test mode exit";
         set_band(2'b11);
@@ -135,6 +248,17 @@ module lna_sequencer_tb;
         pulse_step();
         set_test(1'b1);
         pulse_step();
+
+        label = "gain change with reset asserted, normal mode";
+        set_test(1'b0);
+        set_band(2'b10);
+        set_reset(1'b0);
+        for (int index = 1; index < 4; index++) step_gain(gray[index]);
+        for (int index = 2; index >= 0; index--) step_gain(gray[index]);
+        set_band(2'b01);
+        set_gain(2'b11);
+        set_reset(1'b1);
+        set_gain(2'b00);
 
         label = "reset with test low, then test mode entry";
         set_test(1'b0);
