@@ -43,8 +43,32 @@ NOISE_SOURCES = ("chain", "gate", "drain", "cascode", "load", "follower")
 OPERATING_POINT = ("m0", "casc", "vb_gm", "load")
 
 
+SEGMENTS = (0, 1, 2, 4)
+
+
+class GainStep(NamedTuple):
+    code: str
+    loaded: tuple
+    attenuation: int
+
+
+# GAIN1 GAIN0 in Gray order, with the band cascode's segments that stay on the active load
+GAIN_STEPS = (GainStep("00", (0, 1, 2, 4), 0), GainStep("01", (0, 1, 2), 6), GainStep("11", (0, 1), 12),
+              GainStep("10", (0,), 18))
+FULL_GAIN = GAIN_STEPS[0]
+
+
 class ModelError(ValueError):
     pass
+
+
+def gain_step(code):
+    """The step of a gain code, given as the levels of GAIN1 and GAIN0, such as "11"."""
+    for step in GAIN_STEPS:
+        if isinstance(code, str) and code == step.code:
+            return step
+    codes = ", ".join(step.code for step in GAIN_STEPS)
+    raise ModelError(f"gain code {code!r} is not one of the Gray codes {codes} on GAIN1 GAIN0")
 
 
 def port_node(band, name):
@@ -103,6 +127,8 @@ class Blocks(NamedTuple):
     follower: np.ndarray
     noise: dict
     operating_point: dict
+    segments: dict
+    load_share: float = 1.0
 
 
 def admittance(runs, band, ports):
@@ -134,8 +160,34 @@ def read_blocks(folder, band):
     point = read_table(folder / "op.dat", ["i(lchoke_deg)", "v(casc_bank)", "v(vb_gm)", f"v(load_{band.follower})"],
                        None, rows=1)
     operating_point = dict(zip(OPERATING_POINT, (float(column[0]) for name, column in point.items() if name != "scale")))
+    widths = read_table(folder / "segments.dat", ["width"], "segment", rows=len(SEGMENTS))
+    if list(widths["scale"]) != list(SEGMENTS) or np.any(widths["width"] <= 0):
+        raise ModelError(f"{folder / 'segments.dat'}: expected a width for each of the segments {SEGMENTS}")
+    segments = dict(zip(SEGMENTS, widths["width"]))
     return Blocks(frequencies, runs[1]["v(lg_open)"], runs[1]["v(lg_driven)"], runs[1]["v(deg_probe)"],
-                  transconductor, cascode, follower, noise, operating_point)
+                  transconductor, cascode, follower, noise, operating_point, segments)
+
+
+def load_share(blocks, code):
+    """The band cascode's width left on the active load by a gain code, over its whole width."""
+    loaded = gain_step(code).loaded
+    return sum(blocks.segments[segment] for segment in loaded) / sum(blocks.segments.values())
+
+
+def steered(blocks, code):
+    """The blocks in a gain step, with part of the band cascode's width moved from the active load to the idle one.
+
+    The segments left on the load carry the share s of the cascode current, so the cascode's transfers between
+    CASC and LOAD scale by s. The idle bands' segments that take over the moved ones have their widths and drive
+    the idle load as an RF ground, so c11 stays. LOAD loses the moved segments' channel conductance, which is
+    their part of -c12, as the cascode's gate is at RF ground.
+    """
+    share = load_share(blocks, code)
+    cascode = blocks.cascode.copy()
+    cascode[..., 0, 1] *= share
+    cascode[..., 1, 0] *= share
+    cascode[..., 1, 1] += (1 - share) * blocks.cascode[..., 0, 1]
+    return blocks._replace(cascode=cascode, load_share=share)
 
 
 def terminate(y, port, load):
@@ -220,6 +272,7 @@ NOISE_PATHS = {
     "cascode": (0, 1, 0, -1, 0),
     "tank": (0, 0, 0, 1, 0),
     "follower": (0, 0, 0, 0, 1),
+    "dump": (0, 1, 0, 0, 0),
 }
 
 
@@ -232,6 +285,10 @@ def noise_factors(blocks, index=CENTRE):
 
     # the cascode's channel noise reaches both of its ports, the tank's only LOAD
     densities["tank"] = max(densities.pop("load") - densities["cascode"], 0.0)
+
+    # segments moved to the idle load inject their channel noise at CASC alone
+    densities["dump"] = (1 - blocks.load_share) * densities["cascode"]
+    densities["cascode"] *= blocks.load_share
     outputs = nodal(blocks, index, [(chain_norton, 0, 0, 0, 0)] + list(NOISE_PATHS.values()))[:, 4]
     factors = {"chain": densities["chain"] * abs(outputs[0]) ** 2 / reference}
     for (name, _), output in zip(NOISE_PATHS.items(), outputs[1:]):
@@ -278,26 +335,31 @@ def intercept(first, third):
     return dbm(math.sqrt(4 / 3 * abs(first / third)))
 
 
-def third_order(centre, spacing, source, load, output, front, tank, follower_gain):
+def third_order(centre, spacing, source, load, output, front, tank, follower_gain, recorded_front=None,
+                recorded_tank=None):
     """IIP3 at the centre from a two-tone at this spacing.
 
     source, load and output map each line's frequency to its phasor. front, tank and follower_gain map
     frequency to the small-signal gain from the source to LOAD, the loaded tank's impedance and the
     follower's gain. The products at LOAD are made by LOAD's own swing and pass the tank, and the
-    follower adds a cubic of its own after it.
+    follower adds a cubic of its own after it. recorded_front and recorded_tank are the front end and
+    tank of the state that the two-tone ran in, where it differs from the state asked for.
     """
+    recorded_front = front if recorded_front is None else recorded_front
+    recorded_tank = tank if recorded_tank is None else recorded_tank
     low, high = centre - spacing / 2, centre + spacing / 2
     products = {"lower": (2 * low - high, low, high), "upper": (2 * high - low, high, low)}
     first = front[centre] * follower_gain[centre]
 
-    # LOAD's swing for each volt of source with the tones moved to the centre, as large as this drive makes it
-    swing = np.mean([abs(load[tone] / source[tone] * front[centre] / front[tone]) for tone in (low, high)])
+    # LOAD's swing for each volt of source at the centre, each tone at LOAD over the recorded front end's gain
+    swing = abs(front[centre]) * np.mean([abs(load[tone] / (source[tone] * recorded_front[tone]))
+                                          for tone in (low, high)])
     figures = {}
     for name, (product, twice, once) in products.items():
         drive = 0.75 * load[twice] ** 2 * np.conj(load[once])
 
         # the product as LOAD's swing made it, before the tank's skirt
-        tank_third = load[product] / drive * tank[centre] / tank[product]
+        tank_third = load[product] / drive * tank[centre] / recorded_tank[product]
 
         # what the follower adds beyond passing on the product at LOAD
         follower_third = (output[product] - follower_gain[product] * load[product]) / drive
@@ -328,7 +390,9 @@ def read_two_tone(path, band):
     return columns["scale"], columns["v(tone_emf)"], columns[f"v(load_{band.follower})"], columns["v(rfout)"]
 
 
-def band_iip3(blocks, stage, record, band, spacing, start, window):
+def band_iip3(blocks, stage, record, band, spacing, start, window, recorded=None):
+    """IIP3 in the state of stage, from a two-tone recorded in the state of recorded, the same unless given."""
+    recorded = stage if recorded is None else recorded
     time, source, load, output = record
     low, high = band.centre - spacing / 2, band.centre + spacing / 2
     frequencies = (2 * low - high, low, band.centre, high, 2 * high - low)
@@ -336,12 +400,13 @@ def band_iip3(blocks, stage, record, band, spacing, start, window):
     missing = [frequency for frequency in frequencies if round(frequency) not in grid]
     if missing:
         raise ModelError(f"the block runs have no point at {missing[0] / 1e9:.4f} GHz for the tank correction")
-    front, tank, follower = ({frequency: values[grid[round(frequency)]] for frequency in frequencies}
-                             for values in (stage.front, stage.loaded_tank, stage.follower_gain))
+    front, tank, follower, recorded_front, recorded_tank = (
+        {frequency: values[grid[round(frequency)]] for frequency in frequencies}
+        for values in (stage.front, stage.loaded_tank, stage.follower_gain, recorded.front, recorded.loaded_tank))
     tones = [frequency for frequency in frequencies if frequency != band.centre]
     return third_order(band.centre, spacing, phasors(time, source, tones, start, window),
                        phasors(time, load, tones, start, window), phasors(time, output, tones, start, window),
-                       front, tank, follower)
+                       front, tank, follower, recorded_front, recorded_tank)
 
 
 def read_s21(path):
@@ -371,50 +436,76 @@ def tank_summary(blocks, stage):
     return resistance, capacitance, resonance
 
 
-def report(folder, bands=BANDS, spacing=BENCH_SPACING, start=SETTLE, window=WINDOW, out=sys.stdout, log=sys.stderr):
+def figure_name(quantity, band, step, unit):
+    """gain_1g9_db at full gain, gain_1g9_6db_db in the 6 dB step."""
+    return f"{quantity}_{band.name}{f'_{step.attenuation}db' if step.attenuation else ''}_{unit}"
+
+
+def report(folder, bands=BANDS, codes=tuple(step.code for step in GAIN_STEPS), spacing=BENCH_SPACING,
+           start=SETTLE, window=WINDOW, out=sys.stdout, log=sys.stderr):
+    """Every figure of each band at full gain and in the steps of the gain codes."""
     folder = Path(folder)
+    asked = [gain_step(code) for code in codes]
+    steps = [step for step in GAIN_STEPS if step == FULL_GAIN or step in asked]
     gains, noise, iip3, errors = {}, {}, {}, {}
-    rows = []
+    rows, step_rows = [], []
     for band in bands:
         place = folder / band.name
         blocks = read_blocks(place, band)
         stage = stages(blocks)
-        third = band_iip3(blocks, stage, read_two_tone(place / "two_tone.dat", band), band, spacing, start, window)
-        gains[band.name] = 20 * math.log10(abs(stage.s21[CENTRE]))
-        noise[band.name] = noise_figure(blocks)
-        iip3[band.name] = third.iip3_dbm
+        record = read_two_tone(place / "two_tone.dat", band)
+        for step in steps:
+            stepped = steered(blocks, step.code)
+            step_stage = stages(stepped)
+            third = band_iip3(stepped, step_stage, record, band, spacing, start, window, recorded=stage)
+            gains[band, step] = 20 * math.log10(abs(step_stage.s21[CENTRE]))
+            noise[band, step] = noise_figure(stepped)
+            iip3[band, step] = third.iip3_dbm
+            if step == FULL_GAIN:
+                full_third = third
+            width_ratio = 20 * math.log10(1 / stepped.load_share)
+            step_rows.append((band.name, step.code, stepped.load_share, width_ratio, gains[band, FULL_GAIN] - gains[band, step],
+                              gains[band, step], noise[band, step], iip3[band, step]))
         transistor = read_s21(place / "s21.dat")
-        errors[band.name] = abs(gains[band.name] - transistor)
+        errors[band.name] = abs(gains[band, FULL_GAIN] - transistor)
         resistance, capacitance, resonance = tank_summary(blocks, stage)
         factors = noise_factors(blocks)
         point = blocks.operating_point
         rows.append((band.name, point["m0"] * 1e3, point["casc"], stage.match[CENTRE], abs(stage.transconductance[CENTRE]) * 1e3,
                      abs(stage.cascode_share[CENTRE]), resistance,
                      capacitance * 1e15, resonance / 1e9, abs(stage.follower_gain[CENTRE]), transistor,
-                     third.raw_dbm, third.lower_dbm, third.upper_dbm,
+                     full_third.raw_dbm, full_third.lower_dbm, full_third.upper_dbm,
                      " ".join(f"{name} {value:.3f}" for name, value in factors.items())))
     for band in bands:
-        print(f"gain_{band.name}_db = {gains[band.name]:.4f}", file=out)
-        print(f"nf_{band.name}_db = {noise[band.name]:.4f}", file=out)
-        print(f"iip3_{band.name}_dbm = {iip3[band.name]:.4f}", file=out)
-    print(f"iip3_min_dbm = {worst(iip3)[1]:.4f}", file=out)
+        for step in steps:
+            print(f"{figure_name('gain', band, step, 'db')} = {gains[band, step]:.4f}", file=out)
+            print(f"{figure_name('nf', band, step, 'db')} = {noise[band, step]:.4f}", file=out)
+            print(f"{figure_name('iip3', band, step, 'dbm')} = {iip3[band, step]:.4f}", file=out)
+    full_iip3 = {band.name: iip3[band, FULL_GAIN] for band in bands}
+    print(f"iip3_min_dbm = {worst(full_iip3)[1]:.4f}", file=out)
     print(f"s21_error_db = {worst(errors, lowest=False)[1]:.4f}", file=out)
     print("band  M0 mA  CASC V  match  Gm mS  share  tank ohm  tank fF  tank GHz  follower  transistor dB"
           "  raw IIP3  lower  upper  noise factor shares", file=log)
     for row in rows:
         print("{}  {:.3f}  {:.3f}  {:.3f}  {:.1f}  {:.3f}  {:.1f}  {:.1f}  {:.3f}  {:.3f}  {:.3f}  {:.2f}  {:.2f}  {:.2f}  {}"
               .format(*row), file=log)
+    print("band  code  load share  width ratio dB  attenuation dB  gain dB  NF dB  IIP3 dBm", file=log)
+    for row in step_rows:
+        print("{}  {}  {:.4f}  {:.2f}  {:.2f}  {:.2f}  {:.2f}  {:.2f}".format(*row), file=log)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the model's figures from the block runs in a folder.")
     parser.add_argument("folder")
     parser.add_argument("--bands", nargs="+", choices=[band.name for band in BANDS], default=[band.name for band in BANDS])
+    parser.add_argument("--gains", nargs="+", default=[step.code for step in GAIN_STEPS],
+                        help="gain codes as GAIN1 GAIN0 levels, such as 01 11, besides full gain")
     arguments = parser.parse_args(argv)
     try:
         with warnings.catch_warnings():
             warnings.simplefilter("error", RuntimeWarning)
-            report(arguments.folder, bands=[band for band in BANDS if band.name in arguments.bands])
+            report(arguments.folder, bands=[band for band in BANDS if band.name in arguments.bands],
+                   codes=arguments.gains)
     except (ModelError, np.linalg.LinAlgError, RuntimeWarning) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -12,6 +12,7 @@ from aster import model
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "circuit" / "aster_bank.sp"
+CASCODE_BANK = ROOT / "circuit" / "lna_cascode_bank.sp"
 SEQUENCER = ROOT / "build" / "lna_sequencer.spice"
 BONDWIRE = ROOT / "benches" / "vss_rf_bondwire.sp"
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -27,8 +28,8 @@ TONE_DBM = -30
 STEPS_PER_PERIOD = 40
 
 # Signoff runs the corners of a command bench one after another, and a planted fault on a model row reruns all
-# four alone at the end of the sign-off, so the bands of a corner run side by side.
-JOBS = min(4, os.cpu_count() or 1)
+# four alone at the end of the sign-off, so the bands of a corner run side by side on the cores it may use.
+JOBS = min(4, len(os.sched_getaffinity(0)))
 
 # Tones 1 MHz apart need 1 us for whole periods, and the gate and follower bias feeds settle in 20 ns.
 COMPARE_SPACING = 1e6
@@ -205,15 +206,52 @@ class Circuit:
         return "\n\n".join(parts) + "\n"
 
 
+BAND_ENABLES = [f"en_{band.name}" for band in model.BANDS]
+SEGMENT_ENABLES = [f"en_{band.name}_{segment}" for band in model.BANDS for segment in model.SEGMENTS[1:]]
+ENABLES = " ".join(BAND_ENABLES + SEGMENT_ENABLES)
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def segment_widths(path=CASCODE_BANK):
+    """Each band cascode's width by segment, from the devices between CASC and a load, keyed by their gate."""
+    _, body = Netlist(path).subcircuit("lna_cascode_bank")
+    widths = {}
+    for line in body:
+        name, nodes, kind = element(line)
+        if len(nodes) != 4 or nodes[2].upper() != "CASC":
+            continue
+        gate = re.fullmatch(r"g(\w\w\w)(?:_(\d))?", nodes[1].lower())
+        width = re.search(r"\sw=([0-9.eE+-]+)([fpnum]?)\b", line)
+        if not gate or not width:
+            raise BenchError(f"{name} in lna_cascode_bank sits on CASC with no band segment's gate or no width")
+        segment = int(gate.group(2) or 0)
+        band = widths.setdefault(gate.group(1), dict.fromkeys(model.SEGMENTS, 0.0))
+        if segment not in band:
+            raise BenchError(f"{name} in lna_cascode_bank is on a segment {segment} that no gain code moves")
+        band[segment] += float(width.group(1)) * SI[width.group(2)]
+    for band in model.BANDS:
+        if not all(widths.get(band.name, {}).values()):
+            raise BenchError(f"lna_cascode_bank lacks a segment of the {band.name} cascode")
+    return widths
+
+
+def write_segments(folder, widths):
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = [f" {segment} {width:.6e}" for segment, width in widths.items()]
+    (folder / "segments.dat").write_text("\n".join([" segment width", *rows]) + "\n")
+
+
 def levels(band, vdd):
-    high = {"en_" + band.name: vdd, "buf_" + band.follower + "_en": vdd, "det_en_n": vdd}
-    nets = ["en_1g9", "en_2g4", "en_3g5", "en_5g2", "buf_lo_en", "buf_hi_en", "det_en", "det_en_n"]
+    """The band's cascode whole on its load, as at full gain, and its follower on."""
+    on = [f"en_{band.name}"] + [f"en_{band.name}_{segment}" for segment in model.SEGMENTS[1:]]
+    high = dict.fromkeys(on + ["buf_" + band.follower + "_en", "det_en_n"], vdd)
+    nets = BAND_ENABLES + SEGMENT_ENABLES + ["buf_lo_en", "buf_hi_en", "det_en", "det_en_n"]
     return "\n".join(f"v{net} {net} 0 {high.get(net, 0)}" for net in nets)
 
 
-RAILS = {"VDD": "vdd", "VSS": "0", "VSS_RF": "0", "VB_GM": "vb_gm", "EN_1G9": "en_1g9", "EN_2G4": "en_2g4",
-         "EN_3G5": "en_3g5", "EN_5G2": "en_5g2", "IB_DET": "ib_det", "DET_EN": "det_en", "DET_EN_N": "det_en_n",
-         "BUF_LO_EN": "buf_lo_en", "BUF_HI_EN": "buf_hi_en"}
+RAILS = {"VDD": "vdd", "VSS": "0", "VSS_RF": "0", "VB_GM": "vb_gm", "IB_DET": "ib_det", "DET_EN": "det_en",
+         "DET_EN_N": "det_en_n", "BUF_LO_EN": "buf_lo_en", "BUF_HI_EN": "buf_hi_en"}
+RAILS |= {net.upper(): net for net in BAND_ENABLES + SEGMENT_ENABLES}
 
 
 def supplies(band, vdd):
@@ -303,7 +341,7 @@ lchoke_deg deg deg_coil {CHOKE}
 {port("deg", "deg", coupled=True)}
 
 * cascode bank with its tanks
-xcascode casc_bank load_lo load_hi en_1g9 en_2g4 en_3g5 en_5g2 cap_lo_en cap_hi_en vdd 0 lna_cascode_bank
+xcascode casc_bank load_lo load_hi {ENABLES} cap_lo_en cap_hi_en vdd 0 lna_cascode_bank
 {circuit.instance("tank", "xtank", tank_nets)}
 {port("casc_bank", "casc_bank", coupled=True)}
 {port("load", load, coupled=True)}
@@ -349,7 +387,7 @@ vtone_high tone_mid 0 dc 0 sin(0 {volts:.6g} {tones[1]:.9g})
 rtone tone_emf rfin 50
 cpad_in rfin 0 50f
 
-xamplifier rfin load_lo load_hi vb_gm en_1g9 en_2g4 en_3g5 en_5g2 vdd 0 vss_rf aster_amplifier
+xamplifier rfin load_lo load_hi vb_gm {ENABLES} vdd 0 vss_rf aster_amplifier
 .include "{BONDWIRE}"
 xbuffer load_lo load_hi vb_sf_lo vb_sf_hi vb_sk_lo vb_sk_hi out_int rfout vdd 0 lna_buffer
 {output_side(circuit)}
@@ -384,6 +422,8 @@ vband1 band1_drive 0 {{{band.code // 2}*vdd}}
 vband0 band0_drive 0 {{{band.code % 2}*vdd}}
 rband1 band1_drive band1 1k
 rband0 band0_drive band0 1k
+rgain1 gain1 0 1k
+rgain0 gain0 0 1k
 rtest test 0 1k
 rstep step 0 1k
 rrst rst_n 0 1k
@@ -393,7 +433,7 @@ vout rfout 0 dc 0 ac 0 portnum 2 z0 50
 cpad_out rfout 0 50f
 ctester test_out 0 10p
 rtester test_out 0 1meg
-xdut rfin rfout test_out iref band1 band0 test step rst_n vdd 0 vss_rf aster_bank
+xdut rfin rfout test_out iref band1 band0 gain1 gain0 test step rst_n vdd 0 vss_rf aster_bank
 .include "{BONDWIRE}"
 
 .control
@@ -442,8 +482,11 @@ def run(folder, bands, compare=False, compare_dbm=TONE_DBM, jobs=1):
     """Each band's simulations in its own folder, up to jobs bands at a time, one ngspice thread each."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     circuit = Circuit()
+    widths = segment_widths()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "top.spice").write_text(circuit.library())
+    for band in bands:
+        write_segments(folder / band.name, widths[band.name])
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         results = list(pool.map(lambda band: run_band(folder, circuit, band, vdd, compare, compare_dbm), bands))
     seconds = {}

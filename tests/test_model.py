@@ -173,7 +173,7 @@ def test_noise_figure_of_known_sources():
     assert model.noise_figure(doubled) == pytest.approx(10 * math.log10(2), abs=1e-9)
 
 
-@pytest.mark.parametrize("name", ["ac2.dat", "noise_drain.dat", "op.dat", "s21.dat", "two_tone.dat"])
+@pytest.mark.parametrize("name", ["ac2.dat", "noise_drain.dat", "op.dat", "segments.dat", "s21.dat", "two_tone.dat"])
 def test_missing_block_result_fails(tmp_path, name):
     folder = recorded(tmp_path)
     (folder / BAND.name / name).unlink()
@@ -212,3 +212,95 @@ def test_short_record_fails():
     time, source = two_tone()
     with pytest.raises(model.ModelError, match="ends"):
         model.phasors(time, source, (LOW,), 5e-9, PERIOD)
+
+
+# eighths of the band cascode on the load for each GAIN1 GAIN0 code
+EIGHTHS = {"00": 8, "01": 4, "11": 2, "10": 1}
+
+
+def without_feedback():
+    """The recorded blocks with a cascode that has no reverse transfer, so that only the steering acts."""
+    blocks = model.read_blocks(CASES / BAND.name, BAND)
+    cascode = blocks.cascode.copy()
+    cascode[..., 0, 1] = 0
+    return blocks._replace(cascode=cascode)
+
+
+def centre_gain(blocks):
+    return 20 * math.log10(abs(model.stages(blocks).s21[model.CENTRE]))
+
+
+def test_gain_codes_follow_the_gray_order():
+    blocks = model.read_blocks(CASES / BAND.name, BAND)
+    assert [step.code for step in model.GAIN_STEPS] == ["00", "01", "11", "10"]
+    for code, eighths in EIGHTHS.items():
+        assert model.load_share(blocks, code) == pytest.approx(eighths / 8, rel=1e-9)
+        assert model.gain_step(code).attenuation == pytest.approx(20 * math.log10(8 / eighths), abs=0.1)
+
+
+def test_load_share_follows_a_trimmed_segment():
+    blocks = without_feedback()
+    trimmed = blocks._replace(segments=blocks.segments | {0: 6.75e-6})
+    assert model.load_share(trimmed, "11") == pytest.approx(14.25 / 59.25, rel=1e-9)
+    assert model.load_share(trimmed, "10") == pytest.approx(6.75 / 59.25, rel=1e-9)
+    attenuation = centre_gain(trimmed) - centre_gain(model.steered(trimmed, "01"))
+    assert attenuation == pytest.approx(20 * math.log10(59.25 / 29.25), abs=1e-9)
+
+
+@pytest.mark.parametrize("code", EIGHTHS)
+def test_step_gain_falls_by_the_load_share(code):
+    blocks = without_feedback()
+    attenuation = centre_gain(blocks) - centre_gain(model.steered(blocks, code))
+    assert attenuation == pytest.approx(20 * math.log10(8 / EIGHTHS[code]), abs=1e-9)
+
+
+def test_recorded_blocks_give_the_recorded_step_gains():
+    blocks = model.read_blocks(CASES / BAND.name, BAND)
+    found = {code: centre_gain(model.steered(blocks, code)) for code in EIGHTHS}
+    assert found == pytest.approx({"00": 24.014, "01": 17.793, "11": 12.230, "10": 6.599}, abs=0.01)
+
+
+def test_step_noise_of_the_load_and_follower_rises_by_the_lost_gain():
+    blocks = without_feedback()
+    for code, eighths in EIGHTHS.items():
+        share = eighths / 8
+        full = model.noise_factors(blocks)
+        step = model.noise_factors(model.steered(blocks, code))
+        for name in ("chain", "gate", "drain"):
+            assert step[name] == pytest.approx(full[name], rel=1e-9)
+        for name in ("tank", "follower"):
+            assert step[name] == pytest.approx(full[name] / share ** 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("code", EIGHTHS)
+def test_step_iip3_of_the_load_rises_by_the_lost_gain(code):
+    time, source = two_tone()
+    load = 12 * source - 40 * source ** 3
+    long_time, long_source, long_load = periods(time, source, load)
+    tones = (LOWER, LOW, HIGH, UPPER)
+    args = [model.phasors(long_time, record, tones, 5e-9, PERIOD) for record in (long_source, long_load, 0.5 * long_load)]
+    share = EIGHTHS[code] / 8
+    full = model.third_order(CENTRE, HIGH - LOW, *args, flat(12), flat(200.0), flat(0.5))
+    step = model.third_order(CENTRE, HIGH - LOW, *args, flat(12 * share), flat(200.0), flat(0.5), flat(12), flat(200.0))
+    assert step.iip3_dbm - full.iip3_dbm == pytest.approx(20 * math.log10(1 / share), abs=1e-6)
+
+
+@pytest.mark.parametrize("code", [2, 3, "2", "4", "1", "12", "001", " 01", "0b10", None])
+def test_garbled_gain_code_fails(code):
+    with pytest.raises(model.ModelError, match="not one of the Gray codes 00, 01, 11, 10"):
+        model.gain_step(code)
+
+
+def test_report_names_every_step(tmp_path):
+    found = report(recorded(tmp_path))
+    for quantity, unit in (("gain", "db"), ("nf", "db"), ("iip3", "dbm")):
+        assert [name for name in found if name.startswith(f"{quantity}_1g9")] == [
+            f"{quantity}_1g9_{unit}", f"{quantity}_1g9_6db_{unit}", f"{quantity}_1g9_12db_{unit}", f"{quantity}_1g9_18db_{unit}"]
+    assert found["gain_1g9_db"] - found["gain_1g9_18db_db"] == pytest.approx(17.415, abs=0.01)
+    assert found["iip3_min_dbm"] == found["iip3_1g9_dbm"]
+
+
+def test_main_fails_on_a_garbled_gain_code(tmp_path, capsys):
+    folder = recorded(tmp_path)
+    assert model.main([str(folder), "--bands", BAND.name, "--gains", "01", "2"]) == 1
+    assert "gain code '2' is not one of the Gray codes" in capsys.readouterr().err

@@ -1,9 +1,10 @@
+import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from aster import model_bench
+from aster import model, model_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -25,8 +26,8 @@ def test_wiring_falls_to_its_block_port():
     groups = model_bench.Circuit().groups
     assert names(groups["degeneration"][1]) == ["xls"]
     assert set(names(groups["gate_chain"][1])) == {"xlg_d", "xlg_c", "xlg_b", "xlg_a", "xswitch", "xwire_rfin", "xwire_lgout"}
-    assert set(names(groups["tank"][1])) == {"xl_lo", "xl_hi", "xrcap_lo", "xrcap_hi", "xrq_lo", "xrq_hi",
-                                            "xrfeed", "xcfeed_a", "xcfeed_b", "xcfeed_c", "xcfeed_d"}
+    assert set(names(groups["tank"][1])) == {"xl_lo", "xl_hi", "xrcap_lo", "xrcap_hi", "xrq_lo", "xrq_hi"} | {
+        f"xcfeed_{side}_{part}" for side in ("lo", "hi") for part in "abcd"} | {"xrfeed_lo", "xrfeed_hi"}
     assert set(names(groups["output"][1])) == {"xwire_outint", "xwire_test_out"}
 
 
@@ -89,3 +90,45 @@ def test_library_holds_the_transistor_sequencer(tmp_path):
 def test_missing_sequencer_fails(tmp_path):
     with pytest.raises(model_bench.BenchError, match="sequencer's netlist"):
         model_bench.Circuit(sequencer=tmp_path / "absent.spice").library()
+
+
+def instance_nodes(deck, name):
+    line = next(line for line in deck.splitlines() if line.startswith(name + " "))
+    return line.split()[1:-1]
+
+
+def test_decks_wire_every_port(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"):
+        monkeypatch.setenv(name, "/absent")
+    circuit = model_bench.Circuit()
+    bank = model_bench.Netlist(ROOT / "circuit" / "lna_cascode_bank.sp")
+    band = model.BANDS[3]
+    blocks = model_bench.blocks_deck(circuit, band, 1.2)
+    two_tone = model_bench.two_tone_deck(circuit, band, 1.2, (5.15e9, 5.25e9), model.SETTLE, model.WINDOW)
+    s21 = model_bench.s21_deck(band)
+    assert len(instance_nodes(blocks, "xcascode")) == len(bank.subcircuit("lna_cascode_bank")[0])
+    assert len(instance_nodes(two_tone, "xamplifier")) == len(circuit.netlist.subcircuit("aster_amplifier")[0])
+    assert len(instance_nodes(s21, "xdut")) == len(circuit.netlist.subcircuit("aster_bank")[0])
+
+
+def test_levels_put_the_whole_band_cascode_on_its_load():
+    levels = dict(line.split()[1::2] for line in model_bench.levels(model.BANDS[2], 1.2).splitlines())
+    on = {"en_3g5", "en_3g5_1", "en_3g5_2", "en_3g5_4", "buf_hi_en", "det_en_n"}
+    assert {net for net, level in levels.items() if level == "1.2"} == on
+    assert len(levels) == 4 + 12 + 4
+
+
+def test_segment_widths_come_from_the_cascode_bank(tmp_path):
+    for band in model.BANDS:
+        widths = model_bench.segment_widths()[band.name]
+        assert [widths[2] / widths[1], widths[4] / widths[1]] == pytest.approx([2, 4])
+        assert 0 < widths[0] <= widths[1]
+
+    path = copy_of_top(tmp_path).parent / "lna_cascode_bank.sp"
+    text = path.read_text()
+    path.write_text(re.sub(r"(?m)^(xm3g5_0 LOAD_HI g3g5 CASC VSS sg13_lv_nmos w=)\S+", r"\g<1>5.5u", text))
+    assert model_bench.segment_widths(path)["3g5"][0] == pytest.approx(5.5e-6)
+
+    path.write_text(text.replace("xm3g5_0 LOAD_HI g3g5 CASC", "xm3g5_0 LOAD_HI gate_3g5 CASC"))
+    with pytest.raises(model_bench.BenchError, match="xm3g5_0"):
+        model_bench.segment_widths(path)
