@@ -1,7 +1,7 @@
 Python model
 ============
 
-The model in aster/model.py gives the gain, noise figure and IIP3 of each band from small-signal and two-tone runs of the blocks at the corner being signed off. The command bench ``model`` (aster/model_bench.py) makes those runs through the sign-off header and netlist, so lna_gm, lna_cascode_bank and lna_buffer are simulated extracted and the other blocks on the schematic. In the same run it simulates the S21 of the whole aster_bank at each band centre, against which the model's S21 is held. Benches share no results and nothing is cached, so every figure comes from simulations made inside one run of the command.
+The model in aster/model.py gives the gain, noise figure and IIP3 of each band at full gain and in each gain step from small-signal and two-tone runs of the blocks at the corner being signed off. The command bench ``model`` (aster/model_bench.py) makes those runs through the sign-off header and netlist, so lna_gm, lna_cascode_bank and lna_buffer are simulated extracted and the other blocks on the schematic. In the same run it simulates the S21 of the whole aster_bank at each band centre, against which the model's S21 is held. Benches share no results and nothing is cached, so every figure comes from simulations made inside one run of the command.
 
 Block runs
 ----------
@@ -25,7 +25,7 @@ Each band has three ngspice decks. The first measures every block at once. Each 
      - lna_gm biased by lna_bias, with Ls and the cascode bank on its chokes
      - M0's current and CASC's level, admittances of LG_OUT, CASC and DEG, noise at each
    * - Cascode bank
-     - lna_cascode_bank with the top cell's tank coils and tank switch feeds, the band's cascode on
+     - lna_cascode_bank with the top cell's tank coils and tank switch feeds, every segment of the band's cascode on its load
      - Admittances of CASC and LOAD, noise at each
    * - Follower
      - lna_buffer with lna_detector, the tester load and the wiring on OUT_INT, its input held at VDD
@@ -34,10 +34,12 @@ Each band has three ngspice decks. The first measures every block at once. Each 
      - aster_amplifier with the VSS_RF bondwire, lna_buffer, lna_bias and lna_detector, two tones of -30 dBm from 50 ohm at the centre plus and minus 50 MHz, RFOUT into 50 ohm
      - Tones and products at the source, LOAD and RFOUT
    * - Transistor S21
-     - The whole aster_bank with its sequencer and the VSS_RF bondwire, set to the band through BAND1 and BAND0 as in the band testbenches
+     - The whole aster_bank with its sequencer and the VSS_RF bondwire, set to the band through BAND1 and BAND0 as in the band testbenches, at full gain with GAIN1 and GAIN0 low
      - S21 at the centre
 
-Each band's runs go to a folder of their own, and up to four bands run side by side, one ngspice thread each. The bench takes the top cell's wiring apart by the block port that each piece hangs on (gate chain, degeneration, tank and output), so a change to a coil or a wire in circuit/aster_bank.sp reaches the model. Wiring on CASC, or wiring that joins two of these groups, stops the bench with an error, because the model has no place for it. Supply decoupling on a net of its own between VDD and VSS is left out, as the model's supplies are ideal. The transconductor and the gate chain are measured with M0's body and the input switch bodies at ground, while in the circuit they sit at the die's end of the VSS_RF bondwire, where the source current sets a voltage. The model therefore reads the gain up to 0.7 dB below the transistors, as the design notes record. A failed simulation, a missing result file and a file with a wrong column, a missing row or a value that does not parse also stop it with a non-zero exit.
+Every run is at full gain. The bench also writes the width of each segment of the band's cascode, read from circuit/lna_cascode_bank.sp, to the band's folder, and the model sets each gain step from those widths.
+
+Each band's runs go to a folder of their own, and up to four bands run side by side, one ngspice thread each, as many as the cores that the bench may use. The bench takes the top cell's wiring apart by the block port that each piece hangs on (gate chain, degeneration, tank and output), so a change to a coil or a wire in circuit/aster_bank.sp reaches the model. Wiring on CASC, or wiring that joins two of these groups, stops the bench with an error, because the model has no place for it. Supply decoupling on a net of its own between VDD and VSS is left out, as the model's supplies are ideal. The transconductor and the gate chain are measured with M0's body and the input switch bodies at ground, while in the circuit they sit at the die's end of the VSS_RF bondwire, where the source current sets a voltage. The model therefore reads the gain up to 0.7 dB below the transistors, as the design notes record. A failed simulation, a missing result file and a file with a wrong column, a missing row or a value that does not parse also stop it with a non-zero exit.
 
 The two-tone runs 28 ns. Its window of 20 ns holds exactly one period of every tone and product, and starts at 8 ns, once the follower's gate bias has recovered from the tones' arrival. The time step is held at a fortieth of the period, because a step that the truncation error sets follows the beat of the tones and mixes products of its own. Both were chosen from copies of the two-tone deck run by hand at tt, read by the model's present code.
 
@@ -130,6 +132,51 @@ At -30 dBm a tone swings LOAD by about 0.3 V at 1.9 GHz at tt, and the follower'
 
 Each product gives its own IIP3, and the lower is printed. The two agreed within 0.6 dB in every band at tt, ss_hot and ff_cold in the first runs on commit a3ec744. The log also prints the reading of the 100 MHz bench itself, from its output tones and products with no correction.
 
+Gain steps
+----------
+
+A lower gain step moves segments of the band's cascode from the active load to the idle one, where the idle bands' segments of the same widths take their place at CASC. The model forms the cascode bank of the step from the full-gain measurement and then solves every stage, the noise and the intercept as at full gain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 25 25
+
+   * - GAIN1 GAIN0
+     - Segments on the load
+     - Nominal share
+     - Nominal attenuation
+   * - 00
+     - 0, 1, 2, 4
+     - 1
+     - 0 dB
+   * - 01
+     - 0, 1, 2
+     - 1/2
+     - 6 dB
+   * - 11
+     - 0, 1
+     - 1/4
+     - 12 dB
+   * - 10
+     - 0
+     - 1/8
+     - 18 dB
+
+The load share s is the width of the segments left on the load over the whole width of the band's cascode, so a trimmed segment moves it. The active load receives the share s of the cascode current, and the cascode bank of the step is
+
+.. code-block:: text
+
+   c'12 = s c12                   reverse transfer of the segments on the load
+   c'21 = s c21                   forward transfer to LOAD
+   c'11 = c11                     the dumping segments take the moved ones' place at CASC
+   c'22 = c22 + (1 - s) c12       LOAD loses the moved segments' channel conductance
+
+The last line holds because the cascode's gate is at RF ground, so -c12 is its channel conductance. With c12 at zero, S21 would fall by exactly 20 log10(1/s). Two effects of c12 move the steps from that width ratio. The moved segments no longer bring the tank's impedance over their gm ro into CASC's admittance, and LOAD loses their channel conductance, which raises the loaded tank's impedance. The dumping segments see the idle load, which the model takes as an RF ground because the block runs do not measure it. The log prints each step's width ratio beside the model's attenuation.
+
+The gate chain, the gate side of lna_gm and M0 reach the output along the signal's path, so their shares of F - 1 stay as at full gain. The tank and the follower keep their output noise, and their shares grow as 1/s^2. The cascode's channel noise divides with the width. The part s stays between LOAD and CASC, and the part 1 - s enters CASC alone, as the moved segments' drains sit at the idle load.
+
+The two-tone runs at full gain only. In a step the model keeps the cubics of LOAD and the follower that the record gives, and takes a1 and LOAD's swing for each volt of source from the step's small-signal path. Both fall by the step's attenuation, so IIP3 rises by about as much. The model has no cubic of M0 and the gate chain, whose products stay as they are in every step, so at the lower steps they would set a lower intercept than the model gives.
+
 Figures
 -------
 
@@ -145,10 +192,18 @@ Figures
      - The model's noise figure at the band centre, referred to 290 K
    * - iip3_1g9_dbm to iip3_5g2_dbm
      - The model's IIP3 at 1 MHz spacing, the lower of the two products
+   * - gain_1g9_6db_db to gain_5g2_18db_db
+     - The model's S21 at the band centre in the 6, 12 and 18 dB steps
+   * - nf_1g9_6db_db to nf_5g2_18db_db
+     - The model's noise figure in each step
+   * - iip3_1g9_6db_dbm to iip3_5g2_18db_dbm
+     - The model's IIP3 in each step
    * - iip3_min_dbm
-     - The lowest of the four bands' IIP3
+     - The lowest of the four bands' IIP3 at full gain
    * - s21_error_db
-     - The largest difference over the four bands between the model's S21 and the transistors' S21 at the centre
+     - The largest difference over the four bands between the model's S21 and the transistors' S21 at the centre, at full gain
+
+The figures without a step are those of full gain, and they alone have limits.
 
 Results
 -------
@@ -199,10 +254,100 @@ The stretch row of -10 dBm is not met, with -13.92 dBm at 5.2 GHz and ss_cold th
 
 The first runs of the bench, on commit a3ec744 before both tanks were damped, gave S21 near 24 dB in the low band and IIP3 of -18.07, -18.79, -15.17 and -16.08 dBm at tt, and the rows missed in 13 of the 16 band and corner pairs. The design notes give the change. In those runs the model's S21 lay within 0.077 dB of the transistors' at every corner, and its noise figure 0.04 to 0.05 dB below the band testbenches of the sign-off run of commit af101b4, whose circuit was the same.
 
+Gain steps on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from one run of ``signoff sim build/schematic/aster_bank.toml model --corner tt --samples 0`` on commit 18fffb3, with every block on the schematic. Its full-gain S21 error was 0.63 dB, at 5.2 GHz. The same command on a copy of commit 84e0003, before the gain steps, gave 0.61 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 16 16 16 16
+
+   * - Band
+     - Figure
+     - 00, 0 dB
+     - 01, 6 dB
+     - 11, 12 dB
+     - 10, 18 dB
+   * - 1.9 GHz
+     - Gain (dB)
+     - 13.76
+     - 7.81
+     - 2.09
+     - -3.71
+   * - 1.9 GHz
+     - NF (dB)
+     - 2.57
+     - 3.97
+     - 6.58
+     - 10.57
+   * - 1.9 GHz
+     - IIP3 (dBm)
+     - -6.94
+     - -0.97
+     - 4.68
+     - 10.42
+   * - 2.4 GHz
+     - Gain (dB)
+     - 13.95
+     - 7.94
+     - 2.27
+     - -3.48
+   * - 2.4 GHz
+     - NF (dB)
+     - 2.83
+     - 4.48
+     - 7.24
+     - 11.20
+   * - 2.4 GHz
+     - IIP3 (dBm)
+     - -7.63
+     - -1.57
+     - 4.03
+     - 9.71
+   * - 3.5 GHz
+     - Gain (dB)
+     - 12.58
+     - 6.62
+     - 1.02
+     - -4.68
+   * - 3.5 GHz
+     - NF (dB)
+     - 3.30
+     - 5.63
+     - 8.89
+     - 13.05
+   * - 3.5 GHz
+     - IIP3 (dBm)
+     - -7.18
+     - -1.19
+     - 4.31
+     - 9.93
+   * - 5.2 GHz
+     - Gain (dB)
+     - 12.51
+     - 6.24
+     - 0.98
+     - -4.40
+   * - 5.2 GHz
+     - NF (dB)
+     - 3.81
+     - 6.84
+     - 10.30
+     - 14.26
+   * - 5.2 GHz
+     - IIP3 (dBm)
+     - -9.80
+     - -3.36
+     - 1.71
+     - 6.90
+
+The gain_steps testbench, run at tt on the schematic of the same circuit with ``signoff sim build/schematic/aster_bank.toml gain_steps --corner tt --samples 0``, gave attenuations from full gain 0.05 to 0.48 dB smaller than the model's, the largest at 5.2 GHz in the 18 dB step. The width ratio alone would put the model up to 1.63 dB off, in the same state. The model's noise figure lay 0.01 dB below to 0.50 dB above the testbench's in every step. Most of the remaining difference is the idle load, whose impedance at the band the model takes as zero.
+
 Run time
 --------
 
-On commit a3ec744 the bench took 144 s at tt, 143 s at ss_hot, 204 s at ss_cold and 214 s at ff_cold, all CPU time of one ngspice thread, with other simulations sharing the machine. At tt the four block decks took 35 s, the four S21 decks 12 s and the four two-tones 94 s, of which 5.2 GHz took 31 s. The cold corners take longer because the nonquasistatic model of the RF transistors shortens the two-tone's time step. The bench is over its aim of 2 CPU minutes a corner.
+On commit a3ec744 the bench took 144 s at tt, 143 s at ss_hot, 204 s at ss_cold and 214 s at ff_cold, all CPU time of one ngspice thread, with other simulations sharing the machine. At tt the four block decks took 35 s, the four S21 decks 12 s and the four two-tones 94 s, of which 5.2 GHz took 31 s. The cold corners take longer because the nonquasistatic model of the RF transistors shortens the two-tone's time step. The bench is over its aim of 2 CPU minutes a corner. The gain steps add no simulation, as the model forms them from the full-gain runs.
 
 Comparison with a 1 MHz two-tone
 --------------------------------
