@@ -3,10 +3,10 @@ STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE = $(STDCELL)/spice/sg13g2_stdcell.spice
 SEQUENCER_PORTS = BAND1 BAND0 GAIN1 GAIN0 TEST STEP RST_N EN_1G9 EN_2G4 EN_3G5 EN_5G2 \
-	EN_1G9_1 EN_1G9_2 EN_1G9_4 EN_2G4_1 EN_2G4_2 EN_2G4_4 EN_3G5_1 EN_3G5_2 EN_3G5_4 \
-	EN_5G2_1 EN_5G2_2 EN_5G2_4 BUF_LO_EN BUF_HI_EN DET_EN DET_EN_N
+	EN_1G9_N EN_2G4_N EN_3G5_N EN_5G2_N \
+	EN_1G9_1_N EN_1G9_2_N EN_1G9_4_N EN_2G4_1_N EN_2G4_2_N EN_2G4_4_N EN_3G5_1_N EN_3G5_2_N EN_3G5_4_N \
+	EN_5G2_1_N EN_5G2_2_N EN_5G2_4_N BUF_LO_EN BUF_HI_EN DET_EN DET_EN_N
 ENABLE_DRIVE = sg13g2_buf_16
-SEGMENT_DRIVE = sg13g2_buf_2
 # XSPICE gates and bridges take 1 ns unless told, which is ten kit gates. 100 ps keeps each STEP's enable
 # edges within 0.1 ns of the transistor cells at tt and 0.3 ns at ss_cold.
 EVENT_DELAY = 100p
@@ -22,7 +22,6 @@ SYNTHESIS = read_slang --keep-hierarchy rtl/lna_sequencer.sv --top lna_sequencer
 	abc -liberty $(LIBERTY); \
 	opt_clean -purge; \
 	insbuf -buf $(ENABLE_DRIVE) A X lna_sequencer_drive$$*; \
-	insbuf -buf $(SEGMENT_DRIVE) A X lna_sequencer_segment_drive*; \
 	flatten; \
 	hierarchy -top lna_sequencer; \
 	opt_clean -purge; \

@@ -207,8 +207,16 @@ class Circuit:
 
 
 BAND_ENABLES = [f"en_{band.name}" for band in model.BANDS]
-SEGMENT_ENABLES = [f"en_{band.name}_{segment}" for band in model.BANDS for segment in model.SEGMENTS[1:]]
-ENABLES = " ".join(BAND_ENABLES + SEGMENT_ENABLES)
+
+
+def segment_lines(band):
+    """The active-low gate lines of a band cascode's segments, the first eighth's first."""
+    return [f"en_{band.name}_n"] + [f"en_{band.name}_{segment}_n" for segment in model.SEGMENTS[1:]]
+
+
+SEGMENT_LINES = [line for band in model.BANDS for line in segment_lines(band)]
+BANK_LINES = " ".join([f"en_{band.name}_n" for band in model.BANDS]
+                      + [f"en_{band.name}_{segment}_n" for band in model.BANDS for segment in model.SEGMENTS[1:]])
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -243,15 +251,15 @@ def write_segments(folder, widths):
 
 def levels(band, vdd):
     """The band's cascode whole on its load, as at full gain, and its follower on."""
-    on = [f"en_{band.name}"] + [f"en_{band.name}_{segment}" for segment in model.SEGMENTS[1:]]
-    high = dict.fromkeys(on + ["buf_" + band.follower + "_en", "det_en_n"], vdd)
-    nets = BAND_ENABLES + SEGMENT_ENABLES + ["buf_lo_en", "buf_hi_en", "det_en", "det_en_n"]
+    high = dict.fromkeys([f"en_{band.name}", "buf_" + band.follower + "_en", "det_en_n"], vdd)
+    high |= {line: (0 if line in segment_lines(band) else vdd) for line in SEGMENT_LINES}
+    nets = BAND_ENABLES + SEGMENT_LINES + ["buf_lo_en", "buf_hi_en", "det_en", "det_en_n"]
     return "\n".join(f"v{net} {net} 0 {high.get(net, 0)}" for net in nets)
 
 
 RAILS = {"VDD": "vdd", "VSS": "0", "VSS_RF": "0", "VB_GM": "vb_gm", "IB_DET": "ib_det", "DET_EN": "det_en",
          "DET_EN_N": "det_en_n", "BUF_LO_EN": "buf_lo_en", "BUF_HI_EN": "buf_hi_en"}
-RAILS |= {net.upper(): net for net in BAND_ENABLES + SEGMENT_ENABLES}
+RAILS |= {net.upper(): net for net in BAND_ENABLES + SEGMENT_LINES}
 
 
 def supplies(band, vdd):
@@ -341,7 +349,7 @@ lchoke_deg deg deg_coil {CHOKE}
 {port("deg", "deg", coupled=True)}
 
 * cascode bank with its tanks
-xcascode casc_bank load_lo load_hi {ENABLES} cap_lo_en cap_hi_en vdd 0 lna_cascode_bank
+xcascode casc_bank load_lo load_hi {BANK_LINES} cap_lo_en cap_hi_en vdd 0 lna_cascode_bank
 {circuit.instance("tank", "xtank", tank_nets)}
 {port("casc_bank", "casc_bank", coupled=True)}
 {port("load", load, coupled=True)}
@@ -387,7 +395,7 @@ vtone_high tone_mid 0 dc 0 sin(0 {volts:.6g} {tones[1]:.9g})
 rtone tone_emf rfin 50
 cpad_in rfin 0 50f
 
-xamplifier rfin load_lo load_hi vb_gm {ENABLES} vdd 0 vss_rf aster_amplifier
+xamplifier rfin load_lo load_hi vb_gm {' '.join(BAND_ENABLES)} {BANK_LINES} vdd 0 vss_rf aster_amplifier
 .include "{BONDWIRE}"
 xbuffer load_lo load_hi vb_sf_lo vb_sf_hi vb_sk_lo vb_sk_hi out_int rfout vdd 0 lna_buffer
 {output_side(circuit)}

@@ -17,22 +17,27 @@ ren_1g9 VDD en_1g9 1k
 ren_2g4 en_2g4 VSS 1k
 ren_3g5 en_3g5 VSS 1k
 ren_5g2 en_5g2 VSS 1k
-ren_1g9_1 VDD en_1g9_1 1k
-ren_1g9_2 VDD en_1g9_2 1k
-ren_1g9_4 VDD en_1g9_4 1k
-ren_2g4_1 en_2g4_1 VSS 1k
-ren_2g4_2 en_2g4_2 VSS 1k
-ren_2g4_4 en_2g4_4 VSS 1k
-ren_3g5_1 en_3g5_1 VSS 1k
-ren_3g5_2 en_3g5_2 VSS 1k
-ren_3g5_4 en_3g5_4 VSS 1k
-ren_5g2_1 en_5g2_1 VSS 1k
-ren_5g2_2 en_5g2_2 VSS 1k
-ren_5g2_4 en_5g2_4 VSS 1k
+ren_1g9_n en_1g9_n VSS 1k
+ren_1g9_1_n en_1g9_1_n VSS 1k
+ren_1g9_2_n en_1g9_2_n VSS 1k
+ren_1g9_4_n en_1g9_4_n VSS 1k
+ren_2g4_n VDD en_2g4_n 1k
+ren_2g4_1_n VDD en_2g4_1_n 1k
+ren_2g4_2_n VDD en_2g4_2_n 1k
+ren_2g4_4_n VDD en_2g4_4_n 1k
+ren_3g5_n VDD en_3g5_n 1k
+ren_3g5_1_n VDD en_3g5_1_n 1k
+ren_3g5_2_n VDD en_3g5_2_n 1k
+ren_3g5_4_n VDD en_3g5_4_n 1k
+ren_5g2_n VDD en_5g2_n 1k
+ren_5g2_1_n VDD en_5g2_1_n 1k
+ren_5g2_2_n VDD en_5g2_2_n 1k
+ren_5g2_4_n VDD en_5g2_4_n 1k
 
 * the amplifier that VB_GM biases, with its source
 xamplifier rfin load_lo load_hi VB_GM en_1g9 en_2g4 en_3g5 en_5g2
-+ en_1g9_1 en_1g9_2 en_1g9_4 en_2g4_1 en_2g4_2 en_2g4_4 en_3g5_1 en_3g5_2 en_3g5_4 en_5g2_1 en_5g2_2 en_5g2_4
++ en_1g9_n en_2g4_n en_3g5_n en_5g2_n
++ en_1g9_1_n en_1g9_2_n en_1g9_4_n en_2g4_1_n en_2g4_2_n en_2g4_4_n en_3g5_1_n en_3g5_2_n en_3g5_4_n en_5g2_1_n en_5g2_2_n en_5g2_4_n
 + VDD VSS VSS aster_amplifier
 rsource rfin VSS 50
 cpad_in rfin VSS 50f

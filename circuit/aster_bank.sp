@@ -8,7 +8,8 @@
 * each testbench includes a view of lna_sequencer from build/
 
 .subckt aster_amplifier RFIN LOAD_LO LOAD_HI VB_GM EN_1G9 EN_2G4 EN_3G5 EN_5G2
-+ EN_1G9_1 EN_1G9_2 EN_1G9_4 EN_2G4_1 EN_2G4_2 EN_2G4_4 EN_3G5_1 EN_3G5_2 EN_3G5_4 EN_5G2_1 EN_5G2_2 EN_5G2_4
++ EN_1G9_N EN_2G4_N EN_3G5_N EN_5G2_N
++ EN_1G9_1_N EN_1G9_2_N EN_1G9_4_N EN_2G4_1_N EN_2G4_2_N EN_2G4_4_N EN_3G5_1_N EN_3G5_2_N EN_3G5_4_N EN_5G2_1_N EN_5G2_2_N EN_5G2_4_N
 + VDD VSS VSS_RF
 
 * gate coil chain, each coil Q 10 at the lowest and highest band it carries
@@ -24,8 +25,8 @@ xgm LG_OUT CASC DEG VB_GM VSS_RF lna_gm
 xls DEG VSS_RF coil l=0.2n f_low=1.9g f_high=5.2g
 
 * cascode bank and loads
-xcascode CASC LOAD_LO LOAD_HI EN_1G9 EN_2G4 EN_3G5 EN_5G2
-+ EN_1G9_1 EN_1G9_2 EN_1G9_4 EN_2G4_1 EN_2G4_2 EN_2G4_4 EN_3G5_1 EN_3G5_2 EN_3G5_4 EN_5G2_1 EN_5G2_2 EN_5G2_4
+xcascode CASC LOAD_LO LOAD_HI EN_1G9_N EN_2G4_N EN_3G5_N EN_5G2_N
++ EN_1G9_1_N EN_1G9_2_N EN_1G9_4_N EN_2G4_1_N EN_2G4_2_N EN_2G4_4_N EN_3G5_1_N EN_3G5_2_N EN_3G5_4_N EN_5G2_1_N EN_5G2_2_N EN_5G2_4_N
 + CAP_LO_EN CAP_HI_EN VDD VSS lna_cascode_bank
 * The enable buffers are stiff, and an off tank switch whose gate sat at RF ground would load its tank
 * through Cgd and detune it. A 10 kohm feed lets the gate follow, as the input switches do.
@@ -66,7 +67,8 @@ xwire_lgout LG_OUT VSS_RF cparasitic c=10f
 
 * gate chain, transconductor, cascode bank and loads
 xamplifier RFIN LOAD_LO LOAD_HI VB_GM EN_1G9 EN_2G4 EN_3G5 EN_5G2
-+ EN_1G9_1 EN_1G9_2 EN_1G9_4 EN_2G4_1 EN_2G4_2 EN_2G4_4 EN_3G5_1 EN_3G5_2 EN_3G5_4 EN_5G2_1 EN_5G2_2 EN_5G2_4
++ EN_1G9_N EN_2G4_N EN_3G5_N EN_5G2_N
++ EN_1G9_1_N EN_1G9_2_N EN_1G9_4_N EN_2G4_1_N EN_2G4_2_N EN_2G4_4_N EN_3G5_1_N EN_3G5_2_N EN_3G5_4_N EN_5G2_1_N EN_5G2_2_N EN_5G2_4_N
 + VDD VSS VSS_RF aster_amplifier
 
 * output followers
@@ -76,7 +78,8 @@ xbuffer LOAD_LO LOAD_HI VB_SF_LO VB_SF_HI VB_SK_LO VB_SK_HI OUT_INT RFOUT VDD VS
 xbias IREF VB_GM VB_SF_LO VB_SF_HI VB_SK_LO VB_SK_HI IB_DET BUF_LO_EN BUF_HI_EN DET_EN VDD VSS lna_bias
 xdetector OUT_INT IB_DET DET_EN DET_EN_N TEST_OUT VDD VSS lna_detector
 xsequencer BAND1 BAND0 GAIN1 GAIN0 TEST STEP RST_N EN_1G9 EN_2G4 EN_3G5 EN_5G2
-+ EN_1G9_1 EN_1G9_2 EN_1G9_4 EN_2G4_1 EN_2G4_2 EN_2G4_4 EN_3G5_1 EN_3G5_2 EN_3G5_4 EN_5G2_1 EN_5G2_2 EN_5G2_4
++ EN_1G9_N EN_2G4_N EN_3G5_N EN_5G2_N
++ EN_1G9_1_N EN_1G9_2_N EN_1G9_4_N EN_2G4_1_N EN_2G4_2_N EN_2G4_4_N EN_3G5_1_N EN_3G5_2_N EN_3G5_4_N EN_5G2_1_N EN_5G2_2_N EN_5G2_4_N
 + BUF_LO_EN BUF_HI_EN DET_EN DET_EN_N VDD VSS lna_sequencer
 
 * supply decoupling, 20 pF
@@ -94,17 +97,21 @@ xwire_enables_a EN_5G2 VSS cparasitic c=10f
 xwire_enables_b EN_3G5 VSS cparasitic c=10f
 xwire_enables_c EN_2G4 VSS cparasitic c=10f
 xwire_enables_d EN_1G9 VSS cparasitic c=10f
-xwire_segment_1g9_1 EN_1G9_1 VSS cparasitic c=5f
-xwire_segment_1g9_2 EN_1G9_2 VSS cparasitic c=5f
-xwire_segment_1g9_4 EN_1G9_4 VSS cparasitic c=5f
-xwire_segment_2g4_1 EN_2G4_1 VSS cparasitic c=5f
-xwire_segment_2g4_2 EN_2G4_2 VSS cparasitic c=5f
-xwire_segment_2g4_4 EN_2G4_4 VSS cparasitic c=5f
-xwire_segment_3g5_1 EN_3G5_1 VSS cparasitic c=5f
-xwire_segment_3g5_2 EN_3G5_2 VSS cparasitic c=5f
-xwire_segment_3g5_4 EN_3G5_4 VSS cparasitic c=5f
-xwire_segment_5g2_1 EN_5G2_1 VSS cparasitic c=5f
-xwire_segment_5g2_2 EN_5G2_2 VSS cparasitic c=5f
-xwire_segment_5g2_4 EN_5G2_4 VSS cparasitic c=5f
+xwire_segment_1g9_0 EN_1G9_N VSS cparasitic c=5f
+xwire_segment_2g4_0 EN_2G4_N VSS cparasitic c=5f
+xwire_segment_3g5_0 EN_3G5_N VSS cparasitic c=5f
+xwire_segment_5g2_0 EN_5G2_N VSS cparasitic c=5f
+xwire_segment_1g9_1 EN_1G9_1_N VSS cparasitic c=5f
+xwire_segment_1g9_2 EN_1G9_2_N VSS cparasitic c=5f
+xwire_segment_1g9_4 EN_1G9_4_N VSS cparasitic c=5f
+xwire_segment_2g4_1 EN_2G4_1_N VSS cparasitic c=5f
+xwire_segment_2g4_2 EN_2G4_2_N VSS cparasitic c=5f
+xwire_segment_2g4_4 EN_2G4_4_N VSS cparasitic c=5f
+xwire_segment_3g5_1 EN_3G5_1_N VSS cparasitic c=5f
+xwire_segment_3g5_2 EN_3G5_2_N VSS cparasitic c=5f
+xwire_segment_3g5_4 EN_3G5_4_N VSS cparasitic c=5f
+xwire_segment_5g2_1 EN_5G2_1_N VSS cparasitic c=5f
+xwire_segment_5g2_2 EN_5G2_2_N VSS cparasitic c=5f
+xwire_segment_5g2_4 EN_5G2_4_N VSS cparasitic c=5f
 xwire_test_out TEST_OUT VSS cparasitic c=30f
 .ends aster_bank

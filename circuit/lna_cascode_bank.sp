@@ -1,5 +1,5 @@
-.subckt lna_cascode_bank CASC LOAD_LO LOAD_HI EN_1G9 EN_2G4 EN_3G5 EN_5G2
-+ EN_1G9_1 EN_1G9_2 EN_1G9_4 EN_2G4_1 EN_2G4_2 EN_2G4_4 EN_3G5_1 EN_3G5_2 EN_3G5_4 EN_5G2_1 EN_5G2_2 EN_5G2_4
+.subckt lna_cascode_bank CASC LOAD_LO LOAD_HI EN_1G9_N EN_2G4_N EN_3G5_N EN_5G2_N
++ EN_1G9_1_N EN_1G9_2_N EN_1G9_4_N EN_2G4_1_N EN_2G4_2_N EN_2G4_4_N EN_3G5_1_N EN_3G5_2_N EN_3G5_4_N EN_5G2_1_N EN_5G2_2_N EN_5G2_4_N
 + CAP_LO_EN CAP_HI_EN VDD VSS
 * Each band cascode is cut into segments of one, one, two and four eighths. A lower gain step moves
 * segments of the active band onto the idle load, whose follower is off, through the idle bands'
@@ -28,81 +28,84 @@ xm5g2_4a LOAD_HI g5g2_4 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
 xm5g2_4b LOAD_HI g5g2_4 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
 
 * gate drive
-* Every band's networks add up to one of 1.5 pF, 7.3 kohm down and 8.3 kohm up, scaled by the segment's
-* share, so every gate has the same time constants and the off gates draw 77 uA a band as before.
-* The diode lifts a gate to 0.6 V in about 6 ns and the resistor lets it fall in about 11 ns, so a
-* segment and the dump that replaces it overlap on a gain change and CASC always sees its full width.
-* 8.3 kohm to VDD rests an off gate near 0.55 V, about level with CASC
+* Each segment's gate is pulled up to VDD by a PMOS from its active-low line in about 1 ns, and falls
+* through its divider in about 22 ns, so a segment and the dump that replaces it overlap on a gain change
+* and CASC never loses width. Equal diodes from the lines lifted and dropped the gates alike, which
+* dipped CASC by 70 mV at each step.
+* The divider rests an off gate near 0.55 V, about level with CASC
 * An off cascode on the active tank sees the tank's peak less this level across its gate, which a gate
 * near 0.2 V put beyond 1.5 V under a large tone. An accumulated gate also halves the kit's
 * nonquasistatic time step at the cold corners.
+* Every band's networks add up to 1.5 pF, 14.6 kohm down and 16.6 kohm up in rhigh, scaled by the
+* segment's share. An on segment draws 82 uA a band through its lower leg and an off one 38 uA.
+* The PMOS is wide enough to hold an on gate within about 15 mV of VDD against that leg.
 * 1.9 GHz
-xd1g9 EN_1G9 EN_1G9 g1g9 VSS sg13_lv_nmos w=0.5u l=0.13u
-xrd1g9 EN_1G9 g1g9 VSS rppd w=0.5u l=112u
-xru1g9 VDD g1g9 VSS rppd w=0.5u l=128u
+xp1g9 g1g9 EN_1G9_N VDD VDD sg13_lv_pmos w=4u l=0.13u
+xrd1g9 g1g9 VSS VSS rhigh w=0.5u l=36u
+xru1g9 VDD g1g9 VSS rhigh w=0.5u l=41u
 xcb1g9 g1g9 VSS cap_cmim w=11.3u l=11.3u
-xd1g9_1 EN_1G9_1 EN_1G9_1 g1g9_1 VSS sg13_lv_nmos w=0.5u l=0.13u
-xrd1g9_1 EN_1G9_1 g1g9_1 VSS rppd w=0.5u l=112u
-xru1g9_1 VDD g1g9_1 VSS rppd w=0.5u l=128u
+xp1g9_1 g1g9_1 EN_1G9_1_N VDD VDD sg13_lv_pmos w=4u l=0.13u
+xrd1g9_1 g1g9_1 VSS VSS rhigh w=0.5u l=36u
+xru1g9_1 VDD g1g9_1 VSS rhigh w=0.5u l=41u
 xcb1g9_1 g1g9_1 VSS cap_cmim w=11.3u l=11.3u
-xd1g9_2 EN_1G9_2 EN_1G9_2 g1g9_2 VSS sg13_lv_nmos w=1u l=0.13u
-xrd1g9_2 EN_1G9_2 g1g9_2 VSS rppd w=0.5u l=56u
-xru1g9_2 VDD g1g9_2 VSS rppd w=0.5u l=64u
+xp1g9_2 g1g9_2 EN_1G9_2_N VDD VDD sg13_lv_pmos w=8u l=0.13u
+xrd1g9_2 g1g9_2 VSS VSS rhigh w=0.5u l=18u
+xru1g9_2 VDD g1g9_2 VSS rhigh w=0.5u l=20.5u
 xcb1g9_2 g1g9_2 VSS cap_cmim w=16u l=16u
-xd1g9_4 EN_1G9_4 EN_1G9_4 g1g9_4 VSS sg13_lv_nmos w=2u l=0.13u
-xrd1g9_4 EN_1G9_4 g1g9_4 VSS rppd w=0.5u l=28u
-xru1g9_4 VDD g1g9_4 VSS rppd w=0.5u l=32u
+xp1g9_4 g1g9_4 EN_1G9_4_N VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2
+xrd1g9_4 g1g9_4 VSS VSS rhigh w=0.5u l=9u
+xru1g9_4 VDD g1g9_4 VSS rhigh w=0.5u l=10.25u
 xcb1g9_4 g1g9_4 VSS cap_cmim w=22.6u l=22.6u
 * 2.4 GHz
-xd2g4 EN_2G4 EN_2G4 g2g4 VSS sg13_lv_nmos w=0.5u l=0.13u
-xrd2g4 EN_2G4 g2g4 VSS rppd w=0.5u l=112u
-xru2g4 VDD g2g4 VSS rppd w=0.5u l=128u
+xp2g4 g2g4 EN_2G4_N VDD VDD sg13_lv_pmos w=4u l=0.13u
+xrd2g4 g2g4 VSS VSS rhigh w=0.5u l=36u
+xru2g4 VDD g2g4 VSS rhigh w=0.5u l=41u
 xcb2g4 g2g4 VSS cap_cmim w=11.3u l=11.3u
-xd2g4_1 EN_2G4_1 EN_2G4_1 g2g4_1 VSS sg13_lv_nmos w=0.5u l=0.13u
-xrd2g4_1 EN_2G4_1 g2g4_1 VSS rppd w=0.5u l=112u
-xru2g4_1 VDD g2g4_1 VSS rppd w=0.5u l=128u
+xp2g4_1 g2g4_1 EN_2G4_1_N VDD VDD sg13_lv_pmos w=4u l=0.13u
+xrd2g4_1 g2g4_1 VSS VSS rhigh w=0.5u l=36u
+xru2g4_1 VDD g2g4_1 VSS rhigh w=0.5u l=41u
 xcb2g4_1 g2g4_1 VSS cap_cmim w=11.3u l=11.3u
-xd2g4_2 EN_2G4_2 EN_2G4_2 g2g4_2 VSS sg13_lv_nmos w=1u l=0.13u
-xrd2g4_2 EN_2G4_2 g2g4_2 VSS rppd w=0.5u l=56u
-xru2g4_2 VDD g2g4_2 VSS rppd w=0.5u l=64u
+xp2g4_2 g2g4_2 EN_2G4_2_N VDD VDD sg13_lv_pmos w=8u l=0.13u
+xrd2g4_2 g2g4_2 VSS VSS rhigh w=0.5u l=18u
+xru2g4_2 VDD g2g4_2 VSS rhigh w=0.5u l=20.5u
 xcb2g4_2 g2g4_2 VSS cap_cmim w=16u l=16u
-xd2g4_4 EN_2G4_4 EN_2G4_4 g2g4_4 VSS sg13_lv_nmos w=2u l=0.13u
-xrd2g4_4 EN_2G4_4 g2g4_4 VSS rppd w=0.5u l=28u
-xru2g4_4 VDD g2g4_4 VSS rppd w=0.5u l=32u
+xp2g4_4 g2g4_4 EN_2G4_4_N VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2
+xrd2g4_4 g2g4_4 VSS VSS rhigh w=0.5u l=9u
+xru2g4_4 VDD g2g4_4 VSS rhigh w=0.5u l=10.25u
 xcb2g4_4 g2g4_4 VSS cap_cmim w=22.6u l=22.6u
 * 3.5 GHz
-xd3g5 EN_3G5 EN_3G5 g3g5 VSS sg13_lv_nmos w=0.5u l=0.13u
-xrd3g5 EN_3G5 g3g5 VSS rppd w=0.5u l=112u
-xru3g5 VDD g3g5 VSS rppd w=0.5u l=128u
+xp3g5 g3g5 EN_3G5_N VDD VDD sg13_lv_pmos w=4u l=0.13u
+xrd3g5 g3g5 VSS VSS rhigh w=0.5u l=36u
+xru3g5 VDD g3g5 VSS rhigh w=0.5u l=41u
 xcb3g5 g3g5 VSS cap_cmim w=11.3u l=11.3u
-xd3g5_1 EN_3G5_1 EN_3G5_1 g3g5_1 VSS sg13_lv_nmos w=0.5u l=0.13u
-xrd3g5_1 EN_3G5_1 g3g5_1 VSS rppd w=0.5u l=112u
-xru3g5_1 VDD g3g5_1 VSS rppd w=0.5u l=128u
+xp3g5_1 g3g5_1 EN_3G5_1_N VDD VDD sg13_lv_pmos w=4u l=0.13u
+xrd3g5_1 g3g5_1 VSS VSS rhigh w=0.5u l=36u
+xru3g5_1 VDD g3g5_1 VSS rhigh w=0.5u l=41u
 xcb3g5_1 g3g5_1 VSS cap_cmim w=11.3u l=11.3u
-xd3g5_2 EN_3G5_2 EN_3G5_2 g3g5_2 VSS sg13_lv_nmos w=1u l=0.13u
-xrd3g5_2 EN_3G5_2 g3g5_2 VSS rppd w=0.5u l=56u
-xru3g5_2 VDD g3g5_2 VSS rppd w=0.5u l=64u
+xp3g5_2 g3g5_2 EN_3G5_2_N VDD VDD sg13_lv_pmos w=8u l=0.13u
+xrd3g5_2 g3g5_2 VSS VSS rhigh w=0.5u l=18u
+xru3g5_2 VDD g3g5_2 VSS rhigh w=0.5u l=20.5u
 xcb3g5_2 g3g5_2 VSS cap_cmim w=16u l=16u
-xd3g5_4 EN_3G5_4 EN_3G5_4 g3g5_4 VSS sg13_lv_nmos w=2u l=0.13u
-xrd3g5_4 EN_3G5_4 g3g5_4 VSS rppd w=0.5u l=28u
-xru3g5_4 VDD g3g5_4 VSS rppd w=0.5u l=32u
+xp3g5_4 g3g5_4 EN_3G5_4_N VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2
+xrd3g5_4 g3g5_4 VSS VSS rhigh w=0.5u l=9u
+xru3g5_4 VDD g3g5_4 VSS rhigh w=0.5u l=10.25u
 xcb3g5_4 g3g5_4 VSS cap_cmim w=22.6u l=22.6u
 * 5.2 GHz
-xd5g2 EN_5G2 EN_5G2 g5g2 VSS sg13_lv_nmos w=0.5u l=0.13u
-xrd5g2 EN_5G2 g5g2 VSS rppd w=0.5u l=112u
-xru5g2 VDD g5g2 VSS rppd w=0.5u l=128u
+xp5g2 g5g2 EN_5G2_N VDD VDD sg13_lv_pmos w=4u l=0.13u
+xrd5g2 g5g2 VSS VSS rhigh w=0.5u l=36u
+xru5g2 VDD g5g2 VSS rhigh w=0.5u l=41u
 xcb5g2 g5g2 VSS cap_cmim w=11.3u l=11.3u
-xd5g2_1 EN_5G2_1 EN_5G2_1 g5g2_1 VSS sg13_lv_nmos w=0.5u l=0.13u
-xrd5g2_1 EN_5G2_1 g5g2_1 VSS rppd w=0.5u l=112u
-xru5g2_1 VDD g5g2_1 VSS rppd w=0.5u l=128u
+xp5g2_1 g5g2_1 EN_5G2_1_N VDD VDD sg13_lv_pmos w=4u l=0.13u
+xrd5g2_1 g5g2_1 VSS VSS rhigh w=0.5u l=36u
+xru5g2_1 VDD g5g2_1 VSS rhigh w=0.5u l=41u
 xcb5g2_1 g5g2_1 VSS cap_cmim w=11.3u l=11.3u
-xd5g2_2 EN_5G2_2 EN_5G2_2 g5g2_2 VSS sg13_lv_nmos w=1u l=0.13u
-xrd5g2_2 EN_5G2_2 g5g2_2 VSS rppd w=0.5u l=56u
-xru5g2_2 VDD g5g2_2 VSS rppd w=0.5u l=64u
+xp5g2_2 g5g2_2 EN_5G2_2_N VDD VDD sg13_lv_pmos w=8u l=0.13u
+xrd5g2_2 g5g2_2 VSS VSS rhigh w=0.5u l=18u
+xru5g2_2 VDD g5g2_2 VSS rhigh w=0.5u l=20.5u
 xcb5g2_2 g5g2_2 VSS cap_cmim w=16u l=16u
-xd5g2_4 EN_5G2_4 EN_5G2_4 g5g2_4 VSS sg13_lv_nmos w=2u l=0.13u
-xrd5g2_4 EN_5G2_4 g5g2_4 VSS rppd w=0.5u l=28u
-xru5g2_4 VDD g5g2_4 VSS rppd w=0.5u l=32u
+xp5g2_4 g5g2_4 EN_5G2_4_N VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2
+xrd5g2_4 g5g2_4 VSS VSS rhigh w=0.5u l=9u
+xru5g2_4 VDD g5g2_4 VSS rhigh w=0.5u l=10.25u
 xcb5g2_4 g5g2_4 VSS cap_cmim w=22.6u l=22.6u
 
 * tank switches

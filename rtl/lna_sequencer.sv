@@ -8,18 +8,22 @@ module lna_sequencer (
     output logic       en_2g4,
     output logic       en_3g5,
     output logic       en_5g2,
-    output logic       en_1g9_1,
-    output logic       en_1g9_2,
-    output logic       en_1g9_4,
-    output logic       en_2g4_1,
-    output logic       en_2g4_2,
-    output logic       en_2g4_4,
-    output logic       en_3g5_1,
-    output logic       en_3g5_2,
-    output logic       en_3g5_4,
-    output logic       en_5g2_1,
-    output logic       en_5g2_2,
-    output logic       en_5g2_4,
+    output logic       en_1g9_n,
+    output logic       en_1g9_1_n,
+    output logic       en_1g9_2_n,
+    output logic       en_1g9_4_n,
+    output logic       en_2g4_n,
+    output logic       en_2g4_1_n,
+    output logic       en_2g4_2_n,
+    output logic       en_2g4_4_n,
+    output logic       en_3g5_n,
+    output logic       en_3g5_1_n,
+    output logic       en_3g5_2_n,
+    output logic       en_3g5_4_n,
+    output logic       en_5g2_n,
+    output logic       en_5g2_1_n,
+    output logic       en_5g2_2_n,
+    output logic       en_5g2_4_n,
     output logic       buf_lo_en,
     output logic       buf_hi_en,
     output logic       det_en,
@@ -64,7 +68,7 @@ module lna_sequencer (
     assign loaded[1] = !code[1];
     assign loaded[2] = !code[1] && !code[0];
 
-    // segments on the load, or on the dump for a band of the other load
+    // segments on the load, or on the dump for a band of the other load, the first eighth on with its band
     // The 1.9 and 2.4 GHz bands dump into the 3.5 GHz cascode, the 3.5 GHz band into the 2.4 GHz one,
     // and the 5.2 GHz band, twice as wide, into both low-band cascodes.
     assign segment_1g9 = ({3{selected[0]}} & loaded) | ({3{selected[3]}} & ~loaded);
@@ -77,18 +81,22 @@ module lna_sequencer (
     lna_sequencer_drive drive_3g5 (.a(selected[2]), .y(en_3g5));
     lna_sequencer_drive drive_5g2 (.a(selected[3]), .y(en_5g2));
 
-    lna_sequencer_segment_drive drive_1g9_1 (.a(segment_1g9[0]), .y(en_1g9_1));
-    lna_sequencer_segment_drive drive_1g9_2 (.a(segment_1g9[1]), .y(en_1g9_2));
-    lna_sequencer_segment_drive drive_1g9_4 (.a(segment_1g9[2]), .y(en_1g9_4));
-    lna_sequencer_segment_drive drive_2g4_1 (.a(segment_2g4[0]), .y(en_2g4_1));
-    lna_sequencer_segment_drive drive_2g4_2 (.a(segment_2g4[1]), .y(en_2g4_2));
-    lna_sequencer_segment_drive drive_2g4_4 (.a(segment_2g4[2]), .y(en_2g4_4));
-    lna_sequencer_segment_drive drive_3g5_1 (.a(segment_3g5[0]), .y(en_3g5_1));
-    lna_sequencer_segment_drive drive_3g5_2 (.a(segment_3g5[1]), .y(en_3g5_2));
-    lna_sequencer_segment_drive drive_3g5_4 (.a(segment_3g5[2]), .y(en_3g5_4));
-    lna_sequencer_segment_drive drive_5g2_1 (.a(segment_5g2[0]), .y(en_5g2_1));
-    lna_sequencer_segment_drive drive_5g2_2 (.a(segment_5g2[1]), .y(en_5g2_2));
-    lna_sequencer_segment_drive drive_5g2_4 (.a(segment_5g2[2]), .y(en_5g2_4));
+    lna_sequencer_segment_drive drive_1g9_0 (.a(selected[0]), .y_n(en_1g9_n));
+    lna_sequencer_segment_drive drive_2g4_0 (.a(selected[1]), .y_n(en_2g4_n));
+    lna_sequencer_segment_drive drive_3g5_0 (.a(selected[2]), .y_n(en_3g5_n));
+    lna_sequencer_segment_drive drive_5g2_0 (.a(selected[3]), .y_n(en_5g2_n));
+    lna_sequencer_segment_drive drive_1g9_1 (.a(segment_1g9[0]), .y_n(en_1g9_1_n));
+    lna_sequencer_segment_drive drive_1g9_2 (.a(segment_1g9[1]), .y_n(en_1g9_2_n));
+    lna_sequencer_segment_drive drive_1g9_4 (.a(segment_1g9[2]), .y_n(en_1g9_4_n));
+    lna_sequencer_segment_drive drive_2g4_1 (.a(segment_2g4[0]), .y_n(en_2g4_1_n));
+    lna_sequencer_segment_drive drive_2g4_2 (.a(segment_2g4[1]), .y_n(en_2g4_2_n));
+    lna_sequencer_segment_drive drive_2g4_4 (.a(segment_2g4[2]), .y_n(en_2g4_4_n));
+    lna_sequencer_segment_drive drive_3g5_1 (.a(segment_3g5[0]), .y_n(en_3g5_1_n));
+    lna_sequencer_segment_drive drive_3g5_2 (.a(segment_3g5[1]), .y_n(en_3g5_2_n));
+    lna_sequencer_segment_drive drive_3g5_4 (.a(segment_3g5[2]), .y_n(en_3g5_4_n));
+    lna_sequencer_segment_drive drive_5g2_1 (.a(segment_5g2[0]), .y_n(en_5g2_1_n));
+    lna_sequencer_segment_drive drive_5g2_2 (.a(segment_5g2[1]), .y_n(en_5g2_2_n));
+    lna_sequencer_segment_drive drive_5g2_4 (.a(segment_5g2[2]), .y_n(en_5g2_4_n));
 
     assign buf_lo_en = test ? !count[1] : !band[1];
     assign buf_hi_en = test ?  count[1] :  band[1];
@@ -97,8 +105,8 @@ module lna_sequencer (
 
 endmodule
 
-// Synthesis maps each drive to a strong kit buffer, because one enable net carries several
-// analog gate networks that a small logic gate would switch in tens of ns.
+// Synthesis maps each drive to a strong kit buffer, because one enable net carries the wide gates of
+// the input switches and, through their feeds, of the tank switches.
 module lna_sequencer_drive (
     input  logic a,
     output logic y
@@ -106,10 +114,11 @@ module lna_sequencer_drive (
     assign y = a;
 endmodule
 
-// Each segment line carries one gate network of at most half a band's, so a smaller buffer drives it.
+// Each cascode segment's gate is pulled up by a PMOS from its line, so the lines are active low and
+// end in an inverter, which a single small PMOS gate needs no more than.
 module lna_sequencer_segment_drive (
     input  logic a,
-    output logic y
+    output logic y_n
 );
-    assign y = a;
+    assign y_n = !a;
 endmodule

@@ -113,9 +113,11 @@ def test_decks_wire_every_port(monkeypatch):
 
 def test_levels_put_the_whole_band_cascode_on_its_load():
     levels = dict(line.split()[1::2] for line in model_bench.levels(model.BANDS[2], 1.2).splitlines())
-    on = {"en_3g5", "en_3g5_1", "en_3g5_2", "en_3g5_4", "buf_hi_en", "det_en_n"}
-    assert {net for net, level in levels.items() if level == "1.2"} == on
-    assert len(levels) == 4 + 12 + 4
+    on = {"en_3g5_n", "en_3g5_1_n", "en_3g5_2_n", "en_3g5_4_n"}
+    assert {net for net, level in levels.items() if net.endswith("_n") and net != "det_en_n" and level == "0"} == on
+    assert {net for net, level in levels.items() if not net.endswith("_n") and level == "1.2"} == {"en_3g5", "buf_hi_en"}
+    assert levels["det_en_n"] == "1.2"
+    assert len(levels) == 4 + 16 + 4
 
 
 def test_segment_widths_come_from_the_cascode_bank(tmp_path):

@@ -3,15 +3,15 @@ lna_cascode_bank block testbench
 vdd vdd 0 {vdd}
 
 * 5.2 GHz state at full gain, loads at VDD through the coils' series resistance
-ven52 en52 0 {vdd}
-vlow low 0 0
+ven52 en52_n 0 0
+voff off_n 0 {vdd}
 rlo vdd load_lo 2
 rhi vdd load_hi 2.6
 * M0 as a 5 mA sink with a 1 A AC probe at CASC
 isink casc 0 dc 5m ac 1
-xdut casc load_lo load_hi low low low en52
-+ low low low low low low low low low en52 en52 en52
-+ low vdd vdd 0 lna_cascode_bank
+xdut casc load_lo load_hi off_n off_n off_n en52_n
++ off_n off_n off_n off_n off_n off_n off_n off_n off_n en52_n en52_n en52_n
++ 0 vdd vdd 0 lna_cascode_bank
 
 .control
 set num_threads=1
