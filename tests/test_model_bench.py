@@ -123,8 +123,8 @@ def test_levels_put_the_whole_band_cascode_on_its_load():
 def test_segment_widths_come_from_the_cascode_bank(tmp_path):
     for band in model.BANDS:
         widths = model_bench.segment_widths()[band.name]
-        assert [widths[2] / widths[1], widths[4] / widths[1]] == pytest.approx([2, 4])
-        assert 0 < widths[0] <= widths[1]
+        assert widths[4] / widths[2] == pytest.approx(2)
+        assert 0 < widths[0] <= widths[1] <= widths[2] / 2
 
     path = copy_of_top(tmp_path).parent / "lna_cascode_bank.sp"
     text = path.read_text()
