@@ -5,8 +5,10 @@ set tester_skew 5.0
 set enable_settle 20.0
 
 set band_enables [get_ports {en_1g9 en_2g4 en_3g5 en_5g2}]
-set segment_enables [get_ports {en_1g9_1 en_1g9_2 en_1g9_4 en_2g4_1 en_2g4_2 en_2g4_4
-                                en_3g5_1 en_3g5_2 en_3g5_4 en_5g2_1 en_5g2_2 en_5g2_4}]
+set segment_lines [get_ports {en_1g9_n en_1g9_1_n en_1g9_2_n en_1g9_4_n
+                              en_2g4_n en_2g4_1_n en_2g4_2_n en_2g4_4_n
+                              en_3g5_n en_3g5_1_n en_3g5_2_n en_3g5_4_n
+                              en_5g2_n en_5g2_1_n en_5g2_2_n en_5g2_4_n}]
 set other_enables [get_ports {buf_lo_en buf_hi_en det_en det_en_n}]
 
 # clock
@@ -25,9 +27,9 @@ set_input_delay -clock step -clock_fall -min 0.0 [get_ports rst_n]
 
 # analog gate networks
 set_load 2.0 $band_enables
-# A segment line swings 1.2 V, but its gate network of at most 0.75 pF moves only from its rest
-# near 0.55 V, so the line sees about 0.5 pF.
-set_load 0.5 $segment_enables
+# A segment line drives only the gate of one pull-up PMOS and its wire, far less than the input and
+# tank switch gates on a band enable.
+set_load 0.1 $segment_lines
 set_load 0.2 $other_enables
 
 # The transition limit is meant for the band enables but is set on the whole design, because

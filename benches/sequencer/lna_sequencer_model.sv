@@ -8,27 +8,32 @@ module lna_sequencer_model (
     output logic       en_2g4,
     output logic       en_3g5,
     output logic       en_5g2,
-    output logic       en_1g9_1,
-    output logic       en_1g9_2,
-    output logic       en_1g9_4,
-    output logic       en_2g4_1,
-    output logic       en_2g4_2,
-    output logic       en_2g4_4,
-    output logic       en_3g5_1,
-    output logic       en_3g5_2,
-    output logic       en_3g5_4,
-    output logic       en_5g2_1,
-    output logic       en_5g2_2,
-    output logic       en_5g2_4,
+    output logic       en_1g9_n,
+    output logic       en_1g9_1_n,
+    output logic       en_1g9_2_n,
+    output logic       en_1g9_4_n,
+    output logic       en_2g4_n,
+    output logic       en_2g4_1_n,
+    output logic       en_2g4_2_n,
+    output logic       en_2g4_4_n,
+    output logic       en_3g5_n,
+    output logic       en_3g5_1_n,
+    output logic       en_3g5_2_n,
+    output logic       en_3g5_4_n,
+    output logic       en_5g2_n,
+    output logic       en_5g2_1_n,
+    output logic       en_5g2_2_n,
+    output logic       en_5g2_4_n,
     output logic       buf_lo_en,
     output logic       buf_hi_en,
     output logic       det_en,
     output logic       det_en_n
 );
 
-    // Segment lines high for each band and GAIN pin code, as _4 _2 _1 of the 1.9, 2.4, 3.5 and
-    // 5.2 GHz cascodes in turn. The case label is the band index, then the code.
-    function automatic logic [11:0] segment_lines(input logic [1:0] band_index, input logic [1:0] code);
+    // Segments on for each band and GAIN pin code, as _4 _2 _1 of the 1.9, 2.4, 3.5 and 5.2 GHz
+    // cascodes in turn. The case label is the band index, then the code. A segment is on while its
+    // line is low.
+    function automatic logic [11:0] segments_on(input logic [1:0] band_index, input logic [1:0] code);
         case ({band_index, code})
             // 1.9 GHz, dump in the 3.5 GHz segments
             4'b00_00: return 12'b111_000_000_000;
@@ -69,9 +74,13 @@ module lna_sequencer_model (
         en_2g4    = active == 1;
         en_3g5    = active == 2;
         en_5g2    = active == 3;
-        {en_1g9_4, en_1g9_2, en_1g9_1, en_2g4_4, en_2g4_2, en_2g4_1,
-         en_3g5_4, en_3g5_2, en_3g5_1, en_5g2_4, en_5g2_2, en_5g2_1}
-            = segment_lines(2'(active), test ? 2'b00 : gain);
+        en_1g9_n  = active != 0;
+        en_2g4_n  = active != 1;
+        en_3g5_n  = active != 2;
+        en_5g2_n  = active != 3;
+        {en_1g9_4_n, en_1g9_2_n, en_1g9_1_n, en_2g4_4_n, en_2g4_2_n, en_2g4_1_n,
+         en_3g5_4_n, en_3g5_2_n, en_3g5_1_n, en_5g2_4_n, en_5g2_2_n, en_5g2_1_n}
+            = ~segments_on(2'(active), test ? 2'b00 : gain);
         buf_lo_en = active < 2;
         buf_hi_en = active >= 2;
         det_en    = test;

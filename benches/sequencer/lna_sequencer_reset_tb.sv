@@ -3,7 +3,7 @@
 module lna_sequencer_reset_tb;
 
     localparam realtime SETTLE = 10ns;
-    localparam int OUTPUTS = 20;
+    localparam int OUTPUTS = 24;
 
     logic [1:0] band = 2'bxx;
     logic [1:0] gain = 2'bxx;
@@ -13,19 +13,21 @@ module lna_sequencer_reset_tb;
 
     logic [OUTPUTS-1:0] outputs;
     string      names [OUTPUTS] = '{"det_en_n", "det_en", "buf_hi_en", "buf_lo_en",
-                                    "en_5g2_4", "en_5g2_2", "en_5g2_1", "en_3g5_4", "en_3g5_2", "en_3g5_1",
-                                    "en_2g4_4", "en_2g4_2", "en_2g4_1", "en_1g9_4", "en_1g9_2", "en_1g9_1",
+                                    "en_5g2_4_n", "en_5g2_2_n", "en_5g2_1_n", "en_5g2_n",
+                                    "en_3g5_4_n", "en_3g5_2_n", "en_3g5_1_n", "en_3g5_n",
+                                    "en_2g4_4_n", "en_2g4_2_n", "en_2g4_1_n", "en_2g4_n",
+                                    "en_1g9_4_n", "en_1g9_2_n", "en_1g9_1_n", "en_1g9_n",
                                     "en_5g2", "en_3g5", "en_2g4", "en_1g9"};
     string      label;
     int         unknown_outputs = 0;
 
     lna_sequencer dut (
         .band(band), .gain(gain), .test(test), .step(step), .rst_n(rst_n),
-        .en_1g9(outputs[19]), .en_2g4(outputs[18]), .en_3g5(outputs[17]), .en_5g2(outputs[16]),
-        .en_1g9_1(outputs[15]), .en_1g9_2(outputs[14]), .en_1g9_4(outputs[13]),
-        .en_2g4_1(outputs[12]), .en_2g4_2(outputs[11]), .en_2g4_4(outputs[10]),
-        .en_3g5_1(outputs[9]), .en_3g5_2(outputs[8]), .en_3g5_4(outputs[7]),
-        .en_5g2_1(outputs[6]), .en_5g2_2(outputs[5]), .en_5g2_4(outputs[4]),
+        .en_1g9(outputs[23]), .en_2g4(outputs[22]), .en_3g5(outputs[21]), .en_5g2(outputs[20]),
+        .en_1g9_n(outputs[19]), .en_1g9_1_n(outputs[18]), .en_1g9_2_n(outputs[17]), .en_1g9_4_n(outputs[16]),
+        .en_2g4_n(outputs[15]), .en_2g4_1_n(outputs[14]), .en_2g4_2_n(outputs[13]), .en_2g4_4_n(outputs[12]),
+        .en_3g5_n(outputs[11]), .en_3g5_1_n(outputs[10]), .en_3g5_2_n(outputs[9]), .en_3g5_4_n(outputs[8]),
+        .en_5g2_n(outputs[7]), .en_5g2_1_n(outputs[6]), .en_5g2_2_n(outputs[5]), .en_5g2_4_n(outputs[4]),
         .buf_lo_en(outputs[3]), .buf_hi_en(outputs[2]),
         .det_en(outputs[1]), .det_en_n(outputs[0])
     );

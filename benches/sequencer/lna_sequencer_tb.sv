@@ -4,7 +4,7 @@ module lna_sequencer_tb;
 
     localparam realtime SETTLE = 10ns;
     localparam realtime HALF_PERIOD = 50ns;
-    localparam int OUTPUTS = 20;
+    localparam int OUTPUTS = 24;
 
     logic [1:0] band = 2'b00;
     logic [1:0] gain = 2'b00;
@@ -15,8 +15,10 @@ module lna_sequencer_tb;
     logic [OUTPUTS-1:0] design_out;
     logic [OUTPUTS-1:0] model_out;
     string      names [OUTPUTS] = '{"det_en_n", "det_en", "buf_hi_en", "buf_lo_en",
-                                    "en_5g2_4", "en_5g2_2", "en_5g2_1", "en_3g5_4", "en_3g5_2", "en_3g5_1",
-                                    "en_2g4_4", "en_2g4_2", "en_2g4_1", "en_1g9_4", "en_1g9_2", "en_1g9_1",
+                                    "en_5g2_4_n", "en_5g2_2_n", "en_5g2_1_n", "en_5g2_n",
+                                    "en_3g5_4_n", "en_3g5_2_n", "en_3g5_1_n", "en_3g5_n",
+                                    "en_2g4_4_n", "en_2g4_2_n", "en_2g4_1_n", "en_2g4_n",
+                                    "en_1g9_4_n", "en_1g9_2_n", "en_1g9_1_n", "en_1g9_n",
                                     "en_5g2", "en_3g5", "en_2g4", "en_1g9"};
     logic [1:0] gray [4] = '{2'b00, 2'b01, 2'b11, 2'b10};
     string      label;
@@ -25,25 +27,38 @@ module lna_sequencer_tb;
 
     lna_sequencer dut (
         .band(band), .gain(gain), .test(test), .step(step), .rst_n(rst_n),
-        .en_1g9(design_out[19]), .en_2g4(design_out[18]), .en_3g5(design_out[17]), .en_5g2(design_out[16]),
-        .en_1g9_1(design_out[15]), .en_1g9_2(design_out[14]), .en_1g9_4(design_out[13]),
-        .en_2g4_1(design_out[12]), .en_2g4_2(design_out[11]), .en_2g4_4(design_out[10]),
-        .en_3g5_1(design_out[9]), .en_3g5_2(design_out[8]), .en_3g5_4(design_out[7]),
-        .en_5g2_1(design_out[6]), .en_5g2_2(design_out[5]), .en_5g2_4(design_out[4]),
+        .en_1g9(design_out[23]), .en_2g4(design_out[22]), .en_3g5(design_out[21]), .en_5g2(design_out[20]),
+        .en_1g9_n(design_out[19]), .en_1g9_1_n(design_out[18]), .en_1g9_2_n(design_out[17]), .en_1g9_4_n(design_out[16]),
+        .en_2g4_n(design_out[15]), .en_2g4_1_n(design_out[14]), .en_2g4_2_n(design_out[13]), .en_2g4_4_n(design_out[12]),
+        .en_3g5_n(design_out[11]), .en_3g5_1_n(design_out[10]), .en_3g5_2_n(design_out[9]), .en_3g5_4_n(design_out[8]),
+        .en_5g2_n(design_out[7]), .en_5g2_1_n(design_out[6]), .en_5g2_2_n(design_out[5]), .en_5g2_4_n(design_out[4]),
         .buf_lo_en(design_out[3]), .buf_hi_en(design_out[2]),
         .det_en(design_out[1]), .det_en_n(design_out[0])
     );
 
     lna_sequencer_model model (
         .band(band), .gain(gain), .test(test), .step(step), .rst_n(rst_n),
-        .en_1g9(model_out[19]), .en_2g4(model_out[18]), .en_3g5(model_out[17]), .en_5g2(model_out[16]),
-        .en_1g9_1(model_out[15]), .en_1g9_2(model_out[14]), .en_1g9_4(model_out[13]),
-        .en_2g4_1(model_out[12]), .en_2g4_2(model_out[11]), .en_2g4_4(model_out[10]),
-        .en_3g5_1(model_out[9]), .en_3g5_2(model_out[8]), .en_3g5_4(model_out[7]),
-        .en_5g2_1(model_out[6]), .en_5g2_2(model_out[5]), .en_5g2_4(model_out[4]),
+        .en_1g9(model_out[23]), .en_2g4(model_out[22]), .en_3g5(model_out[21]), .en_5g2(model_out[20]),
+        .en_1g9_n(model_out[19]), .en_1g9_1_n(model_out[18]), .en_1g9_2_n(model_out[17]), .en_1g9_4_n(model_out[16]),
+        .en_2g4_n(model_out[15]), .en_2g4_1_n(model_out[14]), .en_2g4_2_n(model_out[13]), .en_2g4_4_n(model_out[12]),
+        .en_3g5_n(model_out[11]), .en_3g5_1_n(model_out[10]), .en_3g5_2_n(model_out[9]), .en_3g5_4_n(model_out[8]),
+        .en_5g2_n(model_out[7]), .en_5g2_1_n(model_out[6]), .en_5g2_2_n(model_out[5]), .en_5g2_4_n(model_out[4]),
         .buf_lo_en(model_out[3]), .buf_hi_en(model_out[2]),
         .det_en(model_out[1]), .det_en_n(model_out[0])
     );
+
+    function automatic int band_bit(input int band_index);
+        return 23 - band_index;
+    endfunction
+
+    // segment line of a band (0 to 3 from 1.9 GHz) and weight (0, 1, 2 for one, two, four eighths)
+    function automatic int segment_bit(input int band_index, input int weight);
+        return 4 + 4 * (3 - band_index) + 2 - weight;
+    endfunction
+
+    function automatic int first_eighth_bit(input int band_index);
+        return 4 + 4 * (3 - band_index) + 3;
+    endfunction
 
     task automatic compare();
         #SETTLE;
@@ -55,27 +70,37 @@ module lna_sequencer_tb;
                          names[bit_index], design_out[bit_index], model_out[bit_index], label, $realtime);
             end
         end
+        // The first eighth's line is judged against its band enable too, so that the model cannot hide
+        // an error that both share.
+        for (int band_index = 0; band_index < 4; band_index++) begin
+            if (design_out[first_eighth_bit(band_index)] !== !design_out[band_bit(band_index)]) begin
+                failures++;
+                $display("first eighth fault: %s is %b with %s at %b, case '%s', at %0t",
+                         names[first_eighth_bit(band_index)], design_out[first_eighth_bit(band_index)],
+                         names[band_bit(band_index)], design_out[band_bit(band_index)], label, $realtime);
+            end
+        end
     endtask
 
-    // segment line of a band (0 to 3 from 1.9 GHz) and weight (0, 1, 2 for one, two, four eighths)
-    function automatic int segment_bit(input int band_index, input int weight);
-        return 4 + 3 * (3 - band_index) + 2 - weight;
-    endfunction
-
     // A single GAIN step may move one line in each band's segments, all of one weight, and nothing
-    // else. It is judged on the design's outputs alone.
+    // else. The first eighth's lines never move. It is judged on the design's outputs alone.
     task automatic check_single_step(input logic [OUTPUTS-1:0] previous);
         logic [OUTPUTS-1:0] changed;
         int moved_weight;
         int band_moves;
         changed = previous ^ design_out;
         moved_weight = -1;
-        if (changed[19:16] != 0 || changed[3:0] != 0) begin
+        if (changed[23:20] != 0 || changed[3:0] != 0) begin
             failures++;
             $display("step fault: a band or buffer enable moved on a gain step, case '%s', at %0t",
                      label, $realtime);
         end
         for (int band_index = 0; band_index < 4; band_index++) begin
+            if (changed[first_eighth_bit(band_index)]) begin
+                failures++;
+                $display("step fault: the first eighth of band %0d moved, case '%s', at %0t",
+                         band_index, label, $realtime);
+            end
             band_moves = 0;
             for (int weight = 0; weight < 3; weight++) begin
                 if (changed[segment_bit(band_index, weight)]) begin
