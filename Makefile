@@ -244,3 +244,19 @@ package-sweep: netlist layout
 
 package-sweep-table:
 	@$(PACKAGE_SWEEP_READ)
+
+# Every single GAIN step in the 1.9 and 5.2 GHz states at each corner. The run folders are kept in
+# build/gain_switching/run, and doc/gain_switching.rst is written from them.
+GAIN_SWITCHING_CORNERS = tt,ss_hot,ss_cold,ff_cold
+GAIN_SWITCHING_JOBS = 4
+GAIN_SWITCHING_COMMAND = signoff sim benches/gain_switching.toml gain_switching --corner $(GAIN_SWITCHING_CORNERS) \
+	--samples 0 --at high_band=0,1 -j $(GAIN_SWITCHING_JOBS) --out build/gain_switching/run
+GAIN_SWITCHING_READ = python3 -m aster.gain_switching build/gain_switching/run --corners $(GAIN_SWITCHING_CORNERS)
+
+.PHONY: gain-switching gain-switching-table
+
+gain-switching: netlist layout
+	$(call record,gain_switching,GAIN_SWITCHING) | column -t
+
+gain-switching-table:
+	@$(GAIN_SWITCHING_READ) | column -t
