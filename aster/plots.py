@@ -65,6 +65,21 @@ def noise_figure(pyplot, root, caption, out):
     plot.savefig(out / "noise_figure.png")
 
 
+def gain_steps(pyplot, root, caption, out):
+    plot, axes = figure(pyplot, caption)
+    for step in (0, 6, 12, 18):
+        frequency, (s21,) = columns(run_folder(root, "gain_steps") / f"gain_steps_5g2_{step}db.dat", 1)
+        axes.plot(frequency / 1e9, s21, label=f"{step} dB step")
+    axes.axvline(5.2, color="0.5", linewidth=0.8)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("S21 of the 5.2 GHz state (dB)")
+    axes.set_ylim(-40, 20)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, loc="lower right")
+    plot.tight_layout(rect=(0, 0.04, 1, 1))
+    plot.savefig(out / "gain_steps.png")
+
+
 def test_out(pyplot, record, caption, out):
     time, nodes = record
     # every 20th point is enough for a 2.6 us record at 6.4 inches
@@ -110,6 +125,7 @@ def main(argv=None):
     try:
         s_parameters(pyplot, args.root, caption, out)
         noise_figure(pyplot, args.root, caption, out)
+        gain_steps(pyplot, args.root, caption, out)
         # the function record is some 200,000 rows, so it is read once for both uses
         record = parse(run_folder(args.root, "function") / "function.dat")
         test_out(pyplot, record, caption, out)

@@ -8,6 +8,7 @@ gain_steps: attenuation, match, stability and noise of aster_bank in every band 
 .options sparse
 .control
 set db = db
+set curve_file = db.dat
 foreach band1 0 1
   foreach band0 0 1
     let band1_v = $band1*logic_high
@@ -95,6 +96,15 @@ foreach band1 0 1
       setplot previous
       let nf = 10*log10(1 + inoise_spectrum[1]^2/(4*1.380649e-23*290*50))
       echo "nf$state$suffix$db = $&nf"
+
+      * S21 curves of the 5.2 GHz state for the datasheet, after every figure so that no plot name moves
+      if $band1 = 1
+        if $band0 = 1
+          sp lin 261 0.5g 7g
+          let s21_curve = db(s_2_1)
+          wrdata gain_steps_5g2$suffix$curve_file s21_curve
+        end
+      end
     end
     echo "k_min$state = $k_worst"
     echo "s11$state = $s11_worst"
