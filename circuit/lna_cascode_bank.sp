@@ -36,73 +36,75 @@ xm5g2_4b LOAD_HI g5g2_4 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
 * An off cascode on the active tank sees the tank's peak less this level across its gate, which a gate
 * near 0.2 V put beyond 1.5 V under a large tone. An accumulated gate also halves the kit's
 * nonquasistatic time step at the cold corners.
+* Each gate resistor is drawn folded, 0.7 um between its stripes. l is the length of one stripe, chosen so that
+* the model's folded length equals the straight 112, 128, 56, 64, 28 and 32 um.
 * 1.9 GHz
 xd1g9 EN_1G9 EN_1G9 g1g9 VSS sg13_lv_nmos w=0.5u l=0.13u
-xrd1g9 EN_1G9 g1g9 VSS rppd w=0.5u l=112u
-xru1g9 VDD g1g9 VSS rppd w=0.5u l=128u
+xrd1g9 EN_1G9 g1g9 VSS rppd w=0.5u l=27.065u b=3 ps=0.7u
+xru1g9 VDD g1g9 VSS rppd w=0.5u l=31.065u b=3 ps=0.7u
 xcb1g9 g1g9 VSS cap_cmim w=11.3u l=11.3u
 xd1g9_1 EN_1G9_1 EN_1G9_1 g1g9_1 VSS sg13_lv_nmos w=0.5u l=0.13u
-xrd1g9_1 EN_1G9_1 g1g9_1 VSS rppd w=0.5u l=112u
-xru1g9_1 VDD g1g9_1 VSS rppd w=0.5u l=128u
+xrd1g9_1 EN_1G9_1 g1g9_1 VSS rppd w=0.5u l=27.065u b=3 ps=0.7u
+xru1g9_1 VDD g1g9_1 VSS rppd w=0.5u l=31.065u b=3 ps=0.7u
 xcb1g9_1 g1g9_1 VSS cap_cmim w=11.3u l=11.3u
 xd1g9_2 EN_1G9_2 EN_1G9_2 g1g9_2 VSS sg13_lv_nmos w=1u l=0.13u
-xrd1g9_2 EN_1G9_2 g1g9_2 VSS rppd w=0.5u l=56u
-xru1g9_2 VDD g1g9_2 VSS rppd w=0.5u l=64u
+xrd1g9_2 EN_1G9_2 g1g9_2 VSS rppd w=0.5u l=13.065u b=3 ps=0.7u
+xru1g9_2 VDD g1g9_2 VSS rppd w=0.5u l=15.065u b=3 ps=0.7u
 xcb1g9_2 g1g9_2 VSS cap_cmim w=16u l=16u
 xd1g9_4 EN_1G9_4 EN_1G9_4 g1g9_4 VSS sg13_lv_nmos w=2u l=0.13u
-xrd1g9_4 EN_1G9_4 g1g9_4 VSS rppd w=0.5u l=28u
-xru1g9_4 VDD g1g9_4 VSS rppd w=0.5u l=32u
+xrd1g9_4 EN_1G9_4 g1g9_4 VSS rppd w=0.5u l=13.375u b=1 ps=0.7u
+xru1g9_4 VDD g1g9_4 VSS rppd w=0.5u l=15.375u b=1 ps=0.7u
 xcb1g9_4 g1g9_4 VSS cap_cmim w=22.6u l=22.6u
 * 2.4 GHz
 xd2g4 EN_2G4 EN_2G4 g2g4 VSS sg13_lv_nmos w=0.5u l=0.13u
-xrd2g4 EN_2G4 g2g4 VSS rppd w=0.5u l=112u
-xru2g4 VDD g2g4 VSS rppd w=0.5u l=128u
+xrd2g4 EN_2G4 g2g4 VSS rppd w=0.5u l=27.065u b=3 ps=0.7u
+xru2g4 VDD g2g4 VSS rppd w=0.5u l=31.065u b=3 ps=0.7u
 xcb2g4 g2g4 VSS cap_cmim w=11.3u l=11.3u
 xd2g4_1 EN_2G4_1 EN_2G4_1 g2g4_1 VSS sg13_lv_nmos w=0.5u l=0.13u
-xrd2g4_1 EN_2G4_1 g2g4_1 VSS rppd w=0.5u l=112u
-xru2g4_1 VDD g2g4_1 VSS rppd w=0.5u l=128u
+xrd2g4_1 EN_2G4_1 g2g4_1 VSS rppd w=0.5u l=27.065u b=3 ps=0.7u
+xru2g4_1 VDD g2g4_1 VSS rppd w=0.5u l=31.065u b=3 ps=0.7u
 xcb2g4_1 g2g4_1 VSS cap_cmim w=11.3u l=11.3u
 xd2g4_2 EN_2G4_2 EN_2G4_2 g2g4_2 VSS sg13_lv_nmos w=1u l=0.13u
-xrd2g4_2 EN_2G4_2 g2g4_2 VSS rppd w=0.5u l=56u
-xru2g4_2 VDD g2g4_2 VSS rppd w=0.5u l=64u
+xrd2g4_2 EN_2G4_2 g2g4_2 VSS rppd w=0.5u l=13.065u b=3 ps=0.7u
+xru2g4_2 VDD g2g4_2 VSS rppd w=0.5u l=15.065u b=3 ps=0.7u
 xcb2g4_2 g2g4_2 VSS cap_cmim w=16u l=16u
 xd2g4_4 EN_2G4_4 EN_2G4_4 g2g4_4 VSS sg13_lv_nmos w=2u l=0.13u
-xrd2g4_4 EN_2G4_4 g2g4_4 VSS rppd w=0.5u l=28u
-xru2g4_4 VDD g2g4_4 VSS rppd w=0.5u l=32u
+xrd2g4_4 EN_2G4_4 g2g4_4 VSS rppd w=0.5u l=13.375u b=1 ps=0.7u
+xru2g4_4 VDD g2g4_4 VSS rppd w=0.5u l=15.375u b=1 ps=0.7u
 xcb2g4_4 g2g4_4 VSS cap_cmim w=22.6u l=22.6u
 * 3.5 GHz
 xd3g5 EN_3G5 EN_3G5 g3g5 VSS sg13_lv_nmos w=0.5u l=0.13u
-xrd3g5 EN_3G5 g3g5 VSS rppd w=0.5u l=112u
-xru3g5 VDD g3g5 VSS rppd w=0.5u l=128u
+xrd3g5 EN_3G5 g3g5 VSS rppd w=0.5u l=27.065u b=3 ps=0.7u
+xru3g5 VDD g3g5 VSS rppd w=0.5u l=31.065u b=3 ps=0.7u
 xcb3g5 g3g5 VSS cap_cmim w=11.3u l=11.3u
 xd3g5_1 EN_3G5_1 EN_3G5_1 g3g5_1 VSS sg13_lv_nmos w=0.5u l=0.13u
-xrd3g5_1 EN_3G5_1 g3g5_1 VSS rppd w=0.5u l=112u
-xru3g5_1 VDD g3g5_1 VSS rppd w=0.5u l=128u
+xrd3g5_1 EN_3G5_1 g3g5_1 VSS rppd w=0.5u l=27.065u b=3 ps=0.7u
+xru3g5_1 VDD g3g5_1 VSS rppd w=0.5u l=31.065u b=3 ps=0.7u
 xcb3g5_1 g3g5_1 VSS cap_cmim w=11.3u l=11.3u
 xd3g5_2 EN_3G5_2 EN_3G5_2 g3g5_2 VSS sg13_lv_nmos w=1u l=0.13u
-xrd3g5_2 EN_3G5_2 g3g5_2 VSS rppd w=0.5u l=56u
-xru3g5_2 VDD g3g5_2 VSS rppd w=0.5u l=64u
+xrd3g5_2 EN_3G5_2 g3g5_2 VSS rppd w=0.5u l=13.065u b=3 ps=0.7u
+xru3g5_2 VDD g3g5_2 VSS rppd w=0.5u l=15.065u b=3 ps=0.7u
 xcb3g5_2 g3g5_2 VSS cap_cmim w=16u l=16u
 xd3g5_4 EN_3G5_4 EN_3G5_4 g3g5_4 VSS sg13_lv_nmos w=2u l=0.13u
-xrd3g5_4 EN_3G5_4 g3g5_4 VSS rppd w=0.5u l=28u
-xru3g5_4 VDD g3g5_4 VSS rppd w=0.5u l=32u
+xrd3g5_4 EN_3G5_4 g3g5_4 VSS rppd w=0.5u l=13.375u b=1 ps=0.7u
+xru3g5_4 VDD g3g5_4 VSS rppd w=0.5u l=15.375u b=1 ps=0.7u
 xcb3g5_4 g3g5_4 VSS cap_cmim w=22.6u l=22.6u
 * 5.2 GHz
 xd5g2 EN_5G2 EN_5G2 g5g2 VSS sg13_lv_nmos w=0.5u l=0.13u
-xrd5g2 EN_5G2 g5g2 VSS rppd w=0.5u l=112u
-xru5g2 VDD g5g2 VSS rppd w=0.5u l=128u
+xrd5g2 EN_5G2 g5g2 VSS rppd w=0.5u l=27.065u b=3 ps=0.7u
+xru5g2 VDD g5g2 VSS rppd w=0.5u l=31.065u b=3 ps=0.7u
 xcb5g2 g5g2 VSS cap_cmim w=11.3u l=11.3u
 xd5g2_1 EN_5G2_1 EN_5G2_1 g5g2_1 VSS sg13_lv_nmos w=0.5u l=0.13u
-xrd5g2_1 EN_5G2_1 g5g2_1 VSS rppd w=0.5u l=112u
-xru5g2_1 VDD g5g2_1 VSS rppd w=0.5u l=128u
+xrd5g2_1 EN_5G2_1 g5g2_1 VSS rppd w=0.5u l=27.065u b=3 ps=0.7u
+xru5g2_1 VDD g5g2_1 VSS rppd w=0.5u l=31.065u b=3 ps=0.7u
 xcb5g2_1 g5g2_1 VSS cap_cmim w=11.3u l=11.3u
 xd5g2_2 EN_5G2_2 EN_5G2_2 g5g2_2 VSS sg13_lv_nmos w=1u l=0.13u
-xrd5g2_2 EN_5G2_2 g5g2_2 VSS rppd w=0.5u l=56u
-xru5g2_2 VDD g5g2_2 VSS rppd w=0.5u l=64u
+xrd5g2_2 EN_5G2_2 g5g2_2 VSS rppd w=0.5u l=13.065u b=3 ps=0.7u
+xru5g2_2 VDD g5g2_2 VSS rppd w=0.5u l=15.065u b=3 ps=0.7u
 xcb5g2_2 g5g2_2 VSS cap_cmim w=16u l=16u
 xd5g2_4 EN_5G2_4 EN_5G2_4 g5g2_4 VSS sg13_lv_nmos w=2u l=0.13u
-xrd5g2_4 EN_5G2_4 g5g2_4 VSS rppd w=0.5u l=28u
-xru5g2_4 VDD g5g2_4 VSS rppd w=0.5u l=32u
+xrd5g2_4 EN_5G2_4 g5g2_4 VSS rppd w=0.5u l=13.375u b=1 ps=0.7u
+xru5g2_4 VDD g5g2_4 VSS rppd w=0.5u l=15.375u b=1 ps=0.7u
 xcb5g2_4 g5g2_4 VSS cap_cmim w=22.6u l=22.6u
 
 * tank switches

@@ -15,14 +15,26 @@ SIZES = {
     "m0": dict(finger=10, length=0.13, fingers=42),
     "cin": dict(w=60, l=60),
     "rbias": dict(w=0.5, l=5),
-    "m1": dict(finger=7.5, length=0.13, fingers=16),
-    "m2": dict(finger=7.5, length=0.13, fingers=12),
-    "m3": dict(finger=7.5, length=0.13, fingers=8),
-    "m4": dict(finger=7.5, length=0.13, fingers=8),
-    "rgate": dict(w=0.5, l=14),
-    "rpullup": dict(w=0.5, l=16),
-    "diode": dict(finger=4, length=0.13, fingers=1),
-    "cbypass": dict(w=32, l=32),
+    # cascode segments: the first one alone, the others in 7.5 um fingers, with an eighth's fingers for each band
+    "first_1g9": dict(finger=6.75, length=0.13, fingers=1),
+    "first_2g4": dict(finger=6.75, length=0.13, fingers=1),
+    "first_3g5": dict(finger=6.4, length=0.13, fingers=1),
+    "first_5g2": dict(finger=6, length=0.13, fingers=2),
+    "segment": dict(finger=7.5, length=0.13),
+    "eighth": dict(g1g9=1, g2g4=1, g3g5=1, g5g2=2),
+    "diode_1": dict(finger=0.5, length=0.13),
+    "diode_2": dict(finger=1, length=0.13),
+    "diode_4": dict(finger=2, length=0.13),
+    # gate networks by share in eighths, the resistors folded with l for one stripe
+    "rdown_1": dict(w=0.5, l=27.065, bends=3, space=0.7),
+    "rdown_2": dict(w=0.5, l=13.065, bends=3, space=0.7),
+    "rdown_4": dict(w=0.5, l=13.375, bends=1, space=0.7),
+    "rup_1": dict(w=0.5, l=31.065, bends=3, space=0.7),
+    "rup_2": dict(w=0.5, l=15.065, bends=3, space=0.7),
+    "rup_4": dict(w=0.5, l=15.375, bends=1, space=0.7),
+    "cbypass_1": dict(w=11.3, l=11.3),
+    "cbypass_2": dict(w=16, l=16),
+    "cbypass_4": dict(w=22.6, l=22.6),
     "cflo": dict(w=28.2, l=26.8),
     "clo": dict(w=29.5, l=26),
     "cfhi": dict(w=6.5, l=6.5),
@@ -54,9 +66,11 @@ class Block:
         self.layout.technology_name = "sg13g2"
         self.top = self.layout.create_cell(name)
         self.name = name
+        self.frame = db.DCplxTrans()
 
     def rect(self, layer, x0, y0, x1, y1, cell=None):
-        (cell or self.top).shapes(self.layout.layer(*layer)).insert(db.DBox(x0, y0, x1, y1))
+        box = db.DBox(x0, y0, x1, y1)
+        (cell or self.top).shapes(self.layout.layer(*layer)).insert(box if cell else self.frame * box)
 
     def metal(self, level, x0, y0, x1, y1, cell=None):
         self.rect(METALS[level], x0, y0, x1, y1, cell)
@@ -66,16 +80,16 @@ class Block:
 
     def place(self, child, x, y, mirror=False, rotation=0, cell=None):
         trans = db.DCplxTrans(1, rotation, mirror, x, y)
-        (cell or self.top).insert(db.DCellInstArray(child.cell_index(), trans))
+        (cell or self.top).insert(db.DCellInstArray(child.cell_index(), trans if cell else self.frame * trans))
         return trans * child.dbbox()
 
     def cuts(self, layer, x0, y0, x1, y1, size, space, cell=None):
-        """fill a box with square cuts, centred, at least one"""
+        """fill a box with square cuts, centred on the 5 nm grid, at least one"""
         pitch = size + space
         nx = max(1, int((x1 - x0 + space) / pitch + 1e-6))
         ny = max(1, int((y1 - y0 + space) / pitch + 1e-6))
-        sx = round((x0 + x1 - nx * pitch + space) / 2, 3)
-        sy = round((y0 + y1 - ny * pitch + space) / 2, 3)
+        sx = round(round((x0 + x1 - nx * pitch + space) / 0.01) * 0.005, 3)
+        sy = round(round((y0 + y1 - ny * pitch + space) / 0.01) * 0.005, 3)
         for i in range(nx):
             for j in range(ny):
                 x, y = round(sx + i * pitch, 3), round(sy + j * pitch, 3)
@@ -95,7 +109,8 @@ class Block:
         number = METALS[level][0]
         self.metal(level, x0, y0, x1, y1)
         self.rect((number, 2), x0, y0, x1, y1)
-        self.top.shapes(self.layout.layer(number, 2)).insert(db.DText(text, db.DTrans((x0 + x1) / 2, (y0 + y1) / 2)))
+        centre = self.frame * db.DPoint((x0 + x1) / 2, (y0 + y1) / 2)
+        self.top.shapes(self.layout.layer(number, 2)).insert(db.DText(text, db.DTrans(centre.x, centre.y)))
 
     def ring(self, x0, y0, x1, y1, cell=None):
         """substrate ties around a box, in four kit ptap1 pieces joined in Metal1"""
@@ -172,17 +187,25 @@ class Block:
 
     def lay(self, row, trans):
         """place a row and give its buses and gate bars where they land"""
-        self.top.insert(db.DCellInstArray(row["cell"].cell_index(), trans))
+        self.top.insert(db.DCellInstArray(row["cell"].cell_index(), self.frame * trans))
         return dict(box=trans * row["cell"].dbbox(), source=trans * row["source"],
                     drains={net: [trans * box for box in boxes] for net, boxes in row["drains"].items()},
                     gates={net: [trans * box for box in boxes] for net, boxes in row["gates"].items()})
 
     def resistor(self, size, x, y, rotation=0):
-        """a kit rppd with its origin at (x, y), and its two contact pads, each with a Via1 up to Metal2"""
-        cell = self.pcell("rppd", w=f"{size['w']}u", l=f"{size['l']}u")
+        """a kit rppd with its origin at (x, y), and its two contact pads, each with a Via1 up to Metal2
+
+        A resistor with an odd number of bends has both pads at the bottom, the far one at the last stripe."""
+        bends = size.get("bends", 0)
+        if bends:
+            cell = self.pcell("rppd", w=f"{size['w']}u", l=f"{size['l']}u", b=bends, ps=f"{size['space']}u")
+            ends = [(0, -0.43), (bends * (size["w"] + size["space"]), -0.43)]
+        else:
+            cell = self.pcell("rppd", w=f"{size['w']}u", l=f"{size['l']}u")
+            ends = [(0, -0.43), (0, size["l"] + 0.13)]
         self.place(cell, x, y, rotation=rotation)
         trans = db.DCplxTrans(1, rotation, False, x, y)
-        pads = [trans * db.DBox(0.02, bottom, 0.48, bottom + 0.3) for bottom in (-0.43, size["l"] + 0.13)]
+        pads = [trans * db.DBox(left + 0.02, bottom, left + 0.48, bottom + 0.3) for left, bottom in ends]
         for pad in pads:
             self.cuts(VIAS[M1], pad.left, pad.bottom, pad.right, pad.top, 0.19, 0.22)
             self.metal(M2, pad.left, pad.bottom, pad.right, pad.top)
@@ -194,6 +217,68 @@ class Block:
         self.place(cell, x, y)
         plate = cell.dbbox_per_layer(self.layout.layer(*METALS[TM1]))
         return db.DBox(x, y, x + size["w"], y + size["l"]), shifted(plate, x, y)
+
+    def diode(self, size, x, y):
+        """a one-finger kit nmos at (x, y) with its gate tied to the right strip; gives the Metal2 pads of both strips"""
+        width = size["finger"]
+        cell = self.pcell("nmos", w=f"{width}u", l=f"{size['length']}u", ng=1)
+        self.place(cell, x, y)
+        strips = sorted(s.dbbox().center().x + x for s in cell.each_shape(self.layout.layer(*METALS[M1])))
+        gate = shifted(next(cell.each_shape(self.layout.layer(*POLY))).dbbox(), x, y)
+        top = y + width
+        for centre in strips:
+            self.metal(M1, centre - 0.125, y, centre + 0.125, top)
+        self.metal(M1, strips[1] - 0.125, top, strips[1] + 0.125, top + 0.61)
+
+        # gate up to a contact above the diffusion, and across to the drain
+        left, right = gate.left - 0.085, gate.right + 0.085
+        self.rect(POLY, gate.left, gate.top, gate.right, top + 0.25)
+        self.rect(POLY, left, top + 0.25, right, top + 0.61)
+        self.metal(M1, left, top + 0.25, strips[1] + 0.125, top + 0.61)
+        self.cuts(CONT, left + 0.07, top + 0.35, right - 0.07, top + 0.51, 0.16, 0.18)
+        pads = []
+        for centre in strips:
+            pad = db.DBox(centre - 0.13, y + width / 2 - 0.3, centre + 0.13, y + width / 2 + 0.3)
+            self.cuts(VIAS[M1], pad.left, pad.bottom + 0.06, pad.right, pad.top - 0.06, 0.19, 0.22)
+            self.box(M2, pad)
+            pads.append(pad)
+        return pads
+
+    def network(self, share, enable, x, base, channel):
+        """the gate network of one segment in a column from x, above the substrate and supply buses at base
+
+        The diode and the two folded resistors stand in a line with their pads at one level, the bypass capacitor
+        above them. The gate rises in Metal3 at the column's left edge from its channel to the capacitor."""
+        diode, down, up, bypass = (SIZES[f"{name}_{share}"] for name in ("diode", "rdown", "rup", "cbypass"))
+        level = base + 3.2
+        enable_pad, down_pad = self.resistor(down, x + 2.6, level)
+        up_x = x + 2.6 + down["bends"] * (down["w"] + down["space"]) + 1.4
+        up_pad, supply = self.resistor(up, up_x, level)
+        source, drain = self.diode(diode, x + 1.2, level - 0.28 - diode["finger"] / 2)
+
+        # enable onto the feed resistor and the diode
+        self.metal(M2, drain.left, level - 0.43, enable_pad.right, level - 0.13)
+        self.label(enable, M2, drain.left, level - 0.43, enable_pad.right, level - 0.13)
+
+        # gate node in Metal3 along the pads
+        self.stack(down_pad.left, level - 0.43, up_pad.right, level - 0.13, M2, M3)
+        self.stack(source.left, source.bottom, source.right, source.top, M2, M3)
+        self.metal(M3, x + 0.2, level - 0.58, up_pad.right, level + 0.02)
+
+        # pull-up down to the supply bus
+        self.stack(supply.left, base + 1.6, supply.right, supply.top, M2, M4)
+
+        # bypass capacitor, its top plate on the gate riser and its bottom plate down to the substrate bus
+        height = max(down["l"], up["l"]) + 0.7
+        cap_y = level + height + 2.2
+        cap, plate = self.cap(bypass, x, cap_y)
+        self.metal(M3, x + 0.2, channel, x + 0.8, cap_y - 1.1)
+        self.stack(x + 0.2, channel, x + 0.8, channel + 0.8, M3, M4)
+        self.stack(x + 0.2, cap_y - 3.1, x + 2.2, cap_y - 1.1, M3, TM1)
+        self.metal(TM1, x + 0.2, cap_y - 3.1, x + 2.2, plate.bottom + 1.5)
+        self.stack(cap.right - 2, base, cap.right, base + 1.2, M2, M5)
+        self.metal(M5, cap.right - 2, base, cap.right, cap.bottom)
+        return cap.top
 
 
     def box(self, level, box):
@@ -290,127 +375,122 @@ def lna_gm():
 
 def lna_cascode_bank():
     b = Block("lna_cascode_bank")
-    finger, length = SIZES["m1"]["finger"], SIZES["m1"]["length"]
-    half = {key: SIZES[key]["fingers"] // 2 for key in ("m1", "m2", "m3")}
-    outer = [(half["m1"], "g1", "LOAD_HI"), (half["m2"], "g2", "LOAD_HI"), (half["m3"], "g3", "LOAD_LO")]
-    groups = outer + [(SIZES["m4"]["fingers"], "g4", "LOAD_LO")] + outer[::-1]
-    row = b.row("lna_cascode_bank_cascodes", finger, length, groups)
-    b.place(row["cell"], 0, 0)
-    width, height = row["width"], row["height"]
-    xc = width / 2
-    b.ring(-0.5, -1.1, width + 0.5, height + 1.5)
+    gap, offset = 4.5, 0.5
+    segment = SIZES["segment"]
 
-    # CASC on the sources, the loads on the drains: LOAD_LO in the middle, LOAD_HI joined over it in Metal5
-    casc = row["source"]
-    b.stack(casc.left, casc.bottom, casc.right, casc.top, M2, M3)
-    b.label("CASC", M3, casc.left, casc.bottom, casc.right, casc.top)
-    lo = sum(row["drains"]["LOAD_LO"][1:], row["drains"]["LOAD_LO"][0])
-    hi_left = sum(row["drains"]["LOAD_HI"][1:2], row["drains"]["LOAD_HI"][0])
-    hi_right = sum(row["drains"]["LOAD_HI"][3:], row["drains"]["LOAD_HI"][2])
-    b.stack(lo.left, lo.bottom, lo.right, lo.top, M2, M3)
-    b.label("LOAD_LO", M3, lo.left, lo.bottom, lo.right, lo.top)
-    for box in (hi_left, hi_right):
-        b.stack(box.left, box.bottom, box.right, box.top, M2, M5)
-    b.metal(M5, hi_left.left, hi_left.bottom, hi_right.right, hi_left.top)
-    b.label("LOAD_HI", M5, hi_left.left, hi_left.bottom, hi_right.right, hi_left.top)
+    # each band in one row of its segments, beside its first segment of its own finger width
+    bands = [("1g9", "LOAD_LO", db.DCplxTrans()), ("2g4", "LOAD_LO", db.DCplxTrans(1, 180, True, 0, 0)),
+             ("3g5", "LOAD_HI", db.DCplxTrans(1, 0, True, 0, 0)), ("5g2", "LOAD_HI", db.DCplxTrans(1, 180, False, 0, 0))]
+    rows = {}
+    for band, load, _ in bands:
+        eighth, alone = SIZES["eighth"][f"g{band}"], SIZES[f"first_{band}"]
+        groups = [(4 * eighth, f"g{band}_4", load), (2 * eighth, f"g{band}_2", load), (eighth, f"g{band}_1", load)]
+        main = b.row(f"lna_cascode_bank_{band}", segment["finger"], segment["length"], groups)
+        first = b.row(f"lna_cascode_bank_{band}_first", alone["finger"], alone["length"], [(alone["fingers"], f"g{band}", load)])
+        rows[band] = (first, main)
+    reach = {band: gap + main["width"] + 1.2 + first["width"] + 0.5 for band, (first, main) in rows.items()}
+    left, right = max(reach["1g9"], reach["3g5"]), max(reach["2g4"], reach["5g2"])
+    height = offset + segment["finger"] + 1.5
+    b.ring(-left, -height, right, height)
 
-    # loads down to the tanks, LOAD_LO in Metal4 and LOAD_HI in Metal5, each onto a TopMetal1 landing
-    b.stack(xc - 3.5, lo.bottom, xc - 2, lo.top, M3, M4)
-    b.metal(M4, xc - 3.5, -11, xc - 2, lo.top)
-    b.stack(xc - 6, -11, xc - 2, -8, M4, TM1)
-    b.metal(M5, xc + 2, -11, xc + 3.5, hi_left.top)
-    b.stack(xc + 2, -11, xc + 6, -8, M5, TM1)
+    # rows mirrored about CASC, the low band loads above and the high band loads below
+    base = height + 6.3
+    strip, tall = {}, 0
+    for band, load, frame in bands:
+        b.frame = frame
+        first, main = rows[band]
+        x = -gap - main["width"]
+        devices = [b.lay(first, db.DCplxTrans(1, 0, False, x - 1.2 - first["width"], offset)),
+                   b.lay(main, db.DCplxTrans(1, 0, False, x, offset))]
+        for device in devices:
+            source = device["source"]
+            b.stack(source.left, source.bottom, source.right, source.top, M2, M3)
+            for drain in device["drains"][load]:
+                b.stack(drain.left, drain.bottom, drain.right, drain.top, M2, M4)
+        b.metal(M3, devices[0]["source"].left, 0, 0, offset + 2.75)
+        b.metal(M4, devices[0]["drains"][load][0].left, offset + 3.95, 0, offset + 5.8)
+
+        # gate networks in columns outward from the ring, each fed by its own Metal4 channel
+        side = left if band in ("1g9", "3g5") else right
+        column = -side - 0.78 - 1.5
+        gates = [f"g{band}", f"g{band}_1", f"g{band}_2", f"g{band}_4"]
+        for n, (gate, share) in enumerate(zip(gates, (1, 1, 2, 4))):
+            down, up = SIZES[f"rdown_{share}"], SIZES[f"rup_{share}"]
+            width = max(SIZES[f"cbypass_{share}"]["w"], 3.6 + (down["bends"] + up["bends"]) * 1.2 + 1.4)
+            column -= width + (2 if n else 0)
+            channel = height + 1.1 + 1.2 * n
+            bar = next(device["gates"][gate][0] for device in devices if gate in device["gates"])
+            centre, half = bar.center().x, min(0.3, bar.width() / 2)
+            b.stack(centre - half, bar.bottom, centre + half, bar.top, M2, M3)
+            b.metal(M3, centre - half, bar.bottom, centre + half, channel + 0.8)
+            b.stack(centre - half, channel, centre + half, channel + 0.8, M3, M4)
+            b.metal(M4, column + 0.2, channel, centre + half, channel + 0.8)
+            enable = "EN_" + gate[1:].upper()
+            tall = max(tall, b.network(share, enable, column, base, channel))
+        strip[band] = column
+
+        # substrate and supply buses under the columns, the substrate bus tied down to the ring
+        b.place(b.pcell("ptap1", w=f"{-0.5 - column:.3f}u", l="0.78u"), column, base + 0.21)
+        b.stack(column, base, 0, base + 1.2, M1, M2)
+        b.metal(M4, column, base + 1.6, 0, base + 2.4)
+        edge = -side - 0.78
+        b.metal(M1, edge + 0.17, height, edge + 0.61, base + 0.6)
+    b.frame = db.DCplxTrans()
+    b.label("VSS", M1, strip["1g9"], base, strip["1g9"] + 10, base + 1.2)
+    b.label("VDD", M4, strip["1g9"], base + 1.6, strip["1g9"] + 10, base + 2.4)
+
+    # supply buses joined round the left end
+    supply = min(strip["1g9"], strip["3g5"]) - 1.5
+    for y in (base + 1.6, -base - 2.4):
+        b.metal(M4, supply, y, strip["1g9"] if y > 0 else strip["3g5"], y + 0.8)
+        b.stack(supply, y, supply + 0.8, y + 0.8, M3, M4)
+    b.metal(M3, supply, -base - 2.4, supply + 0.8, base + 2.4)
+    b.label("CASC", M3, -gap, -offset - 2.75, gap, offset + 2.75)
+
+    # loads down the middle in TopMetal1 to the tanks below the networks
+    tank = 3.5 - tall
+    b.stack(-3.8, offset + 3.95, -1.8, offset + 5.8, M4, TM1)
+    b.metal(TM1, -3.8, tank - 11, -1.8, offset + 5.8)
+    b.label("LOAD_LO", TM1, -3.8, -offset - 3, -1.8, offset + 3)
+    b.stack(1.8, -offset - 5.8, 3.8, -offset - 3.95, M4, TM1)
+    b.metal(TM1, 1.8, tank - 11, 3.8, -offset - 3.95)
+    b.label("LOAD_HI", TM1, 1.8, tank - 4, 3.8, tank + 4)
 
     # low tank: fixed and switched capacitors under LOAD_LO, the switch under its capacitor
-    clo, clo_top = b.cap(SIZES["clo"], xc - 7 - SIZES["clo"]["w"], -16 - SIZES["clo"]["l"])
-    cflo, cflo_top = b.cap(SIZES["cflo"], clo.left - 3 - SIZES["cflo"]["w"], -16 - SIZES["cflo"]["l"])
-    b.metal(TM1, clo_top.right - 2, clo_top.top - 2, xc - 2, -8)
-    b.metal(TM1, cflo_top.right - 2, -25, clo_top.left + 2, -20)
-    ring, drain = b.tank_switch("swlo", "CAP_LO_EN", clo.left - 6, -52, clo.bottom)
-    b.metal(M1, xc - 11, ring.top - 0.6, xc - 10.2, -1.5)
+    clo, clo_top = b.cap(SIZES["clo"], -7 - SIZES["clo"]["w"], tank - 16 - SIZES["clo"]["l"])
+    cflo, cflo_top = b.cap(SIZES["cflo"], clo.left - 3 - SIZES["cflo"]["w"], tank - 16 - SIZES["cflo"]["l"])
+    b.metal(TM1, clo_top.right - 2, clo_top.top - 2, -2, tank - 8)
+    b.metal(TM1, cflo_top.right - 2, tank - 25, clo_top.left + 2, tank - 20)
+    ring, drain = b.tank_switch("swlo", "CAP_LO_EN", clo.left - 6, tank - 52, clo.bottom)
+    b.metal(M1, -11, ring.top - 0.6, -10.2, -base - 0.6)
     # fixed capacitor's bottom plate down onto the top of the switch's ring
     b.stack(ring.left + 0.2, ring.top - 0.6, cflo.right - 0.2, ring.top - 0.2, M1, M5)
     b.metal(M5, ring.left + 0.2, ring.top - 0.6, cflo.right - 0.2, cflo.bottom - 0.5)
     # 20 kohm from the switched plate to VSS, laid flat under the switch
-    pads = b.resistor(SIZES["rtank"], xc - 2.5, -60, rotation=90)
+    pads = b.resistor(SIZES["rtank"], -2.5, tank - 60, rotation=90)
     near, far = sorted(pads, key=lambda pad: -pad.left)
     b.ground(near, ring)
-    b.stack(far.left - 0.3, -60.6, far.right + 0.5, -59.4, M2, M3)
-    b.metal(M3, far.left - 0.3, -62, far.right + 0.5, -59.4)
-    b.metal(M3, far.left - 0.3, -62, drain.left + 1, -61.2)
-    b.metal(M3, drain.left + 0.2, -62, drain.left + 1, drain.top)
+    b.stack(far.left - 0.3, tank - 60.6, far.right + 0.5, tank - 59.4, M2, M3)
+    b.metal(M3, far.left - 0.3, tank - 62, far.right + 0.5, tank - 59.4)
+    b.metal(M3, far.left - 0.3, tank - 62, drain.left + 1, tank - 61.2)
+    b.metal(M3, drain.left + 0.2, tank - 62, drain.left + 1, drain.top)
 
     # high tank, the same way
-    chi, chi_top = b.cap(SIZES["chi"], xc + 7, -16 - SIZES["chi"]["l"])
-    b.metal(TM1, xc + 2, chi_top.top - 2, chi_top.left + 2, -8)
+    chi, chi_top = b.cap(SIZES["chi"], 7, tank - 16 - SIZES["chi"]["l"])
+    b.metal(TM1, 2, chi_top.top - 2, chi_top.left + 2, tank - 8)
     # fixed capacitor beside the landing, its bottom plate on the Metal1 strip that joins the rings
-    cfhi, cfhi_top = b.cap(SIZES["cfhi"], xc + 12.6, -13)
-    b.metal(TM1, xc + 2, -11, cfhi_top.left + 2, -8)
-    b.metal(M5, xc + 10.2, cfhi.bottom + 1, cfhi.left, cfhi.top - 1)
-    b.stack(xc + 10.2, cfhi.bottom + 1, xc + 11, cfhi.top - 1, M1, M5)
-    ring, drain = b.tank_switch("swhi", "CAP_HI_EN", xc + 5, -48, chi.bottom)
-    b.metal(M1, xc + 10.2, ring.top - 0.6, xc + 11, -1.5)
-    pads = b.resistor(SIZES["rtank"], xc + 6 + SIZES["rtank"]["l"], -56, rotation=90)
+    cfhi, cfhi_top = b.cap(SIZES["cfhi"], 12.6, tank - 13)
+    b.metal(TM1, 2, tank - 11, cfhi_top.left + 2, tank - 8)
+    b.metal(M5, 10.2, cfhi.bottom + 1, cfhi.left, cfhi.top - 1)
+    b.stack(10.2, cfhi.bottom + 1, 11, cfhi.top - 1, M1, M5)
+    ring, drain = b.tank_switch("swhi", "CAP_HI_EN", 5, tank - 48, chi.bottom)
+    b.metal(M1, 10.2, ring.top - 0.6, 11, -base - 0.6)
+    pads = b.resistor(SIZES["rtank"], 6 + SIZES["rtank"]["l"], tank - 56, rotation=90)
     near, far = sorted(pads, key=lambda pad: pad.left)
-    b.stack(near.left - 0.2, -56.6, near.right + 0.2, -55.4, M2, M3)
-    b.metal(M3, near.left - 0.2, -56.6, drain.left + 1, -55.4)
-    b.metal(M3, drain.left + 0.2, -56.6, drain.left + 1, drain.top)
+    b.stack(near.left - 0.2, tank - 56.6, near.right + 0.2, tank - 55.4, M2, M3)
+    b.metal(M3, near.left - 0.2, tank - 56.6, drain.left + 1, tank - 55.4)
+    b.metal(M3, drain.left + 0.2, tank - 56.6, drain.left + 1, drain.top)
     b.ground(far, ring)
-
-    # gate drive: stubs from each gate group up to a Metal4 channel, one channel for each band
-    channel = {"g4": 11, "g3": 12.5, "g2": 14, "g1": 15.5}
-    bands = [("g1", "EN_5G2"), ("g2", "EN_3G5"), ("g3", "EN_2G4"), ("g4", "EN_1G9")]
-    diode = b.row("lna_cascode_bank_diode", SIZES["diode"]["finger"], SIZES["diode"]["length"], [(1, "EN", "EN")])
-    pitch = SIZES["cbypass"]["w"] + 4
-    left = xc - 2 * pitch - 1.5
-    b.stack(left - 1, 18, left + 4 * pitch + 1, 19.9, M1, M2)
-    b.label("VSS", M1, left - 1, 18, left + 4 * pitch + 1, 19.9)
-    vdd = 30 + SIZES["cbypass"]["l"] + 1.5
-    b.label("VDD", M2, left - 1, vdd, left + 4 * pitch + 1, vdd + 1)
-    for x in (-1.11, width + 0.67):
-        b.metal(M1, x, height + 1.5, x + 0.44, 18.5)
-    for n, (gate, enable) in enumerate(bands):
-        y = channel[gate]
-        x = left + pitch * n
-        ends = [x + 2, x + 2.8]
-        for bar in row["gates"][gate]:
-            cx = bar.center().x
-            b.stack(cx - 0.3, bar.bottom, cx + 0.3, bar.top, M2, M3)
-            b.metal(M3, cx - 0.3, bar.bottom, cx + 0.3, y + 0.8)
-            b.stack(cx - 0.3, y, cx + 0.3, y + 0.8, M3, M4)
-            ends += [cx - 0.3, cx + 0.3]
-        b.metal(M4, min(ends), y, max(ends), y + 0.8)
-        b.stack(x + 2, y, x + 2.8, y + 0.8, M3, M4)
-        b.metal(M3, x + 2, y, x + 2.8, 27.5)
-
-        # bypass capacitor, its top plate on the gate and its bottom plate on the VSS bus
-        b.stack(x + 2, 25.5, x + 6, 27.5, M3, TM1)
-        b.metal(TM1, x + 2, 25.5, x + 6, 32.5)
-        cap, _ = b.cap(SIZES["cbypass"], x + 3, 30)
-        b.stack(cap.right - 12, 18, cap.right, 19.9, M2, M5)
-        b.metal(M5, cap.right - 12, 18, cap.right, cap.bottom)
-
-        # diode from the enable onto the gate, and the feed resistor beside it
-        dx, dy = x + 6, 21.4
-        b.place(diode["cell"], dx, dy)
-        b.ring(dx - 0.5, dy - 1.1, dx + diode["width"] + 0.5, dy + 5.5)
-        drain = shifted(diode["drains"]["EN"][0], dx, dy)
-        bar = shifted(diode["gates"]["EN"][0], dx, dy)
-        b.metal(M2, bar.left, drain.top - 0.4, drain.right, bar.top)
-        b.label(enable, M2, bar.left, drain.top - 0.4, drain.right, bar.top)
-        b.metal(M2, x + 2, dy + 0.2, x + 11.48, dy + 1.8)
-        b.stack(x + 2, dy + 0.2, x + 2.8, dy + 1.8, M2, M3)
-        bottom, top = b.resistor(SIZES["rgate"], x + 11, 21)
-        b.metal(M2, bottom.left, bottom.bottom, bottom.right, dy + 1.8)
-        b.metal(M2, bar.left, bar.bottom, top.right, bar.top)
-        b.metal(M2, top.left, bar.bottom, top.right, top.top)
-
-        # pull-up to VDD in the gap left of the bypass capacitor
-        bottom, top = b.resistor(SIZES["rpullup"], x + 1, 29)
-        b.metal(M3, x + 2, 27.5, x + 2.8, bottom.top)
-        b.stack(x + 2, bottom.top - 0.8, x + 2.8, bottom.top, M2, M3)
-        b.metal(M2, bottom.left, bottom.bottom, x + 2.8, bottom.top)
-        b.metal(M2, top.left, top.bottom, top.right, vdd + 0.5)
     return b
 
 
