@@ -39,73 +39,74 @@ xm5g2_4b LOAD_HI g5g2_4 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
 * Every band's networks add up to 1.5 pF, 14.6 kohm down and 16.6 kohm up in rhigh, scaled by the
 * segment's share. An on segment draws 82 uA a band through its lower leg and an off one 38 uA.
 * The PMOS is wide enough to hold an on gate within about 15 mV of VDD against that leg.
+* resistors in two stripes, l for one stripe
 * 1.9 GHz
 xp1g9 g1g9 EN_1G9_N VDD VDD sg13_lv_pmos w=4u l=0.13u
-xrd1g9 g1g9 VSS VSS rhigh w=0.5u l=36u
-xru1g9 VDD g1g9 VSS rhigh w=0.5u l=41u
+xrd1g9 g1g9 VSS VSS rhigh w=0.5u l=17.4u b=1 ps=0.7u
+xru1g9 VDD g1g9 VSS rhigh w=0.5u l=19.9u b=1 ps=0.7u
 xcb1g9 g1g9 VSS cap_cmim w=11.3u l=11.3u
 xp1g9_1 g1g9_1 EN_1G9_1_N VDD VDD sg13_lv_pmos w=4u l=0.13u
-xrd1g9_1 g1g9_1 VSS VSS rhigh w=0.5u l=36u
-xru1g9_1 VDD g1g9_1 VSS rhigh w=0.5u l=41u
+xrd1g9_1 g1g9_1 VSS VSS rhigh w=0.5u l=17.4u b=1 ps=0.7u
+xru1g9_1 VDD g1g9_1 VSS rhigh w=0.5u l=19.9u b=1 ps=0.7u
 xcb1g9_1 g1g9_1 VSS cap_cmim w=11.3u l=11.3u
 xp1g9_2 g1g9_2 EN_1G9_2_N VDD VDD sg13_lv_pmos w=8u l=0.13u
-xrd1g9_2 g1g9_2 VSS VSS rhigh w=0.5u l=18u
-xru1g9_2 VDD g1g9_2 VSS rhigh w=0.5u l=20.5u
+xrd1g9_2 g1g9_2 VSS VSS rhigh w=0.5u l=8.4u b=1 ps=0.7u
+xru1g9_2 VDD g1g9_2 VSS rhigh w=0.5u l=9.65u b=1 ps=0.7u
 xcb1g9_2 g1g9_2 VSS cap_cmim w=16u l=16u
 xp1g9_4 g1g9_4 EN_1G9_4_N VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2
-xrd1g9_4 g1g9_4 VSS VSS rhigh w=0.5u l=9u
-xru1g9_4 VDD g1g9_4 VSS rhigh w=0.5u l=10.25u
+xrd1g9_4 g1g9_4 VSS VSS rhigh w=0.5u l=3.9u b=1 ps=0.7u
+xru1g9_4 VDD g1g9_4 VSS rhigh w=0.5u l=4.525u b=1 ps=0.7u
 xcb1g9_4 g1g9_4 VSS cap_cmim w=22.6u l=22.6u
 * 2.4 GHz
 xp2g4 g2g4 EN_2G4_N VDD VDD sg13_lv_pmos w=4u l=0.13u
-xrd2g4 g2g4 VSS VSS rhigh w=0.5u l=36u
-xru2g4 VDD g2g4 VSS rhigh w=0.5u l=41u
+xrd2g4 g2g4 VSS VSS rhigh w=0.5u l=17.4u b=1 ps=0.7u
+xru2g4 VDD g2g4 VSS rhigh w=0.5u l=19.9u b=1 ps=0.7u
 xcb2g4 g2g4 VSS cap_cmim w=11.3u l=11.3u
 xp2g4_1 g2g4_1 EN_2G4_1_N VDD VDD sg13_lv_pmos w=4u l=0.13u
-xrd2g4_1 g2g4_1 VSS VSS rhigh w=0.5u l=36u
-xru2g4_1 VDD g2g4_1 VSS rhigh w=0.5u l=41u
+xrd2g4_1 g2g4_1 VSS VSS rhigh w=0.5u l=17.4u b=1 ps=0.7u
+xru2g4_1 VDD g2g4_1 VSS rhigh w=0.5u l=19.9u b=1 ps=0.7u
 xcb2g4_1 g2g4_1 VSS cap_cmim w=11.3u l=11.3u
 xp2g4_2 g2g4_2 EN_2G4_2_N VDD VDD sg13_lv_pmos w=8u l=0.13u
-xrd2g4_2 g2g4_2 VSS VSS rhigh w=0.5u l=18u
-xru2g4_2 VDD g2g4_2 VSS rhigh w=0.5u l=20.5u
+xrd2g4_2 g2g4_2 VSS VSS rhigh w=0.5u l=8.4u b=1 ps=0.7u
+xru2g4_2 VDD g2g4_2 VSS rhigh w=0.5u l=9.65u b=1 ps=0.7u
 xcb2g4_2 g2g4_2 VSS cap_cmim w=16u l=16u
 xp2g4_4 g2g4_4 EN_2G4_4_N VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2
-xrd2g4_4 g2g4_4 VSS VSS rhigh w=0.5u l=9u
-xru2g4_4 VDD g2g4_4 VSS rhigh w=0.5u l=10.25u
+xrd2g4_4 g2g4_4 VSS VSS rhigh w=0.5u l=3.9u b=1 ps=0.7u
+xru2g4_4 VDD g2g4_4 VSS rhigh w=0.5u l=4.525u b=1 ps=0.7u
 xcb2g4_4 g2g4_4 VSS cap_cmim w=22.6u l=22.6u
 * 3.5 GHz
 xp3g5 g3g5 EN_3G5_N VDD VDD sg13_lv_pmos w=4u l=0.13u
-xrd3g5 g3g5 VSS VSS rhigh w=0.5u l=36u
-xru3g5 VDD g3g5 VSS rhigh w=0.5u l=41u
+xrd3g5 g3g5 VSS VSS rhigh w=0.5u l=17.4u b=1 ps=0.7u
+xru3g5 VDD g3g5 VSS rhigh w=0.5u l=19.9u b=1 ps=0.7u
 xcb3g5 g3g5 VSS cap_cmim w=11.3u l=11.3u
 xp3g5_1 g3g5_1 EN_3G5_1_N VDD VDD sg13_lv_pmos w=4u l=0.13u
-xrd3g5_1 g3g5_1 VSS VSS rhigh w=0.5u l=36u
-xru3g5_1 VDD g3g5_1 VSS rhigh w=0.5u l=41u
+xrd3g5_1 g3g5_1 VSS VSS rhigh w=0.5u l=17.4u b=1 ps=0.7u
+xru3g5_1 VDD g3g5_1 VSS rhigh w=0.5u l=19.9u b=1 ps=0.7u
 xcb3g5_1 g3g5_1 VSS cap_cmim w=11.3u l=11.3u
 xp3g5_2 g3g5_2 EN_3G5_2_N VDD VDD sg13_lv_pmos w=8u l=0.13u
-xrd3g5_2 g3g5_2 VSS VSS rhigh w=0.5u l=18u
-xru3g5_2 VDD g3g5_2 VSS rhigh w=0.5u l=20.5u
+xrd3g5_2 g3g5_2 VSS VSS rhigh w=0.5u l=8.4u b=1 ps=0.7u
+xru3g5_2 VDD g3g5_2 VSS rhigh w=0.5u l=9.65u b=1 ps=0.7u
 xcb3g5_2 g3g5_2 VSS cap_cmim w=16u l=16u
 xp3g5_4 g3g5_4 EN_3G5_4_N VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2
-xrd3g5_4 g3g5_4 VSS VSS rhigh w=0.5u l=9u
-xru3g5_4 VDD g3g5_4 VSS rhigh w=0.5u l=10.25u
+xrd3g5_4 g3g5_4 VSS VSS rhigh w=0.5u l=3.9u b=1 ps=0.7u
+xru3g5_4 VDD g3g5_4 VSS rhigh w=0.5u l=4.525u b=1 ps=0.7u
 xcb3g5_4 g3g5_4 VSS cap_cmim w=22.6u l=22.6u
 * 5.2 GHz
 xp5g2 g5g2 EN_5G2_N VDD VDD sg13_lv_pmos w=4u l=0.13u
-xrd5g2 g5g2 VSS VSS rhigh w=0.5u l=36u
-xru5g2 VDD g5g2 VSS rhigh w=0.5u l=41u
+xrd5g2 g5g2 VSS VSS rhigh w=0.5u l=17.4u b=1 ps=0.7u
+xru5g2 VDD g5g2 VSS rhigh w=0.5u l=19.9u b=1 ps=0.7u
 xcb5g2 g5g2 VSS cap_cmim w=11.3u l=11.3u
 xp5g2_1 g5g2_1 EN_5G2_1_N VDD VDD sg13_lv_pmos w=4u l=0.13u
-xrd5g2_1 g5g2_1 VSS VSS rhigh w=0.5u l=36u
-xru5g2_1 VDD g5g2_1 VSS rhigh w=0.5u l=41u
+xrd5g2_1 g5g2_1 VSS VSS rhigh w=0.5u l=17.4u b=1 ps=0.7u
+xru5g2_1 VDD g5g2_1 VSS rhigh w=0.5u l=19.9u b=1 ps=0.7u
 xcb5g2_1 g5g2_1 VSS cap_cmim w=11.3u l=11.3u
 xp5g2_2 g5g2_2 EN_5G2_2_N VDD VDD sg13_lv_pmos w=8u l=0.13u
-xrd5g2_2 g5g2_2 VSS VSS rhigh w=0.5u l=18u
-xru5g2_2 VDD g5g2_2 VSS rhigh w=0.5u l=20.5u
+xrd5g2_2 g5g2_2 VSS VSS rhigh w=0.5u l=8.4u b=1 ps=0.7u
+xru5g2_2 VDD g5g2_2 VSS rhigh w=0.5u l=9.65u b=1 ps=0.7u
 xcb5g2_2 g5g2_2 VSS cap_cmim w=16u l=16u
 xp5g2_4 g5g2_4 EN_5G2_4_N VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2
-xrd5g2_4 g5g2_4 VSS VSS rhigh w=0.5u l=9u
-xru5g2_4 VDD g5g2_4 VSS rhigh w=0.5u l=10.25u
+xrd5g2_4 g5g2_4 VSS VSS rhigh w=0.5u l=3.9u b=1 ps=0.7u
+xru5g2_4 VDD g5g2_4 VSS rhigh w=0.5u l=4.525u b=1 ps=0.7u
 xcb5g2_4 g5g2_4 VSS cap_cmim w=22.6u l=22.6u
 
 * tank switches

@@ -15,23 +15,27 @@ SIZES = {
     "m0": dict(finger=10, length=0.13, fingers=42),
     "cin": dict(w=60, l=60),
     "rbias": dict(w=0.5, l=5),
-    # cascode segments: the first one alone, the others in 7.5 um fingers, with an eighth's fingers for each band
-    "first_1g9": dict(finger=6.75, length=0.13, fingers=1),
-    "first_2g4": dict(finger=6.75, length=0.13, fingers=1),
-    "first_3g5": dict(finger=6.4, length=0.13, fingers=1),
-    "first_5g2": dict(finger=6, length=0.13, fingers=2),
+    # cascode segments: the first two alone, the others in 7.5 um fingers, with an eighth's fingers for each band
+    "first_1g9": dict(finger=6.9, length=0.13, fingers=1),
+    "first_2g4": dict(finger=6.9, length=0.13, fingers=1),
+    "first_3g5": dict(finger=6.5, length=0.13, fingers=1),
+    "first_5g2": dict(finger=6.15, length=0.13, fingers=2),
+    "second_1g9": dict(finger=7, length=0.13, fingers=1),
+    "second_2g4": dict(finger=7, length=0.13, fingers=1),
+    "second_3g5": dict(finger=7, length=0.13, fingers=1),
+    "second_5g2": dict(finger=7, length=0.13, fingers=2),
     "segment": dict(finger=7.5, length=0.13),
     "eighth": dict(g1g9=1, g2g4=1, g3g5=1, g5g2=2),
-    "diode_1": dict(finger=0.5, length=0.13),
-    "diode_2": dict(finger=1, length=0.13),
-    "diode_4": dict(finger=2, length=0.13),
-    # gate networks by share in eighths, the resistors folded with l for one stripe
-    "rdown_1": dict(w=0.5, l=27.065, bends=3, space=0.7),
-    "rdown_2": dict(w=0.5, l=13.065, bends=3, space=0.7),
-    "rdown_4": dict(w=0.5, l=13.375, bends=1, space=0.7),
-    "rup_1": dict(w=0.5, l=31.065, bends=3, space=0.7),
-    "rup_2": dict(w=0.5, l=15.065, bends=3, space=0.7),
-    "rup_4": dict(w=0.5, l=15.375, bends=1, space=0.7),
+    "pullup_1": dict(finger=4, length=0.13, fingers=1),
+    "pullup_2": dict(finger=8, length=0.13, fingers=1),
+    "pullup_4": dict(finger=8, length=0.13, fingers=2),
+    # gate networks by share in eighths, the resistors folded once with l for one stripe
+    "rdown_1": dict(device="rhigh", w=0.5, l=17.4, bends=1, space=0.7),
+    "rdown_2": dict(device="rhigh", w=0.5, l=8.4, bends=1, space=0.7),
+    "rdown_4": dict(device="rhigh", w=0.5, l=3.9, bends=1, space=0.7),
+    "rup_1": dict(device="rhigh", w=0.5, l=19.9, bends=1, space=0.7),
+    "rup_2": dict(device="rhigh", w=0.5, l=9.65, bends=1, space=0.7),
+    "rup_4": dict(device="rhigh", w=0.5, l=4.525, bends=1, space=0.7),
     "cbypass_1": dict(w=11.3, l=11.3),
     "cbypass_2": dict(w=16, l=16),
     "cbypass_4": dict(w=22.6, l=22.6),
@@ -55,7 +59,7 @@ SIZES = {
 
 METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]
 VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0)]
-ACTIV, POLY, CONT = (1, 0), (5, 0), (6, 0)
+ACTIV, POLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
 M1, M2, M3, M4, M5, TM1 = range(6)
 
 
@@ -67,6 +71,7 @@ class Block:
         self.top = self.layout.create_cell(name)
         self.name = name
         self.frame = db.DCplxTrans()
+        self.pullups = {}
 
     def rect(self, layer, x0, y0, x1, y1, cell=None):
         box = db.DBox(x0, y0, x1, y1)
@@ -125,17 +130,18 @@ class Block:
             self.metal(M1, x + 0.17, y0 - 0.5, x + t - 0.17, y1 + 0.5, cell)
         return db.DBox(x0 - t, y0 - t, x1 + t, y1 + t)
 
-    def row(self, name, finger, length, groups, dummies=False):
+    def row(self, name, finger, length, groups, dummies=False, device="nmos"):
         """one row of fingers with shared diffusion: groups of (fingers, gate, drain), sources on the even strips
 
         The source bus runs in Metal2 over the lower half of the fingers, the drain buses over the upper half,
         and each gate group has its own poly bar above the row."""
         cell = self.layout.create_cell(name)
         count = sum(g[0] for g in groups) + 2 * dummies
-        device = self.pcell("nmos", w=f"{finger * count:.3f}u", l=f"{length}u", ng=count)
+        device = self.pcell(device, w=f"{finger * count:.3f}u", l=f"{length}u", ng=count)
         self.place(device, 0, 0, cell=cell)
-        strips = sorted(s.dbbox().center().x for s in device.each_shape(self.layout.layer(*METALS[M1])))
-        gates = sorted((s.dbbox().left, s.dbbox().right) for s in device.each_shape(self.layout.layer(*POLY)))
+        # the kit's pmos draws each strip and gate twice
+        strips = sorted({s.dbbox().center().x for s in device.each_shape(self.layout.layer(*METALS[M1]))})
+        gates = sorted({(s.dbbox().left, s.dbbox().right) for s in device.each_shape(self.layout.layer(*POLY))})
         half = finger / 2
         info = dict(cell=cell, source=None, drains={}, gates={}, width=device.dbbox().width(), height=finger)
 
@@ -193,15 +199,15 @@ class Block:
                     gates={net: [trans * box for box in boxes] for net, boxes in row["gates"].items()})
 
     def resistor(self, size, x, y, rotation=0):
-        """a kit rppd with its origin at (x, y), and its two contact pads, each with a Via1 up to Metal2
+        """a kit poly resistor with its origin at (x, y), and its two contact pads, each with a Via1 up to Metal2
 
         A resistor with an odd number of bends has both pads at the bottom, the far one at the last stripe."""
-        bends = size.get("bends", 0)
+        bends, device = size.get("bends", 0), size.get("device", "rppd")
         if bends:
-            cell = self.pcell("rppd", w=f"{size['w']}u", l=f"{size['l']}u", b=bends, ps=f"{size['space']}u")
+            cell = self.pcell(device, w=f"{size['w']}u", l=f"{size['l']}u", b=bends, ps=f"{size['space']}u")
             ends = [(0, -0.43), (bends * (size["w"] + size["space"]), -0.43)]
         else:
-            cell = self.pcell("rppd", w=f"{size['w']}u", l=f"{size['l']}u")
+            cell = self.pcell(device, w=f"{size['w']}u", l=f"{size['l']}u")
             ends = [(0, -0.43), (0, size["l"] + 0.13)]
         self.place(cell, x, y, rotation=rotation)
         trans = db.DCplxTrans(1, rotation, False, x, y)
@@ -218,68 +224,59 @@ class Block:
         plate = cell.dbbox_per_layer(self.layout.layer(*METALS[TM1]))
         return db.DBox(x, y, x + size["w"], y + size["l"]), shifted(plate, x, y)
 
-    def diode(self, size, x, y):
-        """a one-finger kit nmos at (x, y) with its gate tied to the right strip; gives the Metal2 pads of both strips"""
-        width = size["finger"]
-        cell = self.pcell("nmos", w=f"{width}u", l=f"{size['length']}u", ng=1)
-        self.place(cell, x, y)
-        strips = sorted(s.dbbox().center().x + x for s in cell.each_shape(self.layout.layer(*METALS[M1])))
-        gate = shifted(next(cell.each_shape(self.layout.layer(*POLY))).dbbox(), x, y)
-        top = y + width
-        for centre in strips:
-            self.metal(M1, centre - 0.125, y, centre + 0.125, top)
-        self.metal(M1, strips[1] - 0.125, top, strips[1] + 0.125, top + 0.61)
-
-        # gate up to a contact above the diffusion, and across to the drain
-        left, right = gate.left - 0.085, gate.right + 0.085
-        self.rect(POLY, gate.left, gate.top, gate.right, top + 0.25)
-        self.rect(POLY, left, top + 0.25, right, top + 0.61)
-        self.metal(M1, left, top + 0.25, strips[1] + 0.125, top + 0.61)
-        self.cuts(CONT, left + 0.07, top + 0.35, right - 0.07, top + 0.51, 0.16, 0.18)
-        pads = []
-        for centre in strips:
-            pad = db.DBox(centre - 0.13, y + width / 2 - 0.3, centre + 0.13, y + width / 2 + 0.3)
-            self.cuts(VIAS[M1], pad.left, pad.bottom + 0.06, pad.right, pad.top - 0.06, 0.19, 0.22)
-            self.box(M2, pad)
-            pads.append(pad)
-        return pads
-
     def network(self, share, enable, x, base, channel):
-        """the gate network of one segment in a column from x, above the substrate and supply buses at base
+        """the gate network of one segment in a column from x, above the band's substrate and supply buses at base
 
-        The diode and the two folded resistors stand in a line with their pads at one level, the bypass capacitor
-        above them. The gate rises in Metal3 at the column's left edge from its channel to the capacitor."""
-        diode, down, up, bypass = (SIZES[f"{name}_{share}"] for name in ("diode", "rdown", "rup", "cbypass"))
-        level = base + 3.2
-        enable_pad, down_pad = self.resistor(down, x + 2.6, level)
-        up_x = x + 2.6 + down["bends"] * (down["w"] + down["space"]) + 1.4
-        up_pad, supply = self.resistor(up, up_x, level)
-        source, drain = self.diode(diode, x + 1.2, level - 0.28 - diode["finger"] / 2)
+        The pull-up lies on its side in the band's well above the supply bus, the two folded resistors above it with
+        their pads at one level, and the bypass capacitor above them. The gate rises in Metal3 at the column's left
+        edge from its channel to the capacitor."""
+        pullup, down, up, bypass = (SIZES[f"{name}_{share}"] for name in ("pullup", "rdown", "rup", "cbypass"))
+        width = column_width(share)
 
-        # enable onto the feed resistor and the diode
-        self.metal(M2, drain.left, level - 0.43, enable_pad.right, level - 0.13)
-        self.label(enable, M2, drain.left, level - 0.43, enable_pad.right, level - 0.13)
+        # pull-up, source down to the supply bus and drain up to the gate node
+        if share not in self.pullups:
+            self.pullups[share] = self.row(f"{self.name}_pullup_{share}", pullup["finger"], pullup["length"],
+                                           [(pullup["fingers"], "gate", "drain")], device="pmos")
+        row = self.pullups[share]
+        y = base + 3.5
+        device = self.lay(row, db.DCplxTrans(1, 90, False, x + 2 + pullup["finger"], y))
+        source, drain = device["source"], device["drains"]["drain"][0]
+        self.metal(M2, source.left, base + 2.0, source.right, source.top)
+        self.stack(drain.left, drain.bottom, drain.left + 1.2, drain.top, M2, M3)
+        bar = device["gates"]["gate"][0]
+        self.label(enable, M2, bar.left, bar.bottom, bar.right, bar.top)
+
+        # resistors, the pull-up's supply pad left and the lower leg's ground pad right
+        level = base + 7.0
+        supply, up_pad = self.resistor(up, x + 4.0, level)
+        down_pad, ground = self.resistor(down, x + 6.6, level)
 
         # gate node in Metal3 along the pads
-        self.stack(down_pad.left, level - 0.43, up_pad.right, level - 0.13, M2, M3)
-        self.stack(source.left, source.bottom, source.right, source.top, M2, M3)
-        self.metal(M3, x + 0.2, level - 0.58, up_pad.right, level + 0.02)
+        self.stack(up_pad.left, level - 0.43, down_pad.right, level - 0.13, M2, M3)
+        self.metal(M3, x + 0.2, level - 0.58, down_pad.right, level + 0.02)
+        self.metal(M3, drain.left, drain.bottom, drain.left + 1.2, level + 0.02)
 
-        # pull-up down to the supply bus
-        self.stack(supply.left, base + 1.6, supply.right, supply.top, M2, M4)
+        # supply pad under the gate node and down to the supply bus in Metal4
+        self.metal(M2, supply.left, level - 2.0, supply.right, supply.top)
+        self.stack(supply.left - 0.09, level - 2.0, supply.right + 0.05, level - 1.0, M2, M4)
+        self.metal(M4, supply.left - 0.09, base + 2.0, supply.right + 0.05, level - 1.0)
+        self.stack(supply.left - 0.09, base + 2.0, supply.right + 0.05, base + 2.78, M2, M4)
 
         # bypass capacitor, its top plate on the gate riser and its bottom plate down to the substrate bus
         height = max(down["l"], up["l"]) + 0.7
         cap_y = level + height + 2.2
-        cap, plate = self.cap(bypass, x, cap_y)
+        cap, plate = self.cap(bypass, x + width - bypass["w"], cap_y)
         self.metal(M3, x + 0.2, channel, x + 0.8, cap_y - 1.1)
         self.stack(x + 0.2, channel, x + 0.8, channel + 0.8, M3, M4)
         self.stack(x + 0.2, cap_y - 3.1, x + 2.2, cap_y - 1.1, M3, TM1)
         self.metal(TM1, x + 0.2, cap_y - 3.1, x + 2.2, plate.bottom + 1.5)
         self.stack(cap.right - 2, base, cap.right, base + 1.2, M2, M5)
         self.metal(M5, cap.right - 2, base, cap.right, cap.bottom)
-        return cap.top
 
+        # lower leg's ground pad across to the bottom plate's strap
+        self.stack(ground.left, level - 1.3, ground.left + 0.6, level - 0.13, M2, M5)
+        self.metal(M5, ground.left, level - 1.3, cap.right - 2, level - 0.13)
+        return cap.top
 
     def box(self, level, box):
         self.metal(level, box.left, box.bottom, box.right, box.top)
@@ -320,6 +317,10 @@ def save(block):
     options = db.SaveLayoutOptions()
     options.write_context_info = False
     block.layout.write(os.path.join(OUT, block.name + ".gds"), options)
+
+
+def column_width(share):
+    return max(SIZES[f"cbypass_{share}"]["w"], 10.6)
 
 
 def shifted(box, x, y):
@@ -378,17 +379,21 @@ def lna_cascode_bank():
     gap, offset = 4.5, 0.5
     segment = SIZES["segment"]
 
-    # each band in one row of its segments, beside its first segment of its own finger width
+    # each band in one row of its segments, beside its first two segments in finger widths of their own
     bands = [("1g9", "LOAD_LO", db.DCplxTrans()), ("2g4", "LOAD_LO", db.DCplxTrans(1, 180, True, 0, 0)),
              ("3g5", "LOAD_HI", db.DCplxTrans(1, 0, True, 0, 0)), ("5g2", "LOAD_HI", db.DCplxTrans(1, 180, False, 0, 0))]
     rows = {}
     for band, load, _ in bands:
-        eighth, alone = SIZES["eighth"][f"g{band}"], SIZES[f"first_{band}"]
-        groups = [(4 * eighth, f"g{band}_4", load), (2 * eighth, f"g{band}_2", load), (eighth, f"g{band}_1", load)]
+        eighth = SIZES["eighth"][f"g{band}"]
+        groups = [(4 * eighth, f"g{band}_4", load), (2 * eighth, f"g{band}_2", load)]
         main = b.row(f"lna_cascode_bank_{band}", segment["finger"], segment["length"], groups)
-        first = b.row(f"lna_cascode_bank_{band}_first", alone["finger"], alone["length"], [(alone["fingers"], f"g{band}", load)])
-        rows[band] = (first, main)
-    reach = {band: gap + main["width"] + 1.2 + first["width"] + 0.5 for band, (first, main) in rows.items()}
+        alone = []
+        for order, gate in (("first", f"g{band}"), ("second", f"g{band}_1")):
+            size = SIZES[f"{order}_{band}"]
+            alone.append(b.row(f"lna_cascode_bank_{band}_{order}", size["finger"], size["length"],
+                               [(size["fingers"], gate, load)]))
+        rows[band] = (*alone, main)
+    reach = {band: gap + sum(row["width"] + 1.2 for row in band_rows) - 0.7 for band, band_rows in rows.items()}
     left, right = max(reach["1g9"], reach["3g5"]), max(reach["2g4"], reach["5g2"])
     height = offset + segment["finger"] + 1.5
     b.ring(-left, -height, right, height)
@@ -398,9 +403,11 @@ def lna_cascode_bank():
     strip, tall = {}, 0
     for band, load, frame in bands:
         b.frame = frame
-        first, main = rows[band]
+        first, second, main = rows[band]
         x = -gap - main["width"]
-        devices = [b.lay(first, db.DCplxTrans(1, 0, False, x - 1.2 - first["width"], offset)),
+        x_second = x - 1.2 - second["width"]
+        devices = [b.lay(first, db.DCplxTrans(1, 0, False, x_second - 1.2 - first["width"], offset)),
+                   b.lay(second, db.DCplxTrans(1, 0, False, x_second, offset)),
                    b.lay(main, db.DCplxTrans(1, 0, False, x, offset))]
         for device in devices:
             source = device["source"]
@@ -415,9 +422,7 @@ def lna_cascode_bank():
         column = -side - 0.78 - 1.5
         gates = [f"g{band}", f"g{band}_1", f"g{band}_2", f"g{band}_4"]
         for n, (gate, share) in enumerate(zip(gates, (1, 1, 2, 4))):
-            down, up = SIZES[f"rdown_{share}"], SIZES[f"rup_{share}"]
-            width = max(SIZES[f"cbypass_{share}"]["w"], 3.6 + (down["bends"] + up["bends"]) * 1.2 + 1.4)
-            column -= width + (2 if n else 0)
+            column -= column_width(share) + (2 if n else 0)
             channel = height + 1.1 + 1.2 * n
             bar = next(device["gates"][gate][0] for device in devices if gate in device["gates"])
             centre, half = bar.center().x, min(0.3, bar.width() / 2)
@@ -425,26 +430,35 @@ def lna_cascode_bank():
             b.metal(M3, centre - half, bar.bottom, centre + half, channel + 0.8)
             b.stack(centre - half, channel, centre + half, channel + 0.8, M3, M4)
             b.metal(M4, column + 0.2, channel, centre + half, channel + 0.8)
-            enable = "EN_" + gate[1:].upper()
+            enable = "EN_" + gate[1:].upper() + "_N"
             tall = max(tall, b.network(share, enable, column, base, channel))
         strip[band] = column
 
         # substrate and supply buses under the columns, the substrate bus tied down to the ring
         b.place(b.pcell("ptap1", w=f"{-0.5 - column:.3f}u", l="0.78u"), column, base + 0.21)
         b.stack(column, base, 0, base + 1.2, M1, M2)
-        b.metal(M4, column, base + 1.6, 0, base + 2.4)
+        # supply bus, in Metal1 and Metal2 only under the columns, as the tank ties cross it below CASC
+        inner = -side - 0.78 - 1.5
+        b.stack(column, base + 2.0, inner, base + 2.78, M1, M2)
+        b.metal(M4, column, base + 2.0, 0, base + 2.78)
+
+        # one well for the band's pull-ups, its tap drawn by hand as the kit's ntap1 adds an nBuLay
+        # that extraction reads as a deep n-well
+        b.rect(NWELL, column - 0.3, base + 1.7, inner + 0.3, base + 5.2)
+        b.rect(ACTIV, column, base + 2.0, inner, base + 2.78)
+        b.cuts(CONT, column + 0.07, base + 2.07, inner - 0.07, base + 2.71, 0.16, 0.18)
         edge = -side - 0.78
         b.metal(M1, edge + 0.17, height, edge + 0.61, base + 0.6)
     b.frame = db.DCplxTrans()
     b.label("VSS", M1, strip["1g9"], base, strip["1g9"] + 10, base + 1.2)
-    b.label("VDD", M4, strip["1g9"], base + 1.6, strip["1g9"] + 10, base + 2.4)
+    b.label("VDD", M4, strip["1g9"], base + 2.0, strip["1g9"] + 10, base + 2.78)
 
     # supply buses joined round the left end
     supply = min(strip["1g9"], strip["3g5"]) - 1.5
-    for y in (base + 1.6, -base - 2.4):
-        b.metal(M4, supply, y, strip["1g9"] if y > 0 else strip["3g5"], y + 0.8)
-        b.stack(supply, y, supply + 0.8, y + 0.8, M3, M4)
-    b.metal(M3, supply, -base - 2.4, supply + 0.8, base + 2.4)
+    for y in (base + 2.0, -base - 2.78):
+        b.metal(M4, supply, y, strip["1g9"] if y > 0 else strip["3g5"], y + 0.78)
+        b.stack(supply, y, supply + 0.8, y + 0.78, M3, M4)
+    b.metal(M3, supply, -base - 2.78, supply + 0.8, base + 2.78)
     b.label("CASC", M3, -gap, -offset - 2.75, gap, offset + 2.75)
 
     # loads down the middle in TopMetal1 to the tanks below the networks
