@@ -139,7 +139,7 @@ class Block:
         count = sum(g[0] for g in groups) + 2 * dummies
         device = self.pcell(device, w=f"{finger * count:.3f}u", l=f"{length}u", ng=count)
         self.place(device, 0, 0, cell=cell)
-        # the kit's pmos draws each strip and gate twice
+        # the kit's pmos draws some strips and gates twice
         strips = sorted({s.dbbox().center().x for s in device.each_shape(self.layout.layer(*METALS[M1]))})
         gates = sorted({(s.dbbox().left, s.dbbox().right) for s in device.each_shape(self.layout.layer(*POLY))})
         half = finger / 2
