@@ -15,14 +15,30 @@ SIZES = {
     "m0": dict(finger=10, length=0.13, fingers=42),
     "cin": dict(w=60, l=60),
     "rbias": dict(w=0.5, l=5),
-    "m1": dict(finger=7.5, length=0.13, fingers=16),
-    "m2": dict(finger=7.5, length=0.13, fingers=12),
-    "m3": dict(finger=7.5, length=0.13, fingers=8),
-    "m4": dict(finger=7.5, length=0.13, fingers=8),
-    "rgate": dict(w=0.5, l=14),
-    "rpullup": dict(w=0.5, l=16),
-    "diode": dict(finger=4, length=0.13, fingers=1),
-    "cbypass": dict(w=32, l=32),
+    # cascode segments: the first two alone, the others in 7.5 um fingers, with an eighth's fingers for each band
+    "first_1g9": dict(finger=6.9, length=0.13, fingers=1),
+    "first_2g4": dict(finger=6.9, length=0.13, fingers=1),
+    "first_3g5": dict(finger=6.5, length=0.13, fingers=1),
+    "first_5g2": dict(finger=6.15, length=0.13, fingers=2),
+    "second_1g9": dict(finger=7, length=0.13, fingers=1),
+    "second_2g4": dict(finger=7, length=0.13, fingers=1),
+    "second_3g5": dict(finger=7, length=0.13, fingers=1),
+    "second_5g2": dict(finger=7, length=0.13, fingers=2),
+    "segment": dict(finger=7.5, length=0.13),
+    "eighth": dict(g1g9=1, g2g4=1, g3g5=1, g5g2=2),
+    "pullup_1": dict(finger=4, length=0.13, fingers=1),
+    "pullup_2": dict(finger=8, length=0.13, fingers=1),
+    "pullup_4": dict(finger=8, length=0.13, fingers=2),
+    # gate networks by share in eighths, the resistors folded once with l for one stripe
+    "rdown_1": dict(device="rhigh", w=0.5, l=17.4, bends=1, space=0.7),
+    "rdown_2": dict(device="rhigh", w=0.5, l=8.4, bends=1, space=0.7),
+    "rdown_4": dict(device="rhigh", w=0.5, l=3.9, bends=1, space=0.7),
+    "rup_1": dict(device="rhigh", w=0.5, l=19.9, bends=1, space=0.7),
+    "rup_2": dict(device="rhigh", w=0.5, l=9.65, bends=1, space=0.7),
+    "rup_4": dict(device="rhigh", w=0.5, l=4.525, bends=1, space=0.7),
+    "cbypass_1": dict(w=11.3, l=11.3),
+    "cbypass_2": dict(w=16, l=16),
+    "cbypass_4": dict(w=22.6, l=22.6),
     "cflo": dict(w=28.2, l=26.8),
     "clo": dict(w=29.5, l=26),
     "cfhi": dict(w=6.5, l=6.5),
@@ -43,7 +59,7 @@ SIZES = {
 
 METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]
 VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0)]
-ACTIV, POLY, CONT = (1, 0), (5, 0), (6, 0)
+ACTIV, POLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
 M1, M2, M3, M4, M5, TM1 = range(6)
 
 
@@ -54,9 +70,12 @@ class Block:
         self.layout.technology_name = "sg13g2"
         self.top = self.layout.create_cell(name)
         self.name = name
+        self.frame = db.DCplxTrans()
+        self.pullups = {}
 
     def rect(self, layer, x0, y0, x1, y1, cell=None):
-        (cell or self.top).shapes(self.layout.layer(*layer)).insert(db.DBox(x0, y0, x1, y1))
+        box = db.DBox(x0, y0, x1, y1)
+        (cell or self.top).shapes(self.layout.layer(*layer)).insert(box if cell else self.frame * box)
 
     def metal(self, level, x0, y0, x1, y1, cell=None):
         self.rect(METALS[level], x0, y0, x1, y1, cell)
@@ -66,16 +85,16 @@ class Block:
 
     def place(self, child, x, y, mirror=False, rotation=0, cell=None):
         trans = db.DCplxTrans(1, rotation, mirror, x, y)
-        (cell or self.top).insert(db.DCellInstArray(child.cell_index(), trans))
+        (cell or self.top).insert(db.DCellInstArray(child.cell_index(), trans if cell else self.frame * trans))
         return trans * child.dbbox()
 
     def cuts(self, layer, x0, y0, x1, y1, size, space, cell=None):
-        """fill a box with square cuts, centred, at least one"""
+        """fill a box with square cuts, centred on the 5 nm grid, at least one"""
         pitch = size + space
         nx = max(1, int((x1 - x0 + space) / pitch + 1e-6))
         ny = max(1, int((y1 - y0 + space) / pitch + 1e-6))
-        sx = round((x0 + x1 - nx * pitch + space) / 2, 3)
-        sy = round((y0 + y1 - ny * pitch + space) / 2, 3)
+        sx = round(round((x0 + x1 - nx * pitch + space) / 0.01) * 0.005, 3)
+        sy = round(round((y0 + y1 - ny * pitch + space) / 0.01) * 0.005, 3)
         for i in range(nx):
             for j in range(ny):
                 x, y = round(sx + i * pitch, 3), round(sy + j * pitch, 3)
@@ -95,7 +114,8 @@ class Block:
         number = METALS[level][0]
         self.metal(level, x0, y0, x1, y1)
         self.rect((number, 2), x0, y0, x1, y1)
-        self.top.shapes(self.layout.layer(number, 2)).insert(db.DText(text, db.DTrans((x0 + x1) / 2, (y0 + y1) / 2)))
+        centre = self.frame * db.DPoint((x0 + x1) / 2, (y0 + y1) / 2)
+        self.top.shapes(self.layout.layer(number, 2)).insert(db.DText(text, db.DTrans(centre.x, centre.y)))
 
     def ring(self, x0, y0, x1, y1, cell=None):
         """substrate ties around a box, in four kit ptap1 pieces joined in Metal1"""
@@ -110,17 +130,18 @@ class Block:
             self.metal(M1, x + 0.17, y0 - 0.5, x + t - 0.17, y1 + 0.5, cell)
         return db.DBox(x0 - t, y0 - t, x1 + t, y1 + t)
 
-    def row(self, name, finger, length, groups, dummies=False):
+    def row(self, name, finger, length, groups, dummies=False, device="nmos"):
         """one row of fingers with shared diffusion: groups of (fingers, gate, drain), sources on the even strips
 
         The source bus runs in Metal2 over the lower half of the fingers, the drain buses over the upper half,
         and each gate group has its own poly bar above the row."""
         cell = self.layout.create_cell(name)
         count = sum(g[0] for g in groups) + 2 * dummies
-        device = self.pcell("nmos", w=f"{finger * count:.3f}u", l=f"{length}u", ng=count)
+        device = self.pcell(device, w=f"{finger * count:.3f}u", l=f"{length}u", ng=count)
         self.place(device, 0, 0, cell=cell)
-        strips = sorted(s.dbbox().center().x for s in device.each_shape(self.layout.layer(*METALS[M1])))
-        gates = sorted((s.dbbox().left, s.dbbox().right) for s in device.each_shape(self.layout.layer(*POLY)))
+        # the kit's pmos draws some strips and gates twice
+        strips = sorted({s.dbbox().center().x for s in device.each_shape(self.layout.layer(*METALS[M1]))})
+        gates = sorted({(s.dbbox().left, s.dbbox().right) for s in device.each_shape(self.layout.layer(*POLY))})
         half = finger / 2
         info = dict(cell=cell, source=None, drains={}, gates={}, width=device.dbbox().width(), height=finger)
 
@@ -172,17 +193,25 @@ class Block:
 
     def lay(self, row, trans):
         """place a row and give its buses and gate bars where they land"""
-        self.top.insert(db.DCellInstArray(row["cell"].cell_index(), trans))
+        self.top.insert(db.DCellInstArray(row["cell"].cell_index(), self.frame * trans))
         return dict(box=trans * row["cell"].dbbox(), source=trans * row["source"],
                     drains={net: [trans * box for box in boxes] for net, boxes in row["drains"].items()},
                     gates={net: [trans * box for box in boxes] for net, boxes in row["gates"].items()})
 
     def resistor(self, size, x, y, rotation=0):
-        """a kit rppd with its origin at (x, y), and its two contact pads, each with a Via1 up to Metal2"""
-        cell = self.pcell("rppd", w=f"{size['w']}u", l=f"{size['l']}u")
+        """a kit poly resistor with its origin at (x, y), and its two contact pads, each with a Via1 up to Metal2
+
+        A resistor with an odd number of bends has both pads at the bottom, the far one at the last stripe."""
+        bends, device = size.get("bends", 0), size.get("device", "rppd")
+        if bends:
+            cell = self.pcell(device, w=f"{size['w']}u", l=f"{size['l']}u", b=bends, ps=f"{size['space']}u")
+            ends = [(0, -0.43), (bends * (size["w"] + size["space"]), -0.43)]
+        else:
+            cell = self.pcell(device, w=f"{size['w']}u", l=f"{size['l']}u")
+            ends = [(0, -0.43), (0, size["l"] + 0.13)]
         self.place(cell, x, y, rotation=rotation)
         trans = db.DCplxTrans(1, rotation, False, x, y)
-        pads = [trans * db.DBox(0.02, bottom, 0.48, bottom + 0.3) for bottom in (-0.43, size["l"] + 0.13)]
+        pads = [trans * db.DBox(left + 0.02, bottom, left + 0.48, bottom + 0.3) for left, bottom in ends]
         for pad in pads:
             self.cuts(VIAS[M1], pad.left, pad.bottom, pad.right, pad.top, 0.19, 0.22)
             self.metal(M2, pad.left, pad.bottom, pad.right, pad.top)
@@ -195,6 +224,59 @@ class Block:
         plate = cell.dbbox_per_layer(self.layout.layer(*METALS[TM1]))
         return db.DBox(x, y, x + size["w"], y + size["l"]), shifted(plate, x, y)
 
+    def network(self, share, enable, x, base, channel):
+        """the gate network of one segment in a column from x, above the band's substrate and supply buses at base
+
+        The pull-up lies on its side in the band's well above the supply bus, the two folded resistors above it with
+        their pads at one level, and the bypass capacitor above them. The gate rises in Metal3 at the column's left
+        edge from its channel to the capacitor."""
+        pullup, down, up, bypass = (SIZES[f"{name}_{share}"] for name in ("pullup", "rdown", "rup", "cbypass"))
+        width = column_width(share)
+
+        # pull-up, source down to the supply bus and drain up to the gate node
+        if share not in self.pullups:
+            self.pullups[share] = self.row(f"{self.name}_pullup_{share}", pullup["finger"], pullup["length"],
+                                           [(pullup["fingers"], "gate", "drain")], device="pmos")
+        row = self.pullups[share]
+        y = base + 3.5
+        device = self.lay(row, db.DCplxTrans(1, 90, False, x + 2 + pullup["finger"], y))
+        source, drain = device["source"], device["drains"]["drain"][0]
+        self.metal(M2, source.left, base + 2.0, source.right, source.top)
+        self.stack(drain.left, drain.bottom, drain.left + 1.2, drain.top, M2, M3)
+        bar = device["gates"]["gate"][0]
+        self.label(enable, M2, bar.left, bar.bottom, bar.right, bar.top)
+
+        # resistors, the pull-up's supply pad left and the lower leg's ground pad right
+        level = base + 7.0
+        supply, up_pad = self.resistor(up, x + 4.0, level)
+        down_pad, ground = self.resistor(down, x + 6.6, level)
+
+        # gate node in Metal3 along the pads
+        self.stack(up_pad.left, level - 0.43, down_pad.right, level - 0.13, M2, M3)
+        self.metal(M3, x + 0.2, level - 0.58, down_pad.right, level + 0.02)
+        self.metal(M3, drain.left, drain.bottom, drain.left + 1.2, level + 0.02)
+
+        # supply pad under the gate node and down to the supply bus in Metal4
+        self.metal(M2, supply.left, level - 2.0, supply.right, supply.top)
+        self.stack(supply.left - 0.09, level - 2.0, supply.right + 0.05, level - 1.0, M2, M4)
+        self.metal(M4, supply.left - 0.09, base + 2.0, supply.right + 0.05, level - 1.0)
+        self.stack(supply.left - 0.09, base + 2.0, supply.right + 0.05, base + 2.78, M2, M4)
+
+        # bypass capacitor, its top plate on the gate riser and its bottom plate down to the substrate bus
+        height = max(down["l"], up["l"]) + 0.7
+        cap_y = level + height + 2.2
+        cap, plate = self.cap(bypass, x + width - bypass["w"], cap_y)
+        self.metal(M3, x + 0.2, channel, x + 0.8, cap_y - 1.1)
+        self.stack(x + 0.2, channel, x + 0.8, channel + 0.8, M3, M4)
+        self.stack(x + 0.2, cap_y - 3.1, x + 2.2, cap_y - 1.1, M3, TM1)
+        self.metal(TM1, x + 0.2, cap_y - 3.1, x + 2.2, plate.bottom + 1.5)
+        self.stack(cap.right - 2, base, cap.right, base + 1.2, M2, M5)
+        self.metal(M5, cap.right - 2, base, cap.right, cap.bottom)
+
+        # lower leg's ground pad across to the bottom plate's strap
+        self.stack(ground.left, level - 1.3, ground.left + 0.6, level - 0.13, M2, M5)
+        self.metal(M5, ground.left, level - 1.3, cap.right - 2, level - 0.13)
+        return cap.top
 
     def box(self, level, box):
         self.metal(level, box.left, box.bottom, box.right, box.top)
@@ -235,6 +317,10 @@ def save(block):
     options = db.SaveLayoutOptions()
     options.write_context_info = False
     block.layout.write(os.path.join(OUT, block.name + ".gds"), options)
+
+
+def column_width(share):
+    return max(SIZES[f"cbypass_{share}"]["w"], 10.6)
 
 
 def shifted(box, x, y):
@@ -290,127 +376,135 @@ def lna_gm():
 
 def lna_cascode_bank():
     b = Block("lna_cascode_bank")
-    finger, length = SIZES["m1"]["finger"], SIZES["m1"]["length"]
-    half = {key: SIZES[key]["fingers"] // 2 for key in ("m1", "m2", "m3")}
-    outer = [(half["m1"], "g1", "LOAD_HI"), (half["m2"], "g2", "LOAD_HI"), (half["m3"], "g3", "LOAD_LO")]
-    groups = outer + [(SIZES["m4"]["fingers"], "g4", "LOAD_LO")] + outer[::-1]
-    row = b.row("lna_cascode_bank_cascodes", finger, length, groups)
-    b.place(row["cell"], 0, 0)
-    width, height = row["width"], row["height"]
-    xc = width / 2
-    b.ring(-0.5, -1.1, width + 0.5, height + 1.5)
+    gap, offset = 4.5, 0.5
+    segment = SIZES["segment"]
 
-    # CASC on the sources, the loads on the drains: LOAD_LO in the middle, LOAD_HI joined over it in Metal5
-    casc = row["source"]
-    b.stack(casc.left, casc.bottom, casc.right, casc.top, M2, M3)
-    b.label("CASC", M3, casc.left, casc.bottom, casc.right, casc.top)
-    lo = sum(row["drains"]["LOAD_LO"][1:], row["drains"]["LOAD_LO"][0])
-    hi_left = sum(row["drains"]["LOAD_HI"][1:2], row["drains"]["LOAD_HI"][0])
-    hi_right = sum(row["drains"]["LOAD_HI"][3:], row["drains"]["LOAD_HI"][2])
-    b.stack(lo.left, lo.bottom, lo.right, lo.top, M2, M3)
-    b.label("LOAD_LO", M3, lo.left, lo.bottom, lo.right, lo.top)
-    for box in (hi_left, hi_right):
-        b.stack(box.left, box.bottom, box.right, box.top, M2, M5)
-    b.metal(M5, hi_left.left, hi_left.bottom, hi_right.right, hi_left.top)
-    b.label("LOAD_HI", M5, hi_left.left, hi_left.bottom, hi_right.right, hi_left.top)
+    # each band in one row of its segments, beside its first two segments in finger widths of their own
+    bands = [("1g9", "LOAD_LO", db.DCplxTrans()), ("2g4", "LOAD_LO", db.DCplxTrans(1, 180, True, 0, 0)),
+             ("3g5", "LOAD_HI", db.DCplxTrans(1, 0, True, 0, 0)), ("5g2", "LOAD_HI", db.DCplxTrans(1, 180, False, 0, 0))]
+    rows = {}
+    for band, load, _ in bands:
+        eighth = SIZES["eighth"][f"g{band}"]
+        groups = [(4 * eighth, f"g{band}_4", load), (2 * eighth, f"g{band}_2", load)]
+        main = b.row(f"lna_cascode_bank_{band}", segment["finger"], segment["length"], groups)
+        alone = []
+        for order, gate in (("first", f"g{band}"), ("second", f"g{band}_1")):
+            size = SIZES[f"{order}_{band}"]
+            alone.append(b.row(f"lna_cascode_bank_{band}_{order}", size["finger"], size["length"],
+                               [(size["fingers"], gate, load)]))
+        rows[band] = (*alone, main)
+    reach = {band: gap + sum(row["width"] + 1.2 for row in band_rows) - 0.7 for band, band_rows in rows.items()}
+    left, right = max(reach["1g9"], reach["3g5"]), max(reach["2g4"], reach["5g2"])
+    height = offset + segment["finger"] + 1.5
+    b.ring(-left, -height, right, height)
 
-    # loads down to the tanks, LOAD_LO in Metal4 and LOAD_HI in Metal5, each onto a TopMetal1 landing
-    b.stack(xc - 3.5, lo.bottom, xc - 2, lo.top, M3, M4)
-    b.metal(M4, xc - 3.5, -11, xc - 2, lo.top)
-    b.stack(xc - 6, -11, xc - 2, -8, M4, TM1)
-    b.metal(M5, xc + 2, -11, xc + 3.5, hi_left.top)
-    b.stack(xc + 2, -11, xc + 6, -8, M5, TM1)
+    # rows mirrored about CASC, the low band loads above and the high band loads below
+    base = height + 6.3
+    strip, tall = {}, 0
+    for band, load, frame in bands:
+        b.frame = frame
+        first, second, main = rows[band]
+        x = -gap - main["width"]
+        x_second = x - 1.2 - second["width"]
+        devices = [b.lay(first, db.DCplxTrans(1, 0, False, x_second - 1.2 - first["width"], offset)),
+                   b.lay(second, db.DCplxTrans(1, 0, False, x_second, offset)),
+                   b.lay(main, db.DCplxTrans(1, 0, False, x, offset))]
+        for device in devices:
+            source = device["source"]
+            b.stack(source.left, source.bottom, source.right, source.top, M2, M3)
+            for drain in device["drains"][load]:
+                b.stack(drain.left, drain.bottom, drain.right, drain.top, M2, M4)
+        b.metal(M3, devices[0]["source"].left, 0, 0, offset + 2.75)
+        b.metal(M4, devices[0]["drains"][load][0].left, offset + 3.95, 0, offset + 5.8)
+
+        # gate networks in columns outward from the ring, each fed by its own Metal4 channel
+        side = left if band in ("1g9", "3g5") else right
+        column = -side - 0.78 - 1.5
+        gates = [f"g{band}", f"g{band}_1", f"g{band}_2", f"g{band}_4"]
+        for n, (gate, share) in enumerate(zip(gates, (1, 1, 2, 4))):
+            column -= column_width(share) + (2 if n else 0)
+            channel = height + 1.1 + 1.2 * n
+            bar = next(device["gates"][gate][0] for device in devices if gate in device["gates"])
+            centre, half = bar.center().x, min(0.3, bar.width() / 2)
+            b.stack(centre - half, bar.bottom, centre + half, bar.top, M2, M3)
+            b.metal(M3, centre - half, bar.bottom, centre + half, channel + 0.8)
+            b.stack(centre - half, channel, centre + half, channel + 0.8, M3, M4)
+            b.metal(M4, column + 0.2, channel, centre + half, channel + 0.8)
+            enable = "EN_" + gate[1:].upper() + "_N"
+            tall = max(tall, b.network(share, enable, column, base, channel))
+        strip[band] = column
+
+        # substrate and supply buses under the columns, the substrate bus tied down to the ring
+        b.place(b.pcell("ptap1", w=f"{-0.5 - column:.3f}u", l="0.78u"), column, base + 0.21)
+        b.stack(column, base, 0, base + 1.2, M1, M2)
+        # supply bus, in Metal1 and Metal2 only under the columns, as the tank ties cross it below CASC
+        inner = -side - 0.78 - 1.5
+        b.stack(column, base + 2.0, inner, base + 2.78, M1, M2)
+        b.metal(M4, column, base + 2.0, 0, base + 2.78)
+
+        # one well for the band's pull-ups, its tap drawn by hand as the kit's ntap1 adds an nBuLay
+        # that extraction reads as a deep n-well
+        b.rect(NWELL, column - 0.3, base + 1.7, inner + 0.3, base + 5.2)
+        b.rect(ACTIV, column, base + 2.0, inner, base + 2.78)
+        b.cuts(CONT, column + 0.07, base + 2.07, inner - 0.07, base + 2.71, 0.16, 0.18)
+        edge = -side - 0.78
+        b.metal(M1, edge + 0.17, height, edge + 0.61, base + 0.6)
+    b.frame = db.DCplxTrans()
+    b.label("VSS", M1, strip["1g9"], base, strip["1g9"] + 10, base + 1.2)
+    b.label("VDD", M4, strip["1g9"], base + 2.0, strip["1g9"] + 10, base + 2.78)
+
+    # supply buses joined round the left end
+    supply = min(strip["1g9"], strip["3g5"]) - 1.5
+    for y in (base + 2.0, -base - 2.78):
+        b.metal(M4, supply, y, strip["1g9"] if y > 0 else strip["3g5"], y + 0.78)
+        b.stack(supply, y, supply + 0.8, y + 0.78, M3, M4)
+    b.metal(M3, supply, -base - 2.78, supply + 0.8, base + 2.78)
+    b.label("CASC", M3, -gap, -offset - 2.75, gap, offset + 2.75)
+
+    # loads down the middle in TopMetal1 to the tanks below the networks
+    tank = 3.5 - tall
+    b.stack(-3.8, offset + 3.95, -1.8, offset + 5.8, M4, TM1)
+    b.metal(TM1, -3.8, tank - 11, -1.8, offset + 5.8)
+    b.label("LOAD_LO", TM1, -3.8, -offset - 3, -1.8, offset + 3)
+    b.stack(1.8, -offset - 5.8, 3.8, -offset - 3.95, M4, TM1)
+    b.metal(TM1, 1.8, tank - 11, 3.8, -offset - 3.95)
+    b.label("LOAD_HI", TM1, 1.8, tank - 4, 3.8, tank + 4)
 
     # low tank: fixed and switched capacitors under LOAD_LO, the switch under its capacitor
-    clo, clo_top = b.cap(SIZES["clo"], xc - 7 - SIZES["clo"]["w"], -16 - SIZES["clo"]["l"])
-    cflo, cflo_top = b.cap(SIZES["cflo"], clo.left - 3 - SIZES["cflo"]["w"], -16 - SIZES["cflo"]["l"])
-    b.metal(TM1, clo_top.right - 2, clo_top.top - 2, xc - 2, -8)
-    b.metal(TM1, cflo_top.right - 2, -25, clo_top.left + 2, -20)
-    ring, drain = b.tank_switch("swlo", "CAP_LO_EN", clo.left - 6, -52, clo.bottom)
-    b.metal(M1, xc - 11, ring.top - 0.6, xc - 10.2, -1.5)
+    clo, clo_top = b.cap(SIZES["clo"], -7 - SIZES["clo"]["w"], tank - 16 - SIZES["clo"]["l"])
+    cflo, cflo_top = b.cap(SIZES["cflo"], clo.left - 3 - SIZES["cflo"]["w"], tank - 16 - SIZES["cflo"]["l"])
+    b.metal(TM1, clo_top.right - 2, clo_top.top - 2, -2, tank - 8)
+    b.metal(TM1, cflo_top.right - 2, tank - 25, clo_top.left + 2, tank - 20)
+    ring, drain = b.tank_switch("swlo", "CAP_LO_EN", clo.left - 6, tank - 52, clo.bottom)
+    b.metal(M1, -11, ring.top - 0.6, -10.2, -base - 0.6)
     # fixed capacitor's bottom plate down onto the top of the switch's ring
     b.stack(ring.left + 0.2, ring.top - 0.6, cflo.right - 0.2, ring.top - 0.2, M1, M5)
     b.metal(M5, ring.left + 0.2, ring.top - 0.6, cflo.right - 0.2, cflo.bottom - 0.5)
     # 20 kohm from the switched plate to VSS, laid flat under the switch
-    pads = b.resistor(SIZES["rtank"], xc - 2.5, -60, rotation=90)
+    pads = b.resistor(SIZES["rtank"], -2.5, tank - 60, rotation=90)
     near, far = sorted(pads, key=lambda pad: -pad.left)
     b.ground(near, ring)
-    b.stack(far.left - 0.3, -60.6, far.right + 0.5, -59.4, M2, M3)
-    b.metal(M3, far.left - 0.3, -62, far.right + 0.5, -59.4)
-    b.metal(M3, far.left - 0.3, -62, drain.left + 1, -61.2)
-    b.metal(M3, drain.left + 0.2, -62, drain.left + 1, drain.top)
+    b.stack(far.left - 0.3, tank - 60.6, far.right + 0.5, tank - 59.4, M2, M3)
+    b.metal(M3, far.left - 0.3, tank - 62, far.right + 0.5, tank - 59.4)
+    b.metal(M3, far.left - 0.3, tank - 62, drain.left + 1, tank - 61.2)
+    b.metal(M3, drain.left + 0.2, tank - 62, drain.left + 1, drain.top)
 
     # high tank, the same way
-    chi, chi_top = b.cap(SIZES["chi"], xc + 7, -16 - SIZES["chi"]["l"])
-    b.metal(TM1, xc + 2, chi_top.top - 2, chi_top.left + 2, -8)
+    chi, chi_top = b.cap(SIZES["chi"], 7, tank - 16 - SIZES["chi"]["l"])
+    b.metal(TM1, 2, chi_top.top - 2, chi_top.left + 2, tank - 8)
     # fixed capacitor beside the landing, its bottom plate on the Metal1 strip that joins the rings
-    cfhi, cfhi_top = b.cap(SIZES["cfhi"], xc + 12.6, -13)
-    b.metal(TM1, xc + 2, -11, cfhi_top.left + 2, -8)
-    b.metal(M5, xc + 10.2, cfhi.bottom + 1, cfhi.left, cfhi.top - 1)
-    b.stack(xc + 10.2, cfhi.bottom + 1, xc + 11, cfhi.top - 1, M1, M5)
-    ring, drain = b.tank_switch("swhi", "CAP_HI_EN", xc + 5, -48, chi.bottom)
-    b.metal(M1, xc + 10.2, ring.top - 0.6, xc + 11, -1.5)
-    pads = b.resistor(SIZES["rtank"], xc + 6 + SIZES["rtank"]["l"], -56, rotation=90)
+    cfhi, cfhi_top = b.cap(SIZES["cfhi"], 12.6, tank - 13)
+    b.metal(TM1, 2, tank - 11, cfhi_top.left + 2, tank - 8)
+    b.metal(M5, 10.2, cfhi.bottom + 1, cfhi.left, cfhi.top - 1)
+    b.stack(10.2, cfhi.bottom + 1, 11, cfhi.top - 1, M1, M5)
+    ring, drain = b.tank_switch("swhi", "CAP_HI_EN", 5, tank - 48, chi.bottom)
+    b.metal(M1, 10.2, ring.top - 0.6, 11, -base - 0.6)
+    pads = b.resistor(SIZES["rtank"], 6 + SIZES["rtank"]["l"], tank - 56, rotation=90)
     near, far = sorted(pads, key=lambda pad: pad.left)
-    b.stack(near.left - 0.2, -56.6, near.right + 0.2, -55.4, M2, M3)
-    b.metal(M3, near.left - 0.2, -56.6, drain.left + 1, -55.4)
-    b.metal(M3, drain.left + 0.2, -56.6, drain.left + 1, drain.top)
+    b.stack(near.left - 0.2, tank - 56.6, near.right + 0.2, tank - 55.4, M2, M3)
+    b.metal(M3, near.left - 0.2, tank - 56.6, drain.left + 1, tank - 55.4)
+    b.metal(M3, drain.left + 0.2, tank - 56.6, drain.left + 1, drain.top)
     b.ground(far, ring)
-
-    # gate drive: stubs from each gate group up to a Metal4 channel, one channel for each band
-    channel = {"g4": 11, "g3": 12.5, "g2": 14, "g1": 15.5}
-    bands = [("g1", "EN_5G2"), ("g2", "EN_3G5"), ("g3", "EN_2G4"), ("g4", "EN_1G9")]
-    diode = b.row("lna_cascode_bank_diode", SIZES["diode"]["finger"], SIZES["diode"]["length"], [(1, "EN", "EN")])
-    pitch = SIZES["cbypass"]["w"] + 4
-    left = xc - 2 * pitch - 1.5
-    b.stack(left - 1, 18, left + 4 * pitch + 1, 19.9, M1, M2)
-    b.label("VSS", M1, left - 1, 18, left + 4 * pitch + 1, 19.9)
-    vdd = 30 + SIZES["cbypass"]["l"] + 1.5
-    b.label("VDD", M2, left - 1, vdd, left + 4 * pitch + 1, vdd + 1)
-    for x in (-1.11, width + 0.67):
-        b.metal(M1, x, height + 1.5, x + 0.44, 18.5)
-    for n, (gate, enable) in enumerate(bands):
-        y = channel[gate]
-        x = left + pitch * n
-        ends = [x + 2, x + 2.8]
-        for bar in row["gates"][gate]:
-            cx = bar.center().x
-            b.stack(cx - 0.3, bar.bottom, cx + 0.3, bar.top, M2, M3)
-            b.metal(M3, cx - 0.3, bar.bottom, cx + 0.3, y + 0.8)
-            b.stack(cx - 0.3, y, cx + 0.3, y + 0.8, M3, M4)
-            ends += [cx - 0.3, cx + 0.3]
-        b.metal(M4, min(ends), y, max(ends), y + 0.8)
-        b.stack(x + 2, y, x + 2.8, y + 0.8, M3, M4)
-        b.metal(M3, x + 2, y, x + 2.8, 27.5)
-
-        # bypass capacitor, its top plate on the gate and its bottom plate on the VSS bus
-        b.stack(x + 2, 25.5, x + 6, 27.5, M3, TM1)
-        b.metal(TM1, x + 2, 25.5, x + 6, 32.5)
-        cap, _ = b.cap(SIZES["cbypass"], x + 3, 30)
-        b.stack(cap.right - 12, 18, cap.right, 19.9, M2, M5)
-        b.metal(M5, cap.right - 12, 18, cap.right, cap.bottom)
-
-        # diode from the enable onto the gate, and the feed resistor beside it
-        dx, dy = x + 6, 21.4
-        b.place(diode["cell"], dx, dy)
-        b.ring(dx - 0.5, dy - 1.1, dx + diode["width"] + 0.5, dy + 5.5)
-        drain = shifted(diode["drains"]["EN"][0], dx, dy)
-        bar = shifted(diode["gates"]["EN"][0], dx, dy)
-        b.metal(M2, bar.left, drain.top - 0.4, drain.right, bar.top)
-        b.label(enable, M2, bar.left, drain.top - 0.4, drain.right, bar.top)
-        b.metal(M2, x + 2, dy + 0.2, x + 11.48, dy + 1.8)
-        b.stack(x + 2, dy + 0.2, x + 2.8, dy + 1.8, M2, M3)
-        bottom, top = b.resistor(SIZES["rgate"], x + 11, 21)
-        b.metal(M2, bottom.left, bottom.bottom, bottom.right, dy + 1.8)
-        b.metal(M2, bar.left, bar.bottom, top.right, bar.top)
-        b.metal(M2, top.left, bar.bottom, top.right, top.top)
-
-        # pull-up to VDD in the gap left of the bypass capacitor
-        bottom, top = b.resistor(SIZES["rpullup"], x + 1, 29)
-        b.metal(M3, x + 2, 27.5, x + 2.8, bottom.top)
-        b.stack(x + 2, bottom.top - 0.8, x + 2.8, bottom.top, M2, M3)
-        b.metal(M2, bottom.left, bottom.bottom, x + 2.8, bottom.top)
-        b.metal(M2, top.left, top.bottom, top.right, vdd + 0.5)
     return b
 
 
