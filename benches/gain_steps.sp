@@ -33,10 +33,6 @@ foreach band1 0 1
         set centre = 5.2e9
       end
     end
-    let low = $centre - 50e6
-    let high = $centre + 50e6
-    let noise_low = $centre - 1e6
-    let noise_high = $centre + 1e6
     set k_worst = 1e9
     set s11_worst = -1e9
 
@@ -59,6 +55,10 @@ foreach band1 0 1
       alter vgain1 dc = $&gain1_v
       alter vgain0 dc = $&gain0_v
       set suffix = _$step
+      let low = $centre - 50e6
+      let high = $centre + 50e6
+      let noise_low = $centre - 1e6
+      let noise_high = $centre + 1e6
 
       * stability over the whole range
       sp dec 100 0.1g 10g
@@ -105,6 +105,9 @@ foreach band1 0 1
           wrdata gain_steps_5g2$suffix$curve_file s21_curve
         end
       end
+
+      * Each analysis keeps every node of the extracted core, some 0.5 GB a step, so the step's plots go.
+      destroy all
     end
     echo "k_min$state = $k_worst"
     echo "s11$state = $s11_worst"

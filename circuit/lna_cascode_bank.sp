@@ -7,7 +7,7 @@
 * low-band and 3.5 GHz cascodes of 60 um keep CASC light, the 5.2 GHz one 120 um for its pole
 * 7.5 um fingers, the 5.2 GHz half in two cells of four to share the gate offset resistance
 * The first two segments are trimmed below an eighth, the second to 0.93 in every band and its dumps
-* alike, the first to 0.92, 0.87 and 0.82. At the lower steps the dump takes the tank's impedance off
+* alike, the first to 0.92, 0.84 and 0.76. At the lower steps the dump takes the tank's impedance off
 * CASC and M0 gives 0.5 to 1.5 dB more current, which the trim returns to the 6, 12 and 18 dB steps.
 xm1g9_0 LOAD_LO g1g9 CASC VSS sg13_lv_nmos w=6.9u l=0.13u ng=1 rfmode=1
 xm1g9_1 LOAD_LO g1g9_1 CASC VSS sg13_lv_nmos w=7u l=0.13u ng=1 rfmode=1
@@ -17,11 +17,11 @@ xm2g4_0 LOAD_LO g2g4 CASC VSS sg13_lv_nmos w=6.9u l=0.13u ng=1 rfmode=1
 xm2g4_1 LOAD_LO g2g4_1 CASC VSS sg13_lv_nmos w=7u l=0.13u ng=1 rfmode=1
 xm2g4_2 LOAD_LO g2g4_2 CASC VSS sg13_lv_nmos w=15u l=0.13u ng=2 rfmode=1
 xm2g4_4 LOAD_LO g2g4_4 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
-xm3g5_0 LOAD_HI g3g5 CASC VSS sg13_lv_nmos w=6.5u l=0.13u ng=1 rfmode=1
+xm3g5_0 LOAD_HI g3g5 CASC VSS sg13_lv_nmos w=6.3u l=0.13u ng=1 rfmode=1
 xm3g5_1 LOAD_HI g3g5_1 CASC VSS sg13_lv_nmos w=7u l=0.13u ng=1 rfmode=1
 xm3g5_2 LOAD_HI g3g5_2 CASC VSS sg13_lv_nmos w=15u l=0.13u ng=2 rfmode=1
 xm3g5_4 LOAD_HI g3g5_4 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
-xm5g2_0 LOAD_HI g5g2 CASC VSS sg13_lv_nmos w=12.3u l=0.13u ng=2 rfmode=1
+xm5g2_0 LOAD_HI g5g2 CASC VSS sg13_lv_nmos w=11.4u l=0.13u ng=2 rfmode=1
 xm5g2_1 LOAD_HI g5g2_1 CASC VSS sg13_lv_nmos w=14u l=0.13u ng=2 rfmode=1
 xm5g2_2 LOAD_HI g5g2_2 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1
 xm5g2_4a LOAD_HI g5g2_4 CASC VSS sg13_lv_nmos w=30u l=0.13u ng=4 rfmode=1

@@ -18,8 +18,8 @@ SIZES = {
     # cascode segments: the first two alone, the others in 7.5 um fingers, with an eighth's fingers for each band
     "first_1g9": dict(finger=6.9, length=0.13, fingers=1),
     "first_2g4": dict(finger=6.9, length=0.13, fingers=1),
-    "first_3g5": dict(finger=6.5, length=0.13, fingers=1),
-    "first_5g2": dict(finger=6.15, length=0.13, fingers=2),
+    "first_3g5": dict(finger=6.3, length=0.13, fingers=1),
+    "first_5g2": dict(finger=5.7, length=0.13, fingers=2),
     "second_1g9": dict(finger=7, length=0.13, fingers=1),
     "second_2g4": dict(finger=7, length=0.13, fingers=1),
     "second_3g5": dict(finger=7, length=0.13, fingers=1),
