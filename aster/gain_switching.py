@@ -131,8 +131,8 @@ def cells(corner, state, rest, result):
 
 
 def document(rows, broken, corners, command, commit, seconds, status):
-    header = ["Corner", "State", "GAIN", "Change (dB)", "Settles (ns)", "CASC (V)", "Low (mV)", "High (mV)"]
-    body = [cells(*row) for row in rows]
+    header = ["Corner", "State", "GAIN", "Settles (ns)", "CASC (V)", "Low (mV)", "High (mV)"]
+    body = [cells(*row)[:3] + cells(*row)[4:] for row in rows]
     worst = max((result["settle_s"] for *_, result in rows), default=None)
     lowest = min((result["casc_low_v"] for *_, result in rows), default=None)
     highest = max((result["casc_high_v"] for *_, result in rows), default=None)
@@ -154,11 +154,14 @@ def document(rows, broken, corners, command, commit, seconds, status):
         "",
         "The gain_switching testbench holds a -30 dBm tone at the band centre in the 1.9 and 5.2 GHz states and "
         "moves GAIN through every single step, 00, 01, 11, 10 and back to 00, one step every 40 ns in normal "
-        "mode. For each step the reader takes the output's half peak-to-peak in every RF period and gives its "
-        "change from the level before the step, the time after the GAIN edge at which it last lies more than "
+        "mode. For each step the reader takes the output's half peak-to-peak in every RF period and gives the "
+        "time after the GAIN edge at which it last lies more than "
         f"{SETTLED_DB:g} dB from its level over the last {FINAL_SECONDS * 1e9:g} ns of the dwell, and the lowest "
         "and highest mean of CASC over one period during the dwell against its level before the first step. "
-        "lna_gm, lna_cascode_bank and lna_buffer are extracted and the other blocks are on the schematic.",
+        "lna_gm, lna_cascode_bank and lna_buffer are extracted and the other blocks are on the schematic. The "
+        "testbench integrates with gear at the function testbench's 16 ps bound, which damps the tanks and reads "
+        "the output up to 2 dB low at 5.2 GHz, so the attenuation of each step is the gain_steps testbench's and "
+        "not read here.",
         "",
         "Running",
         "-------",

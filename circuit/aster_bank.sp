@@ -36,10 +36,10 @@ xl_lo TANK_LO LOAD_LO coil l=3n f_low=1.9g f_high=2.4g
 xl_hi TANK_HI LOAD_HI coil l=2n f_low=3.5g f_high=5.2g
 * Each tank is damped to bring S21 down to 15 to 17 dB at tt, because the followers' current into 50 ohm
 * limits the output swing and a gain near 24 dB put IIP3 below -15 dBm. They carry no DC.
-* The high band one is shorter, because the lossless VSS_RF bondwire took loss out of the degeneration
-* and gave the 5.2 GHz state 0.7 dB more gain, which put IIP3 below -15 dBm at ss_cold.
+* The high band one is shorter, because the lossless VSS_RF bondwire and then the tanks' separate feeds
+* gave the 5.2 GHz state more gain, which put IIP3 near -15 dBm at ss_cold.
 xrq_lo TANK_LO LOAD_LO VSS rppd w=2u l=2.7u
-xrq_hi TANK_HI LOAD_HI VSS rppd w=1u l=2.3u
+xrq_hi TANK_HI LOAD_HI VSS rppd w=1u l=2u
 
 * tank supplies
 * 50 ohm from VDD rests each active tank about 0.2 V lower, and the tone's rectified current lowers it further.
