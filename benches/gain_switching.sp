@@ -11,7 +11,6 @@ iref 0 iref 50u
 rref iref 0 1meg
 
 * normal mode in the 1.9 or 5.2 GHz state, GAIN 00 01 11 10 11 01 00 with a step every 40 ns from 60 ns
-* Edges on whole nanoseconds met the tone's breakpoints and stopped the run with too small a time step.
 vband1 band1_drive 0 {vdd*high_band}
 vband0 band0_drive 0 {vdd*high_band}
 vgain1 gain1_drive 0 pwl(0 0 100.25n 0 101.25n {vdd} 220.25n {vdd} 221.25n 0)
@@ -42,6 +41,8 @@ xdut rfin rfout test_out iref band1 band0 gain1 gain0 test step rst_n vdd 0 vss_
 .include vss_rf_bondwire.sp
 
 * KLU breaks .noise, add no .noise to this deck
+* Trapezoidal integration stopped at the falling GAIN edges with too small a time step. Gear finishes,
+* but at this bound it damps the tanks and reads the output low, so no gain is read from this deck.
 .options klu method=gear
 
 * the bound of the function testbench, 12 points a period at 5.2 GHz

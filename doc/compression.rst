@@ -15,19 +15,19 @@ Running
 Results
 -------
 
-One run on commit 4cf1b35, at tone levels of -40, -24, -21, -19, -17, -14, -10 dBm, which took 1300 s.
+One run on commit 4c88a1c, at tone levels of -40, -24, -21, -19, -17, -14, -10 dBm, which took 2153 s.
 
 ======  =======  =========  ================  =================  ======================
 Corner  Band     Gain (dB)  Input P1dB (dBm)  Output P1dB (dBm)  Saturated output (dBm)
 ======  =======  =========  ================  =================  ======================
-tt      1.9 GHz  15.13      -18.40            -4.27              -1.47
-tt      2.4 GHz  15.58      -18.93            -4.35              -1.24
-tt      3.5 GHz  15.11      -19.29            -5.18              -1.39
-tt      5.2 GHz  15.57      -22.11            -7.54              -2.48
-ss_hot  1.9 GHz  13.79      -19.55            -6.76              -3.23
-ss_hot  2.4 GHz  14.47      -20.25            -6.78              -2.75
-ss_hot  3.5 GHz  13.69      -20.43            -7.74              -2.89
-ss_hot  5.2 GHz  14.08      -22.97            -9.89              -3.84
+tt      1.9 GHz  15.18      -18.43            -4.25              -1.30
+tt      2.4 GHz  15.66      -18.97            -4.31              -1.11
+tt      3.5 GHz  14.40      -18.24            -4.84              -1.45
+tt      5.2 GHz  15.44      -21.63            -7.19              -2.44
+ss_hot  1.9 GHz  13.82      -19.60            -6.78              -3.00
+ss_hot  2.4 GHz  14.47      -20.24            -6.77              -2.57
+ss_hot  3.5 GHz  12.94      -19.14            -7.20              -2.97
+ss_hot  5.2 GHz  14.09      -22.72            -9.64              -3.76
 ======  =======  =========  ================  =================  ======================
 
 No run failed.

@@ -243,3 +243,47 @@ Records of the make targets
 ---------------------------
 
 The first run of make package-sweep stopped after its simulations with a ValueError, because /usr/bin/time writes a line of its own before the wall time when the command exits non-zero, and signoff sim exits with 1 when a swept point misses a row. The readers now take the last line that holds a number. The next runs of make package-sweep, make compression and make plots named a commit with -dirty or a later commit, because the targets read the commit after their simulations, while documents were being edited. Those runs were repeated on commit 4cf1b35, and each recording target now reads the commit before its runs.
+
+Gain control
+------------
+
+The gain steps by steering the active band's cascode current inside lna_cascode_bank. Each band cascode is cut into four segments, and a lower step moves segments of the active band off its load while segments of the same width on the idle load take their place. The dump uses the idle bands' own cascode segments, so no device is added on CASC. The widths match only if every band cascode is a multiple of the same finger count, so the 3.5 GHz cascode went from 90 to 60 um, which also took 5.3 fF off CASC on the schematic (213.2 to 207.9 fF at ss_hot in signoff sim of the block testbench). S21 at 3.5 GHz fell by 0.4 dB at tt on the schematic.
+
+Dumped current through the shared tank node
+-------------------------------------------
+
+The first gain_steps run put the steps far from their widths, 7.43, 16.44 and 29.89 dB at 1.9 GHz and 5.61, 10.62 and 15.17 dB at 3.5 GHz at tt, although the AC currents of the segments divided exactly in the ratio of their widths. Both tank coils then hung on one supply node held by 20 pF. The dumped current reaches that node through the idle coil, and the node's few ohms drive the active tank from its coil end, where its resonance multiplies them. Low bands dumped into a high tank that is inductive at their frequency, which added to the loss, and high bands into a low tank that is capacitive, which took from it. Each tank now has its own 50 ohm feed and 20 pF, and the same run gave 5.90, 11.48 and 17.23 dB at 1.9 GHz and 5.80, 11.26 and 16.85 dB at 3.5 GHz. Both runs were signoff sim of gain_steps on the schematic, the first on commit 2e0ce21 with the two tanks joined.
+
+Gain steps short of the width ratio
+-----------------------------------
+
+With separate tank feeds every step still fell short, most at 5.2 GHz and ss_hot, where the 18 dB step gave 15.69 dB. The moved segments see the active tank, and a cascode's input impedance carries its load over its gm times ro. When they move to the idle load, whose impedance is low, CASC's impedance falls, and M0, whose output resistance is finite, gives more current. In an AC run at 1.9 GHz and tt the segments carried 11% more current in all at the 18 dB step than at full gain. The always-on first segment and the second segment are therefore trimmed below an eighth, the second to 0.93 of an eighth in every band together with its dumps, and the first to 0.92, 0.87 and 0.82 of an eighth in the low bands, at 3.5 GHz and at 5.2 GHz. On the schematic the steps then lay between 5.64 and 6.62 dB, 11.42 and 12.62 dB, and 17.33 and 18.71 dB over the four corners.
+
+The drawn bank lowered the 5.2 GHz steps further, by 0.3 dB at 12 dB and 0.7 dB at 18 dB at tt against the schematic, and its 18 dB step read 16.84 dB at ss_hot. The first segment at 3.5 and 5.2 GHz was then trimmed again, to 0.84 and 0.76 of an eighth, from signoff sim of gain_steps at the four corners with the drawn blocks extracted.
+
+Segment and dump overlap
+------------------------
+
+Each segment's gate was first lifted by a diode from an active-high line and let down by a resistor, as the band gates had been. An off gate rests near 0.55 V, where the diode gives little, so a gate rose and fell with the same 11 ns time constant. On a gain step the incoming and outgoing segments then passed through half-on together, and CASC dipped by 72 mV for about 10 ns at tt in the 1.9 GHz state (signoff sim of gain_switching on the schematic of commit f2a634b with that testbench added). Each gate is now pulled up by a PMOS from an active-low line in about 1 ns and falls through its divider in about 22 ns, so the incoming segment is on before the outgoing one lets go, and CASC rises instead, by up to 38 mV. The first segment of each band has its own line too, so every on gate sits at the same level, 15 mV below VDD. In a first trial with PMOS devices a quarter as wide and the first segment still on its diode, the 18 dB step at 1.9 GHz and tt read 16.44 dB against 18.26 dB with every segment on a PMOS, because the narrow PMOS held its gates below the first segment's, which sat at VDD. The dividers are rhigh at twice the former resistance, which holds the power row, and the segment lines end in inverters instead of buffers.
+
+Gain switching testbench
+------------------------
+
+The first runs of the gain_switching testbench stopped at 140 ns, the first falling GAIN edge, with too small a time step in a resistor of the bias or the detector. Edges moved off whole nanoseconds still stopped the run at the falling edges with trapezoidal integration, at 140.25 and 220.25 ns. The deck integrates with gear, as the stress testbench does, and finishes at every corner. At the 16 ps bound gear damps the tanks, and the 5.2 GHz output read 2.1 dB below the AC figure at full gain, so the record gives the settling and CASC and no attenuation.
+
+Segment lines and the function testbench
+----------------------------------------
+
+The segment gates can be formed in the sequencer, one line a segment, or in lna_cascode_bank with a pull-down per segment from the band enables and the gain lines. A pull-down per segment needs two series transistors for each band that can use the segment, two for its load band and two for its dump band, and fights the gate's pull-up while it is on, so it was not drawn. The sequencer forms the lines, and each ends in one kit inverter.
+
+On the schematic a 100 ns slice of the function testbench at ss_cold, cut from the deck that signoff wrote and run by ngspice with one thread, took 6.48 s on commit 84e0003 and 8.61 s with the segmented bank, its PMOS pull-ups and the inverters, where every cascode segment is one more nonquasistatic device. With the drawn blocks extracted, where the fingers were already apart, the same slice took 98.8 to 111.0 s on commit 84e0003 and 129.0 s on commit 9f24345, run side by side with other simulations on the machine, and 129.2 s with the sixteen inverters replaced by resistors for the trial, so the inverters cost nothing that shows. The slices were run while other simulations shared the machine, and the whole function testbench times are those of the clean-clone runs in the README.
+
+Power testbench
+---------------
+
+The power testbench stepped BAND every 200 ns in a transient of 800 ns. Through sixteen band and gain states the same transient would have taken four times as long at every mismatch sample, so it now reads the supply current at the operating point of each state, with the logic pins set by alter. The deck prints the power of every state, and worst_mw is the largest of the sixteen.
+
+gain_steps memory and time
+--------------------------
+
+Two of four corners of the first extracted gain_steps run side by side were stopped by the out-of-memory killer at 6 and 8.5 GB, because every analysis of the sixteen states kept every node of the extracted core. Each state's plots are now destroyed once its figures are printed, and a corner peaks at 0.74 GB. The run then took 127 s at tt, of which the sweeps took 6 s and the noise 24 s. Every analysis found its operating point again, and each time the direct attempt failed and fell back on gmin stepping, so the deck sets noopiter, which starts with gmin stepping. The same deck then took 70 s and read the same figures.

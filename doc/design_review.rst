@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work for faults that could be shown by a worked case, and again after the first cut (R11 to R16). Row M1 was found by the model bench and not by a review. The change of the test sequencer to a two-bit counter was reviewed by one reviewer who read only the specification and the changed plan (S2 to S10). The change that rests the off cascode and follower gates out of accumulation was reviewed in the same way (A1 to A3). The first release was read again as netlists and run outside the project's testbenches (R17 to R25), the plan of the second release was reviewed by one reviewer (G1 to G5), and its package section by another (P1 to P5). G1 to G3 and G5 concern gain control, which is not built yet, and are not listed here. This table keeps each finding, the fix that the design carries, and the run that covers it. A run listed as not made yet has not been made.
+The plan was reviewed before design work for faults that could be shown by a worked case, and again after the first cut (R11 to R16). Row M1 was found by the model bench and not by a review. The change of the test sequencer to a two-bit counter was reviewed by one reviewer who read only the specification and the changed plan (S2 to S10). The change that rests the off cascode and follower gates out of accumulation was reviewed in the same way (A1 to A3). The first release was read again as netlists and run outside the project's testbenches (R17 to R25), the plan of the second release was reviewed by one reviewer (G1 to G5), and its package section by another (P1 to P5). This table keeps each finding, the fix that the design carries, and the run that covers it. A run listed as not made yet has not been made.
 
 .. list-table::
    :header-rows: 1
@@ -202,11 +202,31 @@ The plan was reviewed before design work for faults that could be shown by a wor
      - low
      - None yet. The remaining blocks are to be drawn in a later step.
      - Not made.
+   * - G1
+     - With M0's groups steered by series switches, the lowest step leaves the band cascode an eighth of its current, CASC rises 0.2 to 0.3 V, and the 18 dB step at 1.9 GHz and ss_cold computes to 16.3 to 17.2 dB.
+     - high
+     - The steering is inside the cascode bank. Each band cascode is cut into four segments, and a lower step moves segments onto the idle load through the idle bands' segments of the same width, so no operating point moves with the code. Two design failures met on the way, the shared tank node and M0's output resistance, are in the design notes.
+     - The attenuation rows of gain_steps at every corner, which lay between 5.83 and 6.71 dB, 11.54 and 12.55 dB and 17.51 and 18.59 dB over the four bands and corners of the sign-off run of commit 4c88a1c. The planted fault that swaps the gate lines of two 1.9 GHz segments is caught by attenuation_1g9_6db.
+   * - G2
+     - Series switches under CASC take 67 to 133 um and add 70 to 141 fF on CASC, 28 to 56% of its budget, against nf_5g2 at ss_hot.
+     - high
+     - As G1, with no device added on CASC. The 3.5 GHz cascode is 60 um instead of 90 um, so that the segments of every band match.
+     - The casc row of lna_cascode_bank and nf_5g2 at every corner, 236.4 fF at ss_hot and 3.58 dB at ss_hot in the sign-off run of commit 4c88a1c, against 247.3 fF and 3.46 dB before gain control.
+   * - G3
+     - Dumped drains resting 0.1 to 0.2 V above the steered level would add 0.7 to 1.0 mW at the lowest step, and no row ran that state.
+     - medium
+     - The dump segments have the same density and gate level as the segments they replace, and the power testbench reads every band and gain state.
+     - The power row over every band and gain code, 13.00 to 13.39 mW over the sixteen states at tt and 13.23 to 13.68 mW over the six bias mismatch samples in the sign-off run of commit 4c88a1c.
    * - G4
      - More devices and logic in every time point would push the function run past CI's 30 minutes.
      - medium
      - The sequencer's logic runs event-driven in the function testbench. Larger step bounds were tried and not taken.
      - The run times in the design notes. In the sign-off run of commit e93f2ef the function testbench took 13.2 to 17.8 minutes a corner against the 10 minutes planned, which signoff/pending lists, and CI took 26.0 minutes.
+   * - G5
+     - A GAIN change from 1 to 2 in binary passes through code 0 (+12 dB) or code 3 (-6 dB) for the pin skew.
+     - low
+     - GAIN is Gray coded, and each step moves one segment of the active band. Each segment's gate is pulled up by a PMOS in about 1 ns and falls in about 22 ns, so the incoming segment is on before the outgoing one lets go.
+     - The sequencer testbench's cases of every single GAIN step in every band, 0 failures in the sign-off run of commit 4c88a1c, and the planted fault that decodes GAIN in binary is caught by them. `make gain-switching` on commit 9f24345 read every step settled within 18.2 ns, with the period mean of CASC between 13 mV below and 48 mV above its rest level.
    * - R25
      - With 1 nH on VDD and a ground inductance of 0.05 to 0.3 nH on the one VSS pin, K fell from 2.28 to -1.02 in the 1.9 GHz state, with its dip at 1.0 GHz, and from 1.71 to -0.69 in the 5.2 GHz state, with its dip at 5.5 to 5.8 GHz. S11 at 5.2 GHz rose to -4.7 dB.
      - high

@@ -1,6 +1,6 @@
 # aster-bank
 
-aster-bank is a reconfigurable low-noise amplifier IP for IHP SG13G2 that covers four bands, 1.9, 2.4, 3.5 and 5.2 GHz, from one 50 ohm input to one 50 ohm output. One inductively degenerated common-source transconductor is shared by four switched common-gate cascodes (cascode bank selection). Each band turns on one cascode, shorts part of a series gate coil chain to set the input match, and selects one of two LC loads and its source-follower buffer. In test mode a tester steps the bands from one pin, and a Schottky envelope detector reports a DC level for each band on a test pin. The circuits are hand-written SPICE on the kit's devices, the sequencer is SystemVerilog mapped to the kit's standard cells, and the coils are lumped models with a Q of 10. The transconductor, the cascode bank and the buffers are drawn from the kit's PCells, and every RF row is signed off with them extracted.
+aster-bank is a reconfigurable low-noise amplifier IP for IHP SG13G2 that covers four bands, 1.9, 2.4, 3.5 and 5.2 GHz, from one 50 ohm input to one 50 ohm output. One inductively degenerated common-source transconductor is shared by four switched common-gate cascodes (cascode bank selection). Each band turns on one cascode, shorts part of a series gate coil chain to set the input match, and selects one of two LC loads and its source-follower buffer. The gain steps down from full gain by 6, 12 and 18 dB through a Gray-coded GAIN input, by steering part of the selected cascode's current into the idle load, so that the input match stays that of full gain. In test mode a tester steps the bands from one pin, and a Schottky envelope detector reports a DC level for each band on a test pin. The circuits are hand-written SPICE on the kit's devices, the sequencer is SystemVerilog mapped to the kit's standard cells, and the coils are lumped models with a Q of 10. The transconductor, the cascode bank and the buffers are drawn from the kit's PCells, and every RF row is signed off with them extracted.
 
 ## Block diagram
 
@@ -9,12 +9,12 @@ aster-bank is a reconfigurable low-noise amplifier IP for IHP SG13G2 that covers
           |          |          |          |
 RFIN --+--+- LG_D -- N1 - LG_C -- N2 - LG_B -- N3 - LG_A -- Cin -- M0 gate           lna_gm
                                                               M0 drain = CASC, source - Ls - VSS_RF
-CASC -+- M4 (1.9) -+- LOAD_LO (L_LO, C_LO switched) -- follower LO --+
-      +- M3 (2.4) -+                                                  +-- OUT_INT -- Cout -- RFOUT
-      +- M2 (3.5) -+- LOAD_HI (L_HI, C_HI switched) -- follower HI --+        lna_buffer
-      +- M1 (5.2) -+        lna_cascode_bank                          +-- lna_detector -- TEST_OUT
+CASC -+- M4 (1.9), 4 segments -+- LOAD_LO (L_LO, C_LO switched) -- follower LO --+
+      +- M3 (2.4), 4 segments -+                                                  +-- OUT_INT -- Cout -- RFOUT
+      +- M2 (3.5), 4 segments -+- LOAD_HI (L_HI, C_HI switched) -- follower HI --+        lna_buffer
+      +- M1 (5.2), 4 segments -+        lna_cascode_bank                          +-- lna_detector -- TEST_OUT
 lna_bias: IREF replica and mirrors -> VB_GM, sink and follower biases, detector current
-lna_sequencer: BAND[1:0], TEST, STEP, RST_N -> enables
+lna_sequencer: BAND[1:0], GAIN[1:0], TEST, STEP, RST_N -> band enables and segment lines
 ```
 
 | Band | BAND | Cascode | Input switch | Gate coils | Load | Tank switch | Follower |
@@ -26,58 +26,63 @@ lna_sequencer: BAND[1:0], TEST, STEP, RST_N -> enables
 
 ## Results
 
-Three runs give the figures below. The extracted columns come from one whole run of `make check`, the test that .ci/run calls, in the working tree of commit 01793de, in which lna_gm, lna_cascode_bank and lna_buffer were extracted from their layout and the other blocks ran on the schematic. Commit 54f5dc7 after it only gave lna_gm's ground port back its name VSS, which changes no connection, and the run of .ci/run on a clean clone of commit 4af588a gave the same figure for every row. The model column gives the Python model's own figures at tt from the model testbench of the same run. The schematic column comes from `signoff sim` of every testbench at tt without mismatch samples, on build/schematic/aster_bank.toml, the configuration that `make schematic-table` writes with every block on the schematic, on commit 4cf1b35, whose circuits are those of 54f5dc7. The coils and the fixed tank capacitors were tuned on the extracted core, and the schematic lacks the wiring capacitance of the drawn blocks, so the two columns differ. The typical corner is tt (1.2 V, 27 C). The worst corner is the worst of tt, ss_hot, ss_cold and ff_cold.
+One run gives the figures below. The extracted columns come from one whole run of `make check`, the test that .ci/run calls, in the working tree of commit 4c88a1c, in which lna_gm, lna_cascode_bank and lna_buffer were extracted from their layout and the other blocks ran on the schematic. The model column gives the Python model's own figures at tt from the model testbench of the same run. Every row of the specification is judged at full gain. The schematic was run at every corner while the gain control was designed, and its figures are in the design notes where they decided a size. The typical corner is tt (1.2 V, 27 C). The worst corner is the worst of tt, ss_hot, ss_cold and ff_cold.
 
-| Row | Limit | Model, tt | Schematic, tt | Extracted, tt | Extracted, worst corner | Status |
-|---|---|---|---|---|---|---|
-| S21 at 1.9, 2.4, 3.5, 5.2 GHz | at least 10 dB | 15.3, 15.6, 14.9, 15.0 dB | 13.8, 14.1, 13.2, 13.0 dB | 15.1, 15.6, 15.1, 15.6 dB | 13.9, 14.5, 13.7, 14.2 dB at ss_hot | met |
-| S11 over each band | at most -10 dB | | -13.9, -16.6, -16.2, -15.6 dB | -18.8, -23.7, -21.4, -19.3 dB | -17.2 dB (1.9 GHz, ff_cold), -18.4 dB (5.2 GHz, ss_cold) | met |
-| NF at 1.9 and 2.4 GHz | at most 4 dB | 2.14, 2.32 dB | 2.63, 2.87 dB | 2.16, 2.33 dB | 2.54, 2.83 dB at ss_hot | met |
-| NF at 3.5 GHz | at most 4.5 dB | 2.43 dB | 3.08 dB | 2.41 dB | 2.98 dB at ss_hot | met |
-| NF at 5.2 GHz | at most 5 dB | 2.87 dB | 3.68 dB | 2.81 dB | 3.46 dB at ss_hot | met |
-| NF at 1.9 GHz, stretch | 3 dB | 2.14 dB | 2.63 dB | 2.16 dB | 2.54 dB at ss_hot | stretch met |
-| Rollett K, least over 0.1 to 10 GHz | above 1 | | 177, 99.6, 48.9, 22.3 | 245, 138, 53.1, 20.3 | 20.3 (5.2 GHz, ff_cold) | met |
-| Power, worst band | at most 14 mW | | 13.41 mW | 13.41 mW | tt only | met |
-| Bands stepped and read in test mode | 4 | | 4 | 4 | 4 at every corner | met |
-| Detector rise, -30 dBm tone | at least 4 mV | | 70.5 mV | 102.1 mV | 66.3 mV at ss_hot | met |
-| Detector settling after a band change | at most 200 ns | | 111.0 ns | 113.5 ns | 144.1 ns at ss_cold | met |
-| Detector rise over 4 mismatch samples | at least 4 mV | | not run | 96.9 to 104.4 mV | tt only | met |
-| S21 over 6 bias mismatch samples | at least 10 dB | | not run | least 14.9, 15.4, 15.0, 15.5 dB | tt only | met |
-| Bias loop phase margin | at least 45 degrees | | 73.3 degrees | 73.1 degrees | 73.1 degrees at tt | met |
-| IIP3 at 1.9, 2.4, 3.5, 5.2 GHz, 1 MHz spacing | at least -15 dBm | -7.9, -9.0, -10.1, -13.2 dBm | -6.9, -7.6, -7.9, -9.6 dBm | | -14.52 dBm (5.2 GHz, ss_cold) | met |
-| IIP3, worst band, stretch | -10 dBm | -13.2 dBm | -9.6 dBm | | -14.52 dBm at ss_cold | stretch missed |
-| Model S21 against the transistors, worst band | at most 1 dB | 0.640 dB | 0.615 dB | | 0.708 dB at ss_cold | met |
-
-The IIP3 rows are the model's, with its parameters taken from block runs on the extracted core in the extracted columns and on the schematic in the schematic column. The noise figure is referred to a 290 K source at every corner. M0 carries 4.15 to 5.00 mA at every corner and band state of the extracted run, and CASC is lowest at ss_cold, 0.32 V in the low band. Every row that is missed or not built yet is listed in signoff/pending with its reason. The datasheet, doc/datasheet.rst, gives the same figures with minimum, typical and maximum, and the curves.
-
-The project adds rows of its own for what a user of a 50 ohm amplifier meets beyond the specification. They come from the same runs. The package rows run the amplifier through the package model of the datasheet, bare bondwires of 1 nH on VDD, 0.3 nH on VSS and the prescribed 0.3 nH on VSS_RF, while the other rows keep an ideal supply and ground with the VSS_RF bondwire in place.
-
-| Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst corner | Status |
+| Row | Limit | Model, tt | Extracted, tt | Extracted, worst corner | Status |
 |---|---|---|---|---|---|
-| S22 over each band | at most -10 dB | -15.2, -15.9, -17.3, -19.6 dB | -14.2, -15.1, -16.3, -32.5 dB | -12.2 dB (1.9 GHz, ff_cold) | met |
-| Selectivity, S21 at the centre less S21 at the neighbouring centre of the same load | at least 3 dB | 9.2, 5.9, 14.9, 7.4 dB | 9.1, 6.4, 15.2, 9.0 dB | 5.56 dB (2.4 GHz, ss_hot) | met |
-| Largest drain-source, gate-source or gate-drain peak, -10 dBm tone at 2.4 and 5.2 GHz | at most 1.5 V | 1.13 V | 1.21 V | 1.30 V at ff_cold | met |
-| Power over 6 bias mismatch samples | at most 14 mW | not run | 13.11 to 13.70 mW | tt only | met |
-| Rollett K through the package, least over 0.1 to 10 GHz | above 1 | 13.7, 10.6, 7.41, 5.04 | 14.0, 10.9, 7.12, 4.48 | 3.88 (5.2 GHz, ff_cold) | met |
-| S21 through the package | at least 10 dB | 14.1, 14.2, 13.3, 13.1 dB | 15.5, 15.7, 15.1, 16.0 dB | 13.95 dB (3.5 GHz, ss_hot) | met |
-| S11 through the package, over each band | at most -10 dB | -13.4, -16.1, -16.0, -15.2 dB | -18.1, -23.2, -21.5, -19.1 dB | -16.0 dB (1.9 GHz, ff_cold) | met |
+| S21 at 1.9, 2.4, 3.5, 5.2 GHz | at least 10 dB | 15.4, 15.7, 14.2, 14.8 dB | 15.2, 15.7, 14.4, 15.5 dB | 13.9, 14.5, 13.0, 14.2 dB at ss_hot | met |
+| S11 over each band | at most -10 dB | | -18.9, -24.1, -20.4, -20.5 dB | -17.7 dB (1.9 GHz, ss_cold) | met |
+| NF at 1.9 and 2.4 GHz | at most 4 dB | 2.27, 2.46 dB | 2.29, 2.46 dB | 2.65, 2.94 dB at ss_hot | met |
+| NF at 3.5 GHz | at most 4.5 dB | 2.71 dB | 2.68 dB | 3.29 dB at ss_hot | met |
+| NF at 5.2 GHz | at most 5 dB | 3.03 dB | 2.94 dB | 3.58 dB at ss_hot | met |
+| NF at 1.9 GHz, stretch | 3 dB | 2.27 dB | 2.29 dB | 2.65 dB at ss_hot | stretch met |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | | 233.4, 132.1, 68.4, 22.8 | 22.4 (5.2 GHz, ff_cold) | met |
+| Power, worst band and gain state | at most 14 mW | | 13.39 mW | tt only | met |
+| Bands stepped and read in test mode | 4 | | 4 | 4 at every corner | met |
+| Detector rise, -30 dBm tone | at least 4 mV | | 94.4 mV | 61.7 mV at ss_hot | met |
+| Detector settling after a band change | at most 200 ns | | 117.1 ns | 147.7 ns at ss_hot | met |
+| Detector rise over 4 mismatch samples | at least 4 mV | | 102.8 to 106.7 mV | tt only | met |
+| S21 over 6 bias mismatch samples | at least 10 dB | | least 15.2, 15.7, 14.3, 15.4 dB | tt only | met |
+| Bias loop phase margin | at least 45 degrees | | 73.1 degrees | 73.1 degrees at tt | met |
+| IIP3 at 1.9, 2.4, 3.5, 5.2 GHz, 1 MHz spacing | at least -15 dBm | -8.2, -9.2, -8.8, -12.9 dBm | | -14.39 dBm (5.2 GHz, ss_cold) | met |
+| IIP3, worst band, stretch | -10 dBm | -12.9 dBm | | -14.39 dBm at ss_cold | stretch missed |
+| Model S21 against the transistors, worst band | at most 1 dB | 0.678 dB | | 0.756 dB at ss_cold | met |
 
-Two figures have no row. `make compression` steps a single tone at each band centre at tt and ss_hot, and on commit 4cf1b35 it gave an input P1dB of -18.4, -18.9, -19.3 and -22.1 dBm at 1.9, 2.4, 3.5 and 5.2 GHz at tt, and -19.6, -20.3, -20.4 and -23.0 dBm at ss_hot, against the -20 dBm aimed for, which signoff/pending lists (doc/compression.rst). The stress testbench, run by `signoff sim signoff/aster_bank.toml stress --at tone_dbm=-10,-8,-6,-5` at the four corners on commit 2f1bacd and at -4 and -3 dBm at tt and ff_cold on commit 4cf1b35, held the stress row up to -5 dBm at the input (1.47 V at ff_cold) and missed it at -4 dBm (1.505 V), so the largest RF input is -5 dBm. The same runs read drain-bulk peaks of the high band cascodes up to 1.90 V under -10 dBm, above the PDK's 1.6 V, which signoff/pending also lists.
+The IIP3 rows are the model's, with its parameters taken from block runs on the extracted core. The noise figure is referred to a 290 K source at every corner.  Every row that is missed or not built yet is listed in signoff/pending with its reason. The datasheet, doc/datasheet.rst, gives the same figures with minimum, typical and maximum, and the curves.
+
+The project adds rows of its own for what a user of a 50 ohm amplifier meets beyond the specification, and for the gain steps. They come from the same run. The gain_steps testbench sets every band and gain state through the pins and reads the attenuation of each step at the band centre, S11 over each band and the least Rollett K in every state. The package rows run the amplifier through the package model of the datasheet, bare bondwires of 1 nH on VDD, 0.3 nH on VSS and the prescribed 0.3 nH on VSS_RF, while the other rows keep an ideal supply and ground with the VSS_RF bondwire in place.
+
+| Row | Limit | Extracted, tt | Extracted, worst corner | Status |
+|---|---|---|---|---|
+| S22 over each band | at most -10 dB | -14.2, -15.1, -16.1, -27.2 dB | -12.1 dB (1.9 GHz, ff_cold) | met |
+| Selectivity, S21 at the centre less S21 at the neighbouring centre of the same load | at least 3 dB | 9.1, 6.6, 15.2, 9.0 dB | 5.65 dB (2.4 GHz, ss_hot) | met |
+| Largest drain-source, gate-source or gate-drain peak, -10 dBm tone at 2.4 and 5.2 GHz | at most 1.5 V | 1.19 V | 1.34 V at ff_cold | met |
+| Power over 6 bias mismatch samples | at most 14 mW | 13.23 to 13.68 mW | tt only | met |
+| Rollett K through the package, least over 0.1 to 10 GHz | above 1 | 17.08, 12.25, 8.29, 4.65 | 3.93 (5.2 GHz, ff_cold) | met |
+| S21 through the package | at least 10 dB | 15.9, 16.1, 14.6, 15.8 dB | 13.30 dB (3.5 GHz, ss_hot) | met |
+| S11 through the package, over each band | at most -10 dB | -18.8, -24.8, -20.9, -20.9 dB | -17.8 dB (1.9 GHz, ss_cold) | met |
+| Attenuation of the 6 dB step at each band centre | 5 to 7 dB | 6.24, 6.25, 6.19, 6.35 dB | 5.83 dB (5.2 GHz, ss_hot) to 6.71 dB (5.2 GHz, ff_cold) | met |
+| Attenuation of the 12 dB step at each band centre | 11 to 13 dB | 12.30, 12.24, 12.19, 12.10 dB | 11.54 dB (5.2 GHz, ss_hot) to 12.55 dB (1.9 GHz, ff_cold) | met |
+| Attenuation of the 18 dB step at each band centre | 17 to 19 dB | 18.18, 18.11, 18.03, 18.08 dB | 17.51 dB (5.2 GHz, ss_hot) to 18.59 dB (5.2 GHz, ff_cold) | met |
+| S11 over each band, worst gain step | at most -10 dB | -18.9, -20.9, -20.4, -20.5 dB | -17.7 dB (1.9 GHz, ss_cold) | met |
+| Rollett K over 0.1 to 10 GHz, worst gain step | above 1 | 237.5, 133.9, 68.4, 23.4 | 22.4 (5.2 GHz, ff_cold) | met |
+
+Two figures have no row. `make compression` steps a single tone at each band centre at tt and ss_hot, and on commit 4c88a1c at full gain it gave an input P1dB of -18.4, -19.0, -18.2 and -21.6 dBm at 1.9, 2.4, 3.5 and 5.2 GHz at tt, and -19.6, -20.2, -19.1 and -22.7 dBm at ss_hot, against the -20 dBm aimed for, which signoff/pending lists (doc/compression.rst). The stress testbench, run by `signoff sim signoff/aster_bank.toml stress --at tone_dbm=-10,-8,-6,-5` at the four corners on commit 2f1bacd and at -4 and -3 dBm at tt and ff_cold on commit 4cf1b35, before gain control, held the stress row up to -5 dBm at the input (1.47 V at ff_cold) and missed it at -4 dBm (1.505 V), so the largest RF input is -5 dBm. Those levels were not run again, and the stress row at -10 dBm now reads 1.34 V at ff_cold against 1.30 V then. The sign-off run of commit 4c88a1c reads drain-bulk peaks of the cascodes up to 1.94 V under -10 dBm, above the PDK's 1.6 V, which signoff/pending also lists.
 
 Each drawn block also has one row of its own, from a short block testbench at the four corners of the same run. These rows are the project's, not the specification's.
 
 | Block | Row | Limit | tt | Worst corner |
 |---|---|---|---|---|
 | lna_gm | gm of M0 at a fixed gate bias of 0.52 V | at least 25 mS | 63.1 mS | 30.7 mS at ss_cold |
-| lna_cascode_bank | capacitance at CASC, 5.2 GHz cascode on | at most 250 fF | 241.9 fF | 247.3 fF at ss_hot |
+| lna_cascode_bank | capacitance at CASC, every 5.2 GHz segment on | at most 250 fF | 222.7 fF | 236.4 fF at ss_hot |
 | lna_buffer | output resistance at OUT_INT, high branch on | at most 32 ohm | 13.5 ohm | 18.7 ohm at ss_cold |
 
-The flow rows below come from the flow testbench in the sign-off run of commit 01793de, which gave the same figures as its first run on commit ccddff4. The sequencer testbench and the reset test in the same run gave 0 failures and 0 unknown outputs. The slacks are read after detailed routing and extraction, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, and each figure is the worse of the two corners.
+The flow rows below come from the flow testbench in the sign-off run of commit 4c88a1c. The sequencer testbench and the reset test in the same run gave 0 failures and 0 unknown outputs. The slacks are read after detailed routing and extraction, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, and each figure is the worse of the two corners.
 
 | Row | Limit | Figure | Path |
 |---|---|---|---|
-| Worst setup slack | at least 0 ns | 13.161 ns at slow | TEST to EN_3G5 |
-| Worst hold slack | at least 0 ns | 0.150 ns at fast | between the two counter flip-flops |
+| Worst setup slack | at least 0 ns | 13.137 ns at slow | TEST to EN_2G4 |
+| Worst hold slack | at least 0 ns | 0.148 ns at fast | between the two counter flip-flops |
 | Violations after detailed routing | 0 | 0 | |
 
 ## Ports
@@ -89,6 +94,7 @@ The flow rows below come from the flow testbench in the sign-off run of commit 0
 | TEST_OUT | output | detector level in test mode, high impedance otherwise |
 | IREF | input | reference current, 50 uA into the pin |
 | BAND1, BAND0 | input | band code in normal mode |
+| GAIN1, GAIN0 | input | Gray gain code in normal mode, 00, 01, 11 and 10 for 0, 6, 12 and 18 dB of attenuation, ignored in test mode, which keeps full gain |
 | TEST | input | high selects test mode, where the band comes from the step counter and the detector is on |
 | STEP | input | each rising edge moves the band on in test mode, 3 wraps to 0, at most 5 MHz |
 | RST_N | input | asynchronous reset of the step counter to band 0, active low |
@@ -97,7 +103,7 @@ The flow rows below come from the flow testbench in the sign-off run of commit 0
 
 ## Test mode
 
-With TEST high, the band comes from a two-bit Johnson counter that STEP clocks and RST_N resets, and the detector drives TEST_OUT. Each STEP changes one flip-flop, so a band change never passes through a third band, and every state of the counter is a band. The counter also counts STEP edges while TEST is low, so test mode is entered with RST_N asserted. The sequencer drives each band enable through a strong kit buffer, so that every enable switches in under a nanosecond. The cascode gates follow through their 2.6 kohm feeds and 1.5 pF bypasses in 6 to 7 ns, and the tank switch gates through their 10 kohm feeds.
+With TEST high, the band comes from a two-bit Johnson counter that STEP clocks and RST_N resets, and the detector drives TEST_OUT. Each STEP changes one flip-flop, so a band change never passes through a third band, and every state of the counter is a band. The counter also counts STEP edges while TEST is low, so test mode is entered with RST_N asserted. The sequencer drives each band enable through a strong kit buffer, so that every enable switches in under a nanosecond, and the tank switch gates follow through their 10 kohm feeds. Each cascode segment's gate is pulled up by a PMOS from its own active-low line in about 1 ns and falls through its divider in about 22 ns.
 
 | Counter q1 q0 | Band |
 |---|---|
@@ -108,18 +114,18 @@ With TEST high, the band comes from a two-bit Johnson counter that STEP clocks a
 
 ### Sequencer testbench
 
-The sequencer has a self-checking testbench and a reset test in benches/sequencer, which the command bench `sequencer` runs in Icarus Verilog on the RTL and on the gate netlist that Yosys maps to the kit's cells. The testbench covers every BAND code in normal mode, test mode entry and exit, reset, ten STEPs, BAND changes in test mode, STEPs with RST_N low or TEST low, a reset in the middle of a sequence and TEST toggled between STEPs. It compares every output with a reference model 10 ns after each change, prints a line for each mismatch, and reports the sum over both netlists as `failures`. The reset test holds RST_N low with every other input unknown, drives them, releases reset, and counts the outputs that are unknown after reset and after three STEPs as `unknown_outputs`. The kit's cell models carry no delays, so the gate-level run checks the mapped logic and not its timing. In `signoff sim signoff/aster_bank.toml sequencer --corner tt` on commit be8c0f6 both figures were 0, and the command took 1.4 s of CPU in a clean clone.
+The sequencer has a self-checking testbench and a reset test in benches/sequencer, which the command bench `sequencer` runs in Icarus Verilog on the RTL and on the gate netlist that Yosys maps to the kit's cells. The testbench covers every BAND and GAIN code in normal mode, every single GAIN step in every band, GAIN changes in test mode and with RST_N low, test mode entry and exit, reset, ten STEPs, BAND changes in test mode, STEPs with RST_N low or TEST low, a reset in the middle of a sequence and TEST toggled between STEPs. On each single GAIN step it also checks, without the model, that no band or buffer enable moves and that the lines that move in each band have one weight. It compares every output with a reference model 10 ns after each change, prints a line for each mismatch, and reports the sum over both netlists as `failures`. The reset test holds RST_N low with every other input unknown, drives them, releases reset, and counts the outputs that are unknown after reset and after three STEPs as `unknown_outputs`. The kit's cell models carry no delays, so the gate-level run checks the mapped logic and not its timing. In the sign-off run of commit 4c88a1c both figures were 0.
 
 ## Layout
 
 ![Drawn core](doc/aster_core.png)
 
-The transconductor (lna_gm), the cascode bank with both tanks (lna_cascode_bank) and the followers with their sinks and coupling capacitors (lna_buffer) are drawn by layout/aster_core.py, one klayout.db script that places the kit's sg13_lv_nmos, cap_cmim and rppd PCells. M0's cells sit in one row with shared source and drain and dummies at the ends, inside a ring of substrate ties that is strapped up to Metal3 along its bottom for the return through VSS_RF, the four cascodes sit symmetrically about CASC, and the two follower groups are mirrored about OUT_INT, each block inside its own guard ring. The coils, the input switches, the bias block, the detector and the sequencer are not drawn. Each drawn block passes the kit's KLayout DRC deck, LVS and C-only extraction in its own sign-off configuration (signoff/lna_gm.toml, signoff/lna_cascode_bank.toml, signoff/lna_buffer.toml), and the main configuration simulates all three extracted. The areas and the extracted wiring capacitance below are the figures that the sign-off run of commit 01793de reported for each block's layout.
+The transconductor (lna_gm), the cascode bank with both tanks (lna_cascode_bank) and the followers with their sinks and coupling capacitors (lna_buffer) are drawn by layout/aster_core.py, one klayout.db script that places the kit's sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd and rhigh PCells. M0's cells sit in one row with shared source and drain and dummies at the ends, inside a ring of substrate ties that is strapped up to Metal3 along its bottom for the return through VSS_RF, each band's cascode segments sit in one row, the two low-band rows above CASC and the two high-band rows mirrored below it, with a column beside them for each segment's PMOS pull-up, divider and bypass, and the two follower groups are mirrored about OUT_INT, each block inside its own guard ring. The coils, the input switches, the bias block, the detector and the sequencer are not drawn. Each drawn block passes the kit's KLayout DRC deck, LVS and C-only extraction in its own sign-off configuration (signoff/lna_gm.toml, signoff/lna_cascode_bank.toml, signoff/lna_buffer.toml), and the main configuration simulates all three extracted. The areas and the extracted wiring capacitance below are the figures that the sign-off run of commit 4c88a1c reported for each block's layout.
 
 | Block | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|
 | lna_gm | 4675 | 153 |
-| lna_cascode_bank | 18469 | 374 |
+| lna_cascode_bank | 29376 | 681 |
 | lna_buffer | 23494 | 380 |
 
 ## Run time
@@ -166,9 +172,10 @@ The script writes everything under build/flow and nothing under FLOW_HOME. In a 
 | Port | Constraint |
 |---|---|
 | STEP | clock with a 200 ns period (5 MHz) |
-| BAND1, BAND0, TEST | change 0 to 5 ns after a rising STEP edge |
+| BAND1, BAND0, GAIN1, GAIN0, TEST | change 0 to 5 ns after a rising STEP edge |
 | RST_N | changes 0 to 5 ns after a falling STEP edge, so that recovery and removal are timed half a period from the counter's edge |
 | EN_1G9, EN_2G4, EN_3G5, EN_5G2 | 2 pF load, settled within 20 ns of a rising STEP edge |
+| EN_1G9_N to EN_5G2_4_N, the sixteen segment lines | 0.1 pF load, one PMOS gate and its wire, settled within 20 ns of a rising STEP edge |
 | BUF_LO_EN, BUF_HI_EN, DET_EN, DET_EN_N | 0.2 pF load, settled within 20 ns of a rising STEP edge |
 
 Every transition is limited to 1 ns, and in the run above the flow drove each band enable with a sg13g2_buf_16. The flow places its fill cells before detailed routing and uses no decap cells.
