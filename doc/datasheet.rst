@@ -74,7 +74,7 @@ Each segment's gate is pulled up by a PMOS from its own active-low line of the s
 Gain steps
 ----------
 
-The table gives each band at each gain step at tt. S21 is read at the band centre, S11 is the worst over the band centre plus or minus 50 MHz, and the noise figure is referred to a 290 K source, all from the gain_steps testbench of the sign-off run of commit 4c88a1c with the drawn blocks extracted. The model columns come from the model testbench of the same run. The model's IIP3 at the lower steps takes the third-order products of the load and the follower from the full-gain two-tone and has no products of M0 or the gate chain, so it is an upper bound that rises with the attenuation.
+The table gives each band at each gain step at tt. S21 is read at the band centre, S11 is the worst over the band centre plus or minus 50 MHz, and the noise figure is referred to a 290 K source, all from the gain_steps testbench of the sign-off run of commit 4c88a1c with the drawn blocks extracted. The model columns come from the model testbench of the same run. The model's IIP3 at the lower steps takes the third-order products of the load and the follower from the full-gain two-tone and has no products of M0 or the gate chain, so it is an upper bound that rises with the attenuation. The model's attenuation lies within 0.2 dB of the transistors' at 1.9 and 2.4 GHz and up to 1.1 dB above it at 3.5 and 5.2 GHz, which steer into the low-band tank, and the model takes the idle tank as an RF ground.
 
 ======= ===== ======== ======== ======= =============== ============= ================
 Band    Step  S21 (dB) S11 (dB) NF (dB) Model gain (dB) Model NF (dB) Model IIP3 (dBm)

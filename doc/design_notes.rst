@@ -264,7 +264,7 @@ The drawn bank lowered the 5.2 GHz steps further, by 0.3 dB at 12 dB and 0.7 dB 
 Segment and dump overlap
 ------------------------
 
-Each segment's gate was first lifted by a diode from an active-high line and let down by a resistor, as the band gates had been. An off gate rests near 0.55 V, where the diode gives little, so a gate rose and fell with the same 11 ns time constant. On a gain step the incoming and outgoing segments then passed through half-on together, and CASC dipped by 72 mV for about 10 ns at tt in the 1.9 GHz state (signoff sim of gain_switching on the schematic of commit f2a634b with that testbench added). Each gate is now pulled up by a PMOS from an active-low line in about 1 ns and falls through its divider in about 22 ns, so the incoming segment is on before the outgoing one lets go, and CASC rises instead, by up to 38 mV. The first segment of each band has its own line too, so every on gate sits at the same level, 15 mV below VDD. In a first trial with PMOS devices a quarter as wide and the first segment still on its diode, the 18 dB step at 1.9 GHz and tt read 16.44 dB against 18.26 dB with every segment on a PMOS, because the narrow PMOS held its gates below the first segment's, which sat at VDD. The dividers are rhigh at twice the former resistance, which holds the power row, and the segment lines end in inverters instead of buffers.
+Each segment's gate was first lifted by a diode from an active-high line and let down by a resistor, as the band gates had been. An off gate rests near 0.55 V, where the diode gives little, so a gate rose and fell with the same 11 ns time constant. On a gain step the incoming and outgoing segments then passed through half-on together, and CASC dipped by 72 mV for about 10 ns at tt in the 1.9 GHz state (signoff sim of gain_switching on the schematic of commit f2a634b with that testbench added). Each gate is now pulled up by a PMOS from an active-low line in about 1 ns and falls through its divider in about 22 ns, so the incoming segment is on before the outgoing one lets go, and CASC rises instead, by up to 38 mV. The first segment of each band has its own line too, so every on gate sits at the same level, 15 mV below VDD. In a first trial with PMOS devices an eighth as wide and the first segment still on its diode, the 18 dB step at 1.9 GHz and tt read 16.44 dB against 18.26 dB with every segment on a PMOS, because the narrow PMOS held its gates below the first segment's, which sat at VDD. The dividers are rhigh at twice the former resistance, which holds the power row, and the segment lines end in inverters instead of buffers.
 
 Gain switching testbench
 ------------------------
@@ -286,4 +286,12 @@ The power testbench stepped BAND every 200 ns in a transient of 800 ns. Through 
 gain_steps memory and time
 --------------------------
 
-Two of four corners of the first extracted gain_steps run side by side were stopped by the out-of-memory killer at 6 and 8.5 GB, because every analysis of the sixteen states kept every node of the extracted core. Each state's plots are now destroyed once its figures are printed, and a corner peaks at 0.74 GB. The run then took 127 s at tt, of which the sweeps took 6 s and the noise 24 s. Every analysis found its operating point again, and each time the direct attempt failed and fell back on gmin stepping, so the deck sets noopiter, which starts with gmin stepping. The same deck then took 70 s and read the same figures.
+Two of four corners of the first extracted gain_steps run side by side were stopped by the out-of-memory killer at 6 and 8.5 GB, because every analysis of the sixteen states kept every node of the extracted core. Each state's plots are now destroyed once its figures are printed, and a corner peaks at 0.74 GB. The run then took 127 s at tt with the stability sweep at 50 points a decade, of which the sweeps took 6 s and the noise 24 s. Every analysis found its operating point again, and each time the direct attempt failed and fell back on gmin stepping, so the deck sets noopiter, which starts with gmin stepping. The same deck then took 70 s and read the same attenuation and noise figure at 5.2 GHz.
+
+Drawing the segmented bank
+--------------------------
+
+The first DRC run of the segmented bank found 48 SalBlock spacing faults (Sal.b), where neighbouring folded resistors stood 0.40 um apart against 0.42 um, and vias off the 5 nm grid on the first segments' fingers of 6.75 and 6.4 um, whose centring the via helper had rounded to 1 nm. Each network's two resistors now stand 0.5 um apart, and the helper snaps to 5 nm, which leaves lna_gm and lna_buffer as they were. The kit's rppd PCell stops with a NameError for more than two stripes at a stripe spacing between about 0.4 and 0.67 um, so the folded resistors use 0.7 um.
+
+With the PMOS pull-ups, DRC found two nBuLay spacing faults (NBL.b) where the kit's ntap1 of two bands met, and LVS found VDD shorted to VSS three times. The kit's pmos PCell draws some Metal1 strips and gates twice, and the row helper took a drain strip for a source, Magic read the ntap1's nBuLay as a deep n-well, and the tank switch ties rising to the substrate bus crossed the new supply tap. The row helper now ignores the repeated shapes, the well tap is drawn in Activ, Cont and Metal1 by hand, and the supply's lower metals stop at the network columns.
+

@@ -221,7 +221,7 @@ The plan was reviewed before design work for faults that could be shown by a wor
      - More devices and logic in every time point would push the function run past CI's 30 minutes.
      - medium
      - The sequencer's logic runs event-driven in the function testbench. Larger step bounds were tried and not taken.
-     - The run times in the design notes. In the sign-off run of commit e93f2ef the function testbench took 13.2 to 17.8 minutes a corner against the 10 minutes planned, which signoff/pending lists, and CI took 26.0 minutes.
+     - The run times in the design notes and the README. In the sign-off run of commit e93f2ef the function testbench took 13.2 to 17.8 minutes a corner against the 10 minutes planned, which signoff/pending lists, and CI took 26.0 minutes. With gain control, in the run of .ci/run on a clean clone of commit e0dba62, it took 16.7 to 21.7 minutes a corner and CI took 29.3 minutes and 188 CPU minutes. The segment lines come from the sequencer, each through one inverter, as the design notes record.
    * - G5
      - A GAIN change from 1 to 2 in binary passes through code 0 (+12 dB) or code 3 (-6 dB) for the pin skew.
      - low

@@ -130,24 +130,25 @@ The transconductor (lna_gm), the cascode bank with both tanks (lna_cascode_bank)
 
 ## Run time
 
-The sign-off run of commit 4af588a took 23.7 minutes on 8 cores from the start of .ci/run, on a clean clone with an empty HOME and no other simulation on the machine, and .ci/run used 144 CPU minutes. Both are within the budget of 30 minutes on 8 cores and 200 CPU minutes, with 6.3 minutes to spare. The run on 2 cores was not repeated for this commit, and the 144 CPU minutes put it near 75 minutes, within CI's limit of 120 minutes. The table gives each check's time from build/signoff/NAME/report.json and, for the spec check of aster_bank, each testbench's time summed over its run folders, from the time its deck was written to the time its last output was written. Every simulation is one ngspice thread, and the model testbench runs up to four of them at once, one for each band.
+The sign-off run of commit e0dba62 took 29.3 minutes on 8 cores from the start of .ci/run, on a clean clone with an empty HOME and no other simulation on the machine, and .ci/run used 188 CPU minutes. Both are within the budget of 30 minutes on 8 cores and 200 CPU minutes, with 0.7 minutes to spare. The run on 2 cores was not repeated for this commit, and the 188 CPU minutes put it near 95 minutes, within CI's limit of 120 minutes. The table gives each check's time from build/signoff/NAME/report.json and, for the spec check of aster_bank, each testbench's time summed over its run folders, from the time its deck was written to the time its last output was written. Every simulation is one ngspice thread, and the model testbench runs up to four of them at once, one for each band.
 
 | Configuration | Check or testbench | Runs | Time (minutes) |
 |---|---|---|---|
-| aster_bank | spec, wall clock | | 20.1 |
-| aster_bank | function | 4 corners | 66.9 (tt 15.8, ss_hot 14.4, ss_cold 19.5, ff_cold 17.2) |
-| aster_bank | detector | 4 mismatch samples | 25.2 |
-| aster_bank | stress | 4 corners | 10.6 |
-| aster_bank | band_1g9 to band_5g2 | 4 corners and 6 mismatch samples each | 11.3 |
-| aster_bank | power | tt and 6 mismatch samples | 6.9 |
-| aster_bank | model | 4 corners, wall clock of each | 6.0 |
-| aster_bank | bias_loop | 4 corners | 3.6 |
-| aster_bank | package | 4 corners | 1.6 |
+| aster_bank | spec, wall clock | | 22.5 |
+| aster_bank | function | 4 corners | 75.9 (tt 17.8, ss_hot 16.7, ss_cold 21.7, ff_cold 19.7) |
+| aster_bank | detector | 4 mismatch samples | 37.5 |
+| aster_bank | stress | 4 corners | 13.7 |
+| aster_bank | band_1g9 to band_5g2 | 4 corners and 6 mismatch samples each | 15.9 |
+| aster_bank | gain_steps | 4 corners | 8.2 |
+| aster_bank | model | 4 corners, wall clock of each | 6.6 |
+| aster_bank | bias_loop | 4 corners | 4.3 |
+| aster_bank | package | 4 corners | 2.8 |
+| aster_bank | power | tt and 6 mismatch samples | 2.1 |
 | aster_bank | flow and sequencer | once | 0.8 |
-| aster_bank | faults | 6 faults | 3.0 |
-| lna_gm, lna_cascode_bank, lna_buffer | drc, lvs, pex, spec and faults | | 0.4 |
+| aster_bank | faults | 8 faults | 6.3 |
+| lna_gm, lna_cascode_bank, lna_buffer | drc, lvs, pex, spec and faults | | 0.5 |
 
-The function testbench sets the time. It runs the sequencer's logic event-driven, but its slowest corner, ss_cold, took 19.5 minutes against the 10 minutes set for it in the section "CPU budget" of the aster-bank architecture, and this stays listed in signoff/pending. The design notes record what was tried. The faults run after the spec check, and the one on a model row reruns the model testbench at its four corners one after another, which is why that testbench runs its bands side by side.
+The function testbench sets the time. It runs the sequencer's logic event-driven, but its slowest corner, ss_cold, took 21.7 minutes against the 10 minutes set for it in the section "CPU budget" of the aster-bank architecture, and 19.5 minutes in the run of commit 4af588a before gain control, and this stays listed in signoff/pending. The design notes record what was tried. The faults run after the spec check. The fault of swapped segment lines reruns gain_steps at its four corners, two at a time, and took 6.2 minutes, the longest of the eight. The detector testbench, which includes the transistor view of the sequencer, took half as long again as before gain control.
 
 ## Use
 
