@@ -9,7 +9,6 @@ from aster.records import RecordError, add_record_options, grid, run_status, run
 
 STATES = {"0": ("1.9 GHz", 1.9e9), "1": ("5.2 GHz", 5.2e9)}
 RUN = re.compile(r"^(?P<corner>.+)_high_band_(?P<high>[01])(?:\.0)?$")
-CODES = ("00", "01", "11", "10")
 # a step counts as settled once the output stays within this much of its final level
 SETTLED_DB = 0.5
 # the final level is the mean over the last part of each dwell
@@ -47,18 +46,21 @@ def steps(time, gain1, gain0):
     return found
 
 
-def periods(time, values, frequency):
-    """Start of each whole RF period, and the half peak-to-peak and the mean of the values in it."""
+def periods(time, frequency, *signals):
+    """Start of each whole RF period, and the half peak-to-peak and the mean of each signal in it."""
     period = 1 / frequency
-    edges = np.arange(time[0], time[-1] - period, period)
-    amplitude, mean = [], []
-    for start in edges:
-        inside = (time >= start) & (time < start + period)
-        if inside.sum() < 4:
-            raise RecordError(f"fewer than four points in the period from {start * 1e9:.3f} ns")
-        amplitude.append((values[inside].max() - values[inside].min()) / 2)
-        mean.append(values[inside].mean())
-    return edges, np.array(amplitude), np.array(mean)
+    starts = np.arange(time[0], time[-1] - period, period)
+    first = np.searchsorted(time, starts, side="left")
+    last = np.searchsorted(time, starts + period, side="left")
+    short = np.nonzero(last - first < 4)[0]
+    if len(short):
+        raise RecordError(f"fewer than four points in the period from {starts[short[0]] * 1e9:.3f} ns")
+    measured = []
+    for values in signals:
+        pieces = [values[low:high] for low, high in zip(first, last)]
+        measured.append((np.array([(piece.max() - piece.min()) / 2 for piece in pieces]),
+                         np.array([piece.mean() for piece in pieces])))
+    return starts, measured
 
 
 def switching(time, output, gain1, gain0, casc, frequency):
@@ -68,8 +70,7 @@ def switching(time, output, gain1, gain0, casc, frequency):
     found = steps(time, gain1, gain0)
     if not found:
         raise RecordError("GAIN never changes")
-    starts, amplitude, _ = periods(time, output, frequency)
-    _, _, casc_mean = periods(time, casc, frequency)
+    starts, ((amplitude, _), (_, casc_mean)) = periods(time, frequency, output, casc)
     period = 1 / frequency
     before = (starts >= found[0][0] - FINAL_SECONDS - period) & (starts + period <= found[0][0])
     if not before.any():
@@ -125,14 +126,13 @@ def millivolts(volts):
 
 
 def cells(corner, state, rest, result):
-    return [corner, state, f"{result['from']} to {result['to']}", f"{result['change_db']:.2f}",
-            f"{result['settle_s'] * 1e9:.1f}", f"{rest:.3f}", f"{millivolts(result['casc_low_v'])}",
+    return [corner, state, f"{result['from']} to {result['to']}", f"{result['settle_s'] * 1e9:.1f}", f"{rest:.3f}", f"{millivolts(result['casc_low_v'])}",
             f"{millivolts(result['casc_high_v'])}"]
 
 
 def document(rows, broken, corners, command, commit, seconds, status):
     header = ["Corner", "State", "GAIN", "Settles (ns)", "CASC (V)", "Low (mV)", "High (mV)"]
-    body = [cells(*row)[:3] + cells(*row)[4:] for row in rows]
+    body = [cells(*row) for row in rows]
     worst = max((result["settle_s"] for *_, result in rows), default=None)
     lowest = min((result["casc_low_v"] for *_, result in rows), default=None)
     highest = max((result["casc_high_v"] for *_, result in rows), default=None)
@@ -190,7 +190,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     corners = arguments.corners.split(",")
     rows, broken = table(arguments.folder, corners)
-    print("corner state gain change_db settle_ns casc_v casc_low_mv casc_high_mv")
+    print("corner state gain settle_ns casc_v casc_low_mv casc_high_mv")
     for row in rows:
         print(" ".join(cell.replace(" ", "") for cell in cells(*row)))
     for corner, state, cause in broken:
