@@ -108,15 +108,16 @@ S21 of the 5.2 GHz state at each gain step, from the gain_steps testbench of `ma
 Operating conditions
 --------------------
 
-============================= =============================================
-Condition                     Range
-============================= =============================================
-Supply VDD                    1.14 to 1.26 V
-Temperature                   -20 to 85 C
-Reference current IREF        50 uA
-Source and load impedance     50 ohm
-STEP rate in test mode        5 MHz at most
-============================= =============================================
+================================== =============================================
+Condition                          Range
+================================== =============================================
+Supply VDD                         1.14 to 1.26 V
+Temperature                        -20 to 85 C
+Reference current IREF             50 uA
+Source and load impedance          50 ohm
+Pad capacitance on RFIN and RFOUT  50 fF each, included in every RF figure
+STEP rate in test mode             5 MHz at most
+================================== =============================================
 
 The amplifier is characterised at four corners.
 
@@ -224,7 +225,7 @@ Band      Input P1dB, tt (ss_hot)      Output P1dB, tt (ss_hot)     Saturated ou
 
 The input P1dB misses the -20 dBm aimed for at 5.2 GHz, where the high band cascode runs out of headroom, and at 2.4 GHz at ss_hot, as signoff/pending lists. A lower gain step puts less swing on the load for the same input and was not swept.
 
-The largest RF input is -5 dBm, from stress runs made before gain control and not made again on the present circuit, whose stress row at -10 dBm reads 1.34 V at ff_cold against 1.30 V before. Run by `signoff sim signoff/aster_bank.toml stress --at tone_dbm=-10,-8,-6,-5` at the four corners on commit 2f1bacd, and at -4 and -3 dBm at tt and ff_cold on commit 4cf1b35, the peak across a device was at most 1.47 V at -5 dBm and reached 1.505 V at -4 dBm, both at ff_cold, where the row allows 1.5 V. Under a -10 dBm tone the drains of the high band cascodes peak up to 1.90 V above the substrate at ff_cold, above the 1.6 V that the PDK's model cards give for that pair, which signoff/pending lists.
+The largest RF input shown to keep every device within the stress row's 1.5 V is -10 dBm, the level at which that row holds at every corner, with a peak of 1.34 V at ff_cold in the sign-off run of commit 4c88a1c. A -5 dBm tone drives a cascode past 1.5 V at ff_cold on the present circuit. In `signoff sim signoff/aster_bank.toml stress --corner ff_cold --at tone_dbm=-5` on commit 03c1742, with the drawn blocks extracted, an off 3.5 GHz cascode reached 1.517 V from drain to source in the 2.4 GHz state. Under a -10 dBm tone the drains of the cascodes peak up to 1.94 V above the substrate at ff_cold in the sign-off run, above the 1.6 V that the PDK's model cards give for that pair, which signoff/pending lists.
 
 The IREF pin sits at 0.382 V at tt in the power testbench of the sign-off run of commit 4c88a1c, and 0.352 to 0.432 V over the four corners in `signoff sim signoff/aster_bank.toml power` at ss_hot, ss_cold and ff_cold on commit f122b56, before gain control.
 

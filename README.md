@@ -26,7 +26,7 @@ lna_sequencer: BAND[1:0], GAIN[1:0], TEST, STEP, RST_N -> band enables and segme
 
 ## Results
 
-One run gives the figures below. The extracted columns come from one whole run of `make check`, the test that .ci/run calls, in the working tree of commit 4c88a1c, in which lna_gm, lna_cascode_bank and lna_buffer were extracted from their layout and the other blocks ran on the schematic. The model column gives the Python model's own figures at tt from the model testbench of the same run. Every row of the specification is judged at full gain. The schematic was run at every corner while the gain control was designed, and its figures are in the design notes where they decided a size. The typical corner is tt (1.2 V, 27 C). The worst corner is the worst of tt, ss_hot, ss_cold and ff_cold.
+One run gives the figures below, with 50 fF of pad capacitance on RFIN and RFOUT. The extracted columns come from one whole run of `make check`, the test that .ci/run calls, in the working tree of commit 4c88a1c, in which lna_gm, lna_cascode_bank and lna_buffer were extracted from their layout and the other blocks ran on the schematic. The model column gives the Python model's own figures at tt from the model testbench of the same run. Every row of the specification is judged at full gain. The schematic was run at every corner while the gain control was designed, and its figures are in the design notes where they decided a size. The typical corner is tt (1.2 V, 27 C). The worst corner is the worst of tt, ss_hot, ss_cold and ff_cold.
 
 | Row | Limit | Model, tt | Extracted, tt | Extracted, worst corner | Status |
 |---|---|---|---|---|---|
@@ -67,7 +67,7 @@ The project adds rows of its own for what a user of a 50 ohm amplifier meets bey
 | S11 over each band, worst gain step | at most -10 dB | -18.9, -20.9, -20.4, -20.5 dB | -17.7 dB (1.9 GHz, ss_cold) | met |
 | Rollett K over 0.1 to 10 GHz, worst gain step | above 1 | 237.5, 133.9, 68.4, 23.4 | 22.4 (5.2 GHz, ff_cold) | met |
 
-Two figures have no row. `make compression` steps a single tone at each band centre at tt and ss_hot, and on commit 4c88a1c at full gain it gave an input P1dB of -18.4, -19.0, -18.2 and -21.6 dBm at 1.9, 2.4, 3.5 and 5.2 GHz at tt, and -19.6, -20.2, -19.1 and -22.7 dBm at ss_hot, against the -20 dBm aimed for, which signoff/pending lists (doc/compression.rst). The stress testbench, run by `signoff sim signoff/aster_bank.toml stress --at tone_dbm=-10,-8,-6,-5` at the four corners on commit 2f1bacd and at -4 and -3 dBm at tt and ff_cold on commit 4cf1b35, before gain control, held the stress row up to -5 dBm at the input (1.47 V at ff_cold) and missed it at -4 dBm (1.505 V), so the largest RF input is -5 dBm. Those levels were not run again, and the stress row at -10 dBm now reads 1.34 V at ff_cold against 1.30 V then. The sign-off run of commit 4c88a1c reads drain-bulk peaks of the cascodes up to 1.94 V under -10 dBm, above the PDK's 1.6 V, which signoff/pending also lists.
+Two figures have no row. `make compression` steps a single tone at each band centre at tt and ss_hot, and on commit 4c88a1c at full gain it gave an input P1dB of -18.4, -19.0, -18.2 and -21.6 dBm at 1.9, 2.4, 3.5 and 5.2 GHz at tt, and -19.6, -20.2, -19.1 and -22.7 dBm at ss_hot, against the -20 dBm aimed for, which signoff/pending lists (doc/compression.rst). The largest RF input shown to keep every device within the stress row's 1.5 V is -10 dBm, the level at which that row holds at every corner, with 1.34 V at ff_cold in the sign-off run of commit 4c88a1c. A -5 dBm tone drives a cascode past 1.5 V at ff_cold on the present circuit. In `signoff sim signoff/aster_bank.toml stress --corner ff_cold --at tone_dbm=-5` on commit 03c1742, with the drawn blocks extracted, an off 3.5 GHz cascode reached 1.517 V from drain to source in the 2.4 GHz state. The sign-off run of commit 4c88a1c reads drain-bulk peaks of the cascodes up to 1.94 V under -10 dBm, above the PDK's 1.6 V, which signoff/pending also lists.
 
 Each drawn block also has one row of its own, from a short block testbench at the four corners of the same run. These rows are the project's, not the specification's.
 
