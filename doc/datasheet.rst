@@ -225,7 +225,7 @@ Band      Input P1dB, tt (ss_hot)      Output P1dB, tt (ss_hot)     Saturated ou
 
 The input P1dB misses the -20 dBm aimed for at 5.2 GHz, where the high band cascode runs out of headroom, and at 2.4 GHz at ss_hot, as signoff/pending lists. A lower gain step puts less swing on the load for the same input and was not swept.
 
-The largest RF input shown to keep every device within the stress row's 1.5 V is -10 dBm, the level at which that row holds at every corner, with a peak of 1.34 V at ff_cold in the sign-off run of commit 4c88a1c. A -5 dBm tone drives a cascode past 1.5 V at ff_cold on the present circuit. In `signoff sim signoff/aster_bank.toml stress --corner ff_cold --at tone_dbm=-5` on commit 03c1742, with the drawn blocks extracted, an off 3.5 GHz cascode reached 1.517 V from drain to source in the 2.4 GHz state. Under a -10 dBm tone the drains of the cascodes peak up to 1.94 V above the substrate at ff_cold in the sign-off run, above the 1.6 V that the PDK's model cards give for that pair, which signoff/pending lists.
+The largest RF input shown to keep every device within the stress row's 1.5 V is -10 dBm, the level at which that row holds at every corner, with a peak of 1.34 V at ff_cold in the sign-off run of commit 4c88a1c. A -5 dBm tone drives a cascode past 1.5 V at ff_cold on the present circuit. In `signoff sim signoff/aster_bank.toml stress --corner ff_cold --at tone_dbm=-5` on commit 03c1742, with the drawn blocks extracted, an off 3.5 GHz cascode reached 1.517 V from drain to source in the 2.4 GHz state. Under a -10 dBm tone the drains of the cascodes peak up to 1.94 V above the substrate at ff_cold in the sign-off run of commit 4c88a1c, above the 1.6 V that the PDK's model cards give for that pair, which signoff/pending lists.
 
 The IREF pin sits at 0.382 V at tt in the power testbench of the sign-off run of commit 4c88a1c, and 0.352 to 0.432 V over the four corners in `signoff sim signoff/aster_bank.toml power` at ss_hot, ss_cold and ff_cold on commit f122b56, before gain control.
 
