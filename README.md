@@ -132,6 +132,8 @@ The transconductor (lna_gm), the cascode bank with both tanks (lna_cascode_bank)
 
 The sign-off run of commit e0dba62 took 29.3 minutes on 8 cores from the start of .ci/run, on a clean clone with an empty HOME and no other simulation on the machine, and .ci/run used 188 CPU minutes. Both are within the budget of 30 minutes on 8 cores and 200 CPU minutes, with 0.7 minutes to spare. The run on 2 cores was not repeated for this commit, and the 188 CPU minutes put it near 95 minutes, within CI's limit of 120 minutes. The table gives each check's time from build/signoff/NAME/report.json and, for the spec check of aster_bank, each testbench's time summed over its run folders, from the time its deck was written to the time its last output was written. Every simulation is one ngspice thread, and the model testbench runs up to four of them at once, one for each band.
 
+The two runs of .ci/run made for commits 825ae91 and 29482a2, which change only documents, are over that budget. On a clean clone beside the project with an empty HOME and no other simulation on the machine, commit 29482a2 took 47.7 minutes on 8 cores and 308 CPU minutes, and commit 825ae91 took 47.8 minutes and 293 CPU minutes. In the run of 29482a2 every testbench took 1.4 to 1.8 times as long as in the table below, and signoff/pending lists the budget as not met.
+
 | Configuration | Check or testbench | Runs | Time (minutes) |
 |---|---|---|---|
 | aster_bank | spec, wall clock | | 22.5 |
